@@ -3,7 +3,7 @@ CONFIG := signoff/adpll.toml
 CORNER ?= tt
 
 .PHONY: all deps loop test pytest signoff lock tables synth-check dco tdc settle model \
-        tdc-t200 counter-check outbuf-check clean
+        tdc-t200 vernier loop-t200 presets-check counter-check outbuf-check clean
 
 all: loop
 
@@ -41,7 +41,19 @@ synth-check:
 
 # recorded runs outside CI
 tdc-t200:
-	$(PYTHON) benches/tdc.py --step 200
+	KV_CORNER=$(CORNER) $(PYTHON) benches/tdc.py --step 200
+
+# the loop deck at 200 points a DCO cycle, against the bench's 100
+loop-t200:
+	KV_CORNER=$(CORNER) $(PYTHON) benches/loop.py --points 200
+
+# fine gain of the closed-loop presets against the dco bench's own, at the loop deck's step
+presets-check:
+	KV_CORNER=$(CORNER) $(PYTHON) benches/closedloop.py --points 100
+
+# the Vernier pair alone
+vernier:
+	KV_CORNER=$(CORNER) $(PYTHON) benches/vernier.py
 
 counter-check:
 	$(PYTHON) benches/counter_check.py

@@ -1,5 +1,7 @@
 """Pieces shared by the settle and loop benches: presets, sources, the logic and the waveform reading."""
 
+import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,8 +33,8 @@ KDCO_FRACTION_BITS = 4
 OFFSET_FRACTION_BITS = 19
 APERTURE_FRACTION_BITS = 8
 
-# first retiming flop's window about each CKV falling edge, with margin
-RETIME_APERTURE = 45e-12
+# the aperture about each CKV falling edge, in coarse taps
+APERTURE_TAPS = 2
 
 # reference and code drivers
 REF_EDGE = 40e-12
@@ -41,6 +43,8 @@ CODE_EDGE = 60e-12
 CODE_OHMS = 2000.0
 LOGIC_DELAY = 150e-12
 DATA_LOAD = "2f"
+
+KDCO_AGREEMENT_PCT = 2.0
 
 
 @dataclass
@@ -62,20 +66,22 @@ class Presets:
         return 1.0 / self.f_target
 
 
-def measure_presets(folder, cells_text=None):
-    """Codes, DCO gain, K_res and T_fine from this bench's own short runs at the corner."""
+def measure_presets(folder, cells_text=None, step=dco.STEP_S):
+    """Codes, DCO gain, K_res and T_fine from this bench's own short runs at the corner, with the
+    DCO runs at the closed-loop deck's own maximum step."""
     f_target = FCW * F_REF
     k_res, step_ps, period_steps = tdc.measure_kres(folder)
-    coarse, _ = dco.find_codes(f_target, folder, cells_text=cells_text)
-    results, _ = dco.simulate(coarse, [0, dco.FINE_UNITS], folder, name=f"band{coarse}",
-                              cells_text=cells_text)
-    f_band, f_top = results[0][0], results[1][0]
-    k_fine = (f_top - f_band) / dco.FINE_UNITS
-    fine = (f_target - f_band) / k_fine
+    band = dco.find_band(f_target, folder, cells_text=cells_text, step=step)
+    fine = (f_target - band.f_bottom) / band.step
     if not 0 <= fine <= dco.FINE_UNITS:
         raise measure.MeasurementError(f"fine preset {fine:.2f} lies outside the bank")
-    return Presets(coarse=coarse, fine=fine, f_band=f_band, k_fine=k_fine, k_res=k_res,
+    return Presets(coarse=band.coarse, fine=fine, f_band=band.f_bottom, k_fine=band.step, k_res=k_res,
                    fine_step_ps=step_ps, t_fine=period_steps(1.0 / f_target))
+
+
+def describe(p):
+    return (f"presets: coarse {p.coarse} fine {p.fine:.2f} kdco {p.k_fine / 1e3:.1f} kHz "
+            f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps")
 
 
 def logic_presets(p, start_offset_ui, tracking=True):
@@ -88,16 +94,19 @@ def logic_presets(p, start_offset_ui, tracking=True):
         TFINE=round(p.t_fine * 2 ** TFINE_FRACTION_BITS),
         KDCO_NORM=round(F_REF / p.k_fine * 2 ** KDCO_FRACTION_BITS),
         START_OFFSET=round(start_offset_ui * 2 ** OFFSET_FRACTION_BITS),
-        APERTURE=round(RETIME_APERTURE / (p.fine_step_ps * 1e-12) * 2 ** APERTURE_FRACTION_BITS),
+        APERTURE=round(APERTURE_TAPS * p.k_res * 2 ** APERTURE_FRACTION_BITS),
         MODE=int(tracking),
     )
 
 
-def model_params(p):
-    """The phase-domain model with this corner's measured gains."""
+def model_params(p, f_start=None, tracking=True):
+    """The phase-domain model with this corner's measured gains. f_start is the deck's own DCO
+    frequency at the preset code, which moves the model's fine-bank centre by the offset."""
+    preset = int(round(p.fine))
+    centre = p.fine if f_start is None else preset - (f_start - p.f_target) / p.k_fine
     return Params(f_ref_hz=F_REF, fcw=FCW, kdco_hz=p.k_fine, fine_step_s=p.fine_step_ps * 1e-12,
-                  coarse_delay_s=p.k_res * p.fine_step_ps * 1e-12,
-                  fine_center=p.fine, fine_preset=int(round(p.fine)))
+                  coarse_delay_s=p.k_res * p.fine_step_ps * 1e-12, tracking=tracking,
+                  fine_center=float(centre), fine_preset=preset)
 
 
 def reference_lines(start, vdd_expr="{vdd}"):
@@ -114,22 +123,47 @@ def reset_lines(release):
 
 
 def logic_lines(vvp, vdd):
-    """The logic through d_cosim; its code outputs reach the DCO pins through a source impedance."""
-    outputs = cosim.dout_nodes(phi="phi", coarse="c_drive", fine="f_drive")
+    """The logic through d_cosim; its code outputs reach the DCO and TDC pins through a source impedance."""
+    outputs = cosim.dout_nodes(phi="phi", coarse="c_drive", fine="f_drive", dither="dither_drive")
     lines = [cosim.netlist(vvp, cosim.din_nodes(rst_n="rst_n", ref="ref", count="q"), outputs, vdd,
                            delay=LOGIC_DELAY, rise=CODE_EDGE, fall=CODE_EDGE)]
-    for k in range(7):
-        lines.append(f"rc{k} c_drive{k} c{k} {CODE_OHMS:g}")
-    for k in range(64):
-        lines.append(f"rf{k} f_drive{k} f{k} {CODE_OHMS:g}")
+    for prefix, width in (("c", 7), ("f", 64), ("dither", 3)):
+        lines += [f"r{prefix}{k} {prefix}_drive{k} {prefix}{k} {CODE_OHMS:g}" for k in range(width)]
     return "\n".join(lines) + "\n"
 
 
 def data_loads():
     """A logic input's capacitance on every TDC and count output."""
-    names = [f"tc{k}" for k in range(20)] + [f"{p}{k}" for p in ("tr", "tf", "tn") for k in range(8)]
-    names += [f"q{k}" for k in range(8)]
+    names = list(tdc.OUTPUTS) + [f"q{k}" for k in range(8)]
     return "".join(f"cload_{n} {n} 0 {DATA_LOAD}\n" for n in names)
+
+
+def retime_initial_conditions(vdd, prefix="", name="xretime"):
+    """Both retiming flops holding a low REF, so CKR starts low. prefix is the path of the level
+    that holds the instance (for example "xanalog.")."""
+    levels = {"xf1.x": 0, "hold": 0, "xf2.x": 1, "late": 1}
+    return ".ic " + " ".join(f"v({prefix}{name}.{node})={level * vdd:g}" for node, level in levels.items()) + "\n"
+
+
+def counter_initial_conditions(vdd, prefix="", name="xcounter", count="q"):
+    """The counter at 252 with CKR low: low pair at count 0 (a b = 1 0), the gating at count 0 with
+    no capture due, the ripple counter at 0 and the upper capture holding its complement."""
+    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "bs": 0, "sa": 1, "hb": 1, "g": 1, "s": 0, "zb": 1,
+              "clksb": 1}
+    levels.update({f"r{k}": 0 for k in range(6)})
+    # the upper capture's first stage floats while clksb is high
+    levels.update({f"xc{k}.x": 1 for k in range(6)})
+    nodes = [f"v({prefix}{name}.{node})={level * vdd:g}" for node, level in levels.items()]
+    nodes += [f"v({count}{k})={(k >= 2) * vdd:g}" for k in range(8)]
+    return ".ic " + " ".join(nodes) + "\n"
+
+
+def code_initial_conditions(p, vdd):
+    """The DCO's code pins at the preset codes, as the logic holds them in reset. The coarse MSB's
+    switch gates would otherwise charge through the code source for some 20 ns."""
+    levels = {f"c{k}": (p.coarse >> k) & 1 for k in range(dco.COARSE_BITS)}
+    levels.update({f"f{k}": int(k < round(p.fine)) for k in range(dco.FINE_UNITS)})
+    return ".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in levels.items()) + "\n"
 
 
 def fine_ones(t, waves, times, vdd):
@@ -141,7 +175,78 @@ def ref_edges(t, waves, vdd):
     return measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
 
 
-def model_response(p, step_ui, cycles):
+def run_with_events(folder, name, deck, nodes, timeout):
+    """Run one deck and dump the named digital nodes as well. Returns (waveforms,
+    {node: (times, levels)}, stats); raises on any failure."""
+    waves, stats = spice.run(folder, name, deck, timeout=timeout, events=nodes)
+    return waves, read_vcd(stats["vcd"]), stats
+
+
+def read_vcd(path):
+    """Scalar signals of a VCD file as {name: (times in s, levels)}; x and z read as -1."""
+    text = Path(path).read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*\$end", text)
+    if not scale:
+        raise measure.MeasurementError(f"{path}: no timescale")
+    unit = int(scale.group(1)) * {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
+                                  "fs": 1e-15}[scale.group(2)]
+    names = dict(re.findall(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", text))
+    if not names or "$enddefinitions" not in text:
+        raise measure.MeasurementError(f"{path}: no signals")
+    changes = {name: ([], []) for name in names.values()}
+    now = 0.0
+    for word in text.split("$enddefinitions", 1)[1].split():
+        if word.startswith("#") and word[1:].isdigit():
+            now = int(word[1:]) * unit
+        elif word[0] in "01xXzZ" and word[1:] in names:
+            times, levels = changes[names[word[1:]]]
+            times.append(now)
+            levels.append(int(word[0]) if word[0] in "01" else -1)
+        elif word not in ("$end", "$dumpvars"):
+            raise measure.MeasurementError(f"{path}: cannot read {word!r}")
+    return {name: (np.array(t, float), np.array(v, int)) for name, (t, v) in changes.items()}
+
+
+def rising(signal):
+    """Times at which a digital signal goes from 0 to 1."""
+    times, levels = signal
+    up = np.nonzero((levels[1:] == 1) & (levels[:-1] == 0))[0] + 1
+    return times[up]
+
+
+def model_response(p, step_ui, cycles, f_start=None, tracking=True):
     """The model's true phase error after the same step, from the same codes."""
-    run = model_simulate(model_params(p), cycles, step_ui=step_ui)
+    run = model_simulate(model_params(p, f_start, tracking), cycles, step_ui=step_ui)
     return run.phase_error_ui
+
+
+def main():
+    """The presets' fine gain against the dco bench's own, at one step."""
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--points", type=int, default=0,
+                        help="time points per DCO cycle at the target (the dco bench's own step if 0)")
+    args = parser.parse_args()
+    step = 1.0 / (args.points * FCW * F_REF) if args.points else dco.STEP_S
+    cells_text = spice.cells("dco", "bias", "outbuf")
+    p = measure_presets(spice.run_folder("loop_presets/presets"), cells_text, step)
+    print(describe(p))
+
+    # the dco bench's way: one run for each end of the band
+    folder = spice.run_folder("loop_presets/dco")
+    ends = [dco.simulate(p.coarse, [ones], folder, cells_text=cells_text, step=step)[0][0][0]
+            for ones in (0, dco.FINE_UNITS)]
+    k_bench = (ends[1] - ends[0]) / dco.FINE_UNITS
+    difference = 100 * (p.k_fine - k_bench) / k_bench
+    print(f"both at a maximum step of {step * 1e12:.3f} ps")
+    spice.report(kdco_presets_khz=p.k_fine / 1e3, kdco_bench_khz=k_bench / 1e3,
+                 kdco_difference_pct=difference)
+    if abs(difference) > KDCO_AGREEMENT_PCT:
+        raise measure.MeasurementError(f"presets' fine gain is {difference:.2f}% off the dco bench's")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"presets check failed: {error}".replace("=", " "))
+        sys.exit(1)

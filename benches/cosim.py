@@ -8,23 +8,24 @@ from spice import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
 TOP = "adpll_cosim"
-PRESETS = ("FCW", "COARSE", "FINE", "KRES", "TFINE", "KDCO_NORM", "START_OFFSET", "APERTURE", "MODE")
-INPUT_BITS = 54
-OUTPUT_BITS = 87
+PRESETS = ("FCW", "COARSE", "FINE", "KRES", "TFINE", "KDCO_NORM", "START_OFFSET", "APERTURE", "REF_LEAD",
+           "MODE")
+INPUT_BITS = 47
+OUTPUT_BITS = 90
 
 
 def din_nodes(rst_n="rst_n", ref="ref", count="q", tn="tn", tf="tf", tr="tr", tc="tc"):
-    """Analog nodes for din[53:0], highest bit first, from the block port names."""
+    """Analog nodes for din[46:0], highest bit first, from the block port names."""
     nodes = [rst_n, ref]
-    for prefix, width in ((count, 8), (tn, 8), (tf, 8), (tr, 8), (tc, 20)):
+    for prefix, width in ((count, 8), (tn, 8), (tf, 8), (tr, 8), (tc, 13)):
         nodes += [f"{prefix}{bit}" for bit in reversed(range(width))]
     return nodes
 
 
-def dout_nodes(phi="phi", coarse="c", fine="f"):
-    """Analog nodes for dout[86:0], highest bit first."""
+def dout_nodes(phi="phi", coarse="c", fine="f", dither="dither"):
+    """Analog nodes for dout[89:0], highest bit first."""
     nodes = []
-    for prefix, width in ((phi, 16), (coarse, 7), (fine, 64)):
+    for prefix, width in ((phi, 16), (coarse, 7), (fine, 64), (dither, 3)):
         nodes += [f"{prefix}{bit}" for bit in reversed(range(width))]
     return nodes
 

@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -123,8 +124,8 @@ def dco_instance(coarse, fine_ones, prefix="dco", oscp="oscp", oscn="oscn", ib="
     return "\n".join(lines) + "\n"
 
 
-def deck(coarse, segments, cells_text=None):
-    """Deck of one run: fine code segments[i] is measured in window i."""
+def deck(coarse, segments, cells_text=None, step=STEP_S):
+    """Deck of one run: fine code segments[i] is measured in window i, at most step apart."""
     schedule, windows = plan(segments)
     header = spice.header()
     cells_text = cells_text if cells_text is not None else spice.cells("dco", "bias", "outbuf")
@@ -151,7 +152,7 @@ def deck(coarse, segments, cells_text=None):
     parts.append(f".ic v(oscp)={{vdd/2+{KICK_V / 2:g}}} v(oscn)={{vdd/2-{KICK_V / 2:g}}}")
     parts.append(".options method=trap acct")
     parts.append(".save v(oscp) v(oscn) v(clkp) v(clkn)")
-    parts.append(f".tran {STEP_S:.6g} {stop:.6g} 0 {STEP_S:.6g}")
+    parts.append(f".tran {step:.6g} {stop:.6g} 0 {step:.6g}")
     parts.append(".end")
     return "\n".join(parts) + "\n", windows
 
@@ -229,9 +230,9 @@ def least_overlap(bands):
     return min(band_overlap(bands[a], bands[b]) for a, b in pairs)
 
 
-def simulate(coarse, segments, folder, name=None, cells_text=None):
+def simulate(coarse, segments, folder, name=None, cells_text=None, step=STEP_S):
     """Run one deck. Returns per window (frequency, duty at clkp, duty at clkn) and stats."""
-    text, windows = deck(coarse, segments, cells_text)
+    text, windows = deck(coarse, segments, cells_text, step)
     name = name or f"dco_c{coarse}_" + "_".join(str(s) for s in segments)
     waves, stats = spice.run(folder, name, text)
     t = waves["time"].real
@@ -245,20 +246,43 @@ def simulate(coarse, segments, folder, name=None, cells_text=None):
     return results, stats
 
 
-def measure_frequency(coarse, fine_ones, folder, cells_text=None):
+def measure_frequency(coarse, fine_ones, folder, cells_text=None, step=STEP_S):
     """DCO frequency in Hz at one code, from a short run."""
-    results, _ = simulate(coarse, [fine_ones], folder, cells_text=cells_text)
+    results, _ = simulate(coarse, [fine_ones], folder, cells_text=cells_text, step=step)
     return results[0][0]
 
 
-def find_codes(f_target, folder, cells_text=None):
-    """Coarse and fine codes nearest f_target, by a binary search on measured frequency."""
+@dataclass(frozen=True)
+class Band:
+    coarse: int
+    fine: int
+    f_bottom: float
+    f_top: float
+    points: int
+    cpu_s: float
+
+    @property
+    def step(self):
+        return (self.f_top - self.f_bottom) / FINE_UNITS
+
+
+def find_band(f_target, folder, cells_text=None, step=STEP_S):
+    """Coarse code nearest f_target by a binary search on measured frequency, the fine code, and the
+    band's ends from their own runs."""
     middle = FINE_UNITS // 2
     measured = {}
+    points, cpu = 0, 0.0
+
+    def run(coarse, fine_ones):
+        nonlocal points, cpu
+        results, stats = simulate(coarse, [fine_ones], folder, cells_text=cells_text, step=step)
+        points += stats["points"]
+        cpu += stats["cpu_s"]
+        return results[0][0]
 
     def at_middle(coarse):
         if coarse not in measured:
-            measured[coarse] = measure_frequency(coarse, middle, folder, cells_text)
+            measured[coarse] = run(coarse, middle)
         return measured[coarse]
 
     low, high = 0, BANDS - 1
@@ -273,17 +297,23 @@ def find_codes(f_target, folder, cells_text=None):
         coarse += 1
 
     # fine code from the band's own ends
-    f_bottom = measure_frequency(coarse, 0, folder, cells_text)
-    f_top = measure_frequency(coarse, FINE_UNITS, folder, cells_text)
-    step = (f_top - f_bottom) / FINE_UNITS
-    if step <= 0:
+    f_bottom = run(coarse, 0)
+    f_top = run(coarse, FINE_UNITS)
+    gain = (f_top - f_bottom) / FINE_UNITS
+    if gain <= 0:
         raise measure.MeasurementError(f"coarse band {coarse} does not rise with the fine code")
-    if not f_bottom - step <= f_target <= f_top + step:
+    if not f_bottom - gain <= f_target <= f_top + gain:
         raise measure.MeasurementError(
             f"{f_target / 1e9:.4f} GHz lies outside band {coarse} "
             f"({f_bottom / 1e9:.4f} to {f_top / 1e9:.4f} GHz)")
-    fine = int(np.clip(round((f_target - f_bottom) / step), 0, FINE_UNITS))
-    return coarse, fine
+    fine = int(np.clip(round((f_target - f_bottom) / gain), 0, FINE_UNITS))
+    return Band(coarse=coarse, fine=fine, f_bottom=f_bottom, f_top=f_top, points=points, cpu_s=cpu)
+
+
+def find_codes(f_target, folder, cells_text=None, step=STEP_S):
+    """Coarse and fine codes nearest f_target."""
+    band = find_band(f_target, folder, cells_text, step)
+    return band.coarse, band.fine
 
 
 def check_monotonic(bands):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """loop bench: the whole transistor deck with the logic through d_cosim, started in lock at FCW 30.75
-with a phase error, 2 + 10 reference cycles at 200 points a DCO cycle."""
+with a phase error, one lead-in and ten measured reference cycles at 100 points a DCO cycle."""
 
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -14,39 +15,48 @@ import cosim  # noqa: E402
 import dco  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import tdc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("dco", "tdc", "counter", "retime", "bias", "outbuf")
+BLOCKS = ("dco", "tdc", "vernier", "counter", "retime", "bias", "outbuf")
 
 STEP_UI = 0.25
-SETTLE_CYCLES = 2
+LEAD_CYCLES = 1
 CYCLES = 10
 FIRST_REF = 0.5e-9
-POINTS_PER_CYCLE = 200
+POINTS_PER_CYCLE = 100
 KICK_V = 0.05
 ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
 TRIM = (0, 0, 0, 1)
 
+# deck time-out at 100 points a cycle, about 1.5 times the measured run, scaled with the points
+TIMEOUT_S = 4200
+
 
 def bus(prefix, width):
-    return " ".join(f"{prefix}{k}" for k in range(width))
+    return [f"{prefix}{k}" for k in range(width)]
 
 
-def deck(p, logic_vvp, cells_text):
+PORTS = (["ref", "clkp", "clkn", "ckr"] + bus("t", 4) + bus("c", 7) + bus("f", 64) + bus("dither", 3)
+         + bus("tc", 13) + bus("tr", 8) + bus("tf", 8) + bus("tn", 8) + bus("q", 8) + ["vdd", "vddf", "0"])
+
+
+def release_time():
+    return FIRST_REF + (LEAD_CYCLES - 0.25) * loop.T_REF
+
+
+def deck(p, logic_vvp, cells_text, points):
     corner = spice.corner()
     vdd = corner["vdd"]
-    stop = FIRST_REF + (SETTLE_CYCLES + CYCLES + 0.6) * loop.T_REF
-    release = FIRST_REF + (SETTLE_CYCLES - 0.25) * loop.T_REF
+    stop = FIRST_REF + (LEAD_CYCLES + CYCLES + 0.6) * loop.T_REF
+    step = p.t_dco / points
     coil = "" if "coil" in spice.header().lower() else (ROOT / "circuits" / "coil.spice").read_text()
     saves = ["ref", "ckr", "rst_n", "clkp", "clkn", "xanalog.ckv", "xanalog.oscp", "xanalog.oscn",
              "vdd", "vddf"]
     saves += [f"q{k}" for k in range(8)] + [f"f{k}" for k in range(64)] + [f"c{k}" for k in range(7)]
     saves += [f"phi{k}" for k in range(16)]
-    ports = " ".join(["ref clkp clkn ckr t0 t1 t2 t3", bus("c", 7), bus("f", 64), bus("tc", 20),
-                      bus("tr", 8), bus("tf", 8), bus("tn", 8), bus("q", 8), "vdd vddf 0"])
-    words = ports.split()
-    lines = ["+ " + " ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
+    lines = ["+ " + " ".join(PORTS[i:i + 16]) for i in range(0, len(PORTS), 16)]
     trims = "".join(f"vt{k} t{k}_drive 0 {{{level}*vdd}}\nrt{k} t{k}_drive t{k} {loop.CODE_OHMS:g}\n"
                     for k, level in enumerate(TRIM))
     return "\n".join([
@@ -71,12 +81,19 @@ def deck(p, logic_vvp, cells_text):
         f"cwire_clkn clkn 0 {ADC_WIRE}",
 
         loop.reference_lines(FIRST_REF),
-        loop.reset_lines(release),
+        loop.reset_lines(release_time()),
         loop.data_loads(),
         loop.logic_lines(logic_vvp, vdd),
+
+        # tank and latches start in a known state, so the operating point needs no gmin or source stepping
         f".ic v(xanalog.oscp)={vdd / 2 + KICK_V:g} v(xanalog.oscn)={vdd / 2 - KICK_V:g}",
+        *tdc.initial_conditions("xanalog.", "xtdc", vdd),
+        loop.retime_initial_conditions(vdd, "xanalog."),
+        loop.counter_initial_conditions(vdd, "xanalog."),
+        loop.code_initial_conditions(p, vdd),
+
         ".options method=trap",
-        f".tran {p.t_dco / POINTS_PER_CYCLE:.6g} {stop:.6g} 0 {p.t_dco / POINTS_PER_CYCLE:.6g}",
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         ".save " + " ".join(f"v({n})" for n in saves) + " i(vsupply) i(vfine)",
         ".end",
     ])
@@ -92,19 +109,22 @@ def analyse(waves, p):
     ckr = measure.crossings(t, waves["v(ckr)"], level, "rise")
     release = measure.crossings(t, waves["v(rst_n)"], level, "rise")[0]
     start = int(np.searchsorted(refs, release))
+    if refs.size < start + CYCLES + 1 or ckv[-1] < refs[start + CYCLES - 1]:
+        raise measure.MeasurementError(f"the run ends before {CYCLES} reference cycles after the reset")
 
-    # count: each CKR edge against the rising CKV edges since the last, read where the logic reads it
-    ckr = ckr[ckr > refs[max(start - 1, 0)]]
-    reads = np.array([ref_falls[ref_falls > e][0] for e in ckr if np.any(ref_falls > e)])
-    ckr = ckr[:reads.size]
+    # the deck's own DCO frequency at the preset code, over the lead-in's second half
+    lead_in = ckv[(ckv > release - loop.T_REF / 2) & (ckv < release)]
+    f_start = measure.frequency(lead_in)
+
+    # count referral, read where the logic reads it
+    cycles = refs[start:start + CYCLES + 1]
+    reads = np.array([ref_falls[ref_falls > r][0] for r in cycles[:-1]])
     counts = measure.sample_code(t, [waves[f"v(q{k})"] for k in range(8)], reads, level)
-    count_errors = measure.count_errors(ckr, ckv, counts)
+    count_errors = measure.count_errors(cycles, ckr, ckv, counts)
 
     # phase error from the waveforms, and the fine code answering it two cycles later
-    usable = refs[(refs >= refs[start]) & (refs <= ckv[-1])]
-    errors_ui = measure.phase_error(usable, ckv, loop.FCW, 0, STEP_UI)
-    in_force = usable + 0.9 * loop.T_REF
-    in_force = in_force[in_force < t[-1]]
+    errors_ui = measure.phase_error(cycles[:-1], ckv, loop.FCW, 0, STEP_UI)
+    in_force = cycles[:-1] + 0.9 * loop.T_REF
     codes = loop.fine_ones(t, waves, in_force, vdd)
     latency = 2
     corrections = codes[latency:] - p.fine
@@ -112,8 +132,8 @@ def analyse(waves, p):
     threshold = 2 * p.fine_step_ps / (p.t_dco * 1e12)
     sign_errors = measure.sign_errors(answered, corrections, threshold)
 
-    # last ten reference cycles: period at the adc clock input, power
-    window = (refs[start], refs[start] + CYCLES * loop.T_REF)
+    # measured cycles: period at the adc clock input, power
+    window = (cycles[0], cycles[-1])
     clk = measure.crossings(t, waves["v(clkp)"], level, "rise")
     clk = clk[(clk >= window[0]) & (clk <= window[1])]
     period_pp_ps = measure.period_deviation_pp(clk) * 1e12
@@ -121,8 +141,10 @@ def analyse(waves, p):
     power = -(waves["v(vdd)"] * waves["i(vsupply)"] + waves["v(vddf)"] * waves["i(vfine)"])
     power_mw = float(np.trapezoid(power[inside], t[inside]) / (t[inside][-1] - t[inside][0])) * 1e3
 
-    predicted = loop.model_response(p, STEP_UI, errors_ui.size)
-    step_error = measure.step_error_pct(errors_ui[:CYCLES], predicted[:CYCLES], STEP_UI)
+    predicted = loop.model_response(p, STEP_UI, CYCLES, f_start=f_start)
+    step_error = measure.step_error_pct(errors_ui, predicted, STEP_UI)
+    print(f"deck frequency at the preset code {f_start / 1e9:.6f} GHz, "
+          f"{(f_start - p.f_target) / p.k_fine:+.2f} fine codes from the target")
     for k, (m, q) in enumerate(zip(errors_ui, predicted)):
         print(f"cycle {k:2d}: phase error {m * p.t_dco * 1e12:8.2f} ps, model {q * p.t_dco * 1e12:8.2f} ps")
     return dict(count_errors=count_errors, sign_errors=sign_errors, period_pp_ps=period_pp_ps,
@@ -130,24 +152,30 @@ def analyse(waves, p):
 
 
 def main():
-    folder = spice.run_folder("loop")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE,
+                        help="maximum time step as points a DCO cycle, for the deck and its presets")
+    args = parser.parse_args()
+    if args.points < POINTS_PER_CYCLE:
+        raise ValueError(f"--points must be {POINTS_PER_CYCLE} or more")
+    name = "loop" if args.points == POINTS_PER_CYCLE else f"loop_t{args.points}"
+    folder = spice.run_folder(name)
     cells_text = spice.cells(*BLOCKS)
-    p = loop.measure_presets(folder, cells_text)
-    print(f"presets: coarse {p.coarse} fine {p.fine:.2f} kdco {p.k_fine / 1e3:.1f} kHz "
-          f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps")
+    p = loop.measure_presets(folder, cells_text, step=1.0 / (args.points * loop.FCW * loop.F_REF))
+    print(loop.describe(p), flush=True)
     logic_vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, STEP_UI))
-    text = deck(p, logic_vvp, cells_text)
-    waves, stats = spice.run(folder, "loop", text, timeout=4500)
+    text = deck(p, logic_vvp, cells_text, args.points)
+    waves, stats = spice.run(folder, "loop", text, timeout=TIMEOUT_S * args.points // POINTS_PER_CYCLE)
     figures = analyse(waves, p)
     devices = sum(spice.count_mosfets(cells_text, block) for block in BLOCKS)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.report(**figures, devices=devices, points=stats["points"],
+    spice.report(**figures, devices=devices, points=stats["points"], deck_cpu_s=stats["cpu_s"],
                  cpu_s=usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}".replace("=", " "))
         sys.exit(1)

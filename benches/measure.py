@@ -115,16 +115,31 @@ def sample_code(t, bits, times, level):
     return code
 
 
-def count_errors(sample_edges, counted_edges, counts, modulo=256):
-    """Sampled count increments that differ from the edges seen between successive samples."""
-    sample_edges = np.asarray(sample_edges, float)
-    counts = np.asarray(counts, dtype=np.int64)
-    if sample_edges.size != counts.size or sample_edges.size < 2:
-        raise MeasurementError("need one count for each of two or more sample edges")
+def count_errors(ref_edges, ckr_edges, dco_edges, counts, modulo=256):
+    """Reference cycles whose count is not right. Cycle k runs from ref_edges[k] to ref_edges[k + 1]
+    and counts[k] is COUNT as read in it. A cycle is right only when it and the cycle before each
+    hold exactly one CKR edge and COUNT has advanced by the DCO rising edges between those two."""
+    ref_edges = _edges(ref_edges, 3)
+    ckr_edges = _edges(ckr_edges)
+    dco_edges = _edges(dco_edges)
+    counts = np.asarray(counts)
+    if counts.shape != (ref_edges.size - 1,) or not np.issubdtype(counts.dtype, np.integer):
+        raise MeasurementError("need one integer count for each reference cycle")
+
+    # the one CKR edge of each cycle, or nan
+    single = np.full(counts.size, np.nan)
+    for k in range(counts.size):
+        inside = ckr_edges[(ckr_edges > ref_edges[k]) & (ckr_edges <= ref_edges[k + 1])]
+        if inside.size == 1:
+            single[k] = inside[0]
+
     errors = 0
-    for k in range(1, sample_edges.size):
-        seen = edges_between(counted_edges, sample_edges[k - 1], sample_edges[k])
-        if (counts[k] - counts[k - 1]) % modulo != seen % modulo:
+    for k in range(1, counts.size):
+        if np.isnan(single[k - 1]) or np.isnan(single[k]):
+            errors += 1
+            continue
+        seen = edges_between(dco_edges, single[k - 1], single[k])
+        if (int(counts[k]) - int(counts[k - 1])) % modulo != seen % modulo:
             errors += 1
     return errors
 

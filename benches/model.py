@@ -105,9 +105,9 @@ def main():
 
     # block measurements at this corner, the tdc first because its figures are checked at once
     with Tally() as tally:
-        k_true, fine_step_ps, _ = tdc.measure_kres(spice.run_folder("model/tdc"))
+        k_res, fine_step_ps, _ = tdc.measure_kres(spice.run_folder("model/tdc"))
         fine_step_s = float(fine_step_ps) * 1e-12
-        timed = plan.replace(fine_step_s=fine_step_s, coarse_delay_s=float(k_true) * fine_step_s)
+        timed = plan.replace(fine_step_s=fine_step_s, coarse_delay_s=float(k_res) * fine_step_s)
         coarse, _ = dco.find_codes(plan.f_dco_hz, spice.run_folder("model/codes"))
         f_empty = dco.measure_frequency(coarse, 0, spice.run_folder("model/fine_empty"))
         f_full = dco.measure_frequency(coarse, plan.fine_codes, spice.run_folder("model/fine_full"))

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""settle bench: digital DCO and counter fitted at the corner, transistor TDC and retiming, the logic
-through d_cosim, from the preset codes after a 0.25 UI phase step."""
+"""settle bench: digital DCO and counter fitted at the corner, transistor TDC, Vernier and retiming,
+the logic in acquisition through d_cosim, from the preset codes after a 0.25 UI phase step."""
 
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,49 +15,101 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 import tdc  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("dco", "bias", "outbuf", "tdc", "vernier", "retime")
+TRANSISTOR_BLOCKS = ("tdc", "vernier", "retime")
 
 STEP_UI = 0.25
-CYCLES = 48
+LEAD_CYCLES = 1
+CYCLES = 40
 LAST = 16
 FIRST_REF = 1.0e-9
-RESET_CYCLES = 2
 CKV_EDGE = 25e-12
 CKV_OHMS = 50.0
 CKV_WIRE = "60f"
 COUNT_DELAY_PS = 400.0
+TIMEOUT_S = 4200
 
-# the digital DCO's edges are breakpoints, so a coarse limit only spaces the points between them
-MAX_STEP = 10e-12
+# stand-in CKV reaches the transistor blocks only around the REF edges
+OPEN_BEFORE = 0.5e-9
+OPEN_AFTER_RISE = 2.5e-9
+OPEN_AFTER_FALL = 1.0e-9
+WINDOW_EDGE = 10e-12
+
+# One maximum step for the whole run. A step limit inside the windows alone, made from PWL or
+# code-model breakpoints, cut the order or the step after every breakpoint and cost more points.
+POINTS_PER_CYCLE = 50
+
+STAND_IN_NODES = ("d_ckv", "d_ckr")
 
 
-def stand_in_lines(p, vdd):
+def windows(first_ref, cycles, stop):
+    """(open, close) times of the CKV windows about every REF edge up to stop."""
+    spans = []
+    for k in range(cycles + 1):
+        rise = first_ref + k * loop.T_REF
+        fall = rise + loop.T_REF / 2
+        spans += [(rise - OPEN_BEFORE, rise + OPEN_AFTER_RISE), (fall - OPEN_BEFORE, fall + OPEN_AFTER_FALL)]
+    spans = [(max(start, 0.0), min(end, stop)) for start, end in spans if start < stop]
+    for (_, end), (start, _) in zip(spans, spans[1:]):
+        if start <= end + WINDOW_EDGE:
+            raise ValueError("CKV windows overlap")
+    return spans
+
+
+def window_source(spans):
+    """A 0 to 1 V level that is high inside each window."""
+    points = ["0 0"]
+    for start, end in spans:
+        points.append(f"{start:.6e} 0 {start + WINDOW_EDGE:.6e} 1 {end:.6e} 1 {end + WINDOW_EDGE:.6e} 0")
+    rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+    return "vwindow window 0 pwl(" + "\n+ ".join(rows) + ")\n"
+
+
+def stand_in_lines(p, vdd, spans):
     """Digital DCO and counter fitted at the corner: a controlled oscillator steered by the number of
-    fine units on, a toggle-flop ripple counter on its rising edges, and a sampler on CKR."""
+    fine units on, a synchronous toggle-flop counter on its rising edges, and a sampler on CKR. CKV and
+    CKVB are gated by a latch that opens and closes only while CKV is low, so whole pulses pass."""
     level = vdd / 2
     fine_sum = " + ".join(f"v(f{k})" for k in range(64))
     lines = [
         f"bfine fine_units 0 v = ({fine_sum}) / {vdd:g}",
-        f"aosc fine_units d_ckv dco_stand_in",
+        "aosc fine_units d_ckv dco_stand_in",
         f".model dco_stand_in d_osc cntl_array=[0 64] freq_array=[{p.f_band:.9g} "
         f"{p.f_band + 64 * p.k_fine:.9g}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
-        "ackv_inv d_ckv d_ckvb inverter",
+        "ackv_inv d_ckv d_ckv_n inverter",
         ".model inverter d_inverter rise_delay=1e-12 fall_delay=1e-12",
         "ahigh d_high pullup",
         ".model pullup d_pullup",
-        f"ackr [ckr] [d_ckr] sampler_adc",
+
+        # window gate
+        window_source(spans),
+        "awindow [window] [d_window] window_adc",
+        ".model window_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12",
+        "aopen d_window d_ckv_n null null d_open d_open_n open_latch",
+        ".model open_latch d_dlatch data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        "agate [d_ckv d_open] d_ckv_gated gate",
+        ".model gate d_and rise_delay=1e-12 fall_delay=1e-12",
+        "agate_n d_ckv_gated d_ckvb_gated inverter",
+
+        # counter and its sampler
+        "ackr [ckr] [d_ckr] sampler_adc",
         f".model sampler_adc adc_bridge in_low={level:g} in_high={level:g} rise_delay=1e-12 fall_delay=1e-12",
         ".model toggle d_tff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12",
+        ".model carry d_and rise_delay=1e-12 fall_delay=1e-12",
         f".model sample d_dff clk_delay={COUNT_DELAY_PS * 1e-12:g} set_delay=1e-12 reset_delay=1e-12 "
         "rise_delay=1e-12 fall_delay=1e-12",
     ]
-    clock = "d_ckv"
+    # Every bit toggles on CKV itself, because CKR can land a few ps after a CKV edge and a ripple
+    # of eight 2 ps stages would still be running then.
     for k in range(8):
-        lines.append(f"atoggle{k} d_high {clock} null null d_count{k} d_count_n{k} toggle")
-        clock = f"d_count_n{k}"
+        enable = {0: "d_high", 1: "d_count0"}.get(k, f"d_carry{k}")
+        if k > 1:
+            lines.append(f"acarry{k} [" + " ".join(f"d_count{j}" for j in range(k)) + f"] d_carry{k} carry")
+        lines.append(f"atoggle{k} {enable} d_ckv null null d_count{k} d_count_n{k} toggle")
         lines.append(f"asample{k} d_count{k} d_ckr null null d_q{k} d_q_n{k} sample")
     lines += [
-        "aout [d_ckv d_ckvb " + " ".join(f"d_q{k}" for k in range(8)) + "]",
+        "aout [d_ckv_gated d_ckvb_gated " + " ".join(f"d_q{k}" for k in range(8)) + "]",
         "+ [ckv_drive ckvb_drive " + " ".join(f"q_drive{k}" for k in range(8)) + "] stand_in_dac",
         f".model stand_in_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={level:g} input_load=1e-15 "
         f"t_rise={CKV_EDGE:g} t_fall={CKV_EDGE:g}",
@@ -72,40 +123,66 @@ def stand_in_lines(p, vdd):
     return "\n".join(lines) + "\n"
 
 
+def stop_time():
+    return FIRST_REF + (LEAD_CYCLES + CYCLES + 0.6) * loop.T_REF
+
+
 def deck(p, vvp, cells_text):
     vdd = spice.corner()["vdd"]
-    stop = FIRST_REF + (RESET_CYCLES + CYCLES + 0.6) * loop.T_REF
-    saves = ["ref", "ckv", "ckr", "rst_n"] + [f"f{k}" for k in range(64)] + [f"c{k}" for k in range(7)] \
-        + [f"phi{k}" for k in range(16)]
+    stop = stop_time()
+    step = p.t_dco / POINTS_PER_CYCLE
+    spans = windows(FIRST_REF, LEAD_CYCLES + CYCLES + 1, stop)
+    saves = ["ref", "ckv", "ckr", "rst_n", "fine_units"] + [f"q{k}" for k in range(8)] \
+        + [f"phi{k}" for k in range(16)] + [f"dither{k}" for k in range(3)]
     return "\n".join([
         f"settle bench at {spice.corner()['name']}",
         spice.header(),
         cells_text,
         "vsupply vdd 0 {vdd}",
         loop.reference_lines(FIRST_REF),
-        loop.reset_lines(FIRST_REF + (RESET_CYCLES - 0.25) * loop.T_REF),
-        stand_in_lines(p, vdd),
+        loop.reset_lines(FIRST_REF + (LEAD_CYCLES - 0.25) * loop.T_REF),
+        stand_in_lines(p, vdd, spans),
         loop.logic_lines(vvp, vdd),
-        tdc.instance(name="xtdc", ref="ref", ckv="ckv", ckvb="ckvb", vdd="vdd", vss="0"),
+        tdc.instance(name="xtdc", ref="ref", ckv="ckv", ckvb="ckvb", vdd="vdd", vss="0",
+                     dither=[f"dither{k}" for k in range(3)]),
         "xretime ref ckv ckr vdd 0 retime",
         loop.data_loads(),
+
+        # latches start in a known state, so the operating point needs no gmin or source stepping
+        *tdc.initial_conditions("", "xtdc", vdd),
+        loop.retime_initial_conditions(vdd),
+
         ".options method=trap",
-        f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         ".save " + " ".join(f"v({n})" for n in saves),
         ".end",
     ])
 
 
-def analyse(waves, p):
+def analyse(waves, events, p):
     vdd = spice.corner()["vdd"]
+    level = vdd / 2
     t = waves["time"]
-    refs = loop.ref_edges(t, waves, vdd)
-    ckv = measure.crossings(t, waves["v(ckv)"], vdd / 2, "rise")
-    release = measure.crossings(t, waves["v(rst_n)"], vdd / 2, "rise")[0]
+    refs = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ref_falls = measure.crossings(t, waves["v(ref)"], level, "fall")
+    ckr = measure.crossings(t, waves["v(ckr)"], level, "rise")
+    release = measure.crossings(t, waves["v(rst_n)"], level, "rise")[0]
+    if "d_ckv" not in events:
+        raise measure.MeasurementError("no stand-in DCO edges")
+    ckv = loop.rising(events["d_ckv"])
     start = int(np.searchsorted(refs, release))
-    refs = refs[refs <= ckv[-1]]
-    errors_ui = measure.phase_error(refs, ckv, loop.FCW, start, STEP_UI)
-    return errors_ui
+    if refs.size < start + CYCLES + 1:
+        raise measure.MeasurementError(f"only {refs.size - start} reference edges after the reset")
+
+    # phase error at each REF edge from the stand-in's own edges
+    errors_ui = measure.phase_error(refs, ckv, loop.FCW, start, STEP_UI)[:CYCLES]
+
+    # count referral over the same cycles, read where the logic reads it
+    cycles = refs[start:start + CYCLES + 1]
+    reads = np.array([ref_falls[ref_falls > r][0] for r in cycles[:-1]])
+    counts = measure.sample_code(t, [waves[f"v(q{k})"] for k in range(8)], reads, level)
+    count_errors = measure.count_errors(cycles, ckr, ckv, counts)
+    return errors_ui, count_errors
 
 
 def cpu_seconds():
@@ -114,32 +191,30 @@ def cpu_seconds():
 
 
 def main():
-    corner = spice.corner()
     folder = spice.run_folder("settle")
-    cells_text = spice.cells("dco", "bias", "outbuf", "tdc", "retime")
+    cells_text = spice.cells(*BLOCKS)
     p = loop.measure_presets(folder, cells_text)
-    print(f"presets: coarse {p.coarse} fine {p.fine:.2f} kdco {p.k_fine / 1e3:.1f} kHz "
-          f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps")
+    print(loop.describe(p), flush=True)
 
-    vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, STEP_UI))
-    waves, stats = spice.run(folder, "settle", deck(p, vvp, cells_text), timeout=1800)
-    errors_ui = analyse(waves, p)
-    if errors_ui.size < CYCLES:
-        raise measure.MeasurementError(f"only {errors_ui.size} reference cycles after the step")
-    errors_ps = errors_ui[:CYCLES] * p.t_dco * 1e12
-    predicted_ps = loop.model_response(p, STEP_UI, CYCLES) * p.t_dco * 1e12
-    for k, (m, q) in enumerate(zip(errors_ps, predicted_ps)):
-        print(f"cycle {k:2d}: phase error {m:8.2f} ps, model {q:8.2f} ps")
+    vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, STEP_UI, tracking=False))
+    waves, events, stats = loop.run_with_events(folder, "settle", deck(p, vvp, cells_text), STAND_IN_NODES,
+                                                TIMEOUT_S)
+    errors_ui, count_errors = analyse(waves, events, p)
+    errors_ps = errors_ui * p.t_dco * 1e12
+    predicted_ps = loop.model_response(p, STEP_UI, CYCLES, tracking=False) * p.t_dco * 1e12
+    for k, (measured, model) in enumerate(zip(errors_ps, predicted_ps)):
+        print(f"cycle {k:2d}: phase error {measured:8.2f} ps, model {model:8.2f} ps")
 
-    devices = spice.count_mosfets(cells_text, "tdc") + spice.count_mosfets(cells_text, "retime")
     spice.report(phase_error_rms_ps=float(np.sqrt(np.mean(errors_ps[-LAST:] ** 2))),
                  model_rms_ps=float(np.sqrt(np.mean(predicted_ps[-LAST:] ** 2))),
-                 devices=devices, points=stats["points"], cpu_s=cpu_seconds())
+                 count_errors=count_errors,
+                 devices=sum(spice.count_mosfets(cells_text, block) for block in TRANSISTOR_BLOCKS),
+                 points=stats["points"], deck_cpu_s=stats["cpu_s"], cpu_s=cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"settle bench failed: {error}".replace("=", " "))
         sys.exit(1)

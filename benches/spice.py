@@ -118,19 +118,34 @@ def count_mosfets(netlist_text, top):
     return count(top.lower())
 
 
-def run(folder, name, deck, timeout=3600):
-    """Run one deck in batch mode. Returns (waveforms, stats); raises on any failure."""
+def run(folder, name, deck, timeout=3600, events=()):
+    """Run one deck in batch mode. Returns (waveforms, stats); raises on any failure.
+
+    With events, the named digital nodes are dumped to NAME.vcd as well (stats["vcd"]). ngspice runs
+    a deck twice when it has both a rawfile argument and a control section, so then the control
+    section writes the rawfile.
+    """
     folder = Path(folder)
     sp, log, raw = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.raw"
-    # ngspice prints its accepted time points only with acct
-    if not re.search(r"(?im)^\.options?\s.*\bacct\b", deck):
-        deck = re.sub(r"(?im)^\.end\s*$", ".options acct\n.end", deck, count=1)
+    vcd = folder / f"{name}.vcd"
+    command = ["ngspice", "-b", "-o", log.name, sp.name]
+    if events:
+        control = "\n".join([".control", "run", "rusage all", f"write {raw.name}",
+                              f"eprvcd {' '.join(events)} > {vcd.name}", ".endc", ".end"])
+        deck, found = re.subn(r"(?im)^\.end\s*$", lambda _: control, deck, count=1)
+        if not found:
+            raise SimulationError(f"{name}: deck has no .end line")
+    else:
+        command[2:2] = ["-r", raw.name]
+        # ngspice prints its accepted time points only with acct
+        if not re.search(r"(?im)^\.options?\s.*\bacct\b", deck):
+            deck = re.sub(r"(?im)^\.end\s*$", ".options acct\n.end", deck, count=1)
     sp.write_text(deck)
-    raw.unlink(missing_ok=True)
+    for path in (raw, vcd):
+        path.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        proc = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, sp.name],
-                              cwd=folder, timeout=timeout,
+        proc = subprocess.run(command, cwd=folder, timeout=timeout,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
@@ -140,9 +155,12 @@ def run(folder, name, deck, timeout=3600):
     m = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     stats["points"] = int(m.group(1)) if m else 0
     fatal = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix).*$", text)
-    if proc.returncode != 0 or fatal or not raw.exists():
-        why = fatal.group(0) if fatal else f"exit {proc.returncode}"
+    missing = not raw.exists() or (events and (not vcd.exists() or not m))
+    if proc.returncode != 0 or fatal or missing:
+        why = fatal.group(0) if fatal else f"exit {proc.returncode}, or no rawfile, events or statistics"
         raise SimulationError(f"{name}: {why} (see {log})")
+    if events:
+        stats["vcd"] = vcd
     return read_raw(raw), stats
 
 

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,25 +18,26 @@ PERIOD = 1.0 / (FCW * F_REF)
 CONVERSIONS = 32
 NORMALISED_EVERY = 8
 
-REF_RISE = 0.1e-9
+REF_RISE = 0.5e-9
 REF_HIGH = 0.5 / F_REF
 REF_EDGE = 40e-12
 REF_IMPEDANCE = 100
 READ_AFTER_FALL = 0.15e-9
-NORMALISATION_TIME = 1.0e-9
+READ_AFTER_RISE = 0.6e-9
 
-# bench-only stand-in for outbuf: a differential sine through its source impedance into cmos drivers
-DCO_AMPLITUDE = 0.5
+# bench-only stand-in for outbuf: a differential sine through its source impedance into cmos drivers,
+# present from DCO_LEAD before each REF rising edge for DCO_WINDOW
+DCO_AMPLITUDE = 0.6
 DCO_IMPEDANCE = 50
-DCO_LEAD = 0.2e-9
+DCO_LEAD = 0.45e-9
+DCO_WINDOW = 1.6e-9
 CKV_WIRE = "20f"
 
 # a kit sg13g2_dfrbp_1 d input (1.55 fF) and a short wire
 OUTPUT_LOAD = "2f"
 
-TAPS = 20
+TAPS = 13
 FINE = 8
-LINE_STAGES = 7
 LEVEL_LOW = 0.2
 LEVEL_HIGH = 0.8
 
@@ -44,64 +46,120 @@ RISE = [f"tr{k}" for k in range(FINE)]
 FALL = [f"tf{k}" for k in range(FINE)]
 NORM = [f"tn{k}" for k in range(FINE)]
 OUTPUTS = COARSE + RISE + FALL + NORM
+LINES = ["s1", "f1", "s2", "f2"]
+
+# the Vernier's line nodes at its arbiters, slow and fast, for the fine step
+SLOW_TAPS = [f"sa{2 * j + 2}" for j in range(FINE)]
+FAST_TAPS = [f"fa{2 * j + 2}" for j in range(FINE)]
 
 
 class MeasurementError(ValueError):
     pass
 
 
-def instance(name="xtdc", ref="ref", ckv="ckv", ckvb="ckvb", prefix="", vdd="vdd", vss="0"):
-    """Instance line of the tdc with its outputs named prefix + tc0 ... tn7."""
-    pins = " ".join(prefix + pin for pin in OUTPUTS)
-    return f"{name} {ref} {ckv} {ckvb} {pins} {vdd} {vss} tdc"
+def instance(name="xtdc", ref="ref", ckv="ckv", ckvb="ckvb", prefix="", vdd="vdd", vss="0",
+             dither=("0", "0", "0")):
+    """Instance lines of the tdc and its Vernier, outputs named prefix + tc0 ... tn7."""
+    lines = [f"{name}_{line}" for line in LINES]
+    coarse = " ".join(prefix + pin for pin in COARSE)
+    rise = " ".join(prefix + pin for pin in RISE)
+    fall = " ".join(prefix + pin for pin in FALL)
+    norm = " ".join(prefix + pin for pin in NORM)
+    return (f"{name} {ref} {ckv} {ckvb} {' '.join(dither)} {coarse} {' '.join(lines)} {rise} {norm} "
+            f"{vdd} {vss} tdc\n"
+            f"{name}_vernier {' '.join(lines)} {rise} {fall} {vdd} {vss} vernier")
 
 
-def dco_driver(phase_s, start, stop, vdd):
-    """Bench-only ckv/ckvb source: a sine of phase phase_s present from start to stop."""
-    window = f"u(time-{start:.6e})*u({stop:.6e}-time)"
-    wave = f"{DCO_AMPLITUDE}*sin(2*pi*{1 / PERIOD:.9e}*(time-{phase_s:.6e}))*{window}"
+def initial_conditions(prefix="", name="xtdc", vdd=None):
+    """.ic lines for the SUD register, whose latches have no state of their own at the operating point.
+
+    prefix is the path of the level that holds the instances (for example "xanalog."). The samplers
+    and the Vernier's arbiters settle to defined states with REF and both lines low, and the dynamic
+    nodes are precharged while REF is low, so they need none.
+    """
+    high = spice.corner()["vdd"] if vdd is None else vdd
+    return [f".ic v({prefix}{name}.mb{j})={high:g}" for j in range(FINE)]
+
+
+def window_edges(phase_s, start, stop):
+    """First and last minimum of the sine at phase phase_s that enclose start to stop."""
+    if stop <= start:
+        raise MeasurementError("a window must end after it starts")
+    first = phase_s - PERIOD / 4 + np.ceil((start - phase_s + PERIOD / 4) / PERIOD) * PERIOD
+    last = first + np.ceil((stop - first) / PERIOD) * PERIOD
+    return float(first), float(last)
+
+
+def dco_driver(phase_s, windows, vdd):
+    """Bench-only ckv/ckvb source, a sine of phase phase_s inside each (start, stop) window.
+
+    Each window opens and closes at a minimum of the positive side, so the drive holds ckv low
+    between windows without a step.
+    """
+    terms = []
+    for start, stop in windows:
+        first, last = window_edges(phase_s, start, stop)
+        terms.append(f"u(time-{first:.6e})*u({last:.6e}-time)")
+    window = "(" + "+".join(terms) + ")"
+    sine = f"sin(2*pi*{1 / PERIOD:.9e}*(time-{phase_s:.6e}))"
+    wave = f"{DCO_AMPLITUDE}*({sine}*{window}-(1-{window}))"
     return [f"bdcop dcop 0 v={vdd / 2} + {wave}",
             f"bdcon dcon 0 v={vdd / 2} - {wave}",
             f"rdcop dcop gdp {DCO_IMPEDANCE}",
             f"rdcon dcon gdn {DCO_IMPEDANCE}",
-            "xdrv1p gdn hdp vdd 0 tdc_inv wn=1u wp=2u",
-            "xdrv2p hdp jdp vdd 0 tdc_inv wn=3u wp=6u",
-            "xdrv3p jdp ckv vdd 0 tdc_inv wn=8u wp=16u",
-            "xdrv1n gdp hdn vdd 0 tdc_inv wn=1u wp=2u",
-            "xdrv2n hdn jdn vdd 0 tdc_inv wn=3u wp=6u",
-            "xdrv3n jdn ckvb vdd 0 tdc_inv wn=8u wp=16u",
+            # tapered by about 2.5 a stage, so the pulses keep their width at 4 GHz at ss
+            "xdrv1p gdn hdp vdd 0 tdc_inv wn=2u wp=4u",
+            "xdrv2p hdp jdp vdd 0 tdc_inv wn=5u wp=10u",
+            "xdrv3p jdp ckv vdd 0 tdc_inv wn=12u wp=24u",
+            "xdrv1n gdp hdn vdd 0 tdc_inv wn=2u wp=4u",
+            "xdrv2n hdn jdn vdd 0 tdc_inv wn=5u wp=10u",
+            "xdrv3n jdn ckvb vdd 0 tdc_inv wn=12u wp=24u",
             f"cckv ckv 0 {CKV_WIRE}",
             f"cckvb ckvb 0 {CKV_WIRE}"]
 
 
 def probes():
     """Internal nets whose delays give t_inv1 and the fine step."""
-    chain = [f"c{2 * k + 2}" for k in range(TAPS)]
-    lines = [f"{line}{i}" for line in "srf" for i in range(2 * LINE_STAGES + 2)]
-    return chain + lines
+    return ([f"xtdc.t{k}" for k in range(TAPS)]
+            + [f"xtdc_vernier.{n}" for n in SLOW_TAPS + FAST_TAPS])
 
 
-def deck(phase_s, normalise, steps_per_period):
-    vdd = spice.corner()["vdd"]
+def timing(normalise):
+    """REF edges of one conversion, the read times and the end of the run."""
     fall = REF_RISE + REF_HIGH
-    stop = fall + (NORMALISATION_TIME if normalise else READ_AFTER_FALL)
-    # the dco starts at a rising zero crossing so the stimulus has no step
-    start = phase_s + np.ceil((REF_RISE - DCO_LEAD - phase_s) / PERIOD) * PERIOD
+    read = fall + READ_AFTER_FALL * 0.9
+    if not normalise:
+        return dict(fall=fall, next_rise=None, read=read, stop=fall + READ_AFTER_FALL)
+    next_rise = fall + REF_HIGH
+    return dict(fall=fall, next_rise=next_rise, read=read, stop=next_rise + READ_AFTER_RISE)
+
+
+def deck(phase_s, normalise, steps_per_period, cells_text):
+    vdd = spice.corner()["vdd"]
+    when = timing(normalise)
+    fall = when["fall"]
+    ref = f"0 0 {REF_RISE:.6e} 0 {REF_RISE + REF_EDGE:.6e} {vdd} {fall:.6e} {vdd} {fall + REF_EDGE:.6e} 0"
+    windows = [(REF_RISE - DCO_LEAD, REF_RISE + DCO_WINDOW)]
+    if normalise:
+        rise = when["next_rise"]
+        ref += f" {rise:.6e} 0 {rise + REF_EDGE:.6e} {vdd}"
+        windows.append((rise - DCO_LEAD, rise + DCO_WINDOW))
     step = PERIOD / steps_per_period
-    saves = " ".join([f"v({n})" for n in ["ref", "ckv", "ckvb"] + OUTPUTS]
-                     + [f"v(xtdc.{n})" for n in probes()])
-    lines = ["tdc conversion", spice.header(), spice.cells("tdc"),
+    saves = " ".join([f"v({n})" for n in ["ref", "ckv", "ckvb"] + OUTPUTS + [f"xtdc_{x}" for x in LINES]]
+                     + [f"v({n})" for n in probes()])
+    lines = ["tdc conversion", spice.header(), cells_text,
              "vsup vdd 0 {vdd}",
-             f"vref refs 0 pwl(0 0 {REF_RISE:.6e} 0 {REF_RISE + REF_EDGE:.6e} {vdd} "
-             f"{fall:.6e} {vdd} {fall + REF_EDGE:.6e} 0)",
+             f"vref refs 0 pwl({ref})",
              f"rref refs ref {REF_IMPEDANCE}",
              "cref ref 0 10f",
-             *dco_driver(phase_s, start, stop, vdd),
+             *dco_driver(phase_s, windows, vdd),
              instance(),
              *[f"cl{n} {n} 0 {OUTPUT_LOAD}" for n in OUTPUTS],
+             *initial_conditions(vdd=vdd),
+             *[f".ic v({n})=0" for n in COARSE],
              f".save time {saves}",
              ".options method=trap acct",
-             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+             f".tran {step:.4e} {when['stop']:.6e} 0 {step:.4e}",
              ".end", ""]
     return "\n".join(lines)
 
@@ -131,15 +189,10 @@ def binary(code, width):
 
 
 def decode_coarse(tc):
-    """Coarse delays from REF to the first rising and falling CKV edge after tap 0 (k + 1 for tap k).
-
-    Single bubbles are removed by a majority of three neighbours, as the logic does.
-    """
+    """Delta_r and Delta_f: the first tap k >= 1 after a rising and after a falling CKV edge."""
     tc = binary(tc, TAPS)
-    padded = [tc[0]] + tc + [tc[-1]]
-    smooth = [int(padded[k] + padded[k + 1] + padded[k + 2] >= 2) for k in range(TAPS)]
-    rise = next((k + 1 for k in range(1, TAPS) if not smooth[k - 1] and smooth[k]), None)
-    fall = next((k + 1 for k in range(1, TAPS) if smooth[k - 1] and not smooth[k]), None)
+    rise = next((k for k in range(1, TAPS) if not tc[k - 1] and tc[k]), None)
+    fall = next((k for k in range(1, TAPS) if tc[k - 1] and not tc[k]), None)
     if rise is None or fall is None:
         raise MeasurementError(f"no rising or falling edge in {''.join(map(str, tc))}")
     return rise, fall
@@ -159,8 +212,8 @@ def is_thermometer(code):
 def code_density_kres(sud, residues):
     """K_res from the code density of array 1's residue codes, checked against every SUD reading.
 
-    Full codes are those between the lowest and the highest code hit. The SUD reading comes from a
-    replica tap, so it may sit up to half a step above or 1.5 steps below the density, as in the logic.
+    Full codes are those between the lowest and the highest code hit. The SUD reading may sit up to
+    half a step above or 1.5 steps below the density, as in the logic.
     """
     residues = np.asarray(residues, int)
     if residues.size < 16:
@@ -213,58 +266,36 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def track(t, waveforms, names, start):
-    """Times at which an edge launched at start crosses each net in turn."""
-    times = [start]
-    for name in names[1:]:
-        key = f"v(xtdc.{name})"
-        if key not in waveforms:
-            raise MeasurementError(f"no waveform for {name}")
-        crossing = measure.crossings(t, waveforms[key], spice.corner()["vdd"] / 2, "both")
-        crossing = crossing[crossing > times[-1]]
-        if crossing.size == 0:
-            raise MeasurementError(f"edge lost at {name}")
-        times.append(float(crossing[0]))
-    return np.asarray(times)
+def first_crossing(waveforms, name, edge, after, before):
+    key = f"v({name})"
+    if key not in waveforms:
+        raise MeasurementError(f"no waveform for {name}")
+    c = measure.crossings(waveforms["time"], waveforms[key], spice.corner()["vdd"] / 2, edge)
+    c = c[(c > after) & (c < before)]
+    if c.size == 0:
+        raise MeasurementError(f"no {edge} edge on {name}")
+    return float(c[0])
 
 
-def delays(waveforms):
-    """t_inv1 and the fine steps of both arrays from the transient's own delays, in seconds."""
-    t = waveforms["time"]
-    half = spice.corner()["vdd"] / 2
+def delays(waveforms, codes):
+    """Tap spacing, fine step, latest sampler clock to q and latest arbiter decision, in seconds.
+
+    The fine step is the slow line's delay between arbiters less the fast line's, over array 1.
+    """
     fall = REF_RISE + REF_HIGH
-
-    def edges(name, edge):
-        key = f"v(xtdc.{name})"
-        if key not in waveforms:
-            raise MeasurementError(f"no waveform for {name}")
-        c = measure.crossings(t, waveforms[key], half, edge)
-        return c[c < fall]
-
-    taps = [edges(f"c{2 * k + 2}", "rise") for k in range(TAPS)]
-    if any(x.size == 0 for x in taps):
-        raise MeasurementError("a tap did not rise")
-    taps = np.array([x[-1] for x in taps])
+    ref = first_crossing(waveforms, "ref", "rise", 0.0, fall)
+    taps = np.array([first_crossing(waveforms, f"xtdc.t{k}", "rise", ref, fall) for k in range(TAPS)])
     t_inv1 = float(np.mean(np.diff(taps)))
-
-    n = 2 * LINE_STAGES + 1
-    slow = [f"s{i}" for i in range(n)]
-    steps = []
-    for fast, edge in (("r", "rise"), ("f", "fall")):
-        launch = edges(f"{fast}0", "fall")
-        if launch.size == 0:
-            raise MeasurementError(f"no edge on line {fast}")
-        launch = launch[-1]
-        candidates = edges("s0", edge)
-        if candidates.size == 0:
-            raise MeasurementError("no ckv edge on the slow line")
-        near = candidates[np.argmin(np.abs(candidates - launch))]
-        fast_times = track(t, waveforms, [f"{fast}{i}" for i in range(n)], launch)
-        slow_times = track(t, waveforms, slow, near)
-        per_slow = (slow_times[-1] - slow_times[1]) / LINE_STAGES
-        per_fast = (fast_times[-1] - fast_times[1]) / LINE_STAGES
-        steps.append(per_slow - per_fast)
-    return t_inv1, steps[0], steps[1]
+    slow = np.array([first_crossing(waveforms, f"xtdc_vernier.{n}", "rise", ref, fall) for n in SLOW_TAPS])
+    fast = np.array([first_crossing(waveforms, f"xtdc_vernier.{n}", "rise", ref, fall) for n in FAST_TAPS])
+    step = float(np.mean(np.diff(slow) - np.diff(fast)))
+    to_q = [first_crossing(waveforms, f"tc{k}", "rise", taps[k], fall) - taps[k]
+            for k in range(TAPS) if codes["tc"][k]]
+    decided = [first_crossing(waveforms, name, "rise", ref, fall)
+               for key, names in (("tr", RISE), ("tf", FALL))
+               for name, bit in zip(names, codes[key]) if bit]
+    return dict(t_inv1=t_inv1, step=step, clock_to_q=max(to_q) if to_q else np.nan,
+                decision=(max(decided) - ref) if decided else np.nan)
 
 
 def true_offsets(phase_s):
@@ -273,22 +304,27 @@ def true_offsets(phase_s):
     return (phase_s - ref) % PERIOD, (phase_s + PERIOD / 2 - ref) % PERIOD
 
 
-def convert(phase_s, normalise, steps_per_period, folder):
+def convert(phase_s, normalise, steps_per_period, folder, cells_text):
     """One conversion in its own run folder: codes (None with the reason if a code is unreadable),
     delays and the run statistics."""
-    waveforms, stats = spice.run(folder, "conversion", deck(phase_s, normalise, steps_per_period))
+    waveforms, stats = spice.run(folder, "conversion", deck(phase_s, normalise, steps_per_period, cells_text))
     vdd = spice.corner()["vdd"]
-    read = REF_RISE + REF_HIGH + READ_AFTER_FALL * 0.9
-    timing = delays(waveforms)
+    when = timing(normalise)
     try:
-        codes = dict(tc=bits(waveforms, COARSE, read, vdd),
-                     tr=bits(waveforms, RISE, read, vdd),
-                     tf=bits(waveforms, FALL, read, vdd))
+        codes = dict(tc=bits(waveforms, COARSE, when["read"], vdd),
+                     tr=bits(waveforms, RISE, when["read"], vdd),
+                     tf=bits(waveforms, FALL, when["read"], vdd))
         if normalise:
-            codes["tn"] = bits(waveforms, NORM, waveforms["time"][-1], vdd)
-    except MeasurementError as exc:
-        return None, str(exc), timing, stats
-    return codes, "", timing, stats
+            # array 1's SUD reading just before the next conversion, and the register after it began
+            sud = bits(waveforms, RISE, when["next_rise"], vdd)
+            codes["tn"] = bits(waveforms, NORM, when["stop"], vdd)
+            if codes["tn"] != sud:
+                raise MeasurementError(f"tn {''.join(map(str, codes['tn']))} does not hold the SUD "
+                                       f"reading {''.join(map(str, sud))}")
+        timing_ = delays(waveforms, codes)
+    except (MeasurementError, measure.MeasurementError) as exc:
+        return None, str(exc), None, stats
+    return codes, "", timing_, stats
 
 
 def evaluate(conversions, phases):
@@ -319,22 +355,32 @@ def evaluate(conversions, phases):
 
 def measure_kres(folder):
     """(k_true, fine step in ps, T -> T in fine steps) from one short conversion at this corner."""
-    _, _, (t_inv1, step_r, step_f), _ = convert(0.0, False, 50, Path(folder))
-    if step_r <= 0:
+    codes, why, times, _ = convert(0.0, False, 50, Path(folder), spice.cells("tdc", "vernier"))
+    if codes is None:
+        raise MeasurementError(f"conversion unreadable, {why}")
+    if times["step"] <= 0:
         raise MeasurementError("fine step is not positive")
-    return t_inv1 / step_r, step_r * 1e12, lambda period: period / step_r
+    step = times["step"]
+    return times["t_inv1"] / step, step * 1e12, lambda period: period / step
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", type=int, default=50, help="time points per DCO period at most")
+    parser.add_argument("--jobs", type=int, default=1, help="conversions run side by side")
     args = parser.parse_args()
+    cells_text = spice.cells("tdc", "vernier")
     phases = [PERIOD * i / CONVERSIONS for i in range(CONVERSIONS)]
-    conversions, timing, cpu, points, unreadable = [], [], 0.0, 0, 0
-    for i, phase in enumerate(phases):
+
+    def run(i):
         folder = spice.run_folder(f"tdc/step{args.step}/c{i:02d}")
-        codes, why, times, stats = convert(phase, i % NORMALISED_EVERY == 0, args.step, folder)
-        timing.append(times)
+        return convert(phases[i], i % NORMALISED_EVERY == 0, args.step, folder, cells_text)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(run, range(CONVERSIONS)))
+
+    conversions, readable, timing_, cpu, points, unreadable = [], [], [], 0.0, 0, 0
+    for i, (codes, why, times, stats) in enumerate(results):
         cpu += stats["cpu_s"]
         points += stats["points"]
         if codes is None:
@@ -342,30 +388,35 @@ def main():
             print(f"conversion {i:2d}: unreadable, {why}".replace("=", ":"), flush=True)
             continue
         conversions.append(codes)
+        readable.append(phases[i])
+        timing_.append(times)
         text = " ".join("".join(map(str, codes[key])) for key in ("tc", "tr", "tf", "tn") if key in codes)
         print(f"conversion {i:2d}: {text}", flush=True)
-    timing = np.array(timing)
-    t_inv1 = float(np.mean(timing[:, 0]))
-    step_r = float(np.mean(timing[:, 1]))
-    step_f = float(np.mean(timing[:, 2]))
+    if not timing_:
+        raise MeasurementError("no conversion could be read")
+    t_inv1 = float(np.mean([x["t_inv1"] for x in timing_]))
+    step = float(np.mean([x["step"] for x in timing_]))
     bubbles = sum(not is_thermometer(c[key]) for c in conversions for key in ("tr", "tf", "tn") if key in c)
-    spice.report(fine_step_ps=max(step_r, step_f) * 1e12,
-                 fine_step_rise_ps=step_r * 1e12,
-                 fine_step_fall_ps=step_f * 1e12,
+    spice.report(fine_step_ps=step * 1e12,
                  coarse_step_ps=t_inv1 * 1e12,
-                 k_true=t_inv1 / step_r,
+                 k_true=t_inv1 / step,
+                 clock_to_q_ps=float(np.nanmax([x["clock_to_q"] for x in timing_])) * 1e12,
+                 decision_ns=float(np.nanmax([x["decision"] for x in timing_])) * 1e9,
                  residue_bubbles=bubbles,
-                 devices=spice.count_mosfets(spice.cells("tdc"), "tdc"),
+                 devices=spice.count_mosfets(cells_text, "tdc") + spice.count_mosfets(cells_text, "vernier"),
                  unreadable_conversions=unreadable,
                  points=points,
                  cpu_s=cpu)
     if unreadable:
-        raise MeasurementError(f"{unreadable} conversions left an output between the logic levels")
-    result = evaluate(conversions, phases)
+        raise MeasurementError(f"{unreadable} conversions could not be read")
+    result = evaluate(conversions, readable)
+    res_r, res_f = result["residues"]
     spice.report(kres=result["kres"],
                  sud_code=result["sud"],
+                 residue_min=min(res_r + res_f),
+                 residue_max=max(res_r + res_f),
                  period_steps=result["t_fine"],
-                 error_steps=worst(result["errors"]) / step_r)
+                 error_steps=worst(result["errors"]) / step)
 
 
 if __name__ == "__main__":

@@ -86,14 +86,168 @@ test belongs to a later part of the design names it and stands on the pending li
      - 21 reference cycles of the settle deck leave 23 ps rms over the last 16 after a 0.25 UI step.
      - serious
      - The settle bench runs at least 40 reference cycles with XSPICE digital DCO and counter.
-     - Loop logic testbench case fcw_30p75 in pytest (acquisition into tracking with COUNT made at the second CKV falling edge, behavioural blocks), run and passing. ``loop.count_errors`` on transistors stands on the pending list.0
+     - ``settle.phase_error_rms_ps`` at every corner, printed beside the model's prediction for the
+       same step (settle bench, 48 cycles, rms over the last 16).
    * - DR-11
      - The counter needs 162 devices at the 9-transistor flip-flop minimum, and a TDC of kit flip-flops
        about 1,150, past their caps.
      - serious
      - Caps of DCO 250, TDC 750, counter 200, retime 30, bias 30 and outbuf 60; sense-amplifier samplers,
-       only array #1's residue registered, TSPC flip-flops throughout the counter.
-     - Loop logic testbench case fcw_30p75 in pytest (acquisition into tracking with COUNT made at the second CKV falling edge, behavioural blocks), run and passing. ``loop.count_errors`` on transistors stands on the pending list.1
+       only array #1's residue registered, TSPC flip-flops throughout the counter. The caps were
+       revised by DR-28.
+     - The MOSFET count of each flattened block, printed as ``devices`` by every bench from the
+       netlist it simulates.
+
+Review of the first loop
+------------------------
+
+The first loop was read again once its blocks, logic, model and benches had landed, with the tdc
+bench rerun at tt and ff, the dco bench at ss, the settle deck at ff and small cell runs at tt, ss and
+ff. The findings below were fixed in the plan before more design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The TDC does not convert. Sense-amplifier samplers with no latch keep following the gated CKV,
+       the slow Vernier line carries a 4 GHz clock whose pulses die within four stages, start and stop
+       come from different gate families, and SUD1 and SUD2 are one inverter apart instead of one tap.
+     - serious
+     - Two leaf cells, ``tdc`` and ``vernier``. REF enters as a step, a window ends at a late tap, the
+       pseudo-differential chain has one tap a stage, the samplers are edge-triggered and hold until
+       the next REF edge, and start and stop each reach the Vernier as one edge a conversion. SUD1 and
+       SUD2 come from two replica chain stages one tap apart.
+     - ``tdc.fine_step_ps`` and ``tdc.error_steps`` at every corner and in the mismatch run; the
+       vernier bench on the block alone (``make vernier``); the tap spacing and decision times that
+       the tdc bench prints.
+   * - DR-13
+     - The closed-loop presets read both fine ends in one run 1.5 ns after a code step, which disturbs
+       the bank for about 34 ns, and at another time step. At ff the loop deck started about 2 MHz
+       high with 1.33 times the loop gain.
+     - serious
+     - One run for each code, as the dco bench measures, at the closed-loop deck's own maximum step,
+       and the model starts from the deck's own frequency read in the lead-in.
+     - ``loop.step_error_pct``, and a test that the presets' fine gain agrees with the dco bench's
+       within 2 % at the same step.
+   * - DR-14
+     - The loop deck needs 82 to 86 minutes against its time-out, the settle deck about 58 minutes
+       against 30, and every operating point of the first-cut latches falls back to source stepping.
+     - serious
+     - The loop bench runs one lead-in and ten measured cycles at 100 points a DCO cycle, the settle
+       stand-in drives CKV into the transistor blocks only in windows around the REF edges, and
+       latches and tanks get initial conditions.
+     - The ``devices``, ``points`` and ``cpu_s`` that every bench prints, the recorded loop deck at 200
+       points a cycle (``make loop-t200``), and CI's own run time.
+   * - DR-15
+     - Both closed-loop benches ran the logic in tracking, so COUNT, the retiming and the aperture never
+       acted on transistors, and a missing CKR edge merged two cycles without a count error.
+     - serious
+     - The settle bench runs in acquisition, and a reference cycle counts as an error unless it holds
+       exactly one CKR edge and the right COUNT increment.
+     - ``settle.phase_error_rms_ps`` and ``settle.count_errors``; ``loop.count_errors``; a test whose
+       waveform drops one CKR edge.
+   * - DR-16
+     - The longest path of the loop logic runs from K_res through the aperture compare and the PI
+       multiply to the code, and the first estimate missed the slow corner by about 7 ns.
+     - serious
+     - Slowly varying products are registered in earlier cycles, which keeps exactly two cycles of
+       latency.
+     - ``flow.setup_slack_ns``, pending with the flow, and a test of the code's latency.
+   * - DR-17
+     - Doubling alpha, rho or the whole loop gain in the logic still passed every test.
+     - moderate
+     - A logic test kicks the phase error and checks the code step and the integral step that follows.
+     - Not built yet; on the pending list.
+   * - DR-18
+     - The aperture and the K_res count window were typed for 22 ps taps. With 43 ps taps the loop
+       slips a whole UI at FCW 30.001 and K_res reads 1.5 % low.
+     - serious
+     - The aperture is two coarse taps computed in the logic, the count window follows T_fine/K_res,
+       and T_fine is updated only from landings spread over at least eight phases.
+     - Logic testbench cases at 40 and 56 ps taps and the spread rule for T_fine, run in pytest. The
+       aperture computed from K_res in the logic is not built yet and is on the pending list.
+   * - DR-19
+     - Near FCW integers the TDC quantisation error is a slow sawtooth inside the loop bandwidth,
+       2.5 ps rms at tt and 3.6 ps at ss.
+     - serious
+     - DITHER[2:0] on REF ahead of the chain, with each bit's delay learnt in the logic and subtracted,
+       and FCW 30.0000 and 30.0001 among the jitter cases.
+     - The tdc has its DITHER inputs; the dither source, its learning and the jitter cases are not
+       built yet and are on the pending list.
+   * - DR-20
+     - The DCO's drift from -40 to 105 C in lock outruns the fine bank, and a coarse step kicks the
+       phase by up to 0.37 UI.
+     - serious
+     - The coarse steps next to the chosen band are measured at start-up, and in tracking the coarse
+       code moves by one with the integrator corrected by that step's measured gain.
+     - Not built yet; on the pending list.
+   * - DR-21
+     - The SUD reading could be sampled after it cleared, and the code density assumed a sweep that a
+       DCO near a multiple of f_REF does not make.
+     - serious
+     - The tdc registers the SUD reading and holds it through the REF rising edge, and the sequencer
+       steps the fine code during the count and checks that the taps are hit evenly.
+     - The tdc bench's SUD readings after the next REF rising edge; the sequencer's cases are not
+       built yet and are on the pending list.
+   * - DR-22
+     - At ss, code 0, the core barely starts with the coil's series resistance 20 % high and stops at
+       30 %.
+     - serious
+     - A small-signal loop gain of at least 2 at ss, code 0, with 30 % more coil resistance, as a row
+       of the project's own configuration.
+     - Not built yet; on the pending list.
+   * - DR-23
+     - At the slow corner's top of range CKR crosses mid-rail three times and the counter miscounts at
+       4.32 GHz.
+     - serious
+     - A static last stage in the retiming flop, full-cycle paths in the counter, and the counter bench
+       at each corner's highest frequency with a swept REF phase.
+     - Not built yet; on the pending list.
+   * - DR-24
+     - The dco bench read duty and band frequencies during start-up and loaded CKV with 50 fF.
+     - moderate
+     - Measure after 20 ns, CLKP and CLKN duty within 0.5 % of each other, CKV loaded by the real
+       input stages.
+     - Not built yet; on the pending list.
+   * - DR-25
+     - The fine bus settles through 110 kOhm in about 31 ns, a pole near 5 MHz in a 2 MHz loop, and
+       forward-biases off varactors at ss.
+     - serious
+     - About 10 kOhm of kit resistor, the bus biased at 0.15 to 0.2 V, and a smaller series MIM.
+     - Not built yet; on the pending list.
+   * - DR-26
+     - The next conversion reaches array #1 about 0.26 ns after REF rises at ff, overwriting the SUD
+       reading the logic samples on that edge.
+     - serious
+     - SUD fires at least 1 ns after REF falls, and an 8-bit static register in the tdc holds the
+       reading through the next REF rising edge.
+     - The tdc bench's SUD readings; the flow's hold slack on TDC_N and a logic case are pending with
+       the flow and the logic bench.
+   * - DR-27
+     - With thresholds at fine codes 16 and 48 a coarse step larger than half the fine range toggles
+       the coarse code at the reference rate.
+     - serious
+     - The coarse code moves only past half the largest measured step plus the proportional swing,
+       band search ends nearest the target, and the coarse code is retimed beside the bank.
+     - Not built yet; on the pending list.
+   * - DR-28
+     - The loop bench sits at its time-out, and sixteen static arbiters do not fit a 280-device
+       Vernier.
+     - serious
+     - Caps of tdc 520 and Vernier 320, 1,410 for the deck, the loop bench budgeted at 55 minutes
+       with ``minutes = 90``.
+     - The ``devices`` and ``cpu_s`` every bench prints, and CI's run time.
+   * - DR-29
+     - A 3-bit LFSR never gives code 0, and a plain mean learns its bit delays wrongly.
+     - moderate
+     - Three taps of a long LFSR, with each bit's delay learnt by correlation.
+     - Not built yet; on the pending list.
 
 Second review
 -------------

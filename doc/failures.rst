@@ -96,6 +96,60 @@ The fast line's precharge pulse before SUD2 was about 35 ps, so the arbiters nev
 normalisation copied the residue. A long first stage in the SUD replica gives about 140 ps. The SUD
 pair is still one inverter apart, not one tap, so the reading is about half of K_res.
 
+TDC, second cut
+---------------
+
+The second TDC is two leaf cells, the coarse part (``tdc``) and the Vernier pair with its arbiters
+(``vernier``). The failures below were met at tt in the tdc and vernier benches.
+
+The window reached the gated data after tap 0 had sampled, so taps 0 to 4 read CKV high. The window
+is now a NAND of REF and the last stage, and a weak, loaded input stage delays tap 0.
+
+A TSPC sampler's internal node settled at 0.5 to 0.7 V after a marginal sample, because the output
+stage's threshold kept its keeper off. The output pull-down is stronger and a keeper holds the node.
+
+A stop taken from the seen node plus a delay moved by up to 200 ps on marginal samples. Stops now come
+from their own stacks five or six taps after the edge, once the samplers have settled.
+
+The start replica lost the first CKV pulse when a stage took about 51 ps against a 125 ps pulse. Each
+replica stage is kept at or below about 47 ps.
+
+The seen node fired about 140 ps after its tap, after the replica's true edge. Its stacks are gated by
+tap k + 3 and the replica is about 450 to 500 ps long.
+
+The SUD register was open only about 0.3 ns before REF rose, and its NMOS pass device lifted the output
+to 0.45 to 0.65 V. It is now open from the SUD launch until REF rises, with a low-threshold inverter.
+
+Two devices of the same name ran without an error and the window gate was silently lost. It was
+renamed.
+
+The window gate loaded the tap-13 stage and split the tap spacing into 57 and 36 ps. It moved to the
+last stage.
+
+Still open at tt: the fast lines' inputs load their drivers 2.6 times more than the slow lines', so
+the stop reaches the Vernier about 50 ps late and the falling-edge codes and the SUD reading saturate
+at 0 or 8. The replica delay depends on the previous pulse by about 20 ps and the line drivers on the
+stop node's slope by about 13 ps. The tap is 49 ps at tt, not 40. At ss the conversion fails in the
+bench's CKV stand-in (about 35 % duty), and at ff the rising transition can land past the last stack.
+
+Vernier pair
+------------
+
+With 0.7u/1.4u slow and 1u/2u fast stages the step was 3.2 ps instead of 8.7, because each stage drives
+its own size and only the arbiter load on every second node tells the lines apart. The fast line is
+1.8u/3.6u with 0.8u NAND latches, for 8.85, 12.44 and 5.99 ps at tt, ss and ff.
+
+Gmin stepping hit a singular matrix at ss. Every latch node gets an initial condition at vdd.
+
+Near its threshold the NAND latch resolves in 280 to 470 ps at ss. The bench reads 300 ps after the
+last line edge, and the output inverter is skewed so it stays low until the latch decides.
+
+The arbiters decide at 1 to 2 ps of slow lead, not at zero, because the slow line's edges are slower.
+The bench takes that shared threshold from the codes, which leaves the step unchanged.
+
+A line runs up to about 2 ps a stage faster at ss past arbiters it has already lost, so a step read at
+one offset is wrong. Each flip is read from the runs next to it.
+
 Logic
 -----
 
@@ -113,6 +167,18 @@ now a preset in fine steps, set by the benches from the fine step and a 45 ps wi
 A phase error built by concatenating a signed fraction with its whole part came out 1 UI off when the
 fraction was negative. It is now the plain modular sum.
 
+With 56 ps taps T_fine drifted by 1.4 % in lock at FCW 30.75, because four landing phases fed its
+update, and the loop slipped 0.069 UI. T_fine is now updated only from windows whose landings cover at
+least 8 of 16 phase bins.
+
+With taps counted from tap 0, a falling edge between REF and tap 0 was read a period late and the logic
+misjudged the CKV level at REF. The aperture window now reaches below T_fine by the lead of REF over
+tap 0 (``REF_LEAD``, one tap by default).
+
+The quantised model settled 0.41 to 0.51 of a fine step early after a phase step, because every
+residue was read at the start of its code. The logic and the model now read a code at its middle,
+t = K_res*Delta - delta - 1/2, and the settled error is within 0.1 step.
+
 Benches and tools
 -----------------
 
@@ -122,3 +188,20 @@ zero points. The run helper adds the option to every deck.
 A deck with a 1 ps print step ran at a 1 ps maximum step, because ngspice takes the smaller of the
 print step and a fiftieth of the run as its limit. The settle and loop decks give their maximum step
 explicitly.
+
+The settle deck ran twice when a ``.control`` section called ``run`` while ngspice was also given a
+rawfile with ``-r``, and the second d_cosim saw no ports. The control section writes the rawfile and
+ngspice runs without ``-r``.
+
+No cheap way was found to limit the time step inside the settle bench's CKV windows alone. PWL
+breakpoints cut the step to a tenth after each one (4.6 times the points), XSPICE breakpoints drop the
+order to backward Euler each time (2.3 times), and a sine does not bound the step. The deck runs at one
+maximum step of T/50, which costs about 640 points a reference cycle between windows.
+
+The settle stand-in's ripple counter was caught mid-carry, because CKR lands about 10 ps after a CKV
+rising edge at tt and each XSPICE stage takes at least 1 ps. COUNT read 128 for 160. Every bit now
+toggles on CKV with AND-gate carries.
+
+In the loop deck the logic's outputs are 0 at the operating point, so the coarse switch gates charged
+through the 2 kOhm code source for about 20 ns and the operating point fell back to source stepping.
+The code pins get initial conditions at the preset codes.

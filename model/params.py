@@ -28,8 +28,9 @@ class Params:
     # tdc
     fine_step_s: float = 6e-12
     coarse_delay_s: float = 22e-12
-    coarse_taps: int = 20
+    coarse_taps: int = 13
     vernier_stages: int = 8
+    residue_offset: float = 1.0
     kres_resolution: float = 1 / 16
     kres_error: float = 0.0
     duty: float = 0.5
@@ -71,11 +72,15 @@ class Params:
             raise ModelError(f"duty {self.duty} must lie between 0 and 1")
         if self.fine_step_s >= self.coarse_delay_s:
             raise ModelError("the fine step must be shorter than the coarse delay")
+        if not 0 <= self.residue_offset < self.vernier_stages:
+            raise ModelError(f"residue_offset {self.residue_offset} lies outside the Vernier array")
         # the last arbiter stays set past its own delay, so residues up to one step beyond
         # the stages still read right
-        if (self.vernier_stages + 1) * self.fine_step_s < self.coarse_delay_s:
+        span = self.vernier_stages + 1 - self.residue_offset
+        if span * self.fine_step_s < self.coarse_delay_s:
             raise ModelError(f"{self.vernier_stages} Vernier stages of "
-                             f"{self.fine_step_s * 1e12:.3g} ps do not span a coarse delay "
+                             f"{self.fine_step_s * 1e12:.3g} ps with an offset of "
+                             f"{self.residue_offset:g} steps do not span a coarse delay "
                              f"of {self.coarse_delay_s * 1e12:.3g} ps")
 
     def replace(self, **changes):

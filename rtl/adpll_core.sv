@@ -9,11 +9,13 @@ module adpll_core #(
     parameter logic [15:0]        KDCO_NORM = 16'd10947,
     parameter logic signed [24:0] START_OFFSET = 25'sd0,
     parameter logic [15:0]        APERTURE = 16'd1880,
+    // how far REF lies before tap 0 on the TDC's scale, in fine steps, by default one tap
+    parameter logic [15:0]        REF_LEAD = KRES,
     parameter bit                 MODE = 1'b0
 ) (
     input  logic               ref_clk,
     input  logic               rst_n,
-    input  logic [19:0]        tc,
+    input  logic [12:0]        tc,
     input  logic [7:0]         tr,
     input  logic [7:0]         tf,
     input  logic [7:0]         tn,
@@ -33,17 +35,20 @@ module adpll_core #(
     output logic               kres_range,
     output logic               kres_drift,
     output logic               tdc_miss,
-    output logic               aperture
+    output logic               aperture,
+    output logic [2:0]         dither
 );
 
     localparam int TIME_WIDTH = 17;
+    localparam int TAPS = 13;
+    localparam int TAP_WIDTH = $clog2(TAPS);
 
     logic tracking, open_loop;
     assign tracking  = MODE || track;
     assign open_loop = hold || kres_busy;
 
     // TDC codes and COUNT have settled by the falling edge of REF
-    logic [19:0] tc_held;
+    logic [TAPS-1:0] tc_held;
     logic [7:0]  tr_held, tf_held, count_held;
     logic        codes_valid;
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -75,24 +80,27 @@ module adpll_core #(
         end
     end
 
-    logic [TIME_WIDTH-1:0] t_rise, t_fall;
-    logic [4:0]            tap_rise, tap_fall;
-    logic [3:0]            residue_rise, residue_fall;
-    logic                  rise_first;
-    logic                  sample_valid;
-    logic [20:0]           fine_weight;
-    logic [23:0]           coarse_weight;
-    logic signed [16:0]    phi_detected;
-    logic                  phi_detected_valid;
+    logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
+    logic [TAP_WIDTH-1:0]         tap_rise, tap_fall;
+    logic [3:0]                   residue_rise, residue_fall;
+    logic                         rise_first;
+    logic                         sample_valid;
+    logic [20:0]                  fine_weight;
+    logic [23:0]                  coarse_weight;
+    logic signed [16:0]           phi_detected;
+    logic                         phi_detected_valid;
 
-    adpll_tdc #(.TIME_WIDTH(TIME_WIDTH)) tdc (
+    // no dither until its delays are learnt
+    assign dither = 3'b000;
+
+    adpll_tdc #(.TAPS(TAPS), .TIME_WIDTH(TIME_WIDTH)) tdc (
         .clk(ref_clk), .rst_n(rst_n), .codes_valid(codes_valid),
         .tc(tc_held), .tr(tr_held), .tf(tf_held), .kres(kres),
         .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
         .rise_first(rise_first), .t_rise(t_rise), .t_fall(t_fall), .valid(sample_valid), .miss(tdc_miss)
     );
 
-    adpll_kres #(.KRES(KRES), .TFINE(TFINE), .TIME_WIDTH(TIME_WIDTH)) normaliser (
+    adpll_kres #(.KRES(KRES), .TFINE(TFINE), .TIME_WIDTH(TIME_WIDTH), .TAP_WIDTH(TAP_WIDTH)) normaliser (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid_in(sample_valid),
         .t_rise_in(t_rise), .t_fall_in(t_fall), .residue_rise_in(residue_rise),
         .tap_rise_in(tap_rise), .sud(sud), .calibrate(calibrate),
@@ -101,7 +109,8 @@ module adpll_core #(
     );
 
     // phase detection and filtering share the cycle that ends with the code update
-    adpll_pd #(.FCW(FCW), .START_OFFSET(START_OFFSET), .APERTURE(APERTURE), .TIME_WIDTH(TIME_WIDTH)) detector (
+    adpll_pd #(.FCW(FCW), .START_OFFSET(START_OFFSET), .APERTURE(APERTURE), .REF_LEAD(REF_LEAD),
+               .TIME_WIDTH(TIME_WIDTH), .TAP_WIDTH(TAP_WIDTH)) detector (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid(sample_valid),
         .tap_rise(tap_rise), .residue_rise(residue_rise), .rise_first(rise_first), .t_fall(t_fall),
         .count(count_aligned), .coarse_weight(coarse_weight), .fine_weight(fine_weight),

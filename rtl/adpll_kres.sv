@@ -4,27 +4,27 @@ module adpll_kres #(
     parameter logic [11:0] KRES = 12'd940,
     parameter logic [15:0] TFINE = 16'd10675,
     parameter int CAL_LOG2 = 11,
-    parameter int CAL_TAP_FIRST = 3,
-    parameter int CAL_TAP_LAST = 8,
-    parameter int TIME_WIDTH = 17
+    parameter int CAL_TAP_FIRST = 2,
+    parameter int TIME_WIDTH = 17,
+    parameter int TAP_WIDTH = 4
 ) (
-    input  logic                  clk,
-    input  logic                  rst_n,
-    input  logic                  sample_valid_in,
-    input  logic [TIME_WIDTH-1:0] t_rise_in,
-    input  logic [TIME_WIDTH-1:0] t_fall_in,
-    input  logic [3:0]            residue_rise_in,
-    input  logic [4:0]            tap_rise_in,
-    input  logic [3:0]            sud,
-    input  logic                  calibrate,
-    output logic [11:0]           kres,
-    output logic [15:0]           tfine,
-    output logic [20:0]           fine_weight,
-    output logic [23:0]           coarse_weight,
-    output logic                  busy,
-    output logic                  done,
-    output logic                  range_error,
-    output logic                  drift
+    input  logic                          clk,
+    input  logic                          rst_n,
+    input  logic                          sample_valid_in,
+    input  logic signed [TIME_WIDTH-1:0]  t_rise_in,
+    input  logic signed [TIME_WIDTH-1:0]  t_fall_in,
+    input  logic [3:0]                    residue_rise_in,
+    input  logic [TAP_WIDTH-1:0]          tap_rise_in,
+    input  logic [3:0]                    sud,
+    input  logic                          calibrate,
+    output logic [11:0]                   kres,
+    output logic [15:0]                   tfine,
+    output logic [20:0]                   fine_weight,
+    output logic [23:0]                   coarse_weight,
+    output logic                          busy,
+    output logic                          done,
+    output logic                          range_error,
+    output logic                          drift
 );
 
     localparam int HIT_WIDTH = CAL_LOG2 + 1;
@@ -34,10 +34,10 @@ module adpll_kres #(
     localparam logic [23:0] COARSE_WEIGHT = 24'((64'(KRES) * 64'(FINE_WEIGHT)) >> 8);
 
     // the statistics run a cycle behind the loop, off its timing path
-    logic                  sample_valid;
-    logic [TIME_WIDTH-1:0] t_rise, t_fall;
-    logic [3:0]            residue_rise;
-    logic [4:0]            tap_rise;
+    logic                         sample_valid;
+    logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
+    logic [3:0]                   residue_rise;
+    logic [TAP_WIDTH-1:0]         tap_rise;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample_valid <= 1'b0;
@@ -62,24 +62,44 @@ module adpll_kres #(
     logic                 calibrate_seen;
     logic [3:0]           sud_at_end;
 
-    // landings are uniform over a DCO period, so only whole coarse delays inside one period count
-    logic in_window;
-    assign in_window = (tap_rise >= 5'(CAL_TAP_FIRST)) && (tap_rise <= 5'(CAL_TAP_LAST));
+    // landings are uniform over a DCO period, so only whole coarse delays inside one period count.
+    // The window starts at the second delay after tap 0 and ends a tap short of T_fine / K_res, so
+    // that preset errors of less than a tap cannot bring in a partly covered delay.
+    logic                         in_window;
+    logic [TAP_WIDTH+12:0]        window_end;
+    assign window_end = (TAP_WIDTH+13)'(tap_rise + 1'b1) * (TAP_WIDTH+13)'(kres);
+    assign in_window  = (tap_rise >= TAP_WIDTH'(CAL_TAP_FIRST)) && (window_end <= (TAP_WIDTH+13)'(tfine));
 
+    // the full codes lie strictly between the lowest and the highest code hit, wherever the
+    // Vernier's constant offset puts them
+    logic [3:0]           code_low, code_high, full_codes;
     logic [HIT_WIDTH-1:0] interior;
+    logic                 code_missing;
     always_comb begin
-        interior = '0;
+        code_low  = 4'd8;
+        code_high = 4'd0;
+        for (int code = 8; code >= 0; code--)
+            if (hits[code] != '0)
+                code_low = 4'(code);
+        for (int code = 0; code <= 8; code++)
+            if (hits[code] != '0)
+                code_high = 4'(code);
+        interior     = '0;
+        code_missing = 1'b0;
         for (int code = 1; code < 8; code++)
-            if (code < sud_at_end)
-                interior = interior + hits[code];
+            if (code > code_low && code < code_high) begin
+                interior     = interior + hits[code];
+                code_missing = code_missing || (hits[code] == '0);
+            end
     end
+    assign full_codes = (code_high > code_low + 4'd1) ? code_high - code_low - 4'd1 : 4'd0;
 
     logic                     density_start;
     logic [CAL_LOG2+10:0]     density_numerator;
     logic [CAL_LOG2+10:0]     density_quotient;
     logic                     density_done;
 
-    assign density_numerator = (CAL_LOG2+11)'(sud_at_end - 4'd1) << (CAL_LOG2 + 8);
+    assign density_numerator = (CAL_LOG2+11)'(full_codes) << (CAL_LOG2 + 8);
 
     adpll_div #(.NUM_WIDTH(CAL_LOG2 + 11), .DEN_WIDTH(HIT_WIDTH)) density_divider (
         .clk(clk), .rst_n(rst_n), .start(density_start),
@@ -87,12 +107,18 @@ module adpll_kres #(
         .quotient(density_quotient), .busy(), .done(density_done)
     );
 
-    // the code density gives the whole of K_res. The SUD reading comes from a replica tap, so near
-    // an integer it can read one less than the density; it only has to agree within that.
+    // the code density gives the whole of K_res. The SUD reading carries the Vernier's offset, so it
+    // is taken from the lowest code hit; it comes from a replica tap, so it only has to agree within
+    // one and a half steps.
     logic signed [CAL_LOG2+12:0] above_sud;
     logic                        sud_agrees;
-    assign above_sud  = $signed({2'b00, density_quotient}) - $signed((CAL_LOG2+13)'({sud_at_end, 8'h00}));
-    assign sud_agrees = (above_sud >= -128) && (above_sud < 384);
+    assign above_sud  = $signed({2'b00, density_quotient})
+                      - $signed((CAL_LOG2+13)'({sud_at_end - code_low, 8'h00}));
+    assign sud_agrees = (above_sud >= -384) && (above_sud < 384);
+
+    // a missing code inside the range or a saturated array leaves K_res unknown
+    logic density_usable;
+    assign density_usable = !code_missing && full_codes >= 4'd2 && code_high < 4'd8;
 
     logic sud_in_range;
     assign sud_in_range = (sud >= 4'd2) && (sud <= 4'd7);
@@ -148,7 +174,7 @@ module adpll_kres #(
                 end
             end else if (density_done) begin
                 busy <= 1'b0;
-                if (sud_agrees && density_quotient < (CAL_LOG2+11)'(4096)) begin
+                if (sud_agrees && density_usable && density_quotient < (CAL_LOG2+11)'(4096)) begin
                     kres <= density_quotient[11:0];
                     done <= 1'b1;
                 end else begin
@@ -194,6 +220,15 @@ module adpll_kres #(
     logic [8:0]           count_high_next, count_low_next;
     logic                 period_start;
 
+    // T_fine is taken only from windows whose landings cover at least half of 16 phase bins,
+    // because a few fixed landing phases, as in lock at FCW 30.75, read the period up to 2% off
+    logic [31:0] landing_phase;
+    logic [15:0] phases_seen, phases_seen_next;
+    logic        spread;
+    assign landing_phase    = 32'(t_rise) * 32'(fine_weight);
+    assign phases_seen_next = phases_seen | (16'd1 << landing_phase[31:28]);
+    assign spread           = $countones(phases_seen_next) >= 8;
+
     always_comb begin
         sum_high_next   = sum_high;
         sum_low_next    = sum_low;
@@ -216,6 +251,7 @@ module adpll_kres #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window            <= '0;
+            phases_seen       <= '0;
             sum_high          <= '0;
             sum_low           <= '0;
             count_high        <= '0;
@@ -230,11 +266,12 @@ module adpll_kres #(
             if (sample_valid) begin
                 window <= window + 1'b1;
                 if (&window) begin
-                    sum_high   <= '0;
-                    sum_low    <= '0;
-                    count_high <= '0;
-                    count_low  <= '0;
-                    if (count_high_next >= MIN_SET && count_low_next >= MIN_SET && !mean_busy_high) begin
+                    phases_seen <= '0;
+                    sum_high    <= '0;
+                    sum_low     <= '0;
+                    count_high  <= '0;
+                    count_low   <= '0;
+                    if (count_high_next >= MIN_SET && count_low_next >= MIN_SET && spread && !mean_busy_high) begin
                         divide_high       <= sum_high_next;
                         divide_low        <= sum_low_next;
                         divide_count_high <= count_high_next;
@@ -242,10 +279,11 @@ module adpll_kres #(
                         period_start      <= 1'b1;
                     end
                 end else begin
-                    sum_high   <= sum_high_next;
-                    sum_low    <= sum_low_next;
-                    count_high <= count_high_next;
-                    count_low  <= count_low_next;
+                    phases_seen <= phases_seen_next;
+                    sum_high    <= sum_high_next;
+                    sum_low     <= sum_low_next;
+                    count_high  <= count_high_next;
+                    count_low   <= count_low_next;
                 end
             end
         end

@@ -1,27 +1,27 @@
 `timescale 1ps/1fs
 
 module adpll_tdc #(
-    parameter int TAPS = 20,
+    parameter int TAPS = 13,
     parameter int FINE_STAGES = 8,
     parameter int TIME_WIDTH = 17,
-    localparam int TAP_WIDTH = $clog2(TAPS + 2)
+    localparam int TAP_WIDTH = $clog2(TAPS)
 ) (
-    input  logic                   clk,
-    input  logic                   rst_n,
-    input  logic                   codes_valid,
-    input  logic [TAPS-1:0]        tc,
-    input  logic [FINE_STAGES-1:0] tr,
-    input  logic [FINE_STAGES-1:0] tf,
-    input  logic [11:0]            kres,
-    output logic [TAP_WIDTH-1:0]   tap_rise,
-    output logic [TAP_WIDTH-1:0]   tap_fall,
-    output logic [3:0]             residue_rise,
-    output logic [3:0]             residue_fall,
-    output logic                   rise_first,
-    output logic [TIME_WIDTH-1:0]  t_rise,
-    output logic [TIME_WIDTH-1:0]  t_fall,
-    output logic                   valid,
-    output logic                   miss
+    input  logic                          clk,
+    input  logic                          rst_n,
+    input  logic                          codes_valid,
+    input  logic [TAPS-1:0]               tc,
+    input  logic [FINE_STAGES-1:0]        tr,
+    input  logic [FINE_STAGES-1:0]        tf,
+    input  logic [11:0]                   kres,
+    output logic [TAP_WIDTH-1:0]          tap_rise,
+    output logic [TAP_WIDTH-1:0]          tap_fall,
+    output logic [3:0]                    residue_rise,
+    output logic [3:0]                    residue_fall,
+    output logic                          rise_first,
+    output logic signed [TIME_WIDTH-1:0]  t_rise,
+    output logic signed [TIME_WIDTH-1:0]  t_fall,
+    output logic                          valid,
+    output logic                          miss
 );
 
     function automatic logic [3:0] ones(input logic [FINE_STAGES-1:0] code);
@@ -38,7 +38,7 @@ module adpll_tdc #(
         assign smooth[k] = (padded[k] & padded[k+1]) | (padded[k+1] & padded[k+2]) | (padded[k] & padded[k+2]);
     end
 
-    // first edge after tap 0, counted in coarse delays from REF
+    // first edge after tap 0, as the index of the tap just after it
     logic [TAP_WIDTH-1:0] coarse_rise, coarse_fall;
     logic                 found_rise, found_fall;
     always_comb begin
@@ -48,11 +48,11 @@ module adpll_tdc #(
         found_fall  = 1'b0;
         for (int k = TAPS - 1; k >= 1; k--) begin
             if (!smooth[k-1] && smooth[k]) begin
-                coarse_rise = TAP_WIDTH'(k + 1);
+                coarse_rise = TAP_WIDTH'(k);
                 found_rise  = 1'b1;
             end
             if (smooth[k-1] && !smooth[k]) begin
-                coarse_fall = TAP_WIDTH'(k + 1);
+                coarse_fall = TAP_WIDTH'(k);
                 found_fall  = 1'b1;
             end
         end
@@ -79,19 +79,13 @@ module adpll_tdc #(
         end
     end
 
-    // t = kres * coarse - residue, in fine steps with 8 fractional bits
-    function automatic logic [TIME_WIDTH-1:0] offset(input logic [TAP_WIDTH-1:0] coarse,
-                                                     input logic [3:0] residue);
-        logic [TIME_WIDTH+1:0] scaled;
-        logic [TIME_WIDTH+1:0] fine;
-        scaled = (TIME_WIDTH+2)'(kres) * (TIME_WIDTH+2)'(coarse);
-        fine   = (TIME_WIDTH+2)'({residue, 8'h00});
-        if (scaled <= fine)
-            offset = '0;
-        else if (scaled - fine >= (TIME_WIDTH+2)'(1) << TIME_WIDTH)
-            offset = '1;
-        else
-            offset = TIME_WIDTH'(scaled - fine);
+    // t = kres * coarse - residue - 1/2 in fine steps with 8 fractional bits. A residue code n stands
+    // for n to n + 1 steps and is read at the middle of that step, because read at its start it would
+    // put every offset up to a step late. The Vernier's constant offset stays in, since the loop
+    // aligns to its first reading.
+    function automatic logic signed [TIME_WIDTH-1:0] offset(input logic [TAP_WIDTH-1:0] coarse,
+                                                            input logic [3:0] residue);
+        offset = TIME_WIDTH'(kres) * TIME_WIDTH'(coarse) - TIME_WIDTH'({residue, 1'b1, 7'h00});
     endfunction
 
     assign t_rise = offset(tap_rise, residue_rise);

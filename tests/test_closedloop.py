@@ -19,7 +19,7 @@ def test_logic_presets_fixed_point():
     assert codes["TFINE"] == round(41.7 * 256)
     assert codes["KDCO_NORM"] == round(130e6 / 190e3 * 16)
     assert codes["START_OFFSET"] == 2 ** 17
-    assert codes["APERTURE"] == round(45 / 6 * 256)
+    assert codes["APERTURE"] == round(2 * 3.67 * 256)
     assert codes["MODE"] == 1
 
 
@@ -41,3 +41,110 @@ def test_fine_ones_missing_bit_fails():
     waves = {f"v(f{k})": np.zeros(2) for k in range(63)}
     with pytest.raises(KeyError):
         closedloop.fine_ones(t, waves, [0.5e-9], 1.2)
+
+
+def test_model_starts_from_the_deck_frequency():
+    p = presets(fine=31.6)
+    # a deck 1 MHz fast at the preset code puts the bank's centre about 5 codes lower
+    params = closedloop.model_params(p, f_start=p.f_target + 1e6)
+    assert params.fine_preset == 32
+    assert params.fine_center == pytest.approx(32 - 1e6 / 190e3)
+    slow = closedloop.model_params(p, f_start=p.f_target - 1e6)
+    assert slow.fine_center == pytest.approx(32 + 1e6 / 190e3)
+    assert closedloop.model_params(p).fine_center == pytest.approx(31.6)
+
+
+def test_model_acquisition_flag():
+    assert closedloop.model_params(presets(), tracking=False).tracking is False
+    assert closedloop.model_params(presets()).tracking is True
+
+
+def test_retime_initial_conditions_hold_a_low_ref():
+    line = closedloop.retime_initial_conditions(1.2, "xanalog.")
+    assert line.startswith(".ic ")
+    assert "v(xanalog.xretime.hold)=0" in line
+    assert "v(xanalog.xretime.late)=1.2" in line
+
+
+def test_counter_initial_conditions_agree_with_the_count():
+    line = closedloop.counter_initial_conditions(1.2, "xanalog.")
+    levels = dict(word[2:].split(")=") for word in line.split()[1:])
+    count = sum(int(float(levels[f"q{k}"]) > 0.6) << k for k in range(8))
+    assert count == 252
+    # q0 = xnor(sa, bs) and q1 = not sa
+    sa = float(levels["xanalog.xcounter.sa"]) > 0.6
+    bs = float(levels["xanalog.xcounter.bs"]) > 0.6
+    assert (count & 1) == int(sa == bs) and ((count >> 1) & 1) == int(not sa)
+
+
+def test_logic_lines_tie_every_output_through_the_source(tmp_path):
+    vvp = tmp_path / "nokit.vvp"
+    vvp.write_text("")
+    text = closedloop.logic_lines(vvp, 1.2)
+    for k in range(3):
+        assert f"rdither{k} dither_drive{k} dither{k} 2000" in text
+    assert "rf63 f_drive63 f63 2000" in text and "rc6 c_drive6 c6 2000" in text
+
+
+VCD = """$date today $end
+$timescale 1 fs $end
+$var wire 1 ! d_ckv $end
+$var wire 1 " d_ckr $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+$end
+#250000
+1!
+0"
+#375000
+0!
+#500000
+1!
+1"
+"""
+
+
+def test_read_vcd_times_and_levels(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(VCD)
+    events = closedloop.read_vcd(path)
+    times, levels = events["d_ckv"]
+    assert list(times) == pytest.approx([0.0, 250e-12, 375e-12, 500e-12])
+    assert list(levels) == [0, 1, 0, 1]
+    assert list(events["d_ckr"][1]) == [-1, 0, 1]
+    assert list(closedloop.rising(events["d_ckv"])) == pytest.approx([250e-12, 500e-12])
+    # an unknown level is not a rising edge
+    assert list(closedloop.rising(events["d_ckr"])) == pytest.approx([500e-12])
+
+
+def test_read_vcd_timescale_in_picoseconds(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(VCD.replace("1 fs", "10 ps"))
+    assert closedloop.read_vcd(path)["d_ckv"][0][1] == pytest.approx(2.5e-6)
+
+
+@pytest.mark.parametrize("garble", ["no_timescale", "no_signals", "unknown_word", "missing"])
+def test_read_vcd_garbled_fails(tmp_path, garble):
+    path = tmp_path / "events.vcd"
+    text = {"no_timescale": VCD.replace("$timescale 1 fs $end\n", ""),
+            "no_signals": VCD.split("$var")[0] + "$enddefinitions $end\n",
+            "unknown_word": VCD + "1?\n"}.get(garble)
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises((closedloop.measure.MeasurementError, OSError)):
+        closedloop.read_vcd(path)
+
+
+def test_run_with_events_needs_an_end_line(tmp_path):
+    with pytest.raises(closedloop.spice.SimulationError):
+        closedloop.run_with_events(tmp_path, "nokit", "title\nr1 a 0 1\n", ["d_a"], 10)
+
+
+def test_code_initial_conditions_follow_the_presets():
+    line = closedloop.code_initial_conditions(presets(coarse=65, fine=20.6), 1.2)
+    levels = {word[2:].split(")=")[0]: float(word.split("=")[1]) for word in line.split()[1:]}
+    assert sum(int(levels[f"c{k}"] > 0.6) << k for k in range(7)) == 65
+    assert sum(levels[f"f{k}"] > 0.6 for k in range(64)) == 21
+    assert levels["f20"] == 1.2 and levels["f21"] == 0.0

@@ -188,3 +188,43 @@ xd ib ib vss vss sg13_lv_nmos w=1u l=1u m=3
 .ends outbuf
 """
     assert dco.bench_devices(cells) == 2 + 1 + 3 + 2 * 4
+
+
+def fake_dco(monkeypatch, f0=3.70e9, coarse_step=5e6, fine_step=250e3):
+    """A DCO with linear bands, and a log of the runs made."""
+    runs = []
+
+    def simulate(coarse, segments, folder, name=None, cells_text=None, step=dco.STEP_S):
+        runs.append((coarse, tuple(segments), step))
+        f = f0 + coarse * coarse_step + segments[0] * fine_step
+        return [(f, 0.5, 0.5)], dict(points=100, cpu_s=1.0)
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    return runs
+
+
+def test_find_band_returns_the_band_ends_it_ran(monkeypatch, tmp_path):
+    runs = fake_dco(monkeypatch)
+    target = 3.70e9 + 65 * 5e6 + 31.4 * 250e3
+    band = dco.find_band(target, tmp_path, step=2.5e-12)
+    assert band.coarse == 65 and band.fine == 31
+    assert band.f_bottom == pytest.approx(3.70e9 + 65 * 5e6)
+    assert band.step == pytest.approx(250e3)
+    # each code once, every run at the asked step
+    assert len(runs) == len(set(runs))
+    assert {step for _, _, step in runs} == {2.5e-12}
+    assert (65, (0,)) in [(c, s) for c, s, _ in runs] and (65, (64,)) in [(c, s) for c, s, _ in runs]
+    assert band.points == 100 * len(runs)
+
+
+def test_find_band_prefers_the_nearer_centre(monkeypatch, tmp_path):
+    fake_dco(monkeypatch)
+    # just above the centre of band 70 and far below that of band 71
+    target = 3.70e9 + 70 * 5e6 + 33 * 250e3
+    assert dco.find_codes(target, tmp_path) == (70, 33)
+
+
+def test_find_band_outside_the_bank_fails(monkeypatch, tmp_path):
+    fake_dco(monkeypatch)
+    with pytest.raises(measure.MeasurementError):
+        dco.find_band(5.0e9, tmp_path)

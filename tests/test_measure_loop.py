@@ -20,25 +20,76 @@ def test_sample_code_outside_waveform_fails():
         measure.sample_code(t, [np.zeros_like(t)], [2e-9], 0.6)
 
 
+def counting(cycles=12, fcw=30.75, first=5.3):
+    """REF edges, CKR edges just after them, DCO edges and the counts a right counter holds."""
+    dco = np.arange(2000) + 0.5
+    ref = first + fcw * np.arange(cycles + 1)
+    ckr = ref[:-1] + 0.7
+    counts = np.array([np.count_nonzero(dco <= e) for e in ckr]) % 256
+    return ref, ckr, dco, counts
+
+
 def test_count_errors_known_answer():
-    counted = np.arange(100) * 1.0 + 0.5
-    samples = np.array([10.0, 40.0, 71.0, 99.0])
-    right = np.array([7, 37, 68, 96]) % 256
-    assert measure.count_errors(samples, counted, right) == 0
-    wrong = right.copy()
-    wrong[2] += 1
-    assert measure.count_errors(samples, counted, wrong) == 2
+    ref, ckr, dco, counts = counting()
+    assert measure.count_errors(ref, ckr, dco, counts) == 0
+
+
+def test_count_errors_count_high_or_low():
+    ref, ckr, dco, counts = counting()
+    for change in (1, -1):
+        wrong = counts.copy()
+        wrong[4] = (wrong[4] + change) % 256
+        # cycle 4 and cycle 5 both see a wrong increment
+        assert measure.count_errors(ref, ckr, dco, wrong) == 2
 
 
 def test_count_errors_wraps_modulo():
-    counted = np.arange(600) + 0.5
-    samples = np.array([100.0, 400.0])
-    assert measure.count_errors(samples, counted, np.array([250, (250 + 300) % 256])) == 0
+    ref, ckr, dco, counts = counting(cycles=20)
+    assert counts.max() - counts.min() > 200
+    assert np.any(np.diff(counts) < 0)
+    assert measure.count_errors(ref, ckr, dco, counts) == 0
 
 
-def test_count_errors_garbled_fails():
+def test_count_errors_dropped_ckr_edge():
+    ref, ckr, dco, counts = counting()
+    # the counter holds its old value through the missing edge
+    dropped = np.delete(ckr, 6)
+    held = counts.copy()
+    held[6] = held[5]
+    assert measure.count_errors(ref, dropped, dco, held) == 2
+    # a count that happens to look right still fails without its edge
+    assert measure.count_errors(ref, dropped, dco, counts) == 2
+
+
+def test_count_errors_extra_ckr_edge():
+    ref, ckr, dco, counts = counting()
+    extra = np.sort(np.append(ckr, ckr[3] + 2.0))
+    assert measure.count_errors(ref, extra, dco, counts) == 2
+
+
+def test_count_errors_ckr_edge_in_the_next_cycle():
+    ref, ckr, dco, counts = counting()
+    late = ckr.copy()
+    late[7] = ref[8] + 0.2
+    assert measure.count_errors(ref, np.sort(late), dco, counts) >= 2
+
+
+@pytest.mark.parametrize("change", ["short_counts", "nan_ckr", "unordered_ref", "float_counts", "few_refs"])
+def test_count_errors_garbled_fails(change):
+    ref, ckr, dco, counts = counting()
+    if change == "short_counts":
+        counts = counts[:-1]
+    elif change == "nan_ckr":
+        ckr = ckr.copy()
+        ckr[2] = np.nan
+    elif change == "unordered_ref":
+        ref = ref[::-1]
+    elif change == "float_counts":
+        counts = counts + 0.5
+    elif change == "few_refs":
+        ref, counts = ref[:2], counts[:1]
     with pytest.raises(measure.MeasurementError):
-        measure.count_errors([1.0, 2.0], [1.5], [1])
+        measure.count_errors(ref, ckr, dco, counts)
 
 
 def test_phase_error_sign_and_scale():

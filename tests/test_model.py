@@ -1,5 +1,6 @@
 import importlib.util
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -93,6 +94,25 @@ def test_step_settles_in_forty_cycles():
     assert short.rms_ps > 20
 
 
+# fine step, coarse delay and fine-bank gain: the first plan's values, then tt, ss and ff
+CORNERS = [(6e-12, 22e-12, 190e3), (8.66e-12, 40.3e-12, 250e3), (12.3e-12, 56.3e-12, 250e3),
+           (6.1e-12, 29.5e-12, 250e3)]
+
+
+@pytest.mark.parametrize("fine_step, coarse_delay, kdco", CORNERS)
+def test_quantised_step_settles_without_static_error(fine_step, coarse_delay, kdco):
+    # a residue read at the start of its step puts every reading up to a step late, and the
+    # settled loop then sits 0.4 to 0.5 step early
+    params = NOMINAL.replace(fine_step_s=fine_step, coarse_delay_s=coarse_delay, kdco_hz=kdco)
+    settled = model.phase_step(params, 0.25, 2000).phase_error_ps[-1024:]
+    assert abs(settled.mean()) < 0.15 * fine_step * 1e12
+
+    # over the settle bench's 48 cycles the quantised loop follows the linear one
+    quantised = model.phase_step(params, 0.25, 48).phase_error_ps[-16:]
+    linear = model.phase_step(params.replace(quantise=False), 0.25, 48).phase_error_ps[-16:]
+    assert abs(quantised.mean() - linear.mean()) < 0.15 * fine_step * 1e12
+
+
 def test_step_sign_follows_the_step():
     up = model.phase_step(LINEAR, 0.25, 40)
     down = model.phase_step(LINEAR, -0.25, 40)
@@ -118,10 +138,42 @@ def test_fine_bank_clamps():
 # tdc quantiser
 
 def test_tdc_reading_known_answer():
-    # 50 ps: 3 taps of 22 ps, residue 16 ps is 2 whole steps, K_res 3.6667 held as 3.6875
+    # 50 ps: first tap after the edge is tap 3 (66 ps), 16 ps to it is 2.67 steps, read as code 3 with
+    # the Vernier's offset of one step and at the middle of that step; K_res 3.6667 is held as 3.6875
     assert NOMINAL.k_res == pytest.approx(3.6875)
-    assert tdc.reading(50e-12, NOMINAL) == pytest.approx(3 * 3.6875 - 2)
+    assert [int(x) for x in tdc.convert(50e-12, NOMINAL)] == [3, 3]
+    assert tdc.reading(50e-12, NOMINAL) == pytest.approx(3 * 3.6875 - 3 - 0.5)
+    assert tdc.fraction(50e-12, NOMINAL, 40.0) == pytest.approx((3 * 3.6875 - 3 - 0.5 + 1) / 40.0)
 
+
+def test_tdc_coarse_code_is_the_tap_after_the_edge():
+    params = NOMINAL.replace(residue_offset=0.0)
+    offsets = np.array([1e-12, 21e-12, 23e-12, 43e-12, 45e-12, 263e-12])
+    coarse, fine = tdc.convert(offsets, params)
+    assert list(coarse) == [1, 1, 2, 2, 3, 12]
+    assert list(fine) == [3, 0, 3, 0, 3, 0]
+
+
+def test_tdc_codes_carry_the_residue_offset():
+    offsets = (np.arange(400) + 0.5) / 400 * NOMINAL.period_s
+    for residue_offset, lowest, highest in ((0.0, 0, 3), (1.0, 1, 4), (1.4, 1, 5)):
+        fine = tdc.convert(offsets, NOMINAL.replace(residue_offset=residue_offset))[1]
+        assert (fine.min(), fine.max()) == (lowest, highest)
+
+    # the offset moves every reading by the same amount, so the fraction and T_fine do not move
+    shifted = NOMINAL.replace(residue_offset=1.4)
+    assert tdc.period_steps(shifted) == pytest.approx(tdc.period_steps(NOMINAL), abs=0.05)
+    error = tdc.fraction(offsets, shifted) - offsets / NOMINAL.period_s
+    assert abs(error.mean()) * NOMINAL.period_s < 0.1 * NOMINAL.fine_step_s
+
+
+def test_tdc_reading_has_no_bias():
+    # each reading lies within half a step of the true offset less the Vernier's offset, on average on it
+    params = NOMINAL.replace(kres_error=0.0, coarse_delay_s=24e-12)
+    offsets = (np.arange(2000) + 0.5) / 2000 * params.period_s
+    error = tdc.reading(offsets, params) + params.residue_offset - offsets / params.fine_step_s
+    assert np.abs(error).max() <= 0.5 + 1e-9
+    assert abs(error.mean()) < 0.02
 
 def test_kres_error_multiplies_every_tap():
     exact = NOMINAL.replace(coarse_delay_s=24e-12)
@@ -132,10 +184,13 @@ def test_kres_error_multiplies_every_tap():
 
 
 def test_vernier_reads_up_to_one_step_past_its_stages():
-    params = NOMINAL.replace(coarse_delay_s=60e-12, fine_step_s=7e-12)
+    params = NOMINAL.replace(coarse_delay_s=60e-12, fine_step_s=7e-12, residue_offset=0.0)
     assert tdc.convert(60e-12 - 8.5 * 7e-12, params)[1] == 8
     with pytest.raises(model.ModelError):
         params.replace(fine_step_s=6e-12)
+    # the offset takes its share of the array
+    with pytest.raises(model.ModelError):
+        params.replace(residue_offset=1.0)
 
 
 def test_tdc_gain_is_one_after_normalisation():
@@ -155,7 +210,7 @@ def test_period_steps_hold_at_any_duty(duty):
     assert abs(2 * abs(rising - falling) / expected - 1) > 0.08
 
 
-@pytest.mark.parametrize("offset", [0.0, -1e-12, np.nan, 21 * 22e-12])
+@pytest.mark.parametrize("offset", [0.0, -1e-12, np.nan, 12.5 * 22e-12, 21 * 22e-12])
 def test_tdc_offset_outside_the_chain_fails(offset):
     with pytest.raises(model.ModelError):
         tdc.reading(offset, NOMINAL)
@@ -227,6 +282,9 @@ def test_time_domain_noise_garbled_fails():
     dict(fine_center=65.0),
     dict(duty=1.0),
     dict(quantise="yes"),
+    dict(residue_offset=-0.5),
+    dict(residue_offset=float("nan")),
+    dict(coarse_taps=13.0),
     dict(loop_gian=1.0),
 ])
 def test_garbled_parameter_fails(changes):
@@ -287,3 +345,28 @@ def test_bench_tally_counts_both_spice_imports(tmp_path):
     assert tally.runs == 2
     assert tally.points > 200
     assert package_spice.run is original
+
+
+def test_bench_runs_on_the_block_benches_results(tmp_path, monkeypatch, capsys):
+    bench = bench_module()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    deck = "kres\nv1 a 0 pulse(0 1 0 1n 1n 5n 12n)\nr1 a 0 1k\n.tran 0.1n 20n\n.end\n"
+
+    def measure_kres(folder):
+        bench.spice.run(tmp_path, "kres", deck)
+        return 4.65, 8.66, lambda period: period / 8.66e-12
+
+    def measure_frequency(coarse, fine, folder):
+        return NOMINAL.f_dco_hz + 250e3 * (fine - 30.4)
+
+    tdc_bench = types.SimpleNamespace(__name__="tdc", measure_kres=measure_kres)
+    dco_bench = types.SimpleNamespace(__name__="dco", find_codes=lambda f_hz, folder: (60, None),
+                                      measure_frequency=measure_frequency)
+    monkeypatch.setattr(bench, "block_benches", lambda: (dco_bench, tdc_bench))
+    bench.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["tdc_step_ps"]) == pytest.approx(8.66)
+    assert float(figures["kdco_fine_khz"]) == pytest.approx(250.0)
+    assert float(figures["loop_gain"]) == pytest.approx(250 / 190, rel=0.02)
+    assert 2.0 < float(figures["bandwidth_mhz"]) < 3.5
+    assert int(figures["points"]) > 200

@@ -14,6 +14,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cosim  # noqa: E402
 import spice  # noqa: E402
 
+# benches/model.py would shadow the model package
+sys.path.insert(0, str(ROOT))
+from model import tdc as tdc_model  # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "rtl"
 WORK = ROOT / "build" / "runs" / "rtl"
@@ -60,6 +64,17 @@ def test_tdc_decoding():
     simulate("tdc", "tb_tdc", [BENCHES / "tb_tdc.sv"])
 
 
+def test_tdc_reading_matches_the_model():
+    lines = simulate("tdc_reading", "tb_tdc", [BENCHES / "tb_tdc.sv"])
+    readings = [[int(word) for word in line.split()[1:]] for line in lines if line.startswith("reading ")]
+    assert len(readings) >= 6
+    k_res = 940 / 256
+    for tap_rise, residue_rise, t_rise, tap_fall, residue_fall, t_fall in readings:
+        assert t_rise / 256 == pytest.approx(tdc_model.decode(tap_rise, residue_rise, k_res), abs=1e-9)
+        assert t_fall / 256 == pytest.approx(tdc_model.decode(tap_fall, residue_fall, k_res), abs=1e-9)
+    assert {tap for reading in readings for tap in (reading[0], reading[3])} >= {1, 2, 12}
+
+
 def test_reset_leaves_no_unknown_output():
     simulate("reset", "tb_reset", [BENCHES / "adpll_env.sv", BENCHES / "tb_reset.sv"])
 
@@ -74,11 +89,20 @@ LOOP_CASES = {
     "fcw_30p00_duty45": dict(FCW=FCW_30_00, COARSE=40, FINE=12 * 4096, DUTY=0.45, ONE_PHASE=1),
     "fcw_30p00_duty55": dict(FCW=FCW_30_00, COARSE=40, FINE=12 * 4096, DUTY=0.55, ONE_PHASE=1),
     # K_res near 4 with the replica tap's SUD reading one below it: the code density gives the whole
-    "kres_above_4_replica_low": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, K=4.02, REPLICA_K=3.98),
+    "kres_above_4_replica_low": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, K=4.02, REPLICA_K=3.98,
+                                     RESIDUE_OFFSET=1.0),
     "kres_below_4": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, K=3.98),
+    # taps of the plan's tt and ss chains, presets 5% off, residue codes from 1 and from 0
+    "taps_40ps": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=40.3, K=4.65,
+                      KRES=round(4.4 * 256), TFINE=round(27.5 * 256)),
+    "taps_56ps": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=56.3, K=4.58,
+                      RESIDUE_OFFSET=0.4, KRES=round(4.8 * 256), TFINE=round(19.5 * 256)),
     # landings sweep through the retiming aperture
     "fcw_30p001_aperture": dict(FCW=FCW_30_001, COARSE=40, FINE=12 * 4096, ACQUIRE_CYCLES=4000,
                                 MIN_APERTURE=50),
+    # an aperture of 1.5 fine steps either side of REF must still sit where REF falls before tap 0
+    "fcw_30p001_narrow_aperture": dict(FCW=FCW_30_001, COARSE=40, FINE=12 * 4096, ACQUIRE_CYCLES=4000,
+                                       APERTURE=384, MIN_APERTURE=10),
 }
 
 
@@ -94,6 +118,13 @@ def test_failed_check_fails_the_test():
     with pytest.raises(AssertionError, match="another band"):
         simulate("expected_miss", "tb_loop", [BENCHES / "adpll_env.sv", BENCHES / "tb_loop.sv"],
                  **dict(LOOP_CASES["fcw_30p75_band_step"], EXPECT_COARSE=59))
+
+
+def test_misplaced_aperture_slips():
+    # REF_LEAD one tap short puts the narrow window beside the retiming flop's own
+    case = dict(LOOP_CASES["fcw_30p001_narrow_aperture"], REF_LEAD=round(1.8 * 256))
+    with pytest.raises(AssertionError, match="slipped"):
+        simulate("misplaced_aperture", "tb_loop", [BENCHES / "adpll_env.sv", BENCHES / "tb_loop.sv"], **case)
 
 
 def test_synthesis():
@@ -117,7 +148,7 @@ VDD = 1.2
 REF_PERIOD = 1e9 / 130e6
 FIRST_EDGE = 1.0
 RESET_RELEASE = 10.0
-TDC_CODES = dict(tc=(0b1111_1100_0000_1111_1100, 20), tr=(0x03, 8), tf=(0x01, 8), tn=(0x07, 8), q=(0x25, 8))
+TDC_CODES = dict(tc=(0b1_1100_0000_1100, 13), tr=(0x03, 8), tf=(0x01, 8), tn=(0x1f, 8), q=(0x25, 8))
 
 
 def cosim_deck(vvp):
@@ -173,6 +204,7 @@ def test_cosim_deck(monkeypatch):
         count = sum(bits)
         assert bits == [True] * count + [False] * (64 - count)
         codes.add(count)
+        assert word(waves, "dither", 3, index)[0] == 0
     assert phases[:8] == [0.25, 0.0, -0.25, -0.5, 0.25, 0.0, -0.25, -0.5]
     assert len(codes) >= 3
 
@@ -192,7 +224,13 @@ def test_cosim_rejects_bad_input(tmp_path):
 
 def test_cosim_node_order():
     din = cosim.din_nodes()
+    assert len(din) == 47
     assert din[0] == "rst_n" and din[1] == "ref" and din[2] == "q7" and din[9] == "q0"
-    assert din[10] == "tn7" and din[26] == "tr7" and din[34] == "tc19" and din[53] == "tc0"
+    assert din[10] == "tn7" and din[18] == "tf7" and din[26] == "tr7" and din[34] == "tc12" and din[46] == "tc0"
     dout = cosim.dout_nodes()
+    assert len(dout) == 90
     assert dout[0] == "phi15" and dout[16] == "c6" and dout[22] == "c0" and dout[23] == "f63" and dout[86] == "f0"
+    assert dout[87] == "dither2" and dout[89] == "dither0"
+    named = cosim.din_nodes(rst_n="r", ref="k", count="n", tn="a", tf="b", tr="c", tc="d")
+    assert named[:3] == ["r", "k", "n7"] and named[-1] == "d0"
+    assert cosim.dout_nodes(phi="p", coarse="x", fine="y", dither="z")[-1] == "z0"

@@ -12,22 +12,20 @@ def code(text):
 
 # coarse decoding
 
-def test_coarse_lag_case():
-    rise, fall = tdc.decode_coarse(code("00110011001100110011"))
-    assert (rise, fall) == (3, 5)
+def test_coarse_low_at_tap_0():
+    assert tdc.decode_coarse(code("0011001100110")) == (2, 4)
 
 
-def test_coarse_lead_case():
-    rise, fall = tdc.decode_coarse(code("11001100110011001100"))
-    assert (rise, fall) == (5, 3)
+def test_coarse_high_at_tap_0():
+    assert tdc.decode_coarse(code("1100110011001")) == (4, 2)
 
 
-def test_coarse_single_bubble_is_removed():
-    assert tdc.decode_coarse(code("00110111001100110011")) == (3, 9)
+def test_coarse_takes_the_first_transition():
+    assert tdc.decode_coarse(code("0001110000111")) == (3, 6)
 
 
-@pytest.mark.parametrize("bad", ["0011", "0011001100110011001a", "00000000000000000000",
-                                 "11111111111111111111"])
+@pytest.mark.parametrize("bad", ["0011", "001100110011a", "0000000000000", "1111111111111",
+                                 "00110011001100"])
 def test_coarse_garbled_fails(bad):
     with pytest.raises(tdc.MeasurementError):
         tdc.decode_coarse(list(bad))
@@ -132,6 +130,29 @@ def test_true_offsets():
     assert fall == pytest.approx(10e-12 + tdc.PERIOD / 2, abs=1e-16)
 
 
+# stimulus
+
+@pytest.mark.parametrize("phase", [0.0, 0.3 * tdc.PERIOD, 0.9 * tdc.PERIOD])
+def test_window_opens_and_closes_at_a_minimum(phase):
+    first, last = tdc.window_edges(phase, 0.05e-9, 1.0e-9)
+    assert first >= 0.05e-9 and first < 0.05e-9 + tdc.PERIOD
+    assert last >= 1.0e-9 and last < 1.0e-9 + tdc.PERIOD
+    for edge in (first, last):
+        assert np.sin(2 * np.pi * (edge - phase) / tdc.PERIOD) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_window_must_end_after_it_starts():
+    with pytest.raises(tdc.MeasurementError):
+        tdc.window_edges(0.0, 1e-9, 0.5e-9)
+
+
+def test_normalised_run_reaches_past_the_next_rising_edge():
+    plain, normalised = tdc.timing(False), tdc.timing(True)
+    assert plain["next_rise"] is None and plain["stop"] > plain["read"] > plain["fall"]
+    assert normalised["next_rise"] == pytest.approx(normalised["fall"] + tdc.REF_HIGH)
+    assert normalised["stop"] > normalised["next_rise"]
+
+
 # logic levels
 
 def waves(level):
@@ -151,7 +172,21 @@ def test_levels_garbled_fail(level, name, at):
         tdc.bits(waves(level), [name], at, 1.2)
 
 
+# netlist lines
+
 def test_instance_has_every_port():
-    words = tdc.instance().split()
+    tdc_line, vernier_line = tdc.instance(prefix="a_", dither=("d0", "d1", "d2")).splitlines()
+    words = tdc_line.split()
     assert words[0] == "xtdc" and words[-1] == "tdc"
-    assert len(words) == 1 + 3 + 20 + 8 + 8 + 8 + 2 + 1
+    assert len(words) == 1 + 3 + 3 + 13 + 4 + 8 + 8 + 2 + 1
+    assert words[4:7] == ["d0", "d1", "d2"] and words[7] == "a_tc0"
+    words = vernier_line.split()
+    assert words[0] == "xtdc_vernier" and words[-1] == "vernier"
+    assert len(words) == 1 + 4 + 8 + 8 + 2 + 1
+    assert words[1:5] == ["xtdc_s1", "xtdc_f1", "xtdc_s2", "xtdc_f2"]
+
+
+def test_initial_conditions_name_the_register_under_the_prefix():
+    lines = tdc.initial_conditions("xanalog.", "xtdc", 1.2)
+    assert len(lines) == tdc.FINE
+    assert lines[0] == ".ic v(xanalog.xtdc.mb0)=1.2"

@@ -5,7 +5,7 @@ module adpll_env #(
     parameter real COARSE_DELAY = 22.0,
     parameter real K = 3.67,
     parameter real REPLICA_K = K,
-    parameter real SEAM = 0.3,
+    parameter real RESIDUE_OFFSET = 1.3,
     parameter real COUNT_DELAY = 350.0,
     parameter real APERTURE = 3.0,
     parameter real BUBBLE_RATE = 0.0,
@@ -16,7 +16,7 @@ module adpll_env #(
     input  logic [63:0] fine,
     output logic        ref_clk,
     output logic        ckv,
-    output logic [19:0] tc,
+    output logic [12:0] tc,
     output logic [7:0]  tr,
     output logic [7:0]  tf,
     output logic [7:0]  tn,
@@ -33,7 +33,7 @@ module adpll_env #(
     localparam real FINE_HZ = 0.19e6;
 
     real    kick = 0.0;
-    int     sud_reading = int'($floor(REPLICA_K));
+    int     sud_reading = int'($floor(REPLICA_K + RESIDUE_OFFSET));
     int     seed = SEED;
 
     // reference
@@ -85,16 +85,17 @@ module adpll_env #(
         return real'(rises) + ($realtime - last_rise) / period;
     endfunction
 
-    // TDC: coarse taps, two residue arrays and the normalisation reading
+    // TDC: coarse taps, two residue arrays with the Vernier's constant offset, and the normalisation
+    // reading through the same array
     function automatic logic [7:0] thermometer(input real steps);
         int n;
-        n = int'($floor(steps + SEAM));
+        n = int'($floor(steps + RESIDUE_OFFSET));
         if (n < 0) n = 0;
         if (n > 8) n = 8;
         return 8'((16'd1 << n) - 1);
     endfunction
 
-    logic [19:0] samples;
+    logic [12:0] samples;
     logic [7:0]  residue_rise, residue_fall;
     logic        found_rise, found_fall;
     initial begin
@@ -107,7 +108,7 @@ module adpll_env #(
             found_fall = 1'b0;
             residue_rise = '0;
             residue_fall = '0;
-            for (int k = 0; k < 20; k++) begin
+            for (int k = 0; k < 13; k++) begin
                 #(COARSE_DELAY);
                 samples[k] = ckv;
                 if (k > 0 && !found_rise && !samples[k-1] && samples[k]) begin
@@ -123,7 +124,7 @@ module adpll_env #(
             // isolated bubble, at least two taps from any edge
             if (BUBBLE_RATE > 0.0 && $urandom(seed) % 1000 < int'(BUBBLE_RATE * 1000.0)) begin
                 int k;
-                k = 2 + $urandom(seed) % 16;
+                k = 2 + $urandom(seed) % 9;
                 seed = seed + 1;
                 if (tc[k-2] == tc[k] && tc[k-1] == tc[k] && tc[k+1] == tc[k] && tc[k+2] == tc[k])
                     tc[k] = !tc[k];

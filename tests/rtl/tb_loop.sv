@@ -23,7 +23,11 @@ module tb_loop;
 
     parameter real                K = 3.67;
     parameter real                REPLICA_K = K;
-    localparam real COARSE_DELAY = 22.0;
+    parameter real                RESIDUE_OFFSET = 1.3;
+    parameter logic [15:0]        APERTURE = 16'd1880;
+    // tap 0 fires one coarse delay after REF
+    parameter logic [15:0]        REF_LEAD = 16'($rtoi((K + RESIDUE_OFFSET) * 256.0 + 0.5));
+    parameter real                COARSE_DELAY = 22.0;
     localparam real FCW_UI = real'(FCW) / 524288.0;
     localparam real UI_LSB = 1.0 / 4096.0;
 
@@ -32,7 +36,7 @@ module tb_loop;
     logic        hold = 1'b1;
     logic        calibrate = 1'b0;
     logic        ref_clk, ckv;
-    logic [19:0] tc;
+    logic [12:0] tc;
     logic [7:0]  tr, tf, tn, count;
 
     logic [6:0]         coarse, fine_code;
@@ -42,8 +46,10 @@ module tb_loop;
     logic [11:0]        kres;
     logic [15:0]        tfine;
     logic               kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture;
+    logic [2:0]         dither;
 
-    adpll_env #(.DUTY(DUTY), .K(K), .REPLICA_K(REPLICA_K), .COARSE_DELAY(COARSE_DELAY), .BUBBLE_RATE(BUBBLE_RATE),
+    adpll_env #(.DUTY(DUTY), .K(K), .REPLICA_K(REPLICA_K), .RESIDUE_OFFSET(RESIDUE_OFFSET),
+                .COARSE_DELAY(COARSE_DELAY), .BUBBLE_RATE(BUBBLE_RATE),
                 .COUNT_DELAY(COUNT_DELAY), .SEED(SEED)) env (
         .coarse(coarse), .fine(fine), .ref_clk(ref_clk), .ckv(ckv),
         .tc(tc), .tr(tr), .tf(tf), .tn(tn), .count(count)
@@ -51,13 +57,15 @@ module tb_loop;
 
     adpll_core #(
         .FCW(FCW), .COARSE(COARSE), .FINE(FINE), .KRES(KRES), .TFINE(TFINE),
-        .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET), .MODE(1'b0)
+        .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET), .APERTURE(APERTURE), .REF_LEAD(REF_LEAD),
+        .MODE(1'b0)
     ) dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .tc(tc), .tr(tr), .tf(tf), .tn(tn), .count(count),
         .track(track), .hold(hold), .calibrate(calibrate),
         .coarse(coarse), .fine(fine), .fine_code(fine_code), .phi(phi), .phi_valid(phi_valid),
         .kres(kres), .tfine(tfine), .kres_busy(kres_busy), .kres_done(kres_done),
-        .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture)
+        .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture),
+        .dither(dither)
     );
 
     int failures = 0;
@@ -95,6 +103,8 @@ module tb_loop;
         end else begin
             if ((^{coarse, fine, phi, phi_valid, kres, tfine}) === 1'bx)
                 fail($sformatf("unknown output %b %b %b %b %h %h", coarse, fine, phi, phi_valid, kres, tfine));
+            if (dither !== 3'b000)
+                fail($sformatf("dither %b is not held at zero", dither));
             if (phi_valid) begin
                 ref_index = env.ref_edges - 2;
                 phi_ui = real'(phi) * UI_LSB;
@@ -253,7 +263,7 @@ module tb_loop;
         if (CHECK_FLAGS) begin
             hold = 1'b1;
             kres_before = kres;
-            env.sud_reading = int'($floor(REPLICA_K)) + 1;
+            env.sud_reading = int'($floor(REPLICA_K + RESIDUE_OFFSET)) + 1;
             cycles(600);
             if (!kres_drift)
                 fail("drift not flagged with the SUD reading one step off");

@@ -7,9 +7,9 @@ module tb_reset;
 
     logic        rst_n;
     logic        ref_clk, ckv;
-    logic [19:0] tc_model;
+    logic [12:0] tc_model;
     logic [7:0]  tr_model, tf_model, tn_model, count_model;
-    logic [19:0] tc;
+    logic [12:0] tc;
     logic [7:0]  tr, tf, tn, count;
 
     logic [6:0]         coarse, fine_code;
@@ -19,7 +19,8 @@ module tb_reset;
     logic [11:0]        kres;
     logic [15:0]        tfine;
     logic               kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture;
-    logic [86:0]        dout;
+    logic [2:0]         dither;
+    logic [89:0]        dout;
 
     adpll_env #(.SEED(3)) env (
         .coarse(coarse), .fine(fine), .ref_clk(ref_clk), .ckv(ckv),
@@ -38,13 +39,15 @@ module tb_reset;
         .track(1'b0), .hold(1'b0), .calibrate(1'b0),
         .coarse(coarse), .fine(fine), .fine_code(fine_code), .phi(phi), .phi_valid(phi_valid),
         .kres(kres), .tfine(tfine), .kres_busy(kres_busy), .kres_done(kres_done),
-        .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture)
+        .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture),
+        .dither(dither)
     );
 
+    // din and dout split into words in bit order, as d_cosim sees them
     adpll_cosim #(.COARSE(COARSE), .FINE(FINE), .START_OFFSET(25'sd131072)) wrapper (
-        .din_upper({rst_n, ref_clk, count, tn, tf[7:4]}),
-        .din_lower({tf[3:0], tr, tc}),
-        .dout_upper(dout[86:64]),
+        .din_upper({rst_n, ref_clk, count, tn[7:3]}),
+        .din_lower({tn[2:0], tf, tr, tc}),
+        .dout_upper(dout[89:64]),
         .dout_middle(dout[63:32]),
         .dout_lower(dout[31:0])
     );
@@ -55,7 +58,7 @@ module tb_reset;
 
     function automatic bit unknown_output();
         return (^{coarse, fine, fine_code, phi, phi_valid, kres, tfine,
-                  kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture, dout}) === 1'bx;
+                  kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture, dither, dout}) === 1'bx;
     endfunction
 
     // outputs are checked on both clock edges
@@ -74,8 +77,9 @@ module tb_reset;
     endtask
 
     task automatic expect_presets(input string phase);
-        if (coarse !== COARSE || fine_code !== 7'd18 || fine !== 64'h3ffff || dout[70:64] !== COARSE
-            || dout[63:0] !== 64'h3ffff || dout[86:71] !== 16'h0000) begin
+        if (coarse !== COARSE || fine_code !== 7'd18 || fine !== 64'h3ffff || dout[73:67] !== COARSE
+            || dout[66:3] !== 64'h3ffff || dout[89:74] !== 16'h0000 || dout[2:0] !== 3'b000
+            || dither !== 3'b000) begin
             failures++;
             $display("FAIL codes are not the presets %s: coarse %0d fine %0d", phase, coarse, fine_code);
         end

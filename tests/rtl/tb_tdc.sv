@@ -5,12 +5,12 @@ module tb_tdc;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        codes_valid = 1'b1;
-    logic [19:0] tc;
+    logic [12:0] tc;
     logic [7:0]  tr, tf;
     logic [11:0] kres = 12'd940;
-    logic [16:0] t_rise, t_fall;
+    logic signed [16:0] t_rise, t_fall;
     logic [3:0]  residue_rise, residue_fall;
-    logic [4:0]  tap_rise, tap_fall;
+    logic [3:0]  tap_rise, tap_fall;
     logic        rise_first;
     logic        valid, miss;
 
@@ -25,7 +25,7 @@ module tb_tdc;
     int failures = 0;
 
     // expected offsets in fine steps with 8 fractional bits
-    task automatic check(input string name, input logic [19:0] coarse, input logic [7:0] rise, input logic [7:0] fall,
+    task automatic check(input string name, input logic [12:0] coarse, input logic [7:0] rise, input logic [7:0] fall,
                          input bit expect_valid, input int expect_rise, input int expect_fall);
         tc = coarse;
         tr = rise;
@@ -47,6 +47,8 @@ module tb_tdc;
         end else begin
             $display("ok %s", name);
         end
+        if (expect_valid)
+            $display("reading %0d %0d %0d %0d %0d %0d", tap_rise, residue_rise, t_rise, tap_fall, residue_fall, t_fall);
     endtask
 
     initial begin
@@ -56,26 +58,37 @@ module tb_tdc;
         #1200;
         rst_n = 1'b1;
 
-        // CKV low at REF, rise first seen at tap 2 and fall at tap 8 (coarse count k + 1)
-        check("low at REF", 20'b1111_1100_0000_1111_1100, 8'b0000_0011, 8'b0000_0001,
-              1'b1, 940 * 3 - 2 * 256, 940 * 9 - 1 * 256);
+        // CKV low at tap 0, rise first seen at tap 2 and fall at tap 4; a residue code is read at
+        // the middle of its step
+        check("low at tap 0", 13'b1_1100_0000_1100, 8'b0000_0011, 8'b0000_0001,
+              1'b1, 940 * 2 - 2 * 256 - 128, 940 * 4 - 1 * 256 - 128);
 
-        // CKV high at REF, fall first
-        check("high at REF", 20'b1111_1100_0000_0111_1111, 8'b0000_0111, 8'b0000_0000,
-              1'b1, 940 * 15 - 3 * 256, 940 * 8);
+        // CKV high at tap 0, fall first
+        check("high at tap 0", 13'b1_1000_0001_1111, 8'b0000_0111, 8'b0000_0000,
+              1'b1, 940 * 11 - 3 * 256 - 128, 940 * 5 - 128);
 
         // an isolated bubble inside a run changes nothing
-        check("bubble in run", 20'b1111_1100_0000_0111_1011, 8'b0000_0111, 8'b0000_0000,
-              1'b1, 940 * 15 - 3 * 256, 940 * 8);
-        check("bubble in residue", 20'b1111_1100_0000_0111_1111, 8'b0010_0101, 8'b0000_0000,
-              1'b1, 940 * 15 - 3 * 256, 940 * 8);
+        check("bubble in run", 13'b1_1000_0001_1011, 8'b0000_0111, 8'b0000_0000,
+              1'b1, 940 * 11 - 3 * 256 - 128, 940 * 5 - 128);
+        check("bubble in residue", 13'b1_1000_0001_1111, 8'b0010_0101, 8'b0000_0000,
+              1'b1, 940 * 11 - 3 * 256 - 128, 940 * 5 - 128);
 
         // swapped residues must move the answer
-        check("swapped residues", 20'b1111_1100_0000_0111_1111, 8'b0000_0000, 8'b0000_0111,
-              1'b1, 940 * 15, 940 * 8 - 3 * 256);
+        check("swapped residues", 13'b1_1000_0001_1111, 8'b0000_0000, 8'b0000_0111,
+              1'b1, 940 * 11 - 128, 940 * 5 - 3 * 256 - 128);
+
+        // the Vernier's offset takes an edge just before tap 1 below zero, which must not clamp
+        check("below zero", 13'b0_0000_0111_1110, 8'b0011_1111, 8'b0000_0001,
+              1'b1, 940 - 6 * 256 - 128, 940 * 7 - 256 - 128);
+
+        // edges at the last tap
+        check("last tap", 13'b0_1111_1111_1111, 8'b0000_0001, 8'b0000_0011,
+              1'b0, 0, 0);
+        check("rise at the last tap", 13'b1_0000_0011_1111, 8'b0000_0001, 8'b0000_0011,
+              1'b1, 940 * 12 - 256 - 128, 940 * 6 - 2 * 256 - 128);
 
         // no edge in the window
-        check("no edge", 20'hfffff, 8'h00, 8'h00, 1'b0, 0, 0);
+        check("no edge", 13'h1fff, 8'h00, 8'h00, 1'b0, 0, 0);
 
         $display("failures = %0d", failures);
         if (failures == 0)

@@ -13,9 +13,12 @@ IEEE JSSC, 2010, Section III-B). A proportional-integral digital filter sets a 2
  REF ──┬──────────────────────────────────────────────┐
        │                                              │ clock
        ▼                                              ▼
-   ┌───────┐ tc tr tf tn (held)                ┌─────────────┐
-   │  tdc  │──────────────────────────────────▶│    logic    │
-   └───────┘                                   │  adpll_core │
+   ┌───────┐ s1 f1 ┌─────────┐ tr, tf          ┌─────────────┐
+   │  tdc  │──────▶│ vernier │────────────────▶│    logic    │
+   │       │ s2 f2 │         │                 │  adpll_core │
+   │       │──────▶│         │                 │             │
+   │       │ tc, tn (held) ───────────────────▶│             │
+   └───────┘◀── DITHER[2:0] ───────────────────│             │
        ▲ CKV                 COUNT (held)      └─────────────┘
        │      ┌────────┐ CKR ┌─────────┐            │ COARSE[6:0] FINE[63:0]
  REF ─▶├─────▶│ retime │────▶│ counter │◀─ CKV      ▼
@@ -32,10 +35,10 @@ IEEE JSSC, 2010, Section III-B). A proportional-integral digital filter sets a 2
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) or from the
-model. None comes from an extracted layout, because no block is drawn yet. The first closed loop on
-transistors does not yet lock: the TDC's Vernier arrays give thermometer codes for only part of the
-offsets, and at tt and ss the TDC bench stops at its first conversion. That row and everything that
-depends on the TDC stand on the pending list, `signoff/pending`.
+model. None comes from an extracted layout, because no block is drawn yet. The closed loop on
+transistors does not yet lock. The TDC was rebuilt as two leaf cells (`tdc` and `vernier`) and
+converts at tt, but its reading error is 12.4 fine steps against the limit of one, and at ss and ff it
+does not yet convert. Every row that waits on it stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -43,24 +46,28 @@ depends on the TDC stand on the pending list, `signoff/pending`.
 | DCO highest frequency | at least 4.10 GHz | 4.367 GHz | 4.278 GHz | 4.450 GHz | schematic, dco bench |
 | least band overlap | at least 0.25 band | 0.622 | 0.595 | 0.629 | schematic, dco bench |
 | duty at the ADC clock input | 45 to 55 % | 50.6 % | 46.6 % | 50.3 % | schematic, dco bench |
-| fine step of the DCO | plan 190 kHz | 257 kHz | 249 kHz | 251 kHz | schematic, dco bench |
+| fine step of the DCO | plan 250 kHz | 257 kHz | 249 kHz | 251 kHz | schematic, dco bench |
 | coarse step of the DCO | plan 5 MHz | 5.13 MHz | 5.44 MHz | 4.82 MHz | schematic, dco bench |
-| TDC fine step | at most 15 ps | not measured | not measured | 7.67 ps | schematic, tdc bench (`KV_CORNER=ff python3 benches/tdc.py`), first cut; at tt and ss the bench stops at its first conversion |
-| TDC coarse tap | plan 22 ps | not measured | not measured | 43.2 ps | schematic, tdc bench at ff, first cut |
-| TDC reading error | at most 1 step | not measured | not measured | not measured | the Vernier arrays give thermometer codes for only part of the offsets |
-| count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` |
+| Vernier fine step, block alone | at most 15 ps | 8.85 ps | 12.44 ps | 5.99 ps | schematic, vernier bench (`make vernier CORNER=C`) |
+| Vernier offset and span (arbiters 0 and 7) | | 0.26 / 62.2 ps | 0.36 / 87.4 ps | 0.04 / 42.0 ps | schematic, vernier bench |
+| TDC fine step, in the TDC | at most 15 ps | 8.00 ps | no conversion | not measured | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
+| TDC coarse tap | plan 40 ps | 49.4 ps | | | schematic, tdc bench |
+| TDC reading error | at most 1 step | 12.39 steps | no conversion | not measured | schematic, tdc bench; falling-edge codes and the SUD reading saturate |
+| presets' fine gain against the dco bench's | within 2 % | 0 % at T/100 and at the dco bench's step | | | schematic, `make presets-check` |
+| count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
 | IB_DCO at nominal trim | | 98.6 uA | 101.7 uA | 100.4 uA | schematic, `make outbuf-check` |
 | loop bandwidth, plan gains | 1.4 to 2.6 MHz | 2.02 MHz | | | model, `pytest tests/test_model.py` |
 | peaking, plan gains | at most 1.5 dB | 0.78 dB | | | model, `pytest tests/test_model.py` |
-| loop bandwidth, measured DCO gain, plan normaliser | 1.4 to 2.6 MHz | not measured | not measured | 2.58 MHz | model fed by the DCO and TDC at the corner (model bench in `make test`); at tt and ss it stops with the TDC |
-| settling, rms over the last 16 of 40 cycles after 0.25 UI | at most 10 ps | 3.9 ps | | | model only; the settle bench does not settle yet |
-| integrated jitter, 10 kHz to 65 MHz, FCW 30.75 | at most 1.5 ps | 0.51 ps | | | model estimate from the plan's noise budget, not from device noise |
+| settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
 
-The flattened MOSFET counts are dco 219, tdc 747, counter 200, retime 24, bias 21 and outbuf 40, 1,251
-in all against a cap of 1,320. A shortened run of the loop bench's deck at tt (schematic, 1.6 reference
-cycles, started by a script outside the project) took 653 s of CPU for 10,307 time points, so the loop bench's 2 + 10 reference cycles at 200 points a DCO cycle come to about
-80 minutes.
+The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
+outbuf 40, 1,335 in all against a cap of 1,410. A development run of the loop bench's deck at tt
+(schematic, lead-in and two reference cycles at 100 points a DCO cycle, run outside the bench) took
+917 s of CPU for 11,860 time points with 1,341 devices, so one lead-in and ten measured cycles come to
+about 45 minutes. The settle bench's one full run at tt, with an earlier version of the rebuilt TDC,
+took 51 minutes (85,673 points) and read 219.5 ps rms against the model's 3.27 ps, because that TDC did
+not yet convert.
 
 ## Running it
 
@@ -76,9 +83,12 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI is budgeted at about 80 minutes on 8 cores, against the specification's aim of 30 minutes. The
-whole transistor deck at 200 points a DCO cycle for 12 reference cycles alone takes close to an hour,
-and signoff runs it at each of the three corners.
+CI is budgeted at about 70 to 80 minutes on 8 cores, against the specification's aim of 30 minutes.
+The whole transistor deck alone takes about 45 minutes a corner at 100 points a DCO cycle, its presets
+another 5 to 10, and the settle bench about 51 minutes, because its deck runs at one maximum step of
+T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
+`make vernier`, `make presets-check`, `make counter-check`, `make outbuf-check`) are make targets
+outside CI.
 
 ## Layout of the sources
 
@@ -96,11 +106,17 @@ and signoff runs it at each of the three corners.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `loop` | presets from its own DCO and TDC runs, then the whole transistor deck with the logic through d_cosim, started in lock at FCW 30.75 with a 0.25 UI phase error, 2 + 10 reference cycles at 200 points a DCO cycle | `count_errors`, `sign_errors`, `period_pp_ps`, `power_mw`, `step_error_pct` |
-| `settle` | XSPICE DCO and counter fitted to the corner's own DCO runs, transistor TDC and retiming, the logic through d_cosim, 48 reference cycles from a 0.25 UI step | `phase_error_rms_ps` over the last 16 cycles, `model_rms_ps` beside it |
-| `tdc` | 32 conversions covering 64 rising and falling offsets over one DCO period at T/50, with the normalisation | `fine_step_ps`, `error_steps`, `kres`, `k_true` |
+| `loop` | presets from its own DCO runs at the deck's step and its own TDC conversion, then the whole transistor deck (1,341 devices) with the logic through d_cosim, started in tracking at FCW 30.75 with a 0.25 UI phase error, one lead-in and ten measured reference cycles at 100 points a DCO cycle | `count_errors`, `sign_errors`, `period_pp_ps`, `power_mw`, `step_error_pct` |
+| `settle` | XSPICE DCO and counter fitted to the corner's own DCO runs, transistor TDC, Vernier and retiming fed CKV only in windows about the REF edges, the logic in acquisition through d_cosim, one lead-in and 40 reference cycles from a 0.25 UI step | `phase_error_rms_ps` over the last 16 cycles, `model_rms_ps` beside it, `count_errors` |
+| `tdc` | 32 conversions covering 64 rising and falling offsets over one DCO period at T/50, with the normalisation and the SUD register read after the next REF rising edge | `fine_step_ps`, `error_steps`, `kres`, `k_true`, `coarse_step_ps`, `clock_to_q_ps`, `decision_ns` |
 | `model` | the corner's DCO fine gain and TDC step, then the phase-domain model | `bandwidth_mhz`, `peaking_db` |
 | `dco` | range ends and both sides of every binary carry at both fine ends, 50 points a cycle, with bias and outbuf, the ADC clock input as load | `fmin_ghz`, `fmax_ghz`, `overlap_min`, `clk_duty_pct` |
+
+The Vernier pair has a bench of its own on the block alone (`benches/vernier.py`, `make vernier`),
+which drives start and stop edges from kit inverters at 24 offsets at a 0.2 ps maximum step and prints
+`fine_step_ps`, the offsets at which the first and last arbiters flip and `bubbles`. A count error is
+a reference cycle that does not hold exactly one CKR edge or whose COUNT increment differs from the
+DCO rising edges between successive CKR edges.
 
 Every bench also prints `devices`, `points` and `cpu_s`. Presets are computed by each bench from its
 own short runs at the corner and never read from another bench's output.
@@ -119,8 +135,10 @@ The register block that will load them is not built yet.
 | TFINE | unsigned, 8 integer and 8 fractional bits | DCO period in fine steps |
 | KDCO_NORM | unsigned, 12 integer and 4 fractional bits | f_REF over the fine-bank gain |
 | START_OFFSET | signed, 19 fractional bits, in UI | phase error at the first valid cycle after reset |
-| APERTURE | unsigned, 8 integer and 8 fractional bits, in fine steps | half-width of the first retiming flop's window |
+| APERTURE | unsigned, 8 integer and 8 fractional bits, in fine steps | half-width of the first retiming flop's window, two coarse taps (2·K_res) |
+| REF_LEAD | unsigned, 8 integer and 8 fractional bits, in fine steps | lead of REF over tap 0 on the TDC's scale (one tap by default) |
 | MODE | 1 bit | 0 acquisition, 1 tracking |
 
 Through d_cosim the logic's ports are split into words of at most 32 bits, because the Icarus shim
-passes no wider port intact.
+passes no wider port intact. The logic reads a Vernier code at the middle of its step,
+t = K_res·Δ − δ − 1/2, and drives DITHER[2:0] at 0 until the dither source is built.
