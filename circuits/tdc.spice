@@ -127,6 +127,8 @@ xs12 dn t12 tc12 y12 vdd vss tdc_sampler
 
 * start replicas, 10 stages of about 45 ps, loaded apart so each array's codes sit mid-range
 * per-stage delay stays under half the 125 ps pulse, longer stages lose the first ckv pulse
+* the falling replica's nmos is as wide as its pmos, because with 2:1 stages the first gated
+* ckv-low pulse (about 105 ps) shrank and died before the last stage
 xdpr1 dp dp1 vdd vss tdc_inv wn=1u wp=2u
 xdpc1 dp1 vss cap_cmim w=2.0u l=2.0u
 xdpr2 dp1 dp2 vdd vss tdc_inv wn=1u wp=2u
@@ -147,26 +149,26 @@ xdpr9 dp8 dp9 vdd vss tdc_inv wn=1u wp=2u
 xdpc9 dp9 vss cap_cmim w=2.0u l=2.0u
 xdpr10 dp9 dpd vdd vss tdc_inv wn=1u wp=2u
 xdpc10 dpd vss cap_cmim w=2.0u l=2.0u
-xdnr1 dn dn1 vdd vss tdc_inv wn=1u wp=2u
-xdnc1 dn1 vss cap_cmim w=1.9u l=1.9u
-xdnr2 dn1 dn2 vdd vss tdc_inv wn=1u wp=2u
-xdnc2 dn2 vss cap_cmim w=1.9u l=1.9u
-xdnr3 dn2 dn3 vdd vss tdc_inv wn=1u wp=2u
-xdnc3 dn3 vss cap_cmim w=1.9u l=1.9u
-xdnr4 dn3 dn4 vdd vss tdc_inv wn=1u wp=2u
-xdnc4 dn4 vss cap_cmim w=1.9u l=1.9u
-xdnr5 dn4 dn5 vdd vss tdc_inv wn=1u wp=2u
-xdnc5 dn5 vss cap_cmim w=1.9u l=1.9u
-xdnr6 dn5 dn6 vdd vss tdc_inv wn=1u wp=2u
-xdnc6 dn6 vss cap_cmim w=1.9u l=1.9u
-xdnr7 dn6 dn7 vdd vss tdc_inv wn=1u wp=2u
-xdnc7 dn7 vss cap_cmim w=1.9u l=1.9u
-xdnr8 dn7 dn8 vdd vss tdc_inv wn=1u wp=2u
-xdnc8 dn8 vss cap_cmim w=1.9u l=1.9u
-xdnr9 dn8 dn9 vdd vss tdc_inv wn=1u wp=2u
-xdnc9 dn9 vss cap_cmim w=1.9u l=1.9u
-xdnr10 dn9 dnd vdd vss tdc_inv wn=1u wp=2u
-xdnc10 dnd vss cap_cmim w=1.9u l=1.9u
+xdnr1 dn dn1 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc1 dn1 vss cap_cmim w=2.05u l=2.05u
+xdnr2 dn1 dn2 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc2 dn2 vss cap_cmim w=2.05u l=2.05u
+xdnr3 dn2 dn3 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc3 dn3 vss cap_cmim w=2.05u l=2.05u
+xdnr4 dn3 dn4 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc4 dn4 vss cap_cmim w=2.05u l=2.05u
+xdnr5 dn4 dn5 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc5 dn5 vss cap_cmim w=2.05u l=2.05u
+xdnr6 dn5 dn6 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc6 dn6 vss cap_cmim w=2.05u l=2.05u
+xdnr7 dn6 dn7 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc7 dn7 vss cap_cmim w=2.05u l=2.05u
+xdnr8 dn7 dn8 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc8 dn8 vss cap_cmim w=2.05u l=2.05u
+xdnr9 dn8 dn9 vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc9 dn9 vss cap_cmim w=2.05u l=2.05u
+xdnr10 dn9 dnd vdd vss tdc_inv wn=1.5u wp=1.5u
+xdnc10 dnd vss cap_cmim w=2.05u l=2.05u
 
 * transition seen, 3 taps after the later sample so both samples have settled
 * wider than the stop stacks because the seen edge must arm the start before the true edge

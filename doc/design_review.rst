@@ -123,9 +123,11 @@ ff. The findings below were fixed in the plan before more design work.
        pseudo-differential chain has one tap a stage, the samplers are edge-triggered and hold until
        the next REF edge, and start and stop each reach the Vernier as one edge a conversion. SUD1 and
        SUD2 come from two replica chain stages one tap apart.
-     - ``tdc.fine_step_ps`` and ``tdc.error_steps`` at every corner and in the mismatch run; the
-       vernier bench on the block alone (``make vernier``); the tap spacing and decision times that
-       the tdc bench prints.
+     - ``tdc.fine_step_ps`` and ``tdc.error_steps`` at every corner and in the mismatch run, with the
+       tap spacing and decision times that the tdc bench prints; the vernier bench on the block alone
+       (``make vernier``). The Vernier meets its step at tt, ss and ff on its own bench. The tdc bench
+       at tt converts every offset but reads 10.0 steps against one, at ss the TDC does not yet convert
+       and at ff three conversions are unreadable, so both TDC rows stand on the pending list.
    * - DR-13
      - The closed-loop presets read both fine ends in one run 1.5 ns after a code step, which disturbs
        the bank for about 34 ns, and at another time step. At ff the loop deck started about 2 MHz
@@ -133,8 +135,8 @@ ff. The findings below were fixed in the plan before more design work.
      - serious
      - One run for each code, as the dco bench measures, at the closed-loop deck's own maximum step,
        and the model starts from the deck's own frequency read in the lead-in.
-     - ``loop.step_error_pct``, and a test that the presets' fine gain agrees with the dco bench's
-       within 2 % at the same step.
+     - ``loop.step_error_pct`` (pending with the loop), and ``make presets-check``, which at tt read
+       the same fine gain as the dco bench's way (0 % apart) at T/100 and at the dco bench's own step.
    * - DR-14
      - The loop deck needs 82 to 86 minutes against its time-out, the settle deck about 58 minutes
        against 30, and every operating point of the first-cut latches falls back to source stepping.
@@ -142,16 +144,20 @@ ff. The findings below were fixed in the plan before more design work.
      - The loop bench runs one lead-in and ten measured cycles at 100 points a DCO cycle, the settle
        stand-in drives CKV into the transistor blocks only in windows around the REF edges, and
        latches and tanks get initial conditions.
-     - The ``devices``, ``points`` and ``cpu_s`` that every bench prints, the recorded loop deck at 200
-       points a cycle (``make loop-t200``), and CI's own run time.
+     - The ``devices``, ``points`` and ``cpu_s`` that every bench prints, and CI's own run time. A
+       development run of the loop deck (lead-in and two cycles) took 917 s for 11,860 points, so the
+       bench's deck comes to about 45 minutes. The settle bench took 51 minutes at tt against the plan's
+       20, and is on the pending list for it. The recorded run at 200 points a cycle
+       (``make loop-t200``) is not yet made.
    * - DR-15
      - Both closed-loop benches ran the logic in tracking, so COUNT, the retiming and the aperture never
        acted on transistors, and a missing CKR edge merged two cycles without a count error.
      - serious
      - The settle bench runs in acquisition, and a reference cycle counts as an error unless it holds
        exactly one CKR edge and the right COUNT increment.
-     - ``settle.phase_error_rms_ps`` and ``settle.count_errors``; ``loop.count_errors``; a test whose
-       waveform drops one CKR edge.
+     - ``settle.phase_error_rms_ps`` and ``settle.count_errors``; ``loop.count_errors``; tests in
+       pytest whose waveforms drop, add or move a CKR edge, run and passing. The settle bench in
+       acquisition counted no error in a short run at tt.
    * - DR-16
      - The longest path of the loop logic runs from K_res through the aperture compare and the PI
        multiply to the code, and the first estimate missed the slow corner by about 7 ns.

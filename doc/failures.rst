@@ -126,11 +126,21 @@ renamed.
 The window gate loaded the tap-13 stage and split the tap spacing into 57 and 36 ps. It moved to the
 last stage.
 
+The first CKV-low pulse of the window (about 105 ps) shrank through the falling start replica and
+died by its eighth stage, so array #2 started a period late. The replica's NMOS devices are as wide as
+its PMOS devices, and the pulse keeps 101 ps.
+
 Still open at tt: the fast lines' inputs load their drivers 2.6 times more than the slow lines', so
 the stop reaches the Vernier about 50 ps late and the falling-edge codes and the SUD reading saturate
 at 0 or 8. The replica delay depends on the previous pulse by about 20 ps and the line drivers on the
 stop node's slope by about 13 ps. The tap is 49 ps at tt, not 40. At ss the conversion fails in the
 bench's CKV stand-in (about 35 % duty), and at ff the rising transition can land past the last stack.
+The stop delay grows by 7 to 12 ps a tap, because every stack whose tap is already high hangs its
+charged middle nodes on the stop node, so the residue spans 68 to 90 ps and K_res reads 8.96 against
+6.17 from the delays. Sizing does not cancel it, and the stacks need another structure. The SUD stages
+are 119 ps apart instead of one tap, from a 56 ps launch skew and the cross-coupled hold. Tap 1 reads
+a pulse cut short by the opening window as CKV high, and the falling stop slips a tap when CKV falls
+just before its tap. The reading error is 10.0 steps at tt.
 
 Vernier pair
 ------------

@@ -37,8 +37,8 @@ IEEE JSSC, 2010, Section III-B). A proportional-integral digital filter sets a 2
 Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) or from the
 model. None comes from an extracted layout, because no block is drawn yet. The closed loop on
 transistors does not yet lock. The TDC was rebuilt as two leaf cells (`tdc` and `vernier`) and
-converts at tt, but its reading error is 12.4 fine steps against the limit of one, and at ss and ff it
-does not yet convert. Every row that waits on it stands on the pending list, `signoff/pending`.
+converts at tt, but its reading error is 10.0 fine steps against the limit of one. At ss it does not
+yet convert, and at ff three of 32 conversions are unreadable. Every row that waits on it stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -50,9 +50,9 @@ does not yet convert. Every row that waits on it stands on the pending list, `si
 | coarse step of the DCO | plan 5 MHz | 5.13 MHz | 5.44 MHz | 4.82 MHz | schematic, dco bench |
 | Vernier fine step, block alone | at most 15 ps | 8.85 ps | 12.44 ps | 5.99 ps | schematic, vernier bench (`make vernier CORNER=C`) |
 | Vernier offset and span (arbiters 0 and 7) | | 0.26 / 62.2 ps | 0.36 / 87.4 ps | 0.04 / 42.0 ps | schematic, vernier bench |
-| TDC fine step, in the TDC | at most 15 ps | 8.00 ps | no conversion | not measured | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
-| TDC coarse tap | plan 40 ps | 49.4 ps | | | schematic, tdc bench |
-| TDC reading error | at most 1 step | 12.39 steps | no conversion | not measured | schematic, tdc bench; falling-edge codes and the SUD reading saturate |
+| TDC fine step, in the TDC | at most 15 ps | 8.01 ps | no conversion | 5.95 ps | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
+| TDC coarse tap | plan 40 ps | 49.4 ps | | 35.1 ps | schematic, tdc bench; K_res from the code density 8.96 at tt against 6.17 from the delays |
+| TDC reading error | at most 1 step | 10.00 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes span 0 to 8 and the SUD reading saturates at 8 |
 | presets' fine gain against the dco bench's | within 2 % | 0 % at T/100 and at the dco bench's step | | | schematic, `make presets-check` |
 | count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
