@@ -189,6 +189,13 @@ The quantised model settled 0.41 to 0.51 of a fine step early after a phase step
 residue was read at the start of its code. The logic and the model now read a code at its middle,
 t = K_res*Delta - delta - 1/2, and the settled error is within 0.1 step.
 
+In the settle and loop benches on the rebuilt TDC the logic never aligned its accumulator, so the
+phase error stayed at zero and the codes never moved. The retiming aperture was set to two coarse
+taps at each end of the period, and its upper end reaches down by the lead of REF over tap 0 as well.
+That is five taps, and with 49 ps taps a DCO period holds only 5.1, so every landing fell inside it.
+Even the plan's 56 ps taps at ss would leave about 26 ps. This is not fixed yet. The window is to come
+from the retiming flop's measured aperture and the TDC's reading error.
+
 Benches and tools
 -----------------
 
@@ -215,3 +222,8 @@ toggles on CKV with AND-gate carries.
 In the loop deck the logic's outputs are 0 at the operating point, so the coarse switch gates charged
 through the 2 kOhm code source for about 20 ns and the operating point fell back to source stepping.
 The code pins get initial conditions at the preset codes.
+
+The whole loop deck at tt ran 3.9883 GHz in its lead-in, 37 fine codes below the target its presets
+were read for, and about 38 codes off at ff, where the model's fine-bank centre then fell outside the
+bank and the bench stopped. The DCO alone reads 2.8 MHz of this as settling over its first 20 ns. The
+rest is not explained yet.

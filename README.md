@@ -38,7 +38,12 @@ Every figure below comes from the schematic (hand-written SPICE with estimated w
 model. None comes from an extracted layout, because no block is drawn yet. The closed loop on
 transistors does not yet lock. The TDC was rebuilt as two leaf cells (`tdc` and `vernier`) and
 converts at tt, but its reading error is 10.0 fine steps against the limit of one. At ss it does not
-yet convert, and at ff three of 32 conversions are unreadable. Every row that waits on it stands on the pending list, `signoff/pending`.
+yet convert, and at ff three of 32 conversions are unreadable. In the closed-loop benches the logic
+never aligns, because the retiming aperture (two coarse taps at each end, plus the lead of REF over tap
+0) covers the whole DCO period with 49 ps taps, so the codes never move. At ff, where a period holds seven
+taps, the settle bench's loop on the transistor TDC and retiming closed and settled to 11.2 ps rms. The
+whole transistor deck at tt counts every reference cycle right and meets the power row. Every row
+that is not met stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -53,6 +58,12 @@ yet convert, and at ff three of 32 conversions are unreadable. Every row that wa
 | TDC fine step, in the TDC | at most 15 ps | 8.01 ps | no conversion | 5.95 ps | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
 | TDC coarse tap | plan 40 ps | 49.4 ps | | 35.1 ps | schematic, tdc bench; K_res from the code density 8.96 at tt against 6.17 from the delays |
 | TDC reading error | at most 1 step | 10.00 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes span 0 to 8 and the SUD reading saturates at 8 |
+| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | no figure | schematic, loop bench in CI's clean-clone run; the loop stayed open (no alignment) |
+| corrections of the wrong sign | 0 | 8 of 10 | no figure | no figure | schematic, loop bench; no correction was made |
+| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.15 ps | no figure | no figure | schematic, loop bench, codes held |
+| power of the analog blocks | at most 90 mW | 15.9 mW | | | schematic, loop bench |
+| model agreement on the phase step | at most 20 % | 111 % | no figure | no figure | schematic against model, loop bench; the deck's DCO ran 37 codes below its presets |
+| settling, rms over the last 16 of 40 cycles | at most 10 ps | 69.9 ps (model 4.0 ps) | no figure | 11.2 ps (model 2.7 ps) | schematic, settle bench in CI's clean-clone run; at tt the logic never aligned, at ff the loop closed and settled, with 0 count errors |
 | presets' fine gain against the dco bench's | within 2 % | 0 % at T/100 and at the dco bench's step | | | schematic, `make presets-check` |
 | count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
@@ -62,12 +73,9 @@ yet convert, and at ff three of 32 conversions are unreadable. Every row that wa
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
 
 The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
-outbuf 40, 1,335 in all against a cap of 1,410. A development run of the loop bench's deck at tt
-(schematic, lead-in and two reference cycles at 100 points a DCO cycle, run outside the bench) took
-917 s of CPU for 11,860 time points with 1,341 devices, so one lead-in and ten measured cycles come to
-about 45 minutes. The settle bench's one full run at tt, with an earlier version of the rebuilt TDC,
-took 51 minutes (85,673 points) and read 219.5 ps rms against the model's 3.27 ps, because that TDC did
-not yet convert.
+outbuf 40, 1,335 in all against a cap of 1,410. In CI's clean-clone run on 8 cores the loop bench's
+deck at tt took 2,733 s of CPU for 37,538 time points, the whole bench 3,174 s, and the settle bench
+2,477 s for 85,642 points. The whole CI run took about 62 minutes.
 
 ## Running it
 
@@ -83,10 +91,10 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI is budgeted at about 70 to 80 minutes on 8 cores, against the specification's aim of 30 minutes.
-The whole transistor deck alone takes about 45 minutes a corner at 100 points a DCO cycle, its presets
-another 5 to 10, and the settle bench about 51 minutes, because its deck runs at one maximum step of
-T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
+CI took about 62 minutes on 8 cores in a clean-clone run, with the ss benches stopping early at the
+TDC, against the specification's aim of 30 minutes. The whole transistor deck alone takes about 45 minutes a corner at 100 points a DCO cycle and
+its presets another 5 to 8, and the settle bench about 41 minutes, because its deck runs at one maximum
+step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
 `make vernier`, `make presets-check`, `make counter-check`, `make outbuf-check`) are make targets
 outside CI.
 
