@@ -244,7 +244,8 @@ xlb lr refx lb vdd vss tdc_nand2 wn=1u wp=1u
 xsr0 lb sr0 vdd vss tdc_inv wn=1.5u wp=3u
 xsn0 lb vdd sf0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xsp0 lb vss sf0 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* sud pair, two stages sized and loaded as the chain, one tap apart
+* sud pair, two stages sized and loaded as the chain to sit one tap apart; the launch skew and
+* the cross-coupled hold leave them 119 ps apart at tt
 xsu1 sr0 sf0 sud1 sud1b vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
 xsu2 sud1 sud1b sud2 sud2b vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
 xsu3 sud2 sud2b sud3 sud3b vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
