@@ -38,8 +38,8 @@ module adpll_pd #(
                + 29'(tap_rise) * 29'(coarse_weight) - residue_weight[29:1];
     assign measured = sum[28:12];
 
-    // aperture of the first retiming flop in fine steps (8 fractional bits), set from the flop's
-    // measured window. A falling edge between REF and tap 0 is read one period late, up to REF_LEAD
+    // aperture of the first retiming flop in fine steps (8 fractional bits), a preset of the
+    // benches. A falling edge between REF and tap 0 is read one period late, up to REF_LEAD
     // below T_fine, and its CKV phase at REF is then misread as well, so the window runs from there.
     // The bounds are registered because T_fine moves slowly.
     logic signed [TIME_WIDTH-1:0] guard, period_low, period_high;
