@@ -33,8 +33,9 @@ KDCO_FRACTION_BITS = 4
 OFFSET_FRACTION_BITS = 19
 APERTURE_FRACTION_BITS = 8
 
-# the aperture about each CKV falling edge, in coarse taps
-APERTURE_TAPS = 2
+# half the aperture about the retiming flop's decision, in coarse taps; it covers the TDC's
+# reading error and the flop's resolving time
+APERTURE_TAPS = 1
 
 # reference and code drivers
 REF_EDGE = 40e-12
@@ -47,6 +48,14 @@ DATA_LOAD = "2f"
 KDCO_AGREEMENT_PCT = 2.0
 
 
+# retiming decision search
+RETIME_CKV_EDGE = 25e-12
+RETIME_CKV_OHMS = 50.0
+RETIME_CKV_WIRE = "60f"
+RETIME_SEARCH_STEPS = 7
+RETIME_STEP = 1e-12
+
+
 @dataclass
 class Presets:
     coarse: int
@@ -56,6 +65,7 @@ class Presets:
     k_res: float
     fine_step_ps: float
     t_fine: float
+    ref_lead: float = 0.0
 
     @property
     def f_target(self):
@@ -66,22 +76,85 @@ class Presets:
         return 1.0 / self.f_target
 
 
+def retime_deck(offset, vdd):
+    """The retiming cell alone, a CKV falling edge offset after REF at the pins."""
+    period = 1.0 / (FCW * F_REF)
+    ref_start = 0.5e-9
+    fall = ref_start + REF_EDGE / 2 + offset - RETIME_CKV_EDGE / 2
+    first = fall - period / 2
+    high = period / 2 - RETIME_CKV_EDGE
+    return "\n".join([
+        "retiming decision",
+        spice.header(),
+        spice.cells("retime"),
+        f"vsupply vdd 0 {vdd:g}",
+        f"vref ref_source 0 pwl(0 0 {ref_start:.6e} 0 {ref_start + REF_EDGE:.6e} {vdd:g})",
+        f"rref ref_source ref {REF_OHMS:g}",
+        f"vckv ckv_source 0 pulse(0 {vdd:g} {first:.6e} {RETIME_CKV_EDGE:g} {RETIME_CKV_EDGE:g} "
+        f"{high:.6e} {period:.6e})",
+        f"rckv ckv_source ckv {RETIME_CKV_OHMS:g}",
+        f"cckv ckv 0 {RETIME_CKV_WIRE}",
+        "xretime ref ckv ckr vdd 0 retime",
+        "cckr ckr 0 15f",
+        retime_initial_conditions(vdd).rstrip(),
+        ".options method=trap",
+        f".tran {RETIME_STEP:g} {fall + 3 * period:.6e} 0 {RETIME_STEP:g}",
+        ".save v(ref) v(ckv) v(ckr)",
+        ".end", ""])
+
+
+def retime_catch(folder, offset, vdd):
+    """(measured offset of the CKV falling edge after REF at the pins, True if that edge caught REF)."""
+    waves, _ = spice.run(folder, "retime", retime_deck(offset, vdd), timeout=300)
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    falls = measure.crossings(t, waves["v(ckv)"], vdd / 2, "fall")
+    ckr = measure.crossings(t, waves["v(ckr)"], vdd / 2, "rise")
+    if ref.size != 1 or ckr.size == 0:
+        raise measure.MeasurementError("no REF edge or no CKR edge in the retiming run")
+    nearest = falls[np.argmin(np.abs(falls - ref[0] - offset))]
+    period = 1.0 / (FCW * F_REF)
+    return float(nearest - ref[0]), bool(ckr[0] < nearest + 1.5 * period)
+
+
+def retime_decision(folder, vdd):
+    """The delay from REF to a CKV falling edge, at the pins, at which the retiming flop's first
+    stage changes from the next falling edge to this one, by bisection."""
+    period = 1.0 / (FCW * F_REF)
+    low, high = -0.3 * period, 0.3 * period
+    measured_low, caught = retime_catch(folder, low, vdd)
+    measured_high, caught_high = retime_catch(folder, high, vdd)
+    if caught or not caught_high:
+        raise measure.MeasurementError("the retiming flop caught REF at neither or both search ends")
+    for _ in range(RETIME_SEARCH_STEPS):
+        middle = (low + high) / 2
+        measured, caught = retime_catch(folder, middle, vdd)
+        if caught:
+            high, measured_high = middle, measured
+        else:
+            low, measured_low = middle, measured
+    return (measured_low + measured_high) / 2
+
+
 def measure_presets(folder, cells_text=None, step=dco.STEP_S):
-    """Codes, DCO gain, K_res and T_fine from this bench's own short runs at the corner, with the
-    DCO runs at the closed-loop deck's own maximum step."""
+    """Codes, DCO gain, K_res, T_fine and REF's lead over the TDC's zero from this bench's own short
+    runs at the corner, with the DCO runs at the closed-loop deck's own maximum step."""
     f_target = FCW * F_REF
-    k_res, step_ps, period_steps = tdc.measure_kres(folder)
+    k_res, step_ps, period_steps, lead = tdc.measure_conversion(folder)
+    decision = retime_decision(folder, spice.corner()["vdd"])
     band = dco.find_band(f_target, folder, cells_text=cells_text, step=step)
     fine = (f_target - band.f_bottom) / band.step
     if not 0 <= fine <= dco.FINE_UNITS:
         raise measure.MeasurementError(f"fine preset {fine:.2f} lies outside the bank")
+    t_fine = period_steps(1.0 / f_target)
     return Presets(coarse=band.coarse, fine=fine, f_band=band.f_bottom, k_fine=band.step, k_res=k_res,
-                   fine_step_ps=step_ps, t_fine=period_steps(1.0 / f_target))
+                   fine_step_ps=step_ps, t_fine=t_fine,
+                   ref_lead=(lead - decision / (step_ps * 1e-12)) % t_fine)
 
 
 def describe(p):
     return (f"presets: coarse {p.coarse} fine {p.fine:.2f} kdco {p.k_fine / 1e3:.1f} kHz "
-            f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps")
+            f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps ref lead {p.ref_lead:.2f} steps")
 
 
 def logic_presets(p, start_offset_ui, tracking=True):
@@ -95,6 +168,7 @@ def logic_presets(p, start_offset_ui, tracking=True):
         KDCO_NORM=round(F_REF / p.k_fine * 2 ** KDCO_FRACTION_BITS),
         START_OFFSET=round(start_offset_ui * 2 ** OFFSET_FRACTION_BITS),
         APERTURE=round(APERTURE_TAPS * p.k_res * 2 ** APERTURE_FRACTION_BITS),
+        REF_LEAD=round(p.ref_lead * 2 ** TFINE_FRACTION_BITS),
         MODE=int(tracking),
     )
 
@@ -169,6 +243,14 @@ def code_initial_conditions(p, vdd):
 def fine_ones(t, waves, times, vdd):
     bits = [waves[f"v(f{k})"] for k in range(64)]
     return np.array([sum(int(np.interp(x, t, b) > vdd / 2) for b in bits) for x in times])
+
+
+def count_referral_errors(t, waves, cycles, ref_falls, ckr, ckv, level):
+    """count_errors over the reference cycles that start at cycles[:-1], with COUNT read on the
+    falling edge of REF, where the logic reads it."""
+    reads = np.array([ref_falls[ref_falls > r][0] for r in cycles[:-1]])
+    counts = measure.sample_code(t, [waves[f"v(q{k})"] for k in range(8)], reads, level)
+    return measure.count_errors(cycles, ckr, ckv, counts)
 
 
 def ref_edges(t, waves, vdd):

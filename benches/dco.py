@@ -33,6 +33,9 @@ WINDOW_S = WINDOW_CYCLES / F_FLOOR
 ADC_WIRE_F = 150e-15
 # estimated counter, tdc and retime inputs on ckv and ckvb
 CLOCK_LOAD_F = 50e-15
+# the top level's estimated route from the tank to outbuf, as adpll_analog has it; without it the
+# whole deck ran about 30 fine codes below the presets
+TANK_WIRE_F = 10e-15
 
 STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
@@ -143,6 +146,8 @@ def deck(coarse, segments, cells_text=None, step=STEP_S):
     parts.append("xadc_n adc_n clkn vdd 0 sg13g2_buf_16")
     parts.append(f"cadc_wire_p clkp 0 {ADC_WIRE_F:g}")
     parts.append(f"cadc_wire_n clkn 0 {ADC_WIRE_F:g}")
+    parts.append(f"cwire_oscp oscp 0 {TANK_WIRE_F:g}")
+    parts.append(f"cwire_oscn oscn 0 {TANK_WIRE_F:g}")
     parts.append(f"cload_ckv ckv 0 {CLOCK_LOAD_F:g}")
     parts.append(f"cload_ckvb ckvb 0 {CLOCK_LOAD_F:g}")
 

@@ -118,9 +118,7 @@ def analyse(waves, p):
 
     # count referral, read where the logic reads it
     cycles = refs[start:start + CYCLES + 1]
-    reads = np.array([ref_falls[ref_falls > r][0] for r in cycles[:-1]])
-    counts = measure.sample_code(t, [waves[f"v(q{k})"] for k in range(8)], reads, level)
-    count_errors = measure.count_errors(cycles, ckr, ckv, counts)
+    count_errors = loop.count_referral_errors(t, waves, cycles, ref_falls, ckr, ckv, level)
 
     # phase error from the waveforms, and the fine code answering it two cycles later
     errors_ui = measure.phase_error(cycles[:-1], ckv, loop.FCW, 0, STEP_UI)

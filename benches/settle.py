@@ -179,9 +179,7 @@ def analyse(waves, events, p):
 
     # count referral over the same cycles, read where the logic reads it
     cycles = refs[start:start + CYCLES + 1]
-    reads = np.array([ref_falls[ref_falls > r][0] for r in cycles[:-1]])
-    counts = measure.sample_code(t, [waves[f"v(q{k})"] for k in range(8)], reads, level)
-    count_errors = measure.count_errors(cycles, ckr, ckv, counts)
+    count_errors = loop.count_referral_errors(t, waves, cycles, ref_falls, ckr, ckv, level)
     return errors_ui, count_errors
 
 

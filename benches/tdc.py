@@ -294,8 +294,10 @@ def delays(waveforms, codes):
     decided = [first_crossing(waveforms, name, "rise", ref, fall)
                for key, names in (("tr", RISE), ("tf", FALL))
                for name, bit in zip(names, codes[key]) if bit]
+    ckv_rise = first_crossing(waveforms, "ckv", "rise", ref, fall) - ref
+    ckv_fall = first_crossing(waveforms, "ckv", "fall", ref, fall) - ref
     return dict(t_inv1=t_inv1, step=step, clock_to_q=max(to_q) if to_q else np.nan,
-                decision=(max(decided) - ref) if decided else np.nan)
+                decision=(max(decided) - ref) if decided else np.nan, ckv_rise=ckv_rise, ckv_fall=ckv_fall)
 
 
 def true_offsets(phase_s):
@@ -353,15 +355,39 @@ def evaluate(conversions, phases):
                 residues=(res_r, res_f))
 
 
-def measure_kres(folder):
-    """(k_true, fine step in ps, T -> T in fine steps) from one short conversion at this corner."""
+def reading(kres, coarse, residue):
+    """The logic's offset in fine steps, its residue read at the middle of its step."""
+    return kres * coarse - residue - 0.5
+
+
+def ref_lead(kres, step, period, codes, ckv_rise, ckv_fall):
+    """How far REF at its pin lies ahead of the TDC's zero, in fine steps within one period: each
+    CKV edge's delay after REF at the pins less the logic's reading of it, as a circular mean."""
+    rise, fall = decode_coarse(codes["tc"])
+    leads = [ckv_rise / step - reading(kres, rise, decode_fine(codes["tr"])),
+             ckv_fall / step - reading(kres, fall, decode_fine(codes["tf"]))]
+    periods = period / step
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(leads) / periods)))
+    return float(angle / (2 * np.pi) * periods % periods)
+
+
+def measure_conversion(folder):
+    """(k_true, fine step in ps, T -> T in fine steps, REF's lead in fine steps at T) from one
+    short conversion at this corner."""
     codes, why, times, _ = convert(0.0, False, 50, Path(folder), spice.cells("tdc", "vernier"))
     if codes is None:
         raise MeasurementError(f"conversion unreadable, {why}")
     if times["step"] <= 0:
         raise MeasurementError("fine step is not positive")
     step = times["step"]
-    return times["t_inv1"] / step, step * 1e12, lambda period: period / step
+    kres = times["t_inv1"] / step
+    lead = ref_lead(kres, step, PERIOD, codes, times["ckv_rise"], times["ckv_fall"])
+    return kres, step * 1e12, lambda period: period / step, lead
+
+
+def measure_kres(folder):
+    """(k_true, fine step in ps, T -> T in fine steps) from one short conversion at this corner."""
+    return measure_conversion(folder)[:3]
 
 
 def main():

@@ -50,11 +50,13 @@ xn9 n3 y vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xk y q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
-* nmos stack onto a dynamic node, the tap on top because it arrives last
+* nmos stack onto a dynamic node, the tap at the bottom: a stack whose tap rose earlier
+* discharges only its own inner nodes, which an off code gate keeps off the node, so the node's
+* load does not grow with the tap that stops it (with the tap on top it grew 7 to 12 ps a tap)
 .subckt tdc_stack3 node tap b c vss wt=1.5u wd=1u
-xt node tap m1 vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
-xb m1 b m2 vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
-xc m2 c vss vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+xb node b m1 vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+xc m1 c m2 vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
+xt m2 tap vss vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
 .ends
 
 .subckt tdc ref ckv ckvb dither0 dither1 dither2 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11

@@ -176,8 +176,10 @@ ff. The findings below were fixed in the plan before more design work.
      - serious
      - The aperture is two coarse taps computed in the logic, the count window follows T_fine/K_res,
        and T_fine is updated only from landings spread over at least eight phases.
-     - Logic testbench cases at 40 and 56 ps taps and the spread rule for T_fine, run in pytest. The
-       aperture computed from K_res in the logic is not built yet and is on the pending list.
+     - Logic testbench cases at 40 and 56 ps taps, run in pytest, with T_fine taken from landings that
+       fill eight phase bins and held in tracking. Two taps each side left no landing outside the
+       window with 49 ps taps, so the window is one tap either side of the retiming flop's decision,
+       whose place the benches measure; computing it from K_res in the logic is on the pending list.
    * - DR-19
      - Near FCW integers the TDC quantisation error is a slow sawtooth inside the loop bandwidth,
        2.5 ps rms at tt and 3.6 ps at ss.

@@ -142,6 +142,12 @@ are 119 ps apart instead of one tap, from a 56 ps launch skew and the cross-coup
 a pulse cut short by the opening window as CKV high, and the falling stop slips a tap when CKV falls
 just before its tap. The reading error is 10.0 steps at tt.
 
+The stop stacks now carry the tap at the bottom, so a stack whose tap rose first discharges only its
+own inner nodes, which an off code gate keeps off the stop node. The residue no longer saturates (codes
+0 to 6 at tt), but it piles up at code 0 over about two fine steps a tap and skips codes 2 and 3, so
+K_res from the code density reads 9.41 against 6.68 from the delays and the reading error is still
+10.16 steps. This is not fixed yet.
+
 Vernier pair
 ------------
 
@@ -193,8 +199,24 @@ In the settle and loop benches on the rebuilt TDC the logic never aligned its ac
 phase error stayed at zero and the codes never moved. The retiming aperture was set to two coarse
 taps at each end of the period, and its upper end reaches down by the lead of REF over tap 0 as well.
 That is five taps, and with 49 ps taps a DCO period holds only 5.1, so every landing fell inside it.
-Even the plan's 56 ps taps at ss would leave about 26 ps. This is not fixed yet. The window is to come
-from the retiming flop's measured aperture and the TDC's reading error.
+Even the plan's 56 ps taps at ss would leave about 26 ps. Only the flop's decision is ambiguous,
+so the window is now one coarse tap either side of it. An edge between the flop's decision and the
+TDC's zero is read a period late, above T_fine - REF_LEAD, and is taken back by a period before the
+two edges are ordered, with the count referred to the first rising edge after the TDC's zero. The
+benches measure REF_LEAD at the corner from one TDC conversion (each CKV edge's delay after REF at the
+pins less its reading) and the flop's decision by bisection on the retiming cell alone (47 ps at tt).
+
+The settle run at tt with that window still waited 15 reference cycles before it aligned, because the
+phase at the preset codes sat inside the window and drifted 0.23 ps a cycle, and it read 13.1 ps rms
+against the model's 3.4 ps. The accumulator now aligns to the first sample wherever it lands. A
+logic case then slipped a whole UI, because its first sample lay 0.1 fine step from the flop's
+decision and its whole part was read one off. After an alignment inside the window, the first landing
+outside it keeps the followed whole part and moves the accumulator by the difference.
+
+With the new window the 56 ps case moved T_fine by 1.6 % in lock after its phase kicks, because a kick
+spreads the landings over eight of 16 phase bins but weights them unevenly. T_fine is now taken from
+four landings in each of eight phase bins, only from windows that fill every bin, and never in
+tracking.
 
 Benches and tools
 -----------------
@@ -226,4 +248,6 @@ The code pins get initial conditions at the preset codes.
 The whole loop deck at tt ran 3.9883 GHz in its lead-in, 37 fine codes below the target its presets
 were read for, and about 38 codes off at ff, where the model's fine-bank centre then fell outside the
 bank and the bench stopped. The DCO alone reads 2.8 MHz of this as settling over its first 20 ns. The
-rest is not explained yet.
+top level puts an estimated 10 fF of route on each side of the tank, which the dco bench and the
+presets left out, and 5 fF across 1.3 pF is about 7.6 MHz. The dco bench now loads the tank as the top
+level does.

@@ -83,7 +83,6 @@ module adpll_core #(
     logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
     logic [TAP_WIDTH-1:0]         tap_rise, tap_fall;
     logic [3:0]                   residue_rise, residue_fall;
-    logic                         rise_first;
     logic                         sample_valid;
     logic [20:0]                  fine_weight;
     logic [23:0]                  coarse_weight;
@@ -97,13 +96,13 @@ module adpll_core #(
         .clk(ref_clk), .rst_n(rst_n), .codes_valid(codes_valid),
         .tc(tc_held), .tr(tr_held), .tf(tf_held), .kres(kres),
         .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
-        .rise_first(rise_first), .t_rise(t_rise), .t_fall(t_fall), .valid(sample_valid), .miss(tdc_miss)
+        .t_rise(t_rise), .t_fall(t_fall), .valid(sample_valid), .miss(tdc_miss)
     );
 
     adpll_kres #(.KRES(KRES), .TFINE(TFINE), .TIME_WIDTH(TIME_WIDTH), .TAP_WIDTH(TAP_WIDTH)) normaliser (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid_in(sample_valid),
         .t_rise_in(t_rise), .t_fall_in(t_fall), .residue_rise_in(residue_rise),
-        .tap_rise_in(tap_rise), .sud(sud), .calibrate(calibrate),
+        .tap_rise_in(tap_rise), .sud(sud), .calibrate(calibrate), .tracking(tracking),
         .kres(kres), .tfine(tfine), .fine_weight(fine_weight), .coarse_weight(coarse_weight),
         .busy(kres_busy), .done(kres_done), .range_error(kres_range), .drift(kres_drift)
     );
@@ -112,7 +111,7 @@ module adpll_core #(
     adpll_pd #(.FCW(FCW), .START_OFFSET(START_OFFSET), .APERTURE(APERTURE), .REF_LEAD(REF_LEAD),
                .TIME_WIDTH(TIME_WIDTH), .TAP_WIDTH(TAP_WIDTH)) detector (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid(sample_valid),
-        .tap_rise(tap_rise), .residue_rise(residue_rise), .rise_first(rise_first), .t_fall(t_fall),
+        .tap_rise(tap_rise), .residue_rise(residue_rise), .t_rise(t_rise), .t_fall(t_fall),
         .count(count_aligned), .coarse_weight(coarse_weight), .fine_weight(fine_weight),
         .tfine(tfine), .tracking(tracking), .realign(open_loop),
         .phi(phi_detected), .phi_valid(phi_detected_valid), .aperture(aperture)

@@ -17,6 +17,7 @@ module adpll_kres #(
     input  logic [TAP_WIDTH-1:0]          tap_rise_in,
     input  logic [3:0]                    sud,
     input  logic                          calibrate,
+    input  logic                          tracking,
     output logic [11:0]                   kres,
     output logic [15:0]                   tfine,
     output logic [20:0]                   fine_weight,
@@ -29,7 +30,7 @@ module adpll_kres #(
 
     localparam int HIT_WIDTH = CAL_LOG2 + 1;
     localparam int SUM_WIDTH = TIME_WIDTH + 8;
-    localparam int MIN_SET = 32;
+    localparam int MIN_SET = 8;
     localparam logic [20:0] FINE_WEIGHT = 21'(32'hffff_ffff / TFINE);
     localparam logic [23:0] COARSE_WEIGHT = 24'((64'(KRES) * 64'(FINE_WEIGHT)) >> 8);
 
@@ -213,31 +214,40 @@ module adpll_kres #(
     end
 
     // period in fine steps from both CKV phases, whatever the duty cycle
-    logic [7:0]           window;
+    logic [9:0]           window;
     logic [SUM_WIDTH-1:0] sum_high, sum_low;
     logic [8:0]           count_high, count_low;
     logic [SUM_WIDTH-1:0] sum_high_next, sum_low_next;
     logic [8:0]           count_high_next, count_low_next;
     logic                 period_start;
 
-    // T_fine is taken only from windows whose landings cover at least half of 16 phase bins,
-    // because a few fixed landing phases, as in lock at FCW 30.75, read the period up to 2% off
+    // T_fine is taken from an equal number of landings in each of 8 phase bins, only from windows
+    // that fill every bin, and never in tracking. Weighted by a few landing phases, as in lock at
+    // FCW 30.75 or after a phase kick, the two means read the period up to 2% off.
+    localparam int BINS = 8;
+    localparam int BIN_LANDINGS = 4;
     logic [31:0] landing_phase;
-    logic [15:0] phases_seen, phases_seen_next;
-    logic        spread;
-    assign landing_phase    = 32'(t_rise) * 32'(fine_weight);
-    assign phases_seen_next = phases_seen | (16'd1 << landing_phase[31:28]);
-    assign spread           = $countones(phases_seen_next) >= 8;
+    logic [2:0]  bin;
+    logic [2:0]  bin_landings [0:BINS-1];
+    logic        bin_open, bins_full;
+    assign landing_phase = 32'(t_rise) * 32'(fine_weight);
+    assign bin           = landing_phase[31:29];
+    assign bin_open      = bin_landings[bin] < 3'(BIN_LANDINGS);
+    always_comb begin
+        bins_full = 1'b1;
+        for (int k = 0; k < BINS; k++)
+            bins_full = bins_full && bin_landings[k] == 3'(BIN_LANDINGS);
+    end
 
     always_comb begin
         sum_high_next   = sum_high;
         sum_low_next    = sum_low;
         count_high_next = count_high;
         count_low_next  = count_low;
-        if (t_fall < t_rise) begin
+        if (bin_open && t_fall < t_rise) begin
             sum_high_next   = sum_high + SUM_WIDTH'(t_rise - t_fall);
             count_high_next = count_high + 1'b1;
-        end else begin
+        end else if (bin_open) begin
             sum_low_next   = sum_low + SUM_WIDTH'(t_fall - t_rise);
             count_low_next = count_low + 1'b1;
         end
@@ -251,7 +261,8 @@ module adpll_kres #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window            <= '0;
-            phases_seen       <= '0;
+            for (int k = 0; k < BINS; k++)
+                bin_landings[k] <= '0;
             sum_high          <= '0;
             sum_low           <= '0;
             count_high        <= '0;
@@ -265,25 +276,28 @@ module adpll_kres #(
             period_start <= 1'b0;
             if (sample_valid) begin
                 window <= window + 1'b1;
-                if (&window) begin
-                    phases_seen <= '0;
-                    sum_high    <= '0;
-                    sum_low     <= '0;
-                    count_high  <= '0;
-                    count_low   <= '0;
-                    if (count_high_next >= MIN_SET && count_low_next >= MIN_SET && spread && !mean_busy_high) begin
-                        divide_high       <= sum_high_next;
-                        divide_low        <= sum_low_next;
-                        divide_count_high <= count_high_next;
-                        divide_count_low  <= count_low_next;
+                if (&window || bins_full) begin
+                    window <= '0;
+                    for (int k = 0; k < BINS; k++)
+                        bin_landings[k] <= '0;
+                    sum_high   <= '0;
+                    sum_low    <= '0;
+                    count_high <= '0;
+                    count_low  <= '0;
+                    if (bins_full && !tracking && count_high >= MIN_SET && count_low >= MIN_SET && !mean_busy_high) begin
+                        divide_high       <= sum_high;
+                        divide_low        <= sum_low;
+                        divide_count_high <= count_high;
+                        divide_count_low  <= count_low;
                         period_start      <= 1'b1;
                     end
                 end else begin
-                    phases_seen <= phases_seen_next;
-                    sum_high    <= sum_high_next;
-                    sum_low     <= sum_low_next;
-                    count_high  <= count_high_next;
-                    count_low   <= count_low_next;
+                    if (bin_open)
+                        bin_landings[bin] <= bin_landings[bin] + 1'b1;
+                    sum_high   <= sum_high_next;
+                    sum_low    <= sum_low_next;
+                    count_high <= count_high_next;
+                    count_low  <= count_low_next;
                 end
             end
         end

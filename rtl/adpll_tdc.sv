@@ -17,7 +17,6 @@ module adpll_tdc #(
     output logic [TAP_WIDTH-1:0]          tap_fall,
     output logic [3:0]                    residue_rise,
     output logic [3:0]                    residue_fall,
-    output logic                          rise_first,
     output logic signed [TIME_WIDTH-1:0]  t_rise,
     output logic signed [TIME_WIDTH-1:0]  t_fall,
     output logic                          valid,
@@ -65,7 +64,6 @@ module adpll_tdc #(
             tap_fall     <= '0;
             residue_rise <= '0;
             residue_fall <= '0;
-            rise_first   <= 1'b0;
             valid        <= 1'b0;
             miss         <= 1'b0;
         end else begin
@@ -73,7 +71,6 @@ module adpll_tdc #(
             tap_fall     <= coarse_fall;
             residue_rise <= ones(tr);
             residue_fall <= ones(tf);
-            rise_first   <= coarse_rise < coarse_fall;
             valid        <= codes_valid && found_rise && found_fall;
             miss         <= codes_valid && !(found_rise && found_fall);
         end

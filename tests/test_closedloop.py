@@ -6,7 +6,7 @@ import closedloop
 
 def presets(**changes):
     values = dict(coarse=64, fine=32.0, f_band=3.99e9, k_fine=190e3, k_res=3.67, fine_step_ps=6.0,
-                  t_fine=41.7)
+                  t_fine=41.7, ref_lead=5.5)
     values.update(changes)
     return closedloop.Presets(**values)
 
@@ -19,7 +19,8 @@ def test_logic_presets_fixed_point():
     assert codes["TFINE"] == round(41.7 * 256)
     assert codes["KDCO_NORM"] == round(130e6 / 190e3 * 16)
     assert codes["START_OFFSET"] == 2 ** 17
-    assert codes["APERTURE"] == round(2 * 3.67 * 256)
+    assert codes["APERTURE"] == round(3.67 * 256)
+    assert codes["REF_LEAD"] == round(5.5 * 256)
     assert codes["MODE"] == 1
 
 
@@ -148,3 +149,24 @@ def test_code_initial_conditions_follow_the_presets():
     assert sum(int(levels[f"c{k}"] > 0.6) << k for k in range(7)) == 65
     assert sum(levels[f"f{k}"] > 0.6 for k in range(64)) == 21
     assert levels["f20"] == 1.2 and levels["f21"] == 0.0
+
+
+def flop(decision):
+    """A retiming flop that catches REF at a falling edge at least decision after it."""
+    def catch(folder, offset, vdd):
+        return offset + 0.3e-12, offset + 0.3e-12 >= decision
+    return catch
+
+
+def test_retime_decision_by_bisection(monkeypatch):
+    monkeypatch.setattr(closedloop, "retime_catch", flop(47e-12))
+    assert closedloop.retime_decision(None, 1.2) == pytest.approx(47e-12, abs=1.5e-12)
+    monkeypatch.setattr(closedloop, "retime_catch", flop(-20e-12))
+    assert closedloop.retime_decision(None, 1.2) == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("decision", [-1e-9, 1e-9])
+def test_retime_decision_outside_the_search_fails(monkeypatch, decision):
+    monkeypatch.setattr(closedloop, "retime_catch", flop(decision))
+    with pytest.raises(closedloop.measure.MeasurementError):
+        closedloop.retime_decision(None, 1.2)

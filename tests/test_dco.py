@@ -228,3 +228,14 @@ def test_find_band_outside_the_bank_fails(monkeypatch, tmp_path):
     fake_dco(monkeypatch)
     with pytest.raises(measure.MeasurementError):
         dco.find_band(5.0e9, tmp_path)
+
+
+def test_bench_loads_the_tank_as_the_top_level_does():
+    import re
+    top = (dco.ROOT / "circuits" / "adpll_analog.spice").read_text()
+    for side in ("oscp", "oscn"):
+        value = re.search(rf"(?m)^cwire_{side}\s+{side}\s+vss\s+(\S+)f$", top)
+        assert value is not None
+        assert float(value.group(1)) * 1e-15 == pytest.approx(dco.TANK_WIRE_F)
+        text, _ = dco.deck(64, [32], cells_text="")
+        assert re.search(rf"(?m)^cwire_{side}\s+{side}\s+0\s+{dco.TANK_WIRE_F:g}$", text)

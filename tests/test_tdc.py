@@ -190,3 +190,28 @@ def test_initial_conditions_name_the_register_under_the_prefix():
     lines = tdc.initial_conditions("xanalog.", "xtdc", 1.2)
     assert len(lines) == tdc.FINE
     assert lines[0] == ".ic v(xanalog.xtdc.mb0)=1.2"
+
+
+def conversion_codes():
+    # first falling edge before tap 1, first rising edge before tap 4
+    return dict(tc="1000111000111", tr="11000000", tf="11100000")
+
+
+def test_ref_lead_from_both_edges():
+    step = 8e-12
+    # readings 2.5 and 21.5 fine steps, both edges 4 steps later at the pins
+    lead = tdc.ref_lead(6.0, step, 250e-12, conversion_codes(), (21.5 + 4) * step, (2.5 + 4) * step)
+    assert lead == pytest.approx(4.0)
+
+
+def test_ref_lead_wraps_about_the_period():
+    step = 8e-12
+    # leads of 31.0 and 0.5 steps in a 31.25-step period meet at 0.125
+    lead = tdc.ref_lead(6.0, step, 250e-12, conversion_codes(), (21.5 + 0.5) * step, (2.5 + 31.0) * step)
+    assert lead == pytest.approx(0.125)
+
+
+def test_ref_lead_garbled_code_fails():
+    codes = dict(conversion_codes(), tc="0000000000000")
+    with pytest.raises(tdc.MeasurementError):
+        tdc.ref_lead(6.0, 8e-12, 250e-12, codes, 100e-12, 50e-12)

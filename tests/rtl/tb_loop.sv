@@ -154,6 +154,7 @@ module tb_loop;
     task automatic kick_and_time(input real ui, input int direction);
         logic [6:0] code_at_edge, code_one_later, code_two_later;
         int         room;
+        real        noise;
         cycles(1);
         #2000.0;
         env.kick = ui * env.period;
@@ -167,7 +168,10 @@ module tb_loop;
         #1.0;
         code_two_later = fine_code;
         $display("kick %0.2f UI: fine code %0d, %0d, %0d on the edges after", ui, code_at_edge, code_one_later, code_two_later);
-        if (int'(code_one_later) - int'(code_at_edge) > 2 || int'(code_at_edge) - int'(code_one_later) > 2)
+        // one cycle after the edge the code may move only as the loop moves it anyway, by the
+        // proportional step of one fine step of phase error and one more code of the integral
+        noise = $ceil((1.0 / 16.0 + 1.0 / 128.0) * real'(KDCO_NORM) / 16.0 / (real'(tfine) / 256.0)) + 1.0;
+        if (magnitude(real'(int'(code_one_later) - int'(code_at_edge))) > noise)
             fail("code moved one cycle after the edge");
         room = direction > 0 ? 64 - int'(code_one_later) : int'(code_one_later);
         if (direction * (int'(code_two_later) - int'(code_one_later)) < (room < 8 ? room : 8) || room == 0)

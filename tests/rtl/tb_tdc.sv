@@ -11,13 +11,12 @@ module tb_tdc;
     logic signed [16:0] t_rise, t_fall;
     logic [3:0]  residue_rise, residue_fall;
     logic [3:0]  tap_rise, tap_fall;
-    logic        rise_first;
     logic        valid, miss;
 
     adpll_tdc dut (
         .clk(clk), .rst_n(rst_n), .codes_valid(codes_valid), .tc(tc), .tr(tr), .tf(tf), .kres(kres),
         .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
-        .rise_first(rise_first), .t_rise(t_rise), .t_fall(t_fall), .valid(valid), .miss(miss)
+        .t_rise(t_rise), .t_fall(t_fall), .valid(valid), .miss(miss)
     );
 
     always #500 clk = !clk;
@@ -41,9 +40,6 @@ module tb_tdc;
         end else if (expect_valid && (t_rise != expect_rise || t_fall != expect_fall)) begin
             failures++;
             $display("FAIL %s: t_rise %0d t_fall %0d, expected %0d and %0d", name, t_rise, t_fall, expect_rise, expect_fall);
-        end else if (expect_valid && rise_first !== (expect_rise < expect_fall)) begin
-            failures++;
-            $display("FAIL %s: rise_first %b", name, rise_first);
         end else begin
             $display("ok %s", name);
         end

@@ -35,14 +35,13 @@ IEEE JSSC, 2010, Section III-B). A proportional-integral digital filter sets a 2
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) or from the
-model. None comes from an extracted layout, because no block is drawn yet. The closed loop on
-transistors does not yet lock. The TDC was rebuilt as two leaf cells (`tdc` and `vernier`) and
-converts at tt, but its reading error is 10.0 fine steps against the limit of one. At ss it does not
-yet convert, and at ff three of 32 conversions are unreadable. In the closed-loop benches the logic
-never aligns, because the retiming aperture (two coarse taps at each end, plus the lead of REF over tap
-0) covers the whole DCO period with 49 ps taps, so the codes never move. At ff, where a period holds seven
-taps, the settle bench's loop on the transistor TDC and retiming closed and settled to 11.2 ps rms. The
-whole transistor deck at tt counts every reference cycle right and meets the power row. Every row
+model. None comes from an extracted layout, because no block is drawn yet. At tt the loop locks on
+transistors. The whole transistor deck, started with a 0.25 UI phase error, counts every reference
+cycle right and corrects with the right sign, and the settle bench's loop on the transistor TDC and
+retiming settles to 6.9 ps rms over its last 16 cycles. The logic now aligns to its first sample and
+guards only a window of one coarse tap either side of the retiming flop's decision, whose place the
+benches measure at the corner. The TDC still reads up to 10 fine steps wrong at tt against the limit
+of one. At ss it does not yet convert, and at ff three of 32 conversions are unreadable. Every row
 that is not met stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
@@ -55,15 +54,15 @@ that is not met stands on the pending list, `signoff/pending`.
 | coarse step of the DCO | plan 5 MHz | 5.13 MHz | 5.44 MHz | 4.82 MHz | schematic, dco bench |
 | Vernier fine step, block alone | at most 15 ps | 8.85 ps | 12.44 ps | 5.99 ps | schematic, vernier bench (`make vernier CORNER=C`) |
 | Vernier offset and span (arbiters 0 and 7) | | 0.26 / 62.2 ps | 0.36 / 87.4 ps | 0.04 / 42.0 ps | schematic, vernier bench |
-| TDC fine step, in the TDC | at most 15 ps | 8.01 ps | no conversion | 5.95 ps | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
-| TDC coarse tap | plan 40 ps | 49.4 ps | | 35.1 ps | schematic, tdc bench; K_res from the code density 8.96 at tt against 6.17 from the delays |
-| TDC reading error | at most 1 step | 10.00 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes span 0 to 8 and the SUD reading saturates at 8 |
-| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | no figure | schematic, loop bench in CI's clean-clone run; the loop stayed open (no alignment) |
-| corrections of the wrong sign | 0 | 8 of 10 | no figure | no figure | schematic, loop bench; no correction was made |
-| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.15 ps | no figure | no figure | schematic, loop bench, codes held |
-| power of the analog blocks | at most 90 mW | 15.9 mW | | | schematic, loop bench |
-| model agreement on the phase step | at most 20 % | 111 % | no figure | no figure | schematic against model, loop bench; the deck's DCO ran 37 codes below its presets |
-| settling, rms over the last 16 of 40 cycles | at most 10 ps | 69.9 ps (model 4.0 ps) | no figure | 11.2 ps (model 2.7 ps) | schematic, settle bench in CI's clean-clone run; at tt the logic never aligned, at ff the loop closed and settled, with 0 count errors |
+| TDC fine step, in the TDC | at most 15 ps | 7.62 ps | no conversion | 5.95 ps | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
+| TDC coarse tap | plan 40 ps | 50.9 ps | | 35.1 ps | schematic, tdc bench; K_res from the code density 9.41 at tt against 6.68 from the delays |
+| TDC reading error | at most 1 step | 10.16 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes pile up at 0 and the SUD reading saturates at 8 |
+| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | no figure | schematic, loop bench (`KV_CORNER=tt python3 benches/loop.py`) run while designing, loop closed |
+| corrections of the wrong sign | 0 | 0 of 10 | no figure | no figure | schematic, loop bench run while designing |
+| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.28 ps | no figure | no figure | schematic, loop bench run while designing, loop closed |
+| power of the analog blocks | at most 90 mW | 16.0 mW | | | schematic, loop bench run while designing |
+| model agreement on the phase step | at most 20 % | 84.5 % | no figure | no figure | schematic against model, loop bench run while designing; the deck's DCO still settles in the lead-in, where the model takes its frequency |
+| settling, rms over the last 16 of 40 cycles | at most 10 ps | 6.9 ps (model 3.7 ps) | no figure | 11.2 ps (model 2.7 ps) | schematic, settle bench (`KV_CORNER=tt python3 benches/settle.py`) run while designing at tt, 0 count errors; ff from CI's earlier clean-clone run |
 | presets' fine gain against the dco bench's | within 2 % | 0 % at T/100 and at the dco bench's step | | | schematic, `make presets-check` |
 | count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
@@ -73,9 +72,9 @@ that is not met stands on the pending list, `signoff/pending`.
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
 
 The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
-outbuf 40, 1,335 in all against a cap of 1,410. In CI's clean-clone run on 8 cores the loop bench's
-deck at tt took 2,733 s of CPU for 37,538 time points, the whole bench 3,174 s, and the settle bench
-2,477 s for 85,642 points. The whole CI run took about 62 minutes.
+outbuf 40, 1,335 in all against a cap of 1,410. In the runs made while designing the loop bench's
+deck at tt took 3,185 s of CPU for 38,255 time points, the whole bench 3,619 s, and the settle bench
+2,256 s with 85,767 points in its deck.
 
 ## Running it
 
@@ -143,8 +142,8 @@ The register block that will load them is not built yet.
 | TFINE | unsigned, 8 integer and 8 fractional bits | DCO period in fine steps |
 | KDCO_NORM | unsigned, 12 integer and 4 fractional bits | f_REF over the fine-bank gain |
 | START_OFFSET | signed, 19 fractional bits, in UI | phase error at the first valid cycle after reset |
-| APERTURE | unsigned, 8 integer and 8 fractional bits, in fine steps | half-width of the first retiming flop's window, two coarse taps (2·K_res) |
-| REF_LEAD | unsigned, 8 integer and 8 fractional bits, in fine steps | lead of REF over tap 0 on the TDC's scale (one tap by default) |
+| APERTURE | unsigned, 8 integer and 8 fractional bits, in fine steps | half-width of the window about the retiming flop's decision, one coarse tap (K_res) in the benches |
+| REF_LEAD | unsigned, 8 integer and 8 fractional bits, in fine steps | lead of the retiming flop's decision over the TDC's zero, measured by the benches at the corner (one tap by default) |
 | MODE | 1 bit | 0 acquisition, 1 tracking |
 
 Through d_cosim the logic's ports are split into words of at most 32 bits, because the Icarus shim
