@@ -30,8 +30,9 @@ ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
 TRIM = (0, 0, 0, 1)
 
-# deck time-out at 100 points a cycle, about 1.5 times the measured run, scaled with the points
-TIMEOUT_S = 4200
+# deck time-out at 100 points a cycle, about 1.7 times the measured run (3,185 s at tt), scaled
+# with the points
+TIMEOUT_S = 5400
 
 
 def bus(prefix, width):
