@@ -146,7 +146,8 @@ The stop stacks now carry the tap at the bottom, so a stack whose tap rose first
 own inner nodes, which an off code gate keeps off the stop node. The residue no longer saturates (codes
 0 to 6 at tt), but it piles up at code 0 over about two fine steps a tap and skips codes 2 and 3, so
 K_res from the code density reads 9.41 against 6.68 from the delays and the reading error is still
-10.16 steps. This is not fixed yet.
+10.16 steps. This is not fixed yet. At ff the settle bench's loop settles to a static 20 ps after
+its 62 ps step, because the TDC reads the step about a third short.
 
 Vernier pair
 ------------

@@ -38,7 +38,9 @@ Every figure below comes from the schematic (hand-written SPICE with estimated w
 model. None comes from an extracted layout, because no block is drawn yet. At tt the loop locks on
 transistors. The whole transistor deck, started with a 0.25 UI phase error, counts every reference
 cycle right and corrects with the right sign, and the settle bench's loop on the transistor TDC and
-retiming settles to 6.9 ps rms over its last 16 cycles. The logic now aligns to its first sample and
+retiming settles to 6.9 ps rms over its last 16 cycles. At ff the whole deck counts and corrects
+right as well, but the settle bench reads 20.4 ps rms, and at ss the closed-loop benches stop at
+the TDC conversion of their presets. The logic now aligns to its first sample and
 guards only a window of one coarse tap either side of the retiming flop's decision, whose place the
 benches measure at the corner. The TDC still reads up to 10 fine steps wrong at tt against the limit
 of one. At ss it does not yet convert, and at ff three of 32 conversions are unreadable. Every row
@@ -46,23 +48,23 @@ that is not met stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 3.90 GHz | 3.694 GHz | 3.566 GHz | 3.818 GHz | schematic, dco bench (`signoff sim signoff/adpll.toml dco --corner C`) |
-| DCO highest frequency | at least 4.10 GHz | 4.367 GHz | 4.278 GHz | 4.450 GHz | schematic, dco bench |
-| least band overlap | at least 0.25 band | 0.622 | 0.595 | 0.629 | schematic, dco bench |
-| duty at the ADC clock input | 45 to 55 % | 50.6 % | 46.6 % | 50.3 % | schematic, dco bench |
-| fine step of the DCO | plan 250 kHz | 257 kHz | 249 kHz | 251 kHz | schematic, dco bench |
-| coarse step of the DCO | plan 5 MHz | 5.13 MHz | 5.44 MHz | 4.82 MHz | schematic, dco bench |
+| DCO lowest frequency | at most 3.90 GHz | 3.688 GHz | 3.560 GHz | 3.811 GHz | schematic, dco bench in CI's clean-clone run (`signoff sim signoff/adpll.toml dco --corner C` while designing) |
+| DCO highest frequency | at least 4.10 GHz | 4.357 GHz | 4.268 GHz | 4.440 GHz | schematic, dco bench in CI's clean-clone run |
+| least band overlap | at least 0.25 band | 0.623 | 0.594 | 0.628 | schematic, dco bench in CI's clean-clone run |
+| duty at the ADC clock input | 45 to 55 % | 50.6 % | 46.6 % | 50.3 % | schematic, dco bench in CI's clean-clone run |
+| fine step of the DCO | plan 250 kHz | 256 kHz | 248 kHz | 249 kHz | schematic, dco bench in CI's clean-clone run |
+| coarse step of the DCO | plan 5 MHz | 5.10 MHz | 5.41 MHz | 4.79 MHz | schematic, dco bench in CI's clean-clone run |
 | Vernier fine step, block alone | at most 15 ps | 8.85 ps | 12.44 ps | 5.99 ps | schematic, vernier bench (`make vernier CORNER=C`) |
 | Vernier offset and span (arbiters 0 and 7) | | 0.26 / 62.2 ps | 0.36 / 87.4 ps | 0.04 / 42.0 ps | schematic, vernier bench |
-| TDC fine step, in the TDC | at most 15 ps | 7.62 ps | no conversion | 5.95 ps | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py`) |
-| TDC coarse tap | plan 40 ps | 50.9 ps | | 35.1 ps | schematic, tdc bench; K_res from the code density 9.41 at tt against 6.68 from the delays |
-| TDC reading error | at most 1 step | 10.16 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes pile up at 0 and the SUD reading saturates at 8 |
-| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | no figure | schematic, loop bench (`KV_CORNER=tt python3 benches/loop.py`) run while designing, loop closed |
-| corrections of the wrong sign | 0 | 0 of 10 | no figure | no figure | schematic, loop bench run while designing |
-| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.28 ps | no figure | no figure | schematic, loop bench run while designing, loop closed |
-| power of the analog blocks | at most 90 mW | 16.0 mW | | | schematic, loop bench run while designing |
-| model agreement on the phase step | at most 20 % | 84.5 % | no figure | no figure | schematic against model, loop bench run while designing; the deck's DCO still settles in the lead-in, where the model takes its frequency |
-| settling, rms over the last 16 of 40 cycles | at most 10 ps | 6.9 ps (model 3.7 ps) | no figure | 11.2 ps (model 2.7 ps) | schematic, settle bench (`KV_CORNER=tt python3 benches/settle.py`) run while designing at tt, 0 count errors; ff from CI's earlier clean-clone run |
+| TDC fine step, in the TDC | at most 15 ps | 7.62 ps | no conversion | 5.74 ps | schematic, tdc bench in CI's clean-clone run (`KV_CORNER=tt python3 benches/tdc.py` while designing) |
+| TDC coarse tap | plan 40 ps | 50.9 ps | | 36.6 ps | schematic, tdc bench in CI's clean-clone run; K_res from the code density 9.41 at tt against 6.68 from the delays |
+| TDC reading error | at most 1 step | 10.16 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench in CI's clean-clone run; residue codes pile up at 0 and the SUD reading saturates at 8 |
+| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | 0 | schematic, loop bench in CI's clean-clone run, loop closed; at ss the bench stops at the TDC conversion of its presets |
+| corrections of the wrong sign | 0 | 0 of 10 | no figure | 0 of 10 | schematic, loop bench in CI's clean-clone run |
+| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.28 ps | no figure | 0.32 ps | schematic, loop bench in CI's clean-clone run, loop closed |
+| power of the analog blocks | at most 90 mW | 16.0 mW | no figure | 18.4 mW | schematic, loop bench in CI's clean-clone run |
+| model agreement on the phase step | at most 20 % | 84.5 % | no figure | 135 % | schematic against model, loop bench in CI's clean-clone run; the deck's DCO still settles in the lead-in, where the model takes its frequency |
+| settling, rms over the last 16 of 40 cycles | at most 10 ps | 6.9 ps (model 3.7 ps) | no figure | 20.4 ps (model 4.3 ps) | schematic, settle bench in CI's clean-clone run, 0 count errors at both corners |
 | presets' fine gain against the dco bench's | within 2 % | 0 % at T/100 and at the dco bench's step | | | schematic, `make presets-check` |
 | count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
@@ -72,9 +74,9 @@ that is not met stands on the pending list, `signoff/pending`.
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
 
 The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
-outbuf 40, 1,335 in all against a cap of 1,410. In the runs made while designing the loop bench's
-deck at tt took 3,185 s of CPU for 38,255 time points, the whole bench 3,619 s, and the settle bench
-2,256 s with 85,767 points in its deck.
+outbuf 40, 1,335 in all against a cap of 1,410. In CI's clean-clone run the loop bench's deck at tt
+took 3,310 s of CPU for 38,255 time points, the whole bench 3,794 s, and the settle bench 2,661 s with
+85,767 points in its deck.
 
 ## Running it
 
@@ -90,9 +92,10 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI took about 62 minutes on 8 cores in a clean-clone run, with the ss benches stopping early at the
-TDC, against the specification's aim of 30 minutes. The whole transistor deck alone takes about 45 minutes a corner at 100 points a DCO cycle and
-its presets another 5 to 8, and the settle bench about 41 minutes, because its deck runs at one maximum
+CI took about 90 minutes on 8 cores in its last clean-clone run (the sign-off itself 87 minutes),
+with the ss benches stopping early at the TDC and a TDC design run sharing the cores for its first
+half, against the specification's aim of 30 minutes. The whole transistor deck alone takes about 55 minutes a corner at 100 points a DCO cycle and
+its presets another 5 to 8, and the settle bench about 45 minutes, because its deck runs at one maximum
 step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
 `make vernier`, `make presets-check`, `make counter-check`, `make outbuf-check`) are make targets
 outside CI.
