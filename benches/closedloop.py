@@ -23,6 +23,7 @@ from model.timedomain import simulate as model_simulate  # noqa: E402
 F_REF = 130e6
 FCW = 30.75
 T_REF = 1.0 / F_REF
+T_DCO = 1.0 / (FCW * F_REF)
 
 # fixed-point formats of the logic's presets
 FCW_FRACTION_BITS = 19
@@ -78,11 +79,10 @@ class Presets:
 
 def retime_deck(offset, vdd):
     """The retiming cell alone, a CKV falling edge offset after REF at the pins."""
-    period = 1.0 / (FCW * F_REF)
     ref_start = 0.5e-9
     fall = ref_start + REF_EDGE / 2 + offset - RETIME_CKV_EDGE / 2
-    first = fall - period / 2
-    high = period / 2 - RETIME_CKV_EDGE
+    first = fall - T_DCO / 2
+    high = T_DCO / 2 - RETIME_CKV_EDGE
     return "\n".join([
         "retiming decision",
         spice.header(),
@@ -91,14 +91,14 @@ def retime_deck(offset, vdd):
         f"vref ref_source 0 pwl(0 0 {ref_start:.6e} 0 {ref_start + REF_EDGE:.6e} {vdd:g})",
         f"rref ref_source ref {REF_OHMS:g}",
         f"vckv ckv_source 0 pulse(0 {vdd:g} {first:.6e} {RETIME_CKV_EDGE:g} {RETIME_CKV_EDGE:g} "
-        f"{high:.6e} {period:.6e})",
+        f"{high:.6e} {T_DCO:.6e})",
         f"rckv ckv_source ckv {RETIME_CKV_OHMS:g}",
         f"cckv ckv 0 {RETIME_CKV_WIRE}",
         "xretime ref ckv ckr vdd 0 retime",
         "cckr ckr 0 15f",
         retime_initial_conditions(vdd).rstrip(),
         ".options method=trap",
-        f".tran {RETIME_STEP:g} {fall + 3 * period:.6e} 0 {RETIME_STEP:g}",
+        f".tran {RETIME_STEP:g} {fall + 3 * T_DCO:.6e} 0 {RETIME_STEP:g}",
         ".save v(ref) v(ckv) v(ckr)",
         ".end", ""])
 
@@ -113,15 +113,13 @@ def retime_catch(folder, offset, vdd):
     if ref.size != 1 or ckr.size == 0:
         raise measure.MeasurementError("no REF edge or no CKR edge in the retiming run")
     nearest = falls[np.argmin(np.abs(falls - ref[0] - offset))]
-    period = 1.0 / (FCW * F_REF)
-    return float(nearest - ref[0]), bool(ckr[0] < nearest + 1.5 * period)
+    return float(nearest - ref[0]), bool(ckr[0] < nearest + 1.5 * T_DCO)
 
 
 def retime_decision(folder, vdd):
     """The delay from REF to a CKV falling edge, at the pins, at which the retiming flop's first
     stage changes from the next falling edge to this one, by bisection."""
-    period = 1.0 / (FCW * F_REF)
-    low, high = -0.3 * period, 0.3 * period
+    low, high = -0.3 * T_DCO, 0.3 * T_DCO
     measured_low, caught = retime_catch(folder, low, vdd)
     measured_high, caught_high = retime_catch(folder, high, vdd)
     if caught or not caught_high:

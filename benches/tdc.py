@@ -357,7 +357,7 @@ def evaluate(conversions, phases):
 
 def reading(kres, coarse, residue):
     """The logic's offset in fine steps, its residue read at the middle of its step."""
-    return kres * coarse - residue - 0.5
+    return float(offsets(kres, coarse, residue)) - 0.5
 
 
 def ref_lead(kres, step, period, codes, ckv_rise, ckv_fall):

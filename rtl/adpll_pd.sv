@@ -57,7 +57,8 @@ module adpll_pd #(
     // Aperture: a falling edge within APERTURE fine steps (8 fractional bits, a preset of the
     // benches) of the flop's decision may have been caught by either falling edge, so the whole
     // part is not read from COUNT there. The bounds are registered because T_fine moves slowly.
-    logic signed [TIME_WIDTH-1:0] low, high;
+    logic signed [TIME_WIDTH-1:0] low, high, decision;
+    assign decision = $signed(TIME_WIDTH'(tfine) - TIME_WIDTH'(REF_LEAD));
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             period <= '0;
@@ -66,9 +67,9 @@ module adpll_pd #(
             high   <= '0;
         end else begin
             period <= $signed(TIME_WIDTH'(tfine));
-            late   <= $signed(TIME_WIDTH'(tfine) - TIME_WIDTH'(REF_LEAD));
-            low    <= $signed(TIME_WIDTH'(tfine) - TIME_WIDTH'(REF_LEAD) - TIME_WIDTH'(APERTURE));
-            high   <= $signed(TIME_WIDTH'(tfine) - TIME_WIDTH'(REF_LEAD) + TIME_WIDTH'(APERTURE));
+            late   <= decision;
+            low    <= decision - $signed(TIME_WIDTH'(APERTURE));
+            high   <= decision + $signed(TIME_WIDTH'(APERTURE));
         end
     end
     // the window about the decision, and its images a period either side
