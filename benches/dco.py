@@ -34,7 +34,7 @@ ADC_WIRE_F = 150e-15
 # estimated counter, tdc and retime inputs on ckv and ckvb
 CLOCK_LOAD_F = 50e-15
 # the top level's estimated route from the tank to outbuf, as adpll_analog has it; without it the
-# whole deck ran about 30 fine codes below the presets
+# whole deck ran 37 fine codes below the presets at tt, and 5 fF across 1.3 pF is about 30 of them
 TANK_WIRE_F = 10e-15
 
 STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
