@@ -1,16 +1,19 @@
 `timescale 1ps/1fs
 
-module adpll_cosim #(
-    parameter logic [23:0]        FCW = 24'd16121856,
-    parameter logic [6:0]         COARSE = 7'd64,
-    parameter logic [18:0]        FINE = 19'd131072,
-    parameter logic [11:0]        KRES = 12'd940,
-    parameter logic [15:0]        TFINE = 16'd10675,
-    parameter logic [15:0]        KDCO_NORM = 16'd10947,
-    parameter logic signed [24:0] START_OFFSET = 25'sd0,
-    parameter logic [15:0]        APERTURE = 16'd1880,
+module adpll_cosim
+    import adpll::*;
+#(
+    parameter logic [23:0]        FCW = FCW_PRESET,
+    parameter logic [6:0]         COARSE = COARSE_PRESET,
+    parameter logic [18:0]        FINE = FINE_PRESET,
+    parameter logic [11:0]        KRES = KRES_PRESET,
+    parameter logic [15:0]        TFINE = TFINE_PRESET,
+    parameter logic [15:0]        KDCO_NORM = KDCO_NORM_PRESET,
+    parameter logic signed [24:0] START_OFFSET = START_OFFSET_PRESET,
+    parameter logic [15:0]        APERTURE = APERTURE_PRESET,
     parameter logic [15:0]        REF_LEAD = KRES,
-    parameter bit                 MODE = 1'b0
+    // acquisition or tracking from the presets, with no APB master
+    parameter int                 MODE = START_ACQUIRE
 ) (
     input  logic [14:0] din_upper,
     input  logic [31:0] din_lower,
@@ -41,7 +44,8 @@ module adpll_cosim #(
         .track(1'b0), .hold(1'b0), .calibrate(1'b0),
         .coarse(coarse), .fine(fine), .fine_code(), .phi(phi_used), .phi_valid(),
         .kres(), .tfine(), .kres_busy(), .kres_done(),
-        .kres_range(), .kres_drift(), .tdc_miss(), .aperture(), .dither(dither)
+        .kres_range(), .kres_drift(), .tdc_miss(), .aperture(), .dither(dither),
+        .dco_trim(), .locked(), .prdata(), .pready(), .pslverr()
     );
 
     // phase error saturated at +-8 UI

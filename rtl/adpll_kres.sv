@@ -3,7 +3,7 @@
 module adpll_kres #(
     parameter logic [11:0] KRES = 12'd940,
     parameter logic [15:0] TFINE = 16'd10675,
-    parameter int CAL_LOG2 = 11,
+    parameter int CAL_LOG2 = 14,
     parameter int CAL_TAP_FIRST = 2,
     parameter int TIME_WIDTH = 17,
     parameter int TAP_WIDTH = 4
@@ -25,6 +25,7 @@ module adpll_kres #(
     output logic                          busy,
     output logic                          done,
     output logic                          range_error,
+    output logic                          uneven,
     output logic                          drift
 );
 
@@ -63,13 +64,22 @@ module adpll_kres #(
     logic                 calibrate_seen;
     logic [3:0]           sud_at_end;
 
-    // landings are uniform over a DCO period, so only whole coarse delays inside one period count.
+    // Landings are uniform over a DCO period, so only whole coarse delays inside one period count.
     // The window starts at the second delay after tap 0 and ends a tap short of T_fine / K_res, so
-    // that preset errors of less than a tap cannot bring in a partly covered delay.
-    logic                         in_window;
-    logic [TAP_WIDTH+12:0]        window_end;
-    assign window_end = (TAP_WIDTH+13)'(tap_rise + 1'b1) * (TAP_WIDTH+13)'(kres);
-    assign in_window  = (tap_rise >= TAP_WIDTH'(CAL_TAP_FIRST)) && (window_end <= (TAP_WIDTH+13)'(tfine));
+    // that preset errors of less than a tap cannot bring in a partly covered delay. It is held
+    // through the count, because a tap that joined it halfway would fail the even-hit check.
+    localparam int TAPS = 1 << TAP_WIDTH;
+    logic [TAPS-1:0] in_period;
+    logic            in_window;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            in_period <= '0;
+        else if (!counting)
+            for (int tap = 0; tap < TAPS; tap++)
+                in_period[tap] <= (tap >= CAL_TAP_FIRST)
+                               && (TAP_WIDTH+13)'(tap + 1) * (TAP_WIDTH+13)'(kres) <= (TAP_WIDTH+13)'(tfine);
+    end
+    assign in_window = in_period[tap_rise];
 
     // the full codes lie strictly between the lowest and the highest code hit, wherever the
     // Vernier's constant offset puts them
@@ -124,6 +134,21 @@ module adpll_kres #(
     logic sud_in_range;
     assign sud_in_range = (sud >= 4'd2) && (sud <= 4'd7);
 
+    // Even-hit check, one tap a cycle after the count, done well before the divider: every tap in
+    // the window must hold the mean number of landings within 25 %, or the offset did not sweep
+    // the period evenly and the density is biased.
+    localparam int SPREAD_WIDTH = HIT_WIDTH + TAP_WIDTH + 3;
+    logic [HIT_WIDTH-1:0]    tap_hits [0:TAPS-1];
+    logic                    checking;
+    logic [TAP_WIDTH-1:0]    check_tap;
+    logic [TAP_WIDTH:0]      window_taps;
+    logic [SPREAD_WIDTH-1:0] spread;
+    logic                    tap_uneven;
+    assign window_taps = (TAP_WIDTH+1)'($countones(in_period));
+    assign spread      = SPREAD_WIDTH'(tap_hits[check_tap]) * SPREAD_WIDTH'(window_taps) << 2;
+    assign tap_uneven  = in_period[check_tap] && (spread < SPREAD_WIDTH'(3 << CAL_LOG2)
+                                                  || spread > SPREAD_WIDTH'(5 << CAL_LOG2));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int code = 0; code <= 8; code++)
@@ -138,19 +163,34 @@ module adpll_kres #(
             density_start  <= 1'b0;
             sud_at_end     <= '0;
             kres           <= KRES;
+            for (int tap = 0; tap < TAPS; tap++)
+                tap_hits[tap] <= '0;
+            checking       <= 1'b0;
+            check_tap      <= '0;
+            uneven         <= 1'b0;
         end else begin
             calibrate_seen <= calibrate;
             density_start  <= 1'b0;
 
+            if (checking) begin
+                uneven    <= uneven || tap_uneven;
+                check_tap <= check_tap + 1'b1;
+                if (&check_tap)
+                    checking <= 1'b0;
+            end
+
             if (calibrate && !calibrate_seen && !busy) begin
                 for (int code = 0; code <= 8; code++)
                     hits[code] <= '0;
+                for (int tap = 0; tap < TAPS; tap++)
+                    tap_hits[tap] <= '0;
                 samples     <= '0;
                 attempts    <= '0;
                 counting    <= 1'b1;
                 busy        <= 1'b1;
                 done        <= 1'b0;
                 range_error <= 1'b0;
+                uneven      <= 1'b0;
             end else if (counting && sample_valid) begin
                 attempts <= attempts + 1'b1;
                 if (&attempts) begin
@@ -161,9 +201,12 @@ module adpll_kres #(
                 end else if (in_window) begin
                     if (residue_rise <= 4'd8)
                         hits[residue_rise] <= hits[residue_rise] + 1'b1;
+                    tap_hits[tap_rise] <= tap_hits[tap_rise] + 1'b1;
                     samples <= samples + 1'b1;
                     if (&samples) begin
-                        counting <= 1'b0;
+                        counting  <= 1'b0;
+                        checking  <= 1'b1;
+                        check_tap <= '0;
                         if (sud_in_range) begin
                             density_start <= 1'b1;
                             sud_at_end    <= sud;
@@ -175,7 +218,9 @@ module adpll_kres #(
                 end
             end else if (density_done) begin
                 busy <= 1'b0;
-                if (sud_agrees && density_usable && density_quotient < (CAL_LOG2+11)'(4096)) begin
+                if (uneven) begin
+                    done <= 1'b0;
+                end else if (sud_agrees && density_usable && density_quotient < (CAL_LOG2+11)'(4096)) begin
                     kres <= density_quotient[11:0];
                     done <= 1'b1;
                 end else begin
@@ -216,27 +261,36 @@ module adpll_kres #(
     // period in fine steps from both CKV phases, whatever the duty cycle
     logic [9:0]           window;
     logic [SUM_WIDTH-1:0] sum_high, sum_low;
-    logic [8:0]           count_high, count_low;
+    logic [10:0]          count_high, count_low;
     logic [SUM_WIDTH-1:0] sum_high_next, sum_low_next;
-    logic [8:0]           count_high_next, count_low_next;
+    logic [10:0]          count_high_next, count_low_next;
     logic                 period_start;
 
-    // T_fine is taken from an equal number of landings in each of 8 phase bins, only from windows
-    // that fill every bin, and never in tracking. Weighted by a few landing phases, as in lock at
-    // FCW 30.75 or after a phase kick, the two means read the period up to 2% off.
-    localparam int BINS = 8;
+    // T_fine comes from windows whose landings cover every phase bin, and a new K_res or a change of
+    // tracking restarts the window. Weighted by a few landing phases, as in lock at FCW 30.75 or
+    // after a phase kick, the two means read the period up to 2% off. Out of lock the window closes
+    // once 8 bins hold 4 landings each, so that a T_fine preset well off still fills them. In lock
+    // it runs 1024 cycles and counts only if each of 16 bins holds 8 landings, which four landing
+    // phases and their noise never reach; all its landings are used, because 8 a bin from a slow
+    // sweep sample the TDC's nonlinearity at 16 points and read 1.4% long with 56 ps taps.
+    localparam int BINS = 16;
     localparam int BIN_LANDINGS = 4;
+    localparam int BIN_LANDINGS_LOCK = 8;
     logic [31:0] landing_phase;
-    logic [2:0]  bin;
-    logic [2:0]  bin_landings [0:BINS-1];
-    logic        bin_open, bins_full;
+    logic [3:0]  bin;
+    logic [3:0]  bin_landings [0:BINS-1];
+    logic [3:0]  bin_limit;
+    logic        bin_open, bins_full, tracking_seen;
+    logic [11:0] kres_seen;
     assign landing_phase = 32'(t_rise) * 32'(fine_weight);
-    assign bin           = landing_phase[31:29];
-    assign bin_open      = bin_landings[bin] < 3'(BIN_LANDINGS);
+    assign bin       = tracking ? landing_phase[31:28] : {1'b0, landing_phase[31:29]};
+    assign bin_limit = tracking ? 4'(BIN_LANDINGS_LOCK) : 4'(BIN_LANDINGS);
+    assign bin_open  = tracking || bin_landings[bin] < bin_limit;
     always_comb begin
         bins_full = 1'b1;
         for (int k = 0; k < BINS; k++)
-            bins_full = bins_full && bin_landings[k] == 3'(BIN_LANDINGS);
+            if (tracking || k < 8)
+                bins_full = bins_full && bin_landings[k] >= bin_limit;
     end
 
     always_comb begin
@@ -253,8 +307,11 @@ module adpll_kres #(
         end
     end
 
+    logic restart;
+    assign restart = kres != kres_seen || tracking != tracking_seen;
+
     logic [SUM_WIDTH-1:0] divide_high, divide_low;
-    logic [8:0]           divide_count_high, divide_count_low;
+    logic [10:0]          divide_count_high, divide_count_low;
     logic [SUM_WIDTH-1:0] mean_high, mean_low;
     logic                 mean_done, mean_busy_high;
 
@@ -268,15 +325,19 @@ module adpll_kres #(
             count_high        <= '0;
             count_low         <= '0;
             period_start      <= 1'b0;
+            kres_seen         <= KRES;
+            tracking_seen     <= 1'b0;
             divide_high       <= '0;
             divide_low        <= '0;
             divide_count_high <= '0;
             divide_count_low  <= '0;
         end else begin
-            period_start <= 1'b0;
-            if (sample_valid) begin
+            period_start  <= 1'b0;
+            kres_seen     <= kres;
+            tracking_seen <= tracking;
+            if (sample_valid || restart) begin
                 window <= window + 1'b1;
-                if (&window || bins_full) begin
+                if (&window || (bins_full && !tracking) || restart) begin
                     window <= '0;
                     for (int k = 0; k < BINS; k++)
                         bin_landings[k] <= '0;
@@ -284,7 +345,7 @@ module adpll_kres #(
                     sum_low    <= '0;
                     count_high <= '0;
                     count_low  <= '0;
-                    if (bins_full && !tracking && count_high >= MIN_SET && count_low >= MIN_SET && !mean_busy_high) begin
+                    if (bins_full && !restart && count_high >= MIN_SET && count_low >= MIN_SET && !mean_busy_high) begin
                         divide_high       <= sum_high;
                         divide_low        <= sum_low;
                         divide_count_high <= count_high;
@@ -292,7 +353,7 @@ module adpll_kres #(
                         period_start      <= 1'b1;
                     end
                 end else begin
-                    if (bin_open)
+                    if (bin_landings[bin] < bin_limit)
                         bin_landings[bin] <= bin_landings[bin] + 1'b1;
                     sum_high   <= sum_high_next;
                     sum_low    <= sum_low_next;
@@ -303,13 +364,13 @@ module adpll_kres #(
         end
     end
 
-    adpll_div #(.NUM_WIDTH(SUM_WIDTH), .DEN_WIDTH(9)) high_divider (
+    adpll_div #(.NUM_WIDTH(SUM_WIDTH), .DEN_WIDTH(11)) high_divider (
         .clk(clk), .rst_n(rst_n), .start(period_start),
         .numerator(divide_high), .denominator(divide_count_high),
         .quotient(mean_high), .busy(mean_busy_high), .done(mean_done)
     );
 
-    adpll_div #(.NUM_WIDTH(SUM_WIDTH), .DEN_WIDTH(9)) low_divider (
+    adpll_div #(.NUM_WIDTH(SUM_WIDTH), .DEN_WIDTH(11)) low_divider (
         .clk(clk), .rst_n(rst_n), .start(period_start),
         .numerator(divide_low), .denominator(divide_count_low),
         .quotient(mean_low), .busy(), .done()

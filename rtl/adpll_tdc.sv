@@ -13,12 +13,18 @@ module adpll_tdc #(
     input  logic [FINE_STAGES-1:0]        tr,
     input  logic [FINE_STAGES-1:0]        tf,
     input  logic [11:0]                   kres,
+    // left open they read as no dither
+    input  logic [2:0]                    dither_code = '0,
+    input  logic [5:0]                    dither_delay0 = '0,
+    input  logic [5:0]                    dither_delay1 = '0,
+    input  logic [5:0]                    dither_delay2 = '0,
     output logic [TAP_WIDTH-1:0]          tap_rise,
     output logic [TAP_WIDTH-1:0]          tap_fall,
     output logic [3:0]                    residue_rise,
     output logic [3:0]                    residue_fall,
     output logic signed [TIME_WIDTH-1:0]  t_rise,
     output logic signed [TIME_WIDTH-1:0]  t_fall,
+    output logic [7:0]                    dither_shift,
     output logic                          valid,
     output logic                          miss
 );
@@ -57,6 +63,12 @@ module adpll_tdc #(
         end
     end
 
+    // delay of the applied dither code, fine steps with 4 fractional bits
+    logic [7:0] shift;
+    assign shift = (dither_code[0] ? 8'(dither_delay0) : 8'd0)
+                 + (dither_code[1] ? 8'(dither_delay1) : 8'd0)
+                 + (dither_code[2] ? 8'(dither_delay2) : 8'd0);
+
     // only the decoding fits the half cycle from the falling edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -64,6 +76,7 @@ module adpll_tdc #(
             tap_fall     <= '0;
             residue_rise <= '0;
             residue_fall <= '0;
+            dither_shift <= '0;
             valid        <= 1'b0;
             miss         <= 1'b0;
         end else begin
@@ -71,21 +84,38 @@ module adpll_tdc #(
             tap_fall     <= coarse_fall;
             residue_rise <= ones(tr);
             residue_fall <= ones(tf);
+            dither_shift <= shift;
             valid        <= codes_valid && found_rise && found_fall;
             miss         <= codes_valid && !(found_rise && found_fall);
         end
     end
 
-    // t = kres * coarse - residue - 1/2 in fine steps with 8 fractional bits. A residue code n stands
-    // for n to n + 1 steps and is read at the middle of that step, because read at its start it would
-    // put every offset up to a step late. The Vernier's constant offset stays in, since the loop
-    // aligns to its first reading.
-    function automatic logic signed [TIME_WIDTH-1:0] offset(input logic [TAP_WIDTH-1:0] coarse,
-                                                            input logic [3:0] residue);
-        offset = TIME_WIDTH'(kres) * TIME_WIDTH'(coarse) - TIME_WIDTH'({residue, 1'b1, 7'h00});
+    // K_res times each tap, registered because K_res moves slowly, so that the decoding in the
+    // loop's cycle is a selection and two additions
+    logic signed [TIME_WIDTH-1:0] tap_weight [TAPS];
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < TAPS; k++)
+                tap_weight[k] <= '0;
+        end else begin
+            for (int k = 0; k < TAPS; k++)
+                tap_weight[k] <= TIME_WIDTH'(kres) * TIME_WIDTH'(k);
+        end
+    end
+
+    // t = kres * coarse - residue - 1/2 + dither in fine steps with 8 fractional bits. A residue code n
+    // stands for n to n + 1 steps and is read at the middle of that step, because read at its start it
+    // would put every offset up to a step late. The Vernier's constant offset stays in, since the loop
+    // aligns to its first reading. The dither delays REF ahead of the chain, so a reading comes out
+    // short by the applied code's delay, which is added back. Every operand is an argument, because
+    // Icarus does not wake a continuous assignment on a module variable read inside a function.
+    function automatic logic signed [TIME_WIDTH-1:0] offset(input logic signed [TIME_WIDTH-1:0] weight,
+                                                            input logic [3:0] residue,
+                                                            input logic [7:0] delay);
+        offset = weight - TIME_WIDTH'({residue, 1'b1, 7'h00}) + TIME_WIDTH'({delay, 4'h0});
     endfunction
 
-    assign t_rise = offset(tap_rise, residue_rise);
-    assign t_fall = offset(tap_fall, residue_fall);
+    assign t_rise = offset(tap_weight[tap_rise], residue_rise, dither_shift);
+    assign t_fall = offset(tap_weight[tap_fall], residue_fall, dither_shift);
 
 endmodule

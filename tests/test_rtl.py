@@ -33,15 +33,15 @@ def tool(name):
     return path
 
 
-def simulate(case, top, sources, **parameters):
+def simulate(case, top, sources, rtl=None, folder=None, check=True, **parameters):
     """Compile and run one testbench; every check in it must pass."""
-    folder = WORK / case
+    folder = folder or WORK / case
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"{top}.vvp"
     vvp.unlink(missing_ok=True)
     command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(vvp)]
     command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
-    command += [str(path) for path in RTL + sources]
+    command += [str(path) for path in (rtl or RTL) + sources]
     build = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert build.returncode == 0, build.stdout
     # hang guard only; every testbench ends after a fixed number of cycles
@@ -49,6 +49,8 @@ def simulate(case, top, sources, **parameters):
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "output.txt").write_text(run.stdout)
     lines = run.stdout.splitlines()
+    if not check:
+        return lines
     assert run.returncode == 0, run.stdout
     assert not [line for line in lines if line.startswith("FAIL")], run.stdout
     assert "failures = 0" in lines and "PASS" in lines, run.stdout
@@ -92,18 +94,37 @@ LOOP_CASES = {
     "kres_above_4_replica_low": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, K=4.02, REPLICA_K=3.98,
                                      RESIDUE_OFFSET=1.0),
     "kres_below_4": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, K=3.98),
-    # taps of the plan's tt and ss chains, presets 5% off, residue codes from 1 and from 0
-    "taps_40ps": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=40.3, K=4.65,
-                      KRES=round(4.4 * 256), TFINE=round(27.5 * 256)),
-    "taps_56ps": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=56.3, K=4.58,
-                      RESIDUE_OFFSET=0.4, KRES=round(4.8 * 256), TFINE=round(19.5 * 256)),
     # landings sweep through the retiming aperture
     "fcw_30p001_aperture": dict(FCW=FCW_30_001, COARSE=40, FINE=12 * 4096, ACQUIRE_CYCLES=4000,
                                 MIN_APERTURE=50),
-    # an aperture of 1.5 fine steps either side of REF must still sit where REF falls before tap 0
-    "fcw_30p001_narrow_aperture": dict(FCW=FCW_30_001, COARSE=40, FINE=12 * 4096, ACQUIRE_CYCLES=4000,
-                                       APERTURE=384, MIN_APERTURE=10),
+    # a DCO parked 2 kHz from 31 f_REF sweeps 0.4 of a period during the count: the even-hit check
+    # must refuse it and keep K_res, then a count on the codes must pass
+    "parked_dco_2khz": dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=40.3, K=4.65,
+                            KRES=round(4.4 * 256), TFINE=round(27.5 * 256), PARKED_HZ=2e3),
 }
+
+# A DCO parked 10 kHz from 31 f_REF, with no fine-code sweep, covers the period 1.9 times during the
+# count: every tap passes the +-25 % even-hit check, yet K_res reads 4.54 against 4.65.
+# Listed misses, each with the failures it shows. A DCO parked 10 kHz from 31 f_REF, with no
+# fine-code sweep, covers the period 1.9 times during the count: every tap passes the +-25 %
+# even-hit check, yet K_res reads 4.54 against 4.65.
+LOOP_MISSES = {
+    "parked_dco": (dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=40.3, K=4.65,
+                        KRES=round(4.4 * 256), TFINE=round(27.5 * 256), PARKED_HZ=10e3),
+                   ["parked DCO accepted"]),
+}
+
+# taps of the plan's ff, tt and ss chains, presets about 5% off, residue codes from 1 and from 0,
+# with the aperture and the count window following K_res and T_fine
+TAP_CASES = {
+    "30ps": dict(COARSE_DELAY=30.0, K=4.92, KRES=round(4.7 * 256), TFINE=round(39 * 256)),
+    "40ps": dict(COARSE_DELAY=40.3, K=4.65, KRES=round(4.4 * 256), TFINE=round(27.5 * 256)),
+    "56ps": dict(COARSE_DELAY=56.3, K=4.58, RESIDUE_OFFSET=0.4, KRES=round(4.8 * 256), TFINE=round(19.5 * 256)),
+}
+for taps, chain in TAP_CASES.items():
+    LOOP_CASES[f"taps_{taps}_fcw_30p75"] = dict(chain, FCW=FCW_30_75, COARSE=60, FINE=8 * 4096)
+    LOOP_CASES[f"taps_{taps}_fcw_30p001"] = dict(chain, FCW=FCW_30_001, COARSE=40, FINE=12 * 4096,
+                                                 ACQUIRE_CYCLES=4000, MIN_APERTURE=50)
 
 
 @pytest.mark.parametrize("case", sorted(LOOP_CASES))
@@ -112,6 +133,22 @@ def test_closed_loop(case):
                      **LOOP_CASES[case])
     assert any(line.startswith("kick 0.30 UI") for line in lines)
     assert any(line.startswith("kick -0.30 UI") for line in lines)
+    if case == "parked_dco_2khz":
+        assert [line for line in lines if line.startswith("calibrated K_res")][0].endswith("done 0, uneven 1")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss, see LOOP_MISSES")
+@pytest.mark.parametrize("case", sorted(LOOP_MISSES))
+def test_closed_loop_miss(case):
+    parameters, expected = LOOP_MISSES[case]
+    lines = simulate(case, "tb_loop", [BENCHES / "adpll_env.sv", BENCHES / "tb_loop.sv"], check=False,
+                     **parameters)
+    failures = [line for line in lines if line.startswith("FAIL")]
+    # anything but the listed miss, or a run that ended early, fails the test outright
+    others = [line for line in failures if not any(text in line for text in expected)]
+    if others or not any(line.startswith("failures = ") for line in lines):
+        raise RuntimeError("\n".join(others or lines[-20:]))
+    assert not failures, failures
 
 
 def test_failed_check_fails_the_test():
@@ -121,10 +158,47 @@ def test_failed_check_fails_the_test():
 
 
 def test_misplaced_aperture_slips():
-    # REF_LEAD one tap short puts the narrow window beside the retiming flop's own
-    case = dict(LOOP_CASES["fcw_30p001_narrow_aperture"], REF_LEAD=round(1.8 * 256))
+    # REF_LEAD one tap short puts the window beside the retiming flop's own
+    case = dict(LOOP_CASES["fcw_30p001_aperture"], REF_LEAD=round(1.8 * 256))
     with pytest.raises(AssertionError, match="slipped"):
         simulate("misplaced_aperture", "tb_loop", [BENCHES / "adpll_env.sv", BENCHES / "tb_loop.sv"], **case)
+
+
+GAIN_CASES = {
+    "nominal": dict(KDCO_NORM=10947, ALPHA_SHIFT=0, RHO_SHIFT=0),
+    "alpha_up_rho_down": dict(KDCO_NORM=8320, ALPHA_SHIFT=1, RHO_SHIFT=-2),
+    "alpha_down_rho_up": dict(KDCO_NORM=13000, ALPHA_SHIFT=-1, RHO_SHIFT=1),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GAIN_CASES))
+def test_filter_gains(case):
+    lines = simulate(f"gain_{case}", "tb_gain", [BENCHES / "tb_gain.sv"], **GAIN_CASES[case])
+    assert sum(line.startswith("kick ") for line in lines) == 2
+    assert sum(": coarse " in line for line in lines) == 3
+
+
+# each doubles one gain in a copy of the logic; the gain test must refuse every one
+DOUBLED = {
+    "alpha": ("adpll_lf.sv", "21'd576 <<", "21'd1152 <<"),
+    "rho": ("adpll_lf.sv", "21'd5 <<", "21'd10 <<"),
+    "loop": ("adpll_lf.sv", "40'(kdco_norm)", "40'(kdco_norm) * 40'd2"),
+}
+
+
+@pytest.mark.parametrize("gain", sorted(DOUBLED))
+def test_gain_test_refuses_doubled_gain(gain, tmp_path):
+    name, original, doubled = DOUBLED[gain]
+    rtl = []
+    for path in RTL:
+        text = path.read_text()
+        if path.name == name:
+            assert original in text, f"{original} is no longer in {name}"
+            text = text.replace(original, doubled)
+        (tmp_path / path.name).write_text(text)
+        rtl.append(tmp_path / path.name)
+    with pytest.raises(AssertionError, match="step not"):
+        simulate(f"doubled_{gain}", "tb_gain", [BENCHES / "tb_gain.sv"], rtl=rtl, folder=tmp_path)
 
 
 def test_synthesis():

@@ -10,10 +10,24 @@ module adpll_env #(
     parameter real APERTURE = 3.0,
     parameter real BUBBLE_RATE = 0.0,
     parameter real DCO_START = 17.0,
-    parameter int  SEED = 1
+    parameter int  SEED = 1,
+    // DCO tuning law, with an odd offset so that a free-running DCO is no simple multiple of
+    // f_REF, whose few landing phases would bias the code density
+    parameter real BASE_HZ = 3.700e9 + 123.457e3,
+    parameter real COARSE_HZ = 4.9e6,
+    parameter real FINE_HZ = 0.19e6,
+    // relative error of the coarse bank's MSB against the other six bits
+    parameter real MSB_ERROR = 0.0,
+    // dither delay of each DITHER bit, in fine steps
+    parameter real DITHER_DELAY0 = 0.125,
+    parameter real DITHER_DELAY1 = 0.25,
+    parameter real DITHER_DELAY2 = 0.5,
+    // array #1 is overwritten this long after each REF edge, 0 for never
+    parameter real ARRAY_CHANGE = 0.0
 ) (
     input  logic [6:0]  coarse,
     input  logic [63:0] fine,
+    input  logic [2:0]  dither = 3'b000,
     output logic        ref_clk,
     output logic        ckv,
     output logic [12:0] tc,
@@ -26,13 +40,10 @@ module adpll_env #(
     localparam real REF_PERIOD = 1.0e12 / 130.0e6;
     localparam real FINE_STEP = COARSE_DELAY / K;
 
-    // DCO tuning law, with an odd offset so that a free-running DCO is no simple multiple of
-    // f_REF, whose few landing phases would bias the code density
-    localparam real BASE_HZ = 3.700e9 + 123.457e3;
-    localparam real COARSE_HZ = 4.9e6;
-    localparam real FINE_HZ = 0.19e6;
-
     real    kick = 0.0;
+    // drift or a step of the DCO, and a frequency that overrides the codes when above zero
+    real    offset_hz = 0.0;
+    real    exact_hz = 0.0;
     int     sud_reading = int'($floor(REPLICA_K + RESIDUE_OFFSET));
     int     seed = SEED;
 
@@ -58,10 +69,18 @@ module adpll_env #(
     longint  rises = 0;
 
     function automatic real frequency();
+        if (exact_hz > 0.0)
+            return exact_hz;
         if ($isunknown(coarse) || $isunknown(fine))
-            return BASE_HZ;
-        return BASE_HZ + COARSE_HZ * coarse + FINE_HZ * $countones(fine);
+            return BASE_HZ + offset_hz;
+        return BASE_HZ + offset_hz + COARSE_HZ * (real'(coarse) + 64.0 * MSB_ERROR * real'(coarse[6]))
+             + FINE_HZ * $countones(fine);
     endfunction
+
+    // the tuning law is evaluated when the codes change, not on every edge
+    real frequency_now = BASE_HZ;
+    always @(coarse, fine, offset_hz, exact_hz)
+        frequency_now = frequency();
 
     initial begin
         ckv = 1'b0;
@@ -75,7 +94,7 @@ module adpll_env #(
             end else begin
                 last_fall = $realtime;
             end
-            period = 1.0e12 / frequency();
+            period = 1.0e12 / frequency_now;
             next_edge = next_edge + (ckv ? DUTY : 1.0 - DUTY) * period + kick;
             kick = 0.0;
         end
@@ -95,6 +114,12 @@ module adpll_env #(
         return 8'((16'd1 << n) - 1);
     endfunction
 
+    function automatic real dither_delay(input logic [2:0] code);
+        if ($isunknown(code))
+            return 0.0;
+        return FINE_STEP * (DITHER_DELAY0 * code[0] + DITHER_DELAY1 * code[1] + DITHER_DELAY2 * code[2]);
+    endfunction
+
     logic [12:0] samples;
     logic [7:0]  residue_rise, residue_fall;
     logic        found_rise, found_fall;
@@ -104,6 +129,8 @@ module adpll_env #(
         tf = '0;
         forever begin
             @(posedge ref_clk);
+            if (dither_delay(dither) > 0.0)
+                #(dither_delay(dither));
             found_rise = 1'b0;
             found_fall = 1'b0;
             residue_rise = '0;
@@ -135,6 +162,18 @@ module adpll_env #(
         end
     end
 
+    // array #1 overwritten after each REF edge, by a partial conversion and by the SUD pair
+    if (ARRAY_CHANGE > 0.0) begin : overwrite
+        always @(posedge ref_clk) begin
+            #(ARRAY_CHANGE);
+            tr = 8'h01;
+        end
+        always @(negedge ref_clk) begin
+            #(ARRAY_CHANGE);
+            tr = 8'(~tr);
+        end
+    end
+
     initial begin
         tn = '0;
         forever begin
@@ -161,10 +200,7 @@ module adpll_env #(
         end
     end
 
-    // counter and COUNT sampler
-    logic [7:0] counter = '0;
-    always @(posedge ckv)
-        counter <= counter + 1'b1;
+    // COUNT sampler, the counter being the DCO's rising edges so far
 
     initial begin
         count = '0;
@@ -172,7 +208,7 @@ module adpll_env #(
             logic [7:0] caught;
             realtime    settle;
             @(posedge ckr);
-            caught = counter;
+            caught = 8'(rises);
             settle = ref_time + COUNT_DELAY;
             if (settle > $realtime)
                 #(settle - $realtime);

@@ -20,11 +20,12 @@ module tb_loop;
     parameter int                 MIN_APERTURE = 0;
     parameter int                 EXPECT_COARSE = -1;
     parameter bit                 CHECK_FLAGS = 1'b0;
+    // DCO parked this far from 31 f_REF during the count, 0 for free running on its codes
+    parameter real                PARKED_HZ = 0.0;
 
     parameter real                K = 3.67;
     parameter real                REPLICA_K = K;
     parameter real                RESIDUE_OFFSET = 1.3;
-    parameter logic [15:0]        APERTURE = 16'd1880;
     // tap 0 fires one coarse delay after REF
     parameter logic [15:0]        REF_LEAD = 16'($rtoi((K + RESIDUE_OFFSET) * 256.0 + 0.5));
     parameter real                COARSE_DELAY = 22.0;
@@ -57,7 +58,7 @@ module tb_loop;
 
     adpll_core #(
         .FCW(FCW), .COARSE(COARSE), .FINE(FINE), .KRES(KRES), .TFINE(TFINE),
-        .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET), .APERTURE(APERTURE), .REF_LEAD(REF_LEAD),
+        .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET), .REF_LEAD(REF_LEAD),
         .MODE(1'b0)
     ) dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .tc(tc), .tr(tr), .tf(tf), .tn(tn), .count(count),
@@ -193,6 +194,8 @@ module tb_loop;
 
         // K_res and T_fine while the DCO runs free
         cycles(3);
+        if (PARKED_HZ != 0.0)
+            env.exact_hz = 31.0 * 130.0e6 + PARKED_HZ;
         calibrate = 1'b1;
         cycles(2);
         calibrate = 1'b0;
@@ -201,16 +204,32 @@ module tb_loop;
                 wait (!kres_busy);
             end
             begin
-                cycles(12000);
+                cycles(8 << dut.normaliser.CAL_LOG2);
                 fail("K_res calibration did not finish");
             end
         join_any
         disable fork;
         cycles(800);
         t_true = env.period / (COARSE_DELAY / K);
-        $display("calibrated K_res %0.4f against %0.4f, T_fine %0.3f against %0.3f",
-                 real'(kres) / 256.0, K, real'(tfine) / 256.0, t_true);
-        if (!kres_done || kres_range)
+        $display("calibrated K_res %0.4f against %0.4f, T_fine %0.3f against %0.3f, done %b, uneven %b",
+                 real'(kres) / 256.0, K, real'(tfine) / 256.0, t_true, kres_done, dut.normaliser.uneven);
+        if (PARKED_HZ != 0.0) begin
+            // a parked DCO leaves the count uneven, which must be refused, or it is within 1/16
+            if (kres_done && magnitude(real'(kres) / 256.0 - K) > 1.0 / 16.0)
+                fail("K_res from a parked DCO accepted beyond 1/16 of the model");
+            if (!kres_done && (!dut.normaliser.uneven || kres != KRES))
+                fail("count refused without the even-hit flag, or K_res changed");
+            env.exact_hz = 0.0;
+            calibrate = 1'b1;
+            cycles(2);
+            calibrate = 1'b0;
+            wait (!kres_busy);
+            cycles(800);
+            t_true = env.period / (COARSE_DELAY / K);
+            $display("calibrated again on the codes: K_res %0.4f, T_fine %0.3f against %0.3f",
+                     real'(kres) / 256.0, real'(tfine) / 256.0, t_true);
+        end
+        if (!kres_done || kres_range || dut.normaliser.uneven)
             fail("K_res calibration flagged");
         if (magnitude(real'(kres) / 256.0 - K) > 1.0 / 16.0)
             fail("K_res beyond 1/16 of the model");
@@ -275,7 +294,12 @@ module tb_loop;
             calibrate = 1'b1;
             cycles(2);
             calibrate = 1'b0;
-            cycles(12000);
+            fork
+                wait (!kres_busy);
+                cycles(8 << dut.normaliser.CAL_LOG2);
+            join_any
+            disable fork;
+            cycles(2);
             if (!kres_range || kres_busy || kres != kres_before)
                 fail("an SUD reading of 1 was not refused");
             $display("drift and range flags raised, K_res kept at %0.4f", real'(kres) / 256.0);

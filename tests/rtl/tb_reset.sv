@@ -20,6 +20,10 @@ module tb_reset;
     logic [15:0]        tfine;
     logic               kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture;
     logic [2:0]         dither;
+    logic [3:0]         dco_trim;
+    logic               locked;
+    logic [31:0]        prdata;
+    logic               pready, pslverr;
     logic [89:0]        dout;
 
     adpll_env #(.SEED(3)) env (
@@ -34,13 +38,34 @@ module tb_reset;
     assign tn    = rst_n ? tn_model : 'x;
     assign count = rst_n ? count_model : 'x;
 
-    adpll_core #(.COARSE(COARSE), .FINE(FINE), .START_OFFSET(25'sd131072)) dut (
+    adpll_core #(.COARSE(COARSE), .FINE(FINE), .START_OFFSET(25'sd131072), .MODE(adpll::START_ACQUIRE)) dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .tc(tc), .tr(tr), .tf(tf), .tn(tn), .count(count),
         .track(1'b0), .hold(1'b0), .calibrate(1'b0),
         .coarse(coarse), .fine(fine), .fine_code(fine_code), .phi(phi), .phi_valid(phi_valid),
         .kres(kres), .tfine(tfine), .kres_busy(kres_busy), .kres_done(kres_done),
         .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture),
-        .dither(dither)
+        .dither(dither), .dco_trim(), .locked(), .prdata(), .pready(), .pslverr()
+    );
+
+    // the product's start-up sequence with its registers, APB idle
+    logic [6:0]  product_coarse;
+    logic [63:0] product_fine;
+    logic [2:0]  product_dither;
+    logic [6:0]  product_fine_code;
+    logic signed [16:0] product_phi;
+    logic        product_phi_valid;
+    logic [11:0] product_kres;
+    logic [15:0] product_tfine;
+    logic [5:0]  product_flags;
+    adpll_core product (
+        .ref_clk(ref_clk), .rst_n(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'h00),
+        .pwdata(32'h0), .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .tc(tc), .tr(tr), .tf(tf), .tn(tn), .count(count),
+        .coarse(product_coarse), .fine(product_fine), .dither(product_dither), .dco_trim(dco_trim),
+        .fine_code(product_fine_code), .phi(product_phi), .phi_valid(product_phi_valid),
+        .kres(product_kres), .tfine(product_tfine), .kres_busy(product_flags[0]),
+        .kres_done(product_flags[1]), .kres_range(product_flags[2]), .kres_drift(product_flags[3]),
+        .tdc_miss(product_flags[4]), .aperture(product_flags[5]), .locked(locked)
     );
 
     // din and dout split into words in bit order, as d_cosim sees them
@@ -53,12 +78,16 @@ module tb_reset;
     );
 
     int failures = 0;
+    int unknown_outputs = 0;
     int checks = 0;
     bit moved = 1'b0;
 
     function automatic bit unknown_output();
         return (^{coarse, fine, fine_code, phi, phi_valid, kres, tfine,
-                  kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture, dither, dout}) === 1'bx;
+                  kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture, dither, dout,
+                  product_coarse, product_fine, product_dither, product_fine_code, product_phi,
+                  product_phi_valid, product_kres, product_tfine, product_flags, dco_trim, locked,
+                  prdata, pready, pslverr}) === 1'bx;
     endfunction
 
     // outputs are checked on both clock edges
@@ -71,6 +100,7 @@ module tb_reset;
                 moved = 1'b1;
             if (unknown_output()) begin
                 failures++;
+                unknown_outputs++;
                 $display("FAIL unknown output %s at %0.3f ns", phase, $realtime / 1000.0);
             end
         end
@@ -91,6 +121,7 @@ module tb_reset;
         #1.0;
         if (unknown_output()) begin
             failures++;
+            unknown_outputs++;
             $display("FAIL unknown output at time zero in reset");
         end
         watch(20, "in reset");
@@ -117,12 +148,15 @@ module tb_reset;
         rst_n = 1'b1;
         watch(200, "after the second reset");
 
+        if (product.seq_state == adpll::STATE_IDLE) begin
+            failures++;
+            $display("FAIL the start-up sequence did not leave idle");
+        end
         $display("%0d output checks", checks);
+        $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         if (failures == 0)
             $display("PASS");
-        else
-            $fatal(1, "tb_reset failed");
         $finish;
     end
 

@@ -12,11 +12,15 @@ module tb_tdc;
     logic [3:0]  residue_rise, residue_fall;
     logic [3:0]  tap_rise, tap_fall;
     logic        valid, miss;
+    logic [2:0]  dither_code = '0;
+    logic [5:0]  delay0 = 6'd3, delay1 = 6'd5, delay2 = 6'd9;
+    logic [7:0]  dither_shift;
 
     adpll_tdc dut (
         .clk(clk), .rst_n(rst_n), .codes_valid(codes_valid), .tc(tc), .tr(tr), .tf(tf), .kres(kres),
+        .dither_code(dither_code), .dither_delay0(delay0), .dither_delay1(delay1), .dither_delay2(delay2),
         .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
-        .t_rise(t_rise), .t_fall(t_fall), .valid(valid), .miss(miss)
+        .t_rise(t_rise), .t_fall(t_fall), .dither_shift(dither_shift), .valid(valid), .miss(miss)
     );
 
     always #500 clk = !clk;
@@ -43,7 +47,8 @@ module tb_tdc;
         end else begin
             $display("ok %s", name);
         end
-        if (expect_valid)
+        // the model's decoding knows neither the dither nor another K_res
+        if (expect_valid && dither_shift == 8'd0 && kres == 12'd940)
             $display("reading %0d %0d %0d %0d %0d %0d", tap_rise, residue_rise, t_rise, tap_fall, residue_fall, t_fall);
     endtask
 
@@ -85,6 +90,38 @@ module tb_tdc;
 
         // no edge in the window
         check("no edge", 13'h1fff, 8'h00, 8'h00, 1'b0, 0, 0);
+
+        // The dither delays REF, so each code adds its bits' learnt delays (4 fractional bits) back
+        // to both readings. The code is taken with the codes of its own conversion.
+        for (int code = 0; code < 8; code++) begin
+            int delay;
+            delay = (code[0] ? 3 : 0) + (code[1] ? 5 : 0) + (code[2] ? 9 : 0);
+            dither_code = 3'(code);
+            check($sformatf("dither code %0d", code), 13'b1_1100_0000_1100, 8'b0000_0011, 8'b0000_0001,
+                  1'b1, 940 * 2 - 2 * 256 - 128 + 16 * delay, 940 * 4 - 1 * 256 - 128 + 16 * delay);
+            if (dither_shift !== 8'(delay)) begin
+                failures++;
+                $display("FAIL dither code %0d: shift %0d, expected %0d", code, dither_shift, delay);
+            end
+        end
+
+        // a new delay reaches the reading without a new code
+        delay2 = 6'd40;
+        check("new delay", 13'b1_1100_0000_1100, 8'b0000_0011, 8'b0000_0001,
+              1'b1, 940 * 2 - 2 * 256 - 128 + 16 * 48, 940 * 4 - 1 * 256 - 128 + 16 * 48);
+
+        // the largest delays with the edge at the last tap
+        delay0 = 6'd63;
+        delay1 = 6'd63;
+        delay2 = 6'd63;
+        check("largest delays", 13'b1_0000_0011_1111, 8'b0000_0001, 8'b0000_0011,
+              1'b1, 940 * 12 - 256 - 128 + 16 * 189, 940 * 6 - 2 * 256 - 128 + 16 * 189);
+
+        // K_res moves the reading by itself
+        dither_code = '0;
+        kres = 12'd1203;
+        check("new K_res", 13'b1_1100_0000_1100, 8'b0000_0011, 8'b0000_0001,
+              1'b1, 1203 * 2 - 2 * 256 - 128, 1203 * 4 - 1 * 256 - 128);
 
         $display("failures = %0d", failures);
         if (failures == 0)

@@ -1,0 +1,199 @@
+Registers
+=========
+
+The host reaches the logic through an APB3 slave (``adpll_regs``) clocked by REF, so the host's bus
+must be bridged into the reference clock domain. Every transfer completes in its access phase and
+``pready`` is held high. Addresses are byte addresses of 32-bit registers. Bits not listed read as 0
+and are ignored on a write.
+
+Reset values are module parameters of ``adpll_regs``. A deck without an APB master, such as the
+transistor benches' d_cosim instance, therefore starts in the state that its parameters give. The
+defaults are listed below.
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 11 15 7 8 16 35
+
+   * - Address
+     - Register
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - CTRL
+     - enable
+     - 0
+     - RW
+     - ENABLE_RESET (1)
+     - Runs the start-up sequencer. An FCW write restarts it only while this bit is set.
+   * -
+     -
+     - mode
+     - 2:1
+     - RW
+     - MODE_RESET (0)
+     - 0 automatic, 1 manual codes from CODES, 2 hold the codes in use. Mode 3 is reserved.
+   * -
+     -
+     - restart
+     - 3
+     - W, reads 0
+     - 0
+     - Writing 1 restarts the sequencer from the beginning. The bit clears itself.
+   * -
+     -
+     - dither_enable
+     - 4
+     - RW
+     - DITHER_RESET (0)
+     - Drives DITHER[2:0] and learns the bit delays. At 0 the DITHER pins are held at 0.
+   * - 0x04
+     - FCW
+     - fcw
+     - 23:0
+     - RW
+     - FCW_RESET (16121856, FCW 30.75)
+     - Frequency control word, 5 integer and 19 fractional bits, f_DCO = FCW · 130 MHz. A write while
+       enabled restarts the sequencer at band search.
+   * - 0x08
+     - LOOP
+     - alpha_shift
+     - 2:0
+     - RW
+     - ALPHA_RESET (0)
+     - Signed power-of-two change of the proportional gain (-4 to 3), 0 for the nominal gain.
+   * -
+     -
+     - rho_shift
+     - 6:4
+     - RW
+     - RHO_RESET (0)
+     - Signed power-of-two change of the integral gain (-4 to 3), 0 for the nominal gain.
+   * -
+     -
+     - dco_trim
+     - 11:8
+     - RW
+     - TRIM_RESET (8)
+     - IB_DCO current trim.
+   * - 0x0C
+     - CODES
+     - coarse
+     - 6:0
+     - W manual, R in use
+     - COARSE_RESET (64)
+     - A write sets the manual coarse code. A read returns the coarse code in use.
+   * -
+     -
+     - fine
+     - 14:8
+     - W manual, R in use
+     - FINE_RESET (32)
+     - A write sets the manual fine code (0 to 64). A read returns the fine code in use.
+   * - 0x10
+     - STATUS
+     - locked
+     - 0
+     - RO
+     - 0
+     - The lock detector reports lock.
+   * -
+     -
+     - loss_of_lock
+     - 1
+     - RO, W1C
+     - 0
+     - Set when lock is lost and held until 1 is written to it. A loss in the cycle of the clear
+       wins.
+   * -
+     -
+     - cal_done
+     - 2
+     - RO
+     - 0
+     - K_res and DCO gain calibrations are complete.
+   * -
+     -
+     - band_fail
+     - 3
+     - RO
+     - 0
+     - Band search found the target outside the coarse bank.
+   * -
+     -
+     - kres_fail
+     - 4
+     - RO
+     - 0
+     - The K_res count failed its even-hit check on every try.
+   * -
+     -
+     - seq_state
+     - 11:8
+     - RO
+     - 0
+     - State code of the start-up sequencer.
+   * - 0x14
+     - KRES
+     - kres
+     - 11:0
+     - RO
+     - KRES parameter
+     - K_res in use, fine steps per coarse tap with 8 fractional bits.
+   * - 0x18
+     - MON_MEAN
+     - mean
+     - 31:0
+     - RO
+     - 0
+     - Mean phase error of the last 256-cycle window in fs, two's complement.
+   * - 0x1C
+     - MON_RMS
+     - rms
+     - 31:0
+     - RO
+     - 0
+     - Root-mean-square phase error of the last 256-cycle window in fs.
+
+Errors
+------
+
+``pslverr`` is asserted in the access phase of a transfer to an address outside the map (including a
+misaligned one), of a write to KRES, MON_MEAN or MON_RMS, and of a write that carries mode 3 or a fine
+code above 64. Such a write changes no register and pulses neither restart nor the sequencer's FCW
+restart.
+
+Monitor
+-------
+
+``adpll_mon`` sums the phase error and its square over 256 cycles in which the phase error is valid,
+so cycles in which the loop is held do not count. At the end of each window it scales both results by
+the DCO period 1/(FCW · 130 MHz), which it divides out of the FCW register after every change, off the
+per-cycle path. The results reach MON_MEAN and MON_RMS less than 60 cycles after the window's last
+sample, and a new window starts at once, so they change every 256 cycles.
+
+MON_RMS includes the mean, so a static offset reads the same in both registers. The standard deviation
+is sqrt(MON_RMS² - MON_MEAN²). The phase error has 12 fractional bits of a UI (61 fs at 4 GHz), and
+the monitor adds at most 1 fs to the mean and 5 fs to the rms. In the unit testbench a static offset of
+30 ps at FCW 30.75 (491 phase-error LSB) reads 29.987 ps in both registers.
+
+Dither
+------
+
+With dither_enable set, DITHER[2:0] takes three taps of a 31-bit LFSR (x^31 + x^28 + 1) 11 cycles
+apart, so all eight codes occur and the bits are uncorrelated. The pins change on the falling edge of
+REF, so a code is steady through every conversion. While the loop tracks, the delay of each bit is
+learnt by correlating the wrapped phase error with that bit taken as ±1, and the decoder adds the
+applied code's delay back to t_r and t_f, because the dither delays REF ahead of the chain. The learnt
+delays have 4 fractional bits, start from 1/8, 1/4 and 1/2 step, and settle with a time constant of
+about 128 · T_fine tracking cycles (3,700 cycles at T_fine = 29). The last bit of each toggles about
+the true value, so its mean over many cycles is closer than any one reading. Samples with a phase
+error beyond 1/4 UI are skipped, because there the dither alone could have wrapped the phase error. The learning needs the offset between REF and CKV to cover the fine step
+evenly, which a drifting offset does (FCW 30.0001 among others). With the offset held in lock at FCW
+30.75 or at an integer FCW with 1 ps of jitter, the unit testbench learns bit 1 at 0.15 to 0.17 step
+against 0.24, which is listed as a miss.

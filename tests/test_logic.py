@@ -1,0 +1,108 @@
+"""The logic bench's reading of its testbenches, its case list, and a planted bug that it must catch."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+PATCHES = ROOT / "tests" / "cases" / "logic"
+WORK = ROOT / "build" / "runs" / "logic"
+
+
+def test_parse_known_answers():
+    passed = logic.parse("case lock\nlock: locked 1\nfailures = 0\nPASS\n")
+    assert passed.failures == 0 and passed.unknown_outputs == 0
+    failed = logic.parse("FAIL no lock at 3.0 us\nFAIL K_res beyond 1/16 at 4.0 us\nfailures = 2\n")
+    assert failed.failures == 2
+    reset = logic.parse("FAIL unknown output\nunknown_outputs = 1\nfailures = 1\n", reset=True)
+    assert reset.failures == 1 and reset.unknown_outputs == 1
+    clean = logic.parse("unknown_outputs = 0\nfailures = 0\nPASS\n", reset=True)
+    assert clean.unknown_outputs == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "PASS\n",
+    "failures = 0\nfailures = 0\nPASS\n",
+    "failures = zero\nPASS\n",
+    "failures = 1\nPASS\n",
+    "failures = 0\n",
+    "FAIL lost lock\nfailures = 0\nPASS\n",
+    "FAIL lost lock\nFAIL slipped\nfailures = 1\n",
+    "failures = -1\n",
+])
+def test_parse_refuses_garbled_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse(text)
+
+
+def test_parse_reset_needs_its_count():
+    with pytest.raises(logic.BenchError):
+        logic.parse("failures = 0\nPASS\n", reset=True)
+    with pytest.raises(logic.BenchError):
+        logic.parse("unknown_outputs = some\nfailures = 0\nPASS\n", reset=True)
+
+
+def test_case_list():
+    names = [case.name for case in logic.CASES]
+    assert len(names) == len(set(names))
+    kinds = {case.parameters.get("CASE") for case in logic.CASES}
+    assert {"lock", "calibrate", "outside", "fcw_write", "monitor", "drift", "dither", "manual"} <= kinds
+    targets = {case.parameters.get("FCW_TARGET") for case in logic.CASES if case.parameters.get("CASE") == "lock"}
+    assert {30.75, 30.0, 30.0001, 31.0005, 31.54} <= targets
+    taps = {case.parameters.get("COARSE_DELAY") for case in logic.CASES}
+    assert {30.0, 40.0, 56.0} <= taps
+    assert "reset" in names and "band_search_known_answers" in names
+    assert logic.value("lock") == '"lock"' and logic.value(30.75) == "30.75" and logic.value(3) == "3"
+
+
+def test_parked_dco_sits_10khz_from_31_fref():
+    centre = logic.PARKED_BASE_HZ + 64 * 4.9e6 + 32 * logic.FINE_HZ
+    assert centre - 31 * logic.F_REF == pytest.approx(10e3, abs=1e-3)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="no RTL"):
+        logic.run(logic.CASES[0], tmp_path, tmp_path / "runs")
+
+
+def test_broken_source_fails(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    (rtl / "adpll_band.sv").write_text("module adpll_band (\n")
+    with pytest.raises(logic.BenchError, match="does not compile"):
+        logic.run(logic.CASES[0], rtl, tmp_path / "runs")
+
+
+def case(name):
+    return next(case for case in logic.CASES if case.name == name)
+
+
+def test_band_search_known_answers():
+    result = logic.run(case("band_search_known_answers"), ROOT / "rtl", WORK / "design")
+    assert result.failures == 0, "\n".join(result.lines)
+    assert sum(line.startswith("target ") for line in result.lines) == 7
+
+
+def test_outside_bank_case_passes():
+    result = logic.run(case("band_target_outside_bank"), ROOT / "rtl", WORK / "design")
+    assert result.failures == 0, "\n".join(result.lines)
+
+
+def test_planted_band_bug_is_caught(tmp_path):
+    patch = PATCHES / "band_never_fails.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert applied.returncode == 0, applied.stdout
+    result = logic.run(case("band_search_known_answers"), tmp_path / "rtl", tmp_path / "runs")
+    assert result.failures == 2
+    assert sum(line.startswith("FAIL expected band") for line in result.lines) == 2
