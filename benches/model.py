@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
-"""The model bench: loop bandwidth and peaking from the corner's own DCO and TDC measurements."""
+"""The model bench: the loop's rows from the corner's own block measurements."""
 
+import json
+import re
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -12,8 +17,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 import model  # noqa: E402
-import spice  # noqa: E402
+from model import drift as drift_model  # noqa: E402
+from model import spur as spur_model  # noqa: E402
 from model import tdc as tdc_model  # noqa: E402
+from model.noise import FCW_CASES, worst_budget  # noqa: E402
+import spice  # noqa: E402
 
 
 def block_benches():
@@ -24,7 +32,7 @@ def block_benches():
     except ImportError as exc:
         raise spice.SimulationError(f"block bench missing: {exc}") from exc
     missing = [f"{module.__name__}.{name}"
-               for module, name in ((dco, "find_codes"), (dco, "measure_frequency"),
+               for module, name in ((dco, "find_band"), (dco, "deck"), (dco, "window_frequency"),
                                     (tdc, "measure_kres"))
                if not callable(getattr(module, name, None))]
     if missing:
@@ -99,37 +107,238 @@ class Tally:
         return usage.ru_utime + usage.ru_stime
 
 
-def main():
-    plan = model.Params()
-    dco, tdc = block_benches()
+# the logic's default fine-gain normaliser, 190 kHz a code as codes per UI with 4 fractional bits
+KDCO_NORM_DEFAULT = 10947
+KRES_ERROR = 1 / 16
+TEMPERATURES = (-40.0, 105.0)
+LADDER_MOST = 16
+SPUR_CYCLES = 8192
+DRIFT_CYCLES = 2**18
+SETTLE_CYCLES = 3000
 
-    # block measurements at this corner, the tdc first because its figures are checked at once
+
+@dataclass
+class Blocks:
+    """Everything the model takes from the corner's transistor runs."""
+    k_true: float
+    fine_step_s: float
+    coarse: int
+    fine: int
+    f_bottom: float
+    f_top: float
+    ladder_coarse: tuple
+    ladder_hz: tuple
+    bench_temperature_c: float
+    temperature_shift_hz: dict
+    coupling: object
+    dco_noise: object
+    buffer_s: float
+    isf: object = None
+    devices: int = 0
+    points: int = 0
+    cpu_s: float = 0.0
+
+
+def with_temperature(deck, temperature_c):
+    """The same deck at another temperature, or a loud failure when it has no single .temp line."""
+    text, found = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature_c:g}", deck)
+    if found != 1:
+        raise spice.SimulationError(f"the deck holds {found} .temp lines, not one")
+    return text
+
+
+def middle_frequency(dco, coarse, folder, temperature_c=None):
+    """DCO frequency at the middle fine code, from the dco bench's own deck and window."""
+    middle = dco.FINE_UNITS // 2
+    text, windows = dco.deck(coarse, [middle])
+    name = f"dco_c{coarse}_{middle}"
+    if temperature_c is not None:
+        text = with_temperature(text, temperature_c)
+        name += f"_t{temperature_c:+.0f}"
+    waves, _ = spice.run(folder, name, text)
+    t = waves["time"].real
+    start, stop = windows[0]
+    return float(dco.window_frequency(t, waves["v(oscp)"].real, waves["v(oscn)"].real, start, stop))
+
+
+def ladder_codes(coarse, f_coarse, lsb_hz, target_hz, drift_hz):
+    """Coarse codes that the drift needs, a code of margin each side."""
+    needed = [coarse + round((target_hz - shift - f_coarse) / lsb_hz) for shift in drift_hz]
+    low, high = min(needed + [coarse]) - 1, max(needed + [coarse]) + 1
+    if high - low + 1 > LADDER_MOST:
+        raise spice.SimulationError(f"the drift needs coarse codes {low} to {high}, more than "
+                                    f"{LADDER_MOST}")
+    return list(range(max(low, 0), min(high, 127) + 1))
+
+
+def measure_blocks(plan, dco, tdc):
+    import coupling
+    import dco_noise
+
+    corner = spice.corner()
     with Tally() as tally:
-        k_res, fine_step_ps, _ = tdc.measure_kres(spice.run_folder("model/tdc"))
-        fine_step_s = float(fine_step_ps) * 1e-12
-        timed = plan.replace(fine_step_s=fine_step_s, coarse_delay_s=float(k_res) * fine_step_s)
-        coarse, _ = dco.find_codes(plan.f_dco_hz, spice.run_folder("model/codes"))
-        f_empty = dco.measure_frequency(coarse, 0, spice.run_folder("model/fine_empty"))
-        f_full = dco.measure_frequency(coarse, plan.fine_codes, spice.run_folder("model/fine_full"))
+        k_true, fine_step_ps, _ = tdc.measure_kres(spice.run_folder("model/tdc"))
+        band = dco.find_band(plan.f_dco_hz, spice.run_folder("model/codes"))
+        if not 0 <= band.fine < dco.FINE_UNITS:
+            raise spice.SimulationError(f"fine code {band.fine} leaves no unit to toggle")
+
+        # temperature at fixed codes
+        folder = spice.run_folder("model/temperature")
+        at_bench = middle_frequency(dco, band.coarse, folder)
+        shifts = {float(corner["temp"]): 0.0}
+        for temperature in TEMPERATURES:
+            if temperature != float(corner["temp"]):
+                shifts[temperature] = middle_frequency(dco, band.coarse, folder, temperature) - at_bench
+
+        # coarse codes around the band for the drift
+        folder = spice.run_folder("model/ladder")
+        frequencies = {band.coarse: at_bench,
+                       band.coarse + 1: middle_frequency(dco, band.coarse + 1, folder)}
+        lsb = frequencies[band.coarse + 1] - at_bench
+        if not lsb > 0:
+            raise spice.SimulationError(f"coarse code {band.coarse + 1} runs below {band.coarse}")
+        fit = np.polyfit(list(shifts), list(shifts.values()), min(2, len(shifts) - 1))
+        ends = [float(np.polyval(fit, temperature)) for temperature in TEMPERATURES]
+        codes = ladder_codes(band.coarse, at_bench, lsb, plan.f_dco_hz, ends)
+        for code in codes:
+            if code not in frequencies:
+                frequencies[code] = middle_frequency(dco, code, folder)
+
+        coupled = coupling.run(band.coarse, band.fine, spice.run_folder("model/coupling"))
+        sensitivity, noise, buffer_s, _ = dco_noise.measure_noise(
+            band.coarse, band.fine, plan.f_dco_hz, spice.run_folder("model/dco_noise"))
     if tally.runs == 0:
         raise spice.SimulationError("the block benches ran no ngspice job through benches/spice.py")
 
-    kdco = (float(f_full) - float(f_empty)) / plan.fine_codes
+    return Blocks(k_true=float(k_true), fine_step_s=float(fine_step_ps) * 1e-12,
+                  coarse=band.coarse, fine=band.fine, f_bottom=band.f_bottom, f_top=band.f_top,
+                  ladder_coarse=tuple(codes), ladder_hz=tuple(frequencies[c] for c in codes),
+                  bench_temperature_c=float(corner["temp"]), temperature_shift_hz=shifts,
+                  coupling=coupled, dco_noise=noise, buffer_s=buffer_s, isf=sensitivity,
+                  devices=tally.devices, points=tally.points, cpu_s=tally.cpu_s)
+
+
+def calibrated_gain(kdco_hz, kdco_measured_hz, detector_gain, f_ref_hz):
+    """Loop gain once the logic has scaled its filter by the measured fine gain, and the
+    normaliser it holds (codes per UI with 4 fractional bits)."""
+    norm = round(16 * f_ref_hz / kdco_measured_hz)
+    if not 0 < norm < 2**16:
+        raise model.ModelError(f"a fine gain of {kdco_measured_hz:.4g} Hz leaves the normaliser's range")
+    return norm / 16 * kdco_hz / f_ref_hz * detector_gain, norm
+
+
+def evaluate(plan, blocks, monitor_run):
+    """Figures of the model at this corner, and what it could not give."""
+    fine_step = blocks.fine_step_s
+    timed = plan.replace(fine_step_s=fine_step, coarse_delay_s=blocks.k_true * fine_step,
+                         kres_error=KRES_ERROR)
+    kdco = (blocks.f_top - blocks.f_bottom) / plan.fine_codes
     if not kdco > 0:
-        raise spice.SimulationError(f"fine bank gain {kdco:.4g} Hz a code is not positive")
-    center = (plan.f_dco_hz - float(f_empty)) / kdco
-    print(f"coarse code {coarse}, fine bank {f_empty / 1e9:.5f} to {f_full / 1e9:.5f} GHz, "
-          f"target at fine code {center:.2f}")
+        raise model.ModelError(f"fine bank gain {kdco:.4g} Hz a code is not positive")
+    center = (plan.f_dco_hz - blocks.f_bottom) / kdco
+    print(f"coarse code {blocks.coarse}, fine bank {blocks.f_bottom / 1e9:.5f} to "
+          f"{blocks.f_top / 1e9:.5f} GHz, target at fine code {center:.2f}")
 
-    # loop with the normaliser left at the plan's fine gain
-    measured = timed.replace(kdco_hz=kdco, fine_center=center, fine_preset=round(center))
+    # Loop gain before and after the fine-gain calibration. The calibration sees the bank's mean
+    # gain, but the loop works with one unit's step at the target code, which the coupling run
+    # measures, so the loop gain carries their ratio.
+    coupled = blocks.coupling
+    local = coupled.kdco_hz
+    if not local > 0:
+        raise model.ModelError(f"the coupling run's unit step {local:.4g} Hz is not positive")
+    measured = timed.replace(kdco_hz=local, fine_center=center, fine_preset=round(center))
     detector_gain = tdc_model.gain(measured)
-    loop_gain = kdco / plan.kdco_hz * detector_gain
-    response = model.closed_loop(measured.replace(loop_gain=loop_gain))
+    raw_gain = KDCO_NORM_DEFAULT / 16 * local / plan.f_ref_hz * detector_gain
+    gain, norm = calibrated_gain(local, kdco, detector_gain, plan.f_ref_hz)
+    loop = measured.replace(loop_gain=gain, bus_tau_s=coupled.tau_s,
+                            kick_up_ui=coupled.kick_up_ui, kick_down_ui=coupled.kick_down_ui,
+                            dither=True)
+    raw = model.closed_loop(loop.replace(loop_gain=raw_gain))
+    response = model.closed_loop(loop)
 
-    spice.report(bandwidth_mhz=response.bandwidth_hz / 1e6, peaking_db=response.peaking_db,
-                 loop_gain=loop_gain, kdco_fine_khz=kdco / 1e3, tdc_step_ps=fine_step_s * 1e12,
-                 devices=tally.devices, points=tally.points, cpu_s=tally.cpu_s)
+    # reference spur at FCW 30.75
+    run = model.simulate(loop.replace(fcw=30.75), SETTLE_CYCLES + SPUR_CYCLES)
+    spur = spur_model.reference_spur(loop.replace(fcw=30.75), run.fine_code[SETTLE_CYCLES:])
+
+    # jitter, an estimate
+    worst, budgets = worst_budget(loop, blocks.dco_noise, blocks.buffer_s * 1e12, FCW_CASES)
+    for fcw, budget in budgets.items():
+        parts = ", ".join(f"{name} {value:.3f}" for name, value in budget.parts_ps.items())
+        print(f"jitter estimate at FCW {fcw:.4f}: {budget.total_ps:.3f} ps rms ({parts} ps)")
+
+    # drift from -40 to 105 degC in lock
+    ladder = drift_model.Ladder(coarse=blocks.ladder_coarse, frequency_hz=blocks.ladder_hz,
+                                middle=plan.fine_codes // 2,
+                                temperature_c=tuple(blocks.temperature_shift_hz),
+                                shift_hz=tuple(blocks.temperature_shift_hz.values()))
+    drifted = drift_model.simulate(loop, ladder, drift_model.ramp(*TEMPERATURES, DRIFT_CYCLES))
+    span = ladder.drift_hz(TEMPERATURES[1]) - ladder.drift_hz(TEMPERATURES[0])
+
+    figures = dict(
+        bandwidth_mhz=response.bandwidth_hz / 1e6, peaking_db=response.peaking_db,
+        loop_gain=gain, kdco_norm=norm, calibration_lsb_pct=100 / norm,
+        bandwidth_uncalibrated_mhz=raw.bandwidth_hz / 1e6,
+        peaking_uncalibrated_db=raw.peaking_db, loop_gain_uncalibrated=raw_gain,
+        kdco_fine_khz=kdco / 1e3, tdc_step_ps=fine_step * 1e12, k_true=blocks.k_true,
+        bus_tau_ns=coupled.tau_s * 1e9, kick_up_ps=coupled.kick_up_ui * plan.period_s * 1e12,
+        kick_down_ps=coupled.kick_down_ui * plan.period_s * 1e12,
+        kdco_unit_khz=local / 1e3, coupling_displacement_ps=coupled.displacement_ps,
+        coupling_residual_ps=coupled.residual_ps, ref_spur_dbc=spur,
+        dco_pn_1mhz_dbc=float(blocks.dco_noise.dbc(1e6)),
+        dco_pn_10mhz_dbc=float(blocks.dco_noise.dbc(10e6)),
+        jitter_ps=budgets[worst].total_ps, jitter_fcw=worst,
+        **{f"jitter_{name}_ps": value for name, value in budgets[worst].parts_ps.items()},
+        dco_drift_mhz=span / 1e6, drift_phase_ui=drifted.max_phase_ui,
+        drift_coarse_moves=drifted.coarse_moves,
+    )
+
+    failures = []
+    try:
+        mean, expected = monitor_run(loop.replace(fcw=30.75))
+        figures.update(monitor_mean_ps=mean, monitor_phi_mean_ps=expected)
+    except Exception as exc:  # noqa: BLE001 - any monitor failure must fail the bench
+        failures.append(f"monitor: {exc}")
+    record = dict(fcw_cases=list(budgets), jitter_ps={str(k): v.total_ps for k, v in budgets.items()},
+                  parts_ps={str(k): v.parts_ps for k, v in budgets.items()},
+                  ladder_coarse=list(blocks.ladder_coarse), ladder_hz=list(blocks.ladder_hz),
+                  band=[blocks.coarse, blocks.f_bottom, blocks.f_top],
+                  temperature_shift_hz={str(k): v for k, v in blocks.temperature_shift_hz.items()},
+                  drift_phase_ui=drifted.phase_error_ui[::64].tolist(),
+                  drift_temperature_c=drifted.temperature_c[::64].tolist(),
+                  drift_coarse=drifted.coarse[::64].tolist(),
+                  params={k: v for k, v in vars(loop).items()},
+                  dco_noise=dict(white=blocks.dco_noise.white,
+                                 frequency_hz=list(blocks.dco_noise.frequency_hz),
+                                 flicker=list(blocks.dco_noise.flicker)),
+                  buffer_s=blocks.buffer_s)
+    return figures, failures, record
+
+
+def monitor_runner(folder):
+    import monitor
+
+    def run(params):
+        return monitor.monitor_mean_ps(params, folder)
+    return run
+
+
+def self_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    plan = model.Params()
+    dco, tdc = block_benches()
+    blocks = measure_blocks(plan, dco, tdc)
+    figures, failures, record = evaluate(plan, blocks, monitor_runner(spice.run_folder("model/monitor")))
+    print("jitter, DCO phase noise and buffer jitter are estimates from .noise at the cycle's bias "
+          "points and the impulse sensitivity from charge kicks")
+    spice.report(**figures, devices=blocks.devices, points=blocks.points,
+                 cpu_s=blocks.cpu_s + self_cpu())
+    (spice.run_folder("model") / "record.json").write_text(json.dumps(record, default=float))
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

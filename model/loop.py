@@ -19,6 +19,8 @@ def polynomials(params):
     """Forward path, error path and characteristic polynomial of the loop, in powers of z^-1.
 
     The open loop is (alpha + rho/(1 - z^-1)) z^-(d+1)/(1 - z^-1) with d cycles from edge to code.
+    A fine bus that settles with time constant tau adds ((1 - b) - (a - b) z^-1)/(1 - a z^-1), with
+    a = exp(-T/tau) and b = tau (1 - a)/T, the phase that each cycle loses to the settling.
     """
     if params.rho > 0:
         filter_zeros, filter_poles = [params.alpha + params.rho, -params.alpha], [1.0, -1.0]
@@ -27,6 +29,10 @@ def polynomials(params):
     delay = params.latency_cycles + 1
     forward = np.concatenate([np.zeros(delay), params.loop_gain * np.array(filter_zeros)])
     integrators = np.convolve(filter_poles, [1.0, -1.0])
+    if params.bus_tau_s > 0:
+        a, b = params.bus_pole, params.bus_lag
+        forward = np.convolve(forward, [1 - b, -(a - b)])
+        integrators = np.convolve(integrators, [1.0, -a])
     size = max(forward.size, integrators.size)
     characteristic = np.pad(forward, (0, size - forward.size)) \
         + np.pad(integrators, (0, size - integrators.size))

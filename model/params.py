@@ -35,6 +35,21 @@ class Params:
     kres_error: float = 0.0
     duty: float = 0.5
     quantise: bool = True
+    quantise_tdc: bool = True
+    quantise_code: bool = True
+
+    # dither of REF ahead of the chain, binary weighted, learnt to its resolution
+    dither: bool = False
+    # The tdc bench has not measured the dither delay yet, so the lsb is taken 10 % above its
+    # 1/8 step aim, which the learnt delays then miss by up to half their resolution.
+    dither_step: float = 0.1375
+    dither_resolution: float = 1 / 16
+    seed: int = 1
+
+    # code update: fine bus settling and the phase advance of one unit switched on or off
+    bus_tau_s: float = 0.0
+    kick_up_ui: float = 0.0
+    kick_down_ui: float = 0.0
 
     # noise sources of the budget
     dco_noise_dbc: float = -115.0
@@ -60,8 +75,10 @@ class Params:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)!r}")
-        if self.rho < 0 or self.latency_cycles < 0:
-            raise ModelError("rho and latency_cycles must not be negative")
+        if self.rho < 0 or self.latency_cycles < 0 or self.bus_tau_s < 0:
+            raise ModelError("rho, latency_cycles and bus_tau_s must not be negative")
+        if not 0 <= self.dither_step < 1 or self.dither_resolution <= 0:
+            raise ModelError("the dither step must lie in 0 to 1 fine step, learnt to a positive resolution")
         if not 0 < self.fcw < 32:
             raise ModelError(f"fcw {self.fcw} is outside the 5-bit integer range")
         if not 0 <= self.fine_center <= self.fine_codes:
@@ -100,6 +117,29 @@ class Params:
     @property
     def k_true(self):
         return self.coarse_delay_s / self.fine_step_s
+
+    @property
+    def dither_delays(self):
+        """True delay of each dither bit, in fine steps."""
+        return tuple(self.dither_step * 2**bit for bit in range(3))
+
+    @property
+    def dither_learnt(self):
+        """Each bit's delay as the logic learns it."""
+        return tuple(round(delay / self.dither_resolution) * self.dither_resolution
+                     for delay in self.dither_delays)
+
+    @property
+    def bus_pole(self):
+        """Share of a code step still unsettled one reference cycle later."""
+        if self.bus_tau_s == 0:
+            return 0.0
+        return math.exp(-1 / (self.f_ref_hz * self.bus_tau_s))
+
+    @property
+    def bus_lag(self):
+        """Share of a code step's first-cycle phase lost to the bus, beta = tau (1 - a) / T."""
+        return self.bus_tau_s * self.f_ref_hz * (1 - self.bus_pole)
 
     @property
     def k_res(self):

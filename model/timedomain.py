@@ -39,12 +39,62 @@ def noise_sequence(values, cycles, name):
     return values
 
 
+class Detector:
+    """The logic's phi from the DCO phase at a REF edge: TDC with its dither, or exact."""
+
+    def __init__(self, params):
+        if params.dither and not params.tracking:
+            raise ModelError("the dither acts in tracking only")
+        self.params = params
+        self.quantised = params.quantise and params.quantise_tdc
+        self.t_fine = tdc.period_steps(params) if self.quantised else None
+        self.generator = np.random.default_rng(params.seed)
+        self.true = [delay * params.fine_step_s for delay in params.dither_delays]
+        self.learnt = params.dither_learnt
+        self.k_res = params.k_res
+
+    def reading(self, offset):
+        """tdc.reading for one offset, in plain floats for speed."""
+        params = self.params
+        if not 0 < offset < math.inf:
+            raise ModelError("edge offsets must be finite and after REF")
+        coarse = math.ceil(offset / params.coarse_delay_s)
+        if coarse > params.coarse_taps - 1:
+            raise ModelError(f"an edge {offset * 1e12:.1f} ps after REF lies beyond the coarse chain")
+        residue = coarse * params.coarse_delay_s - offset
+        fine = math.floor(residue / params.fine_step_s + params.residue_offset)
+        fine = min(max(fine, 0), params.vernier_stages)
+        return self.k_res * coarse - fine - 0.5
+
+    def __call__(self, reference, at_edge, f_dco):
+        params = self.params
+        if self.quantised:
+            whole = math.floor(at_edge)
+            offset = (whole + 1 - at_edge) / f_dco
+            learnt = 0.0
+            if params.dither:
+                code = int(self.generator.integers(8))
+                for bit in range(3):
+                    if code >> bit & 1:
+                        offset -= self.true[bit]
+                        learnt += self.learnt[bit]
+                if offset <= 0:
+                    offset += 1 / f_dco
+            read = self.reading(offset) + params.residue_offset + learnt
+            measured = whole + 1 - read / self.t_fine
+        else:
+            measured = at_edge
+        phi = reference - measured
+        return wrap(phi) if params.tracking else phi
+
+
 def simulate(params, cycles, step_ui=0.0, dco_noise_ui=None, reference_noise_ui=None):
     """Reference-rate loop from the preset code, with the DCO step_ui behind REF at edge 0.
 
     phase_error_ui is the true R - theta at each ideal REF edge, detected_ui the logic's phi.
     dco_noise_ui is added to the DCO phase over each cycle, and reference_noise_ui moves each
-    REF edge later by that many DCO periods.
+    REF edge later by that many DCO periods. A code launched at an edge acts over the cycle that
+    follows it, through the fine bus's settling, and each unit switched adds its phase kick.
     """
     if not isinstance(cycles, int) or isinstance(cycles, bool) or cycles < 1:
         raise ModelError(f"cycles must be a positive integer, not {cycles!r}")
@@ -56,10 +106,12 @@ def simulate(params, cycles, step_ui=0.0, dco_noise_ui=None, reference_noise_ui=
         raise ModelError("the time-domain loop needs at least one cycle from edge to code")
     check_stable(params)
 
+    detect = Detector(params)
     codes_per_ui = params.loop_gain * params.f_ref_hz / params.kdco_hz
-    t_fine = tdc.period_steps(params) if params.quantise else None
     pending = deque([float(params.fine_preset)] * params.latency_cycles)
     reference, theta, integral = 0.0, -step_ui, 0.0
+    previous, lag = float(params.fine_preset), 0.0
+    settle = params.bus_tau_s * (1 - params.bus_pole)
 
     true_error = np.empty(cycles)
     detected = np.empty(cycles)
@@ -70,22 +122,12 @@ def simulate(params, cycles, step_ui=0.0, dco_noise_ui=None, reference_noise_ui=
         code = pending.popleft()
         f_dco = params.f_dco_hz + params.kdco_hz * (code - params.fine_center)
 
-        # phase detector
-        at_edge = theta + reference_noise[k]
-        if params.quantise:
-            whole = math.floor(at_edge)
-            offset = (whole + 1 - at_edge) / f_dco
-            measured = whole + 1 - float(tdc.fraction(offset, params, t_fine))
-        else:
-            measured = at_edge
-        phi = reference - measured
-        if params.tracking:
-            phi = wrap(phi)
+        phi = detect(reference, theta + reference_noise[k], f_dco)
 
         # pi filter and code
         integral += params.rho * phi
         target = params.fine_preset + codes_per_ui * (params.alpha * phi + integral)
-        if params.quantise:
+        if params.quantise and params.quantise_code:
             target = round(target)
         pending.append(min(max(target, 0), params.fine_codes))
 
@@ -94,8 +136,13 @@ def simulate(params, cycles, step_ui=0.0, dco_noise_ui=None, reference_noise_ui=
         applied[k] = code
         frequency[k] = f_dco
 
-        # next reference edge, rebased to keep the phases small
-        theta += f_dco / params.f_ref_hz + dco_noise[k]
+        # code update, then the next reference edge, rebased to keep the phases small
+        change = code - previous
+        previous = code
+        lag += params.kdco_hz * change
+        kick = params.kick_up_ui * change if change > 0 else -params.kick_down_ui * change
+        theta += f_dco / params.f_ref_hz - lag * settle + kick + dco_noise[k]
+        lag *= params.bus_pole
         reference += params.fcw
         shift = math.floor(reference)
         reference -= shift

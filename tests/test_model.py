@@ -1,6 +1,5 @@
 import importlib.util
 import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,9 @@ from scipy.signal import lfilter
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import model  # noqa: E402
 from model import tdc  # noqa: E402
+from model import drift, isf, monitor, spur  # noqa: E402
 from model.loop import polynomials  # noqa: E402
+from model.noise import band_rms  # noqa: E402
 
 NOMINAL = model.Params()
 LINEAR = NOMINAL.replace(quantise=False)
@@ -347,26 +348,367 @@ def test_bench_tally_counts_both_spice_imports(tmp_path):
     assert package_spice.run is original
 
 
-def test_bench_runs_on_the_block_benches_results(tmp_path, monkeypatch, capsys):
+def fake_blocks(bench):
+    import coupling
+
+    coupled = coupling.Coupling(kdco_hz=220e3, tau_s=0.8e-9, kick_up_ui=1e-4, kick_down_ui=0.8e-4,
+                                displacement_ps=0.02, residual_ps=0.03)
+    frequency = np.geomspace(1e3, 1e8, 30)
+    noise = isf.DcoNoise(white=40.0, frequency_hz=frequency, flicker=40.0 * 1e7 / frequency)
+    ladder = tuple(range(64, 72))
+    return bench.Blocks(k_true=5.0, fine_step_s=8.08e-12, coarse=67, fine=22, f_bottom=3.99192e9,
+                        f_top=4.00844e9, ladder_coarse=ladder,
+                        ladder_hz=tuple(3.9998e9 + 5e6 * (k - 67) for k in ladder),
+                        bench_temperature_c=27.0,
+                        temperature_shift_hz={27.0: 0.0, -40.0: 8e6, 105.0: -9e6},
+                        coupling=coupled, dco_noise=noise, buffer_s=0.05e-12)
+
+
+def short_bench(monkeypatch):
     bench = bench_module()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    deck = "kres\nv1 a 0 pulse(0 1 0 1n 1n 5n 12n)\nr1 a 0 1k\n.tran 0.1n 20n\n.end\n"
+    monkeypatch.setattr(bench, "FCW_CASES", (30.75,))
+    monkeypatch.setattr(bench, "DRIFT_CYCLES", 20000)
+    monkeypatch.setattr(bench, "SPUR_CYCLES", 1024)
+    return bench
 
-    def measure_kres(folder):
-        bench.spice.run(tmp_path, "kres", deck)
-        return 4.65, 8.66, lambda period: period / 8.66e-12
 
-    def measure_frequency(coarse, fine, folder):
-        return NOMINAL.f_dco_hz + 250e3 * (fine - 30.4)
+def test_bench_evaluates_the_block_results(monkeypatch, capsys):
+    bench = short_bench(monkeypatch)
+    figures, failures, _ = bench.evaluate(NOMINAL, fake_blocks(bench),
+                                          lambda params: (29.9, 30.1))
+    assert failures == []
+    assert figures["kdco_fine_khz"] == pytest.approx(258.125)
+    assert figures["kdco_unit_khz"] == pytest.approx(220.0)
+    # the logic scales to the bank's mean gain, and the unit at the target code is 15 % smaller
+    assert figures["loop_gain_uncalibrated"] == pytest.approx(10947 / 16 * 220e3 / 130e6, rel=0.01)
+    assert figures["loop_gain"] == pytest.approx(220 / 258.125, rel=0.01)
+    assert figures["bandwidth_mhz"] == pytest.approx(1.7, abs=0.1)
+    assert figures["bandwidth_uncalibrated_mhz"] > 2.3
+    assert figures["monitor_mean_ps"] == 29.9
+    assert figures["jitter_fcw"] == 30.75
+    assert figures["ref_spur_dbc"] < -42
+    assert 0 < figures["drift_phase_ui"] < 0.25
+    assert figures["dco_drift_mhz"] == pytest.approx(-17.0)
+    assert "jitter estimate at FCW 30.7500" in capsys.readouterr().out
 
-    tdc_bench = types.SimpleNamespace(__name__="tdc", measure_kres=measure_kres)
-    dco_bench = types.SimpleNamespace(__name__="dco", find_codes=lambda f_hz, folder: (60, None),
-                                      measure_frequency=measure_frequency)
-    monkeypatch.setattr(bench, "block_benches", lambda: (dco_bench, tdc_bench))
-    bench.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["tdc_step_ps"]) == pytest.approx(8.66)
-    assert float(figures["kdco_fine_khz"]) == pytest.approx(250.0)
-    assert float(figures["loop_gain"]) == pytest.approx(250 / 190, rel=0.02)
-    assert 2.0 < float(figures["bandwidth_mhz"]) < 3.5
-    assert int(figures["points"]) > 200
+
+def test_bench_monitor_failure_is_loud(monkeypatch):
+    bench = short_bench(monkeypatch)
+
+    def missing(params):
+        raise RuntimeError("no monitor RTL")
+    figures, failures, _ = bench.evaluate(NOMINAL, fake_blocks(bench), missing)
+    assert "monitor_mean_ps" not in figures
+    assert failures and "no monitor RTL" in failures[0]
+
+
+def test_calibration_scales_the_filter_to_the_measured_gain():
+    bench = bench_module()
+    for kdco in (180e3, 258e3, 330e3):
+        gain, norm = bench.calibrated_gain(kdco, kdco, 1.0, 130e6)
+        assert norm == round(16 * 130e6 / kdco)
+        assert gain == pytest.approx(1.0, abs=1 / norm)
+    # a measurement 10 % high leaves the loop 10 % low
+    assert bench.calibrated_gain(250e3, 275e3, 1.0, 130e6)[0] == pytest.approx(1 / 1.1, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        bench.calibrated_gain(250e3, 10.0, 1.0, 130e6)
+
+
+def test_bench_deck_temperature():
+    bench = bench_module()
+    deck = "title\n.lib x\n.temp 27\n.param vdd=1.2\n.end\n"
+    assert ".temp -40\n" in bench.with_temperature(deck, -40.0)
+    for garbled in ("title\n.end\n", "title\n.temp 27\n.temp 27\n.end\n"):
+        with pytest.raises(RuntimeError):
+            bench.with_temperature(garbled, 105.0)
+
+
+def test_bench_ladder_covers_the_drift_both_ways():
+    bench = bench_module()
+    # 17 MHz of drift over 5 MHz steps: the band at -40 degC lies two codes down, at 105 two up
+    codes = bench.ladder_codes(67, 4.0e9, 5e6, 4.0e9, [8e6, -9e6])
+    assert codes[0] == 64 and codes[-1] == 70
+    assert bench.ladder_codes(67, 4.0e9, 5e6, 4.0e9, [-9e6, 8e6]) == codes
+    with pytest.raises(RuntimeError):
+        bench.ladder_codes(67, 4.0e9, 1e6, 4.0e9, [20e6, -20e6])
+
+
+# fine bus and code kicks
+
+def test_bus_pole_matches_the_time_domain_loop():
+    params = LINEAR.replace(bus_tau_s=3e-9)
+    forward, integrators, characteristic = polynomials(params)
+    expected = lfilter(integrators, characteristic, np.full(300, 0.25))
+    run = model.simulate(params, 300, 0.25)
+    assert np.allclose(run.phase_error_ui, expected, rtol=0, atol=1e-12)
+
+
+def test_bus_pole_lags_the_loop():
+    # the 31 ns bus of the first fine bank acts like a part of a cycle more latency
+    plain = model.closed_loop(NOMINAL)
+    slow = model.closed_loop(NOMINAL.replace(bus_tau_s=31e-9))
+    assert slow.peaking_db > plain.peaking_db + 0.2
+    assert slow.bandwidth_hz / 1e6 == pytest.approx(2.62, abs=0.02)
+    assert NOMINAL.replace(bus_tau_s=3e-9).bus_pole == pytest.approx(np.exp(-1 / 0.39), rel=1e-9)
+
+
+def test_kick_moves_the_phase_by_its_size():
+    # a 0.1 UI step asks for one unit more at the first update, and its kick advances the DCO
+    params = NOMINAL.replace(quantise_tdc=False, rho=0.0, alpha=0.01, latency_cycles=1,
+                             kick_up_ui=0.01, kick_down_ui=-0.5)
+    kicked = model.simulate(params, 4, 0.1)
+    unkicked = model.simulate(params.replace(kick_up_ui=0.0, kick_down_ui=0.0), 4, 0.1)
+    assert list(kicked.fine_code[:2]) == [32, 33]
+    assert kicked.phase_error_ui[:2] == pytest.approx(unkicked.phase_error_ui[:2])
+    assert kicked.phase_error_ui[2] - unkicked.phase_error_ui[2] == pytest.approx(-0.01, abs=1e-9)
+
+
+# reference spur
+
+def test_spur_of_a_known_displacement():
+    samples, cycles = 16, 512
+    t = np.arange(samples * cycles) / samples
+    ui = NOMINAL.f_dco_hz * 0.63e-12
+    assert spur.spur_dbc(ui * np.sin(2 * np.pi * t + 0.3), samples) == pytest.approx(-42.0, abs=0.1)
+    assert spur.spur_dbc(2 * ui * np.sin(2 * np.pi * t), samples) == pytest.approx(-36.0, abs=0.1)
+    # a tone at twice f_REF and a ramp leave no line
+    assert spur.spur_dbc(ui * np.sin(4 * np.pi * t) + 0.01 * t, samples) < -100
+
+
+def test_spur_from_kicks_of_one_sign():
+    # every update advances by d, so the phase is a staircase whose sawtooth has d/pi at f_REF
+    params = NOMINAL.replace(kdco_hz=1e-6, kick_up_ui=1e-3, kick_down_ui=1e-3)
+    codes = 32 + np.arange(4096) % 2
+    assert spur.reference_spur(params, codes) == pytest.approx(-60.0, abs=0.1)
+    opposite = params.replace(kick_down_ui=-1e-3)
+    assert spur.reference_spur(opposite, codes) < -100
+
+
+def test_spur_of_code_toggling_is_at_half_the_reference():
+    params = NOMINAL.replace(kdco_hz=250e3, bus_tau_s=3e-9)
+    codes = 32 + np.arange(4096) % 2
+    assert spur.reference_spur(params, codes) < -100
+
+
+def test_spur_garbled_fails():
+    with pytest.raises(model.ModelError):
+        spur.spur_dbc(np.zeros(100), 16)
+    with pytest.raises(model.ModelError):
+        spur.spur_dbc(np.full(160, np.nan), 16)
+    with pytest.raises(model.ModelError):
+        spur.displacement(NOMINAL, [32.0])
+
+
+# jitter
+
+def test_band_rms_of_known_tones():
+    f_ref = 130e6
+    k = np.arange(2**16)
+    inside = 1e-3 * np.sin(2 * np.pi * 1.3e6 / f_ref * k)
+    below = 1e-3 * np.sin(2 * np.pi * 2e3 / f_ref * k)
+    assert band_rms(inside, f_ref) == pytest.approx(1e-3 / np.sqrt(2), rel=0.02)
+    assert band_rms(below, f_ref) < 1e-5
+    with pytest.raises(model.ModelError):
+        band_rms(inside[:1000], f_ref)
+    with pytest.raises(model.ModelError):
+        band_rms(np.full(2**16, np.nan), f_ref)
+
+
+def test_dco_noise_known_spectrum():
+    frequency = np.geomspace(1e3, 1e8, 11)
+    noise = isf.DcoNoise(white=4e2, frequency_hz=frequency, flicker=4e2 * 1e6 / frequency)
+    # white alone at 10 MHz: 400 / (2 pi 1e7)^2 / 2
+    assert noise.dbc(1e7) == pytest.approx(10 * np.log10(1.1 * 400 / (2 * np.pi * 1e7) ** 2 / 2),
+                                           abs=0.01)
+    # flicker equal to white at 1 MHz
+    assert noise.dbc(1e6) == pytest.approx(10 * np.log10(800 / (2 * np.pi * 1e6) ** 2 / 2), abs=0.01)
+
+
+def test_cyclostationary_noise_known_answer():
+    h = np.full(8, 2e11)
+    white = np.full(8, 1e-22)
+    flicker = np.full((8, 3), 1e-20)
+    noise = isf.cyclo_noise(h, -h, white, white, np.zeros(8), [1e3, 1e4, 1e5],
+                            flicker, flicker, np.zeros((8, 3)))
+    assert noise.white == pytest.approx(2 * 4e22 * 1e-22)
+    assert noise.flicker == pytest.approx(np.full(3, 2 * 4e22 * 1e-20))
+    # fully correlated and opposite sensitivities cancel in flicker
+    correlated = isf.cyclo_noise(h, -h, white, white, np.zeros(8), [1e3, 1e4, 1e5],
+                                 flicker, flicker, flicker)
+    assert correlated.flicker == pytest.approx(np.zeros(3), abs=1e-9)
+    with pytest.raises(model.ModelError):
+        isf.cyclo_noise(h, -h, -white, white, np.zeros(8), [1e3], flicker[:, :1], flicker[:, :1],
+                        np.zeros((8, 1)))
+
+
+def test_coil_noise_known_answer():
+    # 1.2 nH and 3.016 ohm at 4 GHz: Q = 10, R_p = 304.6 ohm
+    assert isf.coil_current_psd(1.2e-9, 3.016, 4e9, 27) == pytest.approx(
+        4 * 1.380649e-23 * 300.15 / 304.6, rel=0.01)
+
+
+def test_buffer_jitter_of_a_flat_density():
+    f = np.geomspace(1e3, 1e10, 200)
+    density = np.full(f.size, 1e-18)
+    band = 1e-18 * (65e6 - 10e3)
+    folded = 1e-18 * (1e10 - 65e6) * (65e6 - 10e3) / 2e9
+    expected = np.sqrt(band + folded) / 1e10
+    assert isf.sampled_jitter_s(f, density, 1e10, 4e9) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(model.ModelError):
+        isf.sampled_jitter_s(f, -density, 1e10, 4e9)
+
+
+def test_dither_spreads_the_near_integer_sawtooth():
+    params = NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, kdco_hz=250e3,
+                             fcw=30.0001, fine_center=32.3)
+    plain = model.noise.quantisation_jitter_ps(params)
+    dithered = model.noise.quantisation_jitter_ps(params.replace(dither=True))
+    assert dithered < 0.7 * plain
+
+
+def test_dither_learnt_to_its_resolution():
+    params = NOMINAL.replace(dither_step=0.1375)
+    assert params.dither_delays == pytest.approx((0.1375, 0.275, 0.55))
+    assert params.dither_learnt == pytest.approx((0.125, 0.25, 0.5625))
+    with pytest.raises(model.ModelError):
+        model.simulate(params.replace(dither=True, tracking=False), 10)
+
+
+# impulse sensitivity
+
+def kicked_wave(phases, shift, frequency=4e9, points=50, spacing=2e-9, first=3e-9):
+    """Differential sine whose phase jumps by shift(phase) cycles at each kick."""
+    kicks = first + spacing * np.arange(len(phases)) + np.asarray(phases) / (2 * np.pi * frequency)
+    kicks = np.round(kicks * frequency - np.asarray(phases) / (2 * np.pi)) / frequency \
+        + np.asarray(phases) / (2 * np.pi * frequency)
+    t = np.arange(0, first + spacing * (len(phases) + 1), 1 / (points * frequency))
+    jumps = np.zeros_like(t)
+    for kick, phase in zip(kicks, phases):
+        jumps += shift(phase) * (t > kick)
+    wave = np.sin(2 * np.pi * (frequency * t + jumps))
+    return t, wave, kicks
+
+
+def test_isf_from_a_known_waveform():
+    import measure
+
+    phases = 2 * np.pi * (np.arange(20) + 0.5) / 20
+
+    def shift(phase):
+        return 1e-3 * np.cos(phase) + 2e-4
+    t, wave, kicks = kicked_wave(phases, shift)
+    edges = measure.differential_crossings(t, wave / 2, -wave / 2)
+    found, shifts = isf.kick_shifts(edges, kicks, settle_s=0.5e-9)
+    # each kick lands later in a waveform that the earlier kicks have advanced
+    advanced = np.concatenate([[0.0], np.cumsum(shift(phases))[:-1]])
+    assert found == pytest.approx(phases + 2 * np.pi * advanced, abs=0.01)
+    assert shifts == pytest.approx(shift(phases), abs=2e-5)
+    coefficients = isf.fourier_fit(phases, shifts)
+    assert coefficients[:3] == pytest.approx([2e-4, 1e-3, 0.0], abs=2e-5)
+
+    # a kick that delays the waveform reads negative
+    t, wave, kicks = kicked_wave(phases[:4], lambda phase: -1e-3)
+    edges = measure.differential_crossings(t, wave / 2, -wave / 2)
+    assert isf.kick_shifts(edges, kicks, settle_s=0.5e-9)[1] == pytest.approx(np.full(4, -1e-3),
+                                                                              abs=2e-5)
+
+
+def test_isf_garbled_fails():
+    with pytest.raises(model.ModelError):
+        isf.kick_shifts(np.arange(100) * 0.25e-9, [5e-9, 5.2e-9], settle_s=0.5e-9)
+    with pytest.raises(model.ModelError):
+        isf.kick_shifts(np.full(100, np.nan), [5e-9, 10e-9], settle_s=0.5e-9)
+    with pytest.raises(model.ModelError):
+        isf.fourier_fit([0.1, 0.2], [1.0, 2.0])
+
+
+# drift
+
+def ladder(step_hz=5e6, shifts=(8e6, 0.0, -9e6), codes=range(60, 75)):
+    return drift.Ladder(coarse=tuple(codes),
+                        frequency_hz=tuple(3.998e9 + step_hz * (k - 67) for k in codes),
+                        middle=32, temperature_c=(-40.0, 27.0, 105.0), shift_hz=shifts)
+
+
+DRIFTING = NOMINAL.replace(kdco_hz=250e3, fine_step_s=8.7e-12, coarse_delay_s=40.4e-12,
+                           fcw=30.75, dither=True)
+
+
+def test_drift_margin_rule():
+    # half the larger step and the proportional swing at a quarter UI, held to half the bank
+    assert drift.margin(NOMINAL, 40.0, 20.0, 520.0) == pytest.approx(20 + 520 * NOMINAL.alpha / 4)
+    assert drift.margin(NOMINAL, 20.0, 40.0, 520.0) == pytest.approx(20 + 520 * NOMINAL.alpha / 4)
+    assert drift.margin(NOMINAL, 70.0, 20.0, 520.0) == 32
+    up, down = drift.steps(ladder(), 67, 250e3)
+    assert (up, down) == (20.0, 20.0)
+    assert drift.steps(ladder(step_hz=5.001e6), 67, 250e3)[0] == pytest.approx(20.004, abs=1 / 256)
+
+
+def test_drift_moves_the_coarse_code_against_the_drift():
+    temperatures = drift.ramp(-40, 105, 40000, hold=2000)
+    down = drift.simulate(DRIFTING, ladder(), temperatures)
+    assert down.coarse[-1] > down.coarse[0]
+    assert 3 <= down.coarse_moves <= 4
+    assert down.max_phase_ui < 0.1
+    up = drift.simulate(DRIFTING, ladder(shifts=(-8e6, 0.0, 9e6)), temperatures)
+    assert up.coarse[-1] < up.coarse[0]
+
+
+def test_drift_beyond_the_ladder_loses_lock():
+    # a listed case: with two codes the fine bank rails, so the phase error must grow past 0.25 UI
+    temperatures = drift.ramp(-40, 105, 20000, hold=1000)
+    short = drift.simulate(DRIFTING, ladder(codes=range(66, 68)), temperatures)
+    assert short.max_phase_ui > 0.25
+
+
+def test_drift_garbled_fails():
+    with pytest.raises(model.ModelError):
+        ladder(codes=(60, 62, 63))
+    with pytest.raises(model.ModelError):
+        drift.Ladder(coarse=(1, 2), frequency_hz=(2.0, 1.0), middle=32, temperature_c=(0, 1),
+                     shift_hz=(0, 0))
+    with pytest.raises(model.ModelError):
+        drift.simulate(DRIFTING, ladder(), [27.0, np.nan])
+
+
+# monitor
+
+def test_monitor_phi_of_a_static_offset():
+    params = NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, fcw=30.75, dither=True)
+    phi = monitor.held_codes_phi(params, 30e-12, 512, 512)
+    to_ps = params.period_s * 1e12
+    assert abs(phi[:512].mean()) * to_ps < 1.0
+    assert phi[512:].mean() * to_ps == pytest.approx(30.0, abs=1.0)
+    early = monitor.held_codes_phi(params, -30e-12, 512, 512)
+    assert early[512:].mean() * to_ps == pytest.approx(-30.0, abs=1.0)
+
+
+def test_monitor_fixed_point():
+    assert list(monitor.to_fixed([0.5, -0.25, 1 / 4096])) == [2048, -1024, 1]
+    assert monitor.fcw_code(30.75) == 30.75 * 2**19
+    with pytest.raises(model.ModelError):
+        monitor.to_fixed([16.0])
+    with pytest.raises(model.ModelError):
+        monitor.to_fixed([np.nan])
+
+
+def test_monitor_window_after_the_step():
+    updates = [(255, 0, 0), (511, 10, 0), (767, 30000, 0), (1023, 30001, 0)]
+    assert monitor.first_window_after(updates, 512)[1] == 30001
+    assert monitor.first_window_after(updates, 508)[1] == 30000
+    with pytest.raises(model.ModelError):
+        monitor.first_window_after(updates[:2], 512)
+
+
+def test_worst_budget_in_both_orders():
+    params = NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, kdco_hz=250e3,
+                             fine_center=32.3)
+    frequency = np.geomspace(1e3, 1e8, 11)
+    noise = isf.DcoNoise(white=40.0, frequency_hz=frequency, flicker=np.zeros(11))
+    for order in ((30.75, 30.0001), (30.0001, 30.75)):
+        worst, cases = model.noise.worst_budget(params, noise, 0.1, order)
+        assert worst == 30.0001
+        assert cases[30.0001].total_ps > 1.3 * cases[30.75].total_ps
+        assert cases[30.75].parts_ps["buffer"] == 0.1
+    with pytest.raises(model.ModelError):
+        model.noise.worst_budget(params, noise, 0.1, ())
