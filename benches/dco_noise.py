@@ -22,14 +22,15 @@ import dco  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-# kicks: 20 fC in a 20 ps triangle, some 1 % of the tank's charge swing, every 2 ns
+# kicks: 20 fC in a 20 ps triangle, some 1 % of the tank's charge swing, every 2.4 ns
 KICKS = 20
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 20e-12
-KICK_SPACING = 2.0e-9
+KICK_SPACING = 2.4e-9
 FIRST_KICK = 10e-9
-# amplitude recovers within about a nanosecond, so the phase after a kick is read from then on
-KICK_SETTLE = 0.9e-9
+# The phase keeps moving while the amplitude recovers (the mean sensitivity read 20 % lower from
+# 0.5 ns than from 1.2 ns at tt), so the phase after a kick is read from 1.2 ns on.
+KICK_SETTLE = 1.2e-9
 
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 5 1e3 2e10"
