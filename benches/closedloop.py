@@ -32,11 +32,6 @@ KRES_FRACTION_BITS = 8
 TFINE_FRACTION_BITS = 8
 KDCO_FRACTION_BITS = 4
 OFFSET_FRACTION_BITS = 19
-APERTURE_FRACTION_BITS = 8
-
-# half the aperture about the retiming flop's decision, in coarse taps; it covers the TDC's
-# reading error and the flop's resolving time
-APERTURE_TAPS = 1
 
 # reference and code drivers
 REF_EDGE = 40e-12
@@ -165,7 +160,6 @@ def logic_presets(p, start_offset_ui, tracking=True):
         TFINE=round(p.t_fine * 2 ** TFINE_FRACTION_BITS),
         KDCO_NORM=round(F_REF / p.k_fine * 2 ** KDCO_FRACTION_BITS),
         START_OFFSET=round(start_offset_ui * 2 ** OFFSET_FRACTION_BITS),
-        APERTURE=round(APERTURE_TAPS * p.k_res * 2 ** APERTURE_FRACTION_BITS),
         REF_LEAD=round(p.ref_lead * 2 ** TFINE_FRACTION_BITS),
         MODE=int(tracking),
     )

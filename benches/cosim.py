@@ -8,8 +8,7 @@ from spice import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
 TOP = "adpll_cosim"
-PRESETS = ("FCW", "COARSE", "FINE", "KRES", "TFINE", "KDCO_NORM", "START_OFFSET", "APERTURE", "REF_LEAD",
-           "MODE")
+PRESETS = ("FCW", "COARSE", "FINE", "KRES", "TFINE", "KDCO_NORM", "START_OFFSET", "REF_LEAD", "MODE")
 INPUT_BITS = 47
 OUTPUT_BITS = 90
 

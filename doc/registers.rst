@@ -50,7 +50,7 @@ Register map
      - dither_enable
      - 4
      - RW
-     - DITHER_RESET (0)
+     - DITHER_RESET (1 in adpll_core's power-up start, 0 where it starts from presets)
      - Drives DITHER[2:0] and learns the bit delays. At 0 the DITHER pins are held at 0.
    * - 0x04
      - FCW

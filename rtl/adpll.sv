@@ -9,7 +9,6 @@ package adpll;
     localparam logic [11:0]        KRES_PRESET = 12'd940;
     localparam logic [15:0]        TFINE_PRESET = 16'd10675;
     localparam logic [15:0]        KDCO_NORM_PRESET = 16'd10947;
-    localparam logic [15:0]        APERTURE_PRESET = 16'd1880;
     localparam logic signed [24:0] START_OFFSET_PRESET = 25'sd0;
 
     // calibration lengths, as powers of two: K_res landings and the DCO gain windows

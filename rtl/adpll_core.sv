@@ -10,8 +10,6 @@ module adpll_core
     parameter logic [15:0]        TFINE = TFINE_PRESET,
     parameter logic [15:0]        KDCO_NORM = KDCO_NORM_PRESET,
     parameter logic signed [24:0] START_OFFSET = START_OFFSET_PRESET,
-    // unused, since the aperture now follows K_res; kept so the benches' preset lists still apply
-    parameter logic [15:0]        APERTURE = APERTURE_PRESET,
     // how far REF lies before tap 0 on the TDC's scale, in fine steps, by default one tap
     parameter logic [15:0]        REF_LEAD = KRES,
     parameter int                 MODE = START_POWER_UP,

@@ -10,7 +10,6 @@ module adpll_cosim
     parameter logic [15:0]        TFINE = TFINE_PRESET,
     parameter logic [15:0]        KDCO_NORM = KDCO_NORM_PRESET,
     parameter logic signed [24:0] START_OFFSET = START_OFFSET_PRESET,
-    parameter logic [15:0]        APERTURE = APERTURE_PRESET,
     parameter logic [15:0]        REF_LEAD = KRES,
     // acquisition or tracking from the presets, with no APB master
     parameter int                 MODE = START_ACQUIRE
@@ -36,7 +35,7 @@ module adpll_cosim
 
     adpll_core #(
         .FCW(FCW), .COARSE(COARSE), .FINE(FINE), .KRES(KRES), .TFINE(TFINE),
-        .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET), .APERTURE(APERTURE),
+        .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET),
         .REF_LEAD(REF_LEAD), .MODE(MODE)
     ) core (
         .rst_n(din[46]), .ref_clk(din[45]), .count(din[44:37]), .tn(din[36:29]),

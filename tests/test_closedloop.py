@@ -19,7 +19,6 @@ def test_logic_presets_fixed_point():
     assert codes["TFINE"] == round(41.7 * 256)
     assert codes["KDCO_NORM"] == round(130e6 / 190e3 * 16)
     assert codes["START_OFFSET"] == 2 ** 17
-    assert codes["APERTURE"] == round(3.67 * 256)
     assert codes["REF_LEAD"] == round(5.5 * 256)
     assert codes["MODE"] == 1
 

@@ -131,10 +131,46 @@ DCO rising edges between successive CKR edges.
 Every bench also prints `devices`, `points` and `cpu_s`. Presets are computed by each bench from its
 own short runs at the corner and never read from another bench's output.
 
-## Logic presets
+## Logic
 
-The loop logic (`adpll_core`) starts from presets given as module parameters, which the benches set.
-The register block that will load them is not built yet.
+The logic is one clock domain on REF, with `adpll_core` as its top. After reset the sequencer
+(`adpll_seq`) waits for the bias and the DCO, counts K_res from the residue code density while it steps
+the fine code in a pseudo-random order, runs the binary band search (`adpll_band`), measures the fine
+bank's gain and the coarse steps next to the chosen band (`adpll_kdco`), and closes the loop in
+acquisition. `adpll_lock` declares lock after 64 cycles within 0.05 UI and hands the loop over to
+tracking. In tracking the coarse code moves by one band when the integrator leaves the centre by more
+than half the larger measured step plus the proportional swing, and the integrator is corrected by
+that step in the same cycle. `adpll_mon` reports the mean and rms phase error over 256 cycles in fs.
+`adpll_dither` drives DITHER[2:0] from three taps of a 31-bit LFSR and learns each bit's delay by
+correlation with the tracking phase error.
+
+| STATUS state | Meaning |
+|---|---|
+| 0 | idle (disabled, or one cycle between modes) |
+| 1, 2 | bias and DCO start waits, 256 cycles each |
+| 3 | K_res count (16,384 landings), retried on the next coarse code after an uneven or out-of-range count, `kres_fail` after four tries |
+| 4 | band search |
+| 5 | DCO gain calibration |
+| 6, 7 | acquisition, tracking |
+| 8, 9 | manual codes, hold |
+| 10 | band search failed, loop open |
+
+The host reaches the logic through an APB3 slave clocked by REF. Field details and reset values are in
+the register reference (`doc/registers.rst`).
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL | enable, mode (auto, manual codes, hold), restart, dither_enable |
+| 0x04 | FCW | 24-bit FCW, 5 integer and 19 fractional bits; a write while enabled restarts at band search |
+| 0x08 | LOOP | alpha_shift, rho_shift, dco_trim |
+| 0x0C | CODES | manual coarse and fine codes; reads back the codes in use |
+| 0x10 | STATUS | locked, loss_of_lock (sticky), cal_done, band_fail, kres_fail, sequencer state |
+| 0x14 | KRES | K_res in use |
+| 0x18, 0x1C | MON_MEAN, MON_RMS | monitor results, updated every 256 cycles |
+
+The transistor benches run the same `adpll_core` through d_cosim with no APB master. They start it
+from presets given as module parameters, either in acquisition or in tracking, with the dither off and
+without the hand-over. The presets' defaults are in the package `rtl/adpll.sv`.
 
 | Parameter | Format | Meaning |
 |---|---|---|
@@ -143,12 +179,12 @@ The register block that will load them is not built yet.
 | FINE | unsigned, 7 integer and 12 fractional bits | integrator start, in fine-bank units |
 | KRES | unsigned, 4 integer and 8 fractional bits | K_res until a calibration replaces it |
 | TFINE | unsigned, 8 integer and 8 fractional bits | DCO period in fine steps |
-| KDCO_NORM | unsigned, 12 integer and 4 fractional bits | f_REF over the fine-bank gain |
+| KDCO_NORM | unsigned, 12 integer and 4 fractional bits | f_REF over the fine-bank gain, until the gain calibration replaces it |
 | START_OFFSET | signed, 19 fractional bits, in UI | phase error at the first valid cycle after reset |
-| APERTURE | unsigned, 8 integer and 8 fractional bits, in fine steps | half-width of the window about the retiming flop's decision, one coarse tap (K_res) in the benches |
 | REF_LEAD | unsigned, 8 integer and 8 fractional bits, in fine steps | lead of the retiming flop's decision over the TDC's zero, measured by the benches at the corner (one tap by default) |
-| MODE | 1 bit | 0 acquisition, 1 tracking |
+| MODE | integer | 0 acquisition, 1 tracking, 2 the power-up sequence (the product's default) |
 
-Through d_cosim the logic's ports are split into words of at most 32 bits, because the Icarus shim
-passes no wider port intact. The logic reads a Vernier code at the middle of its step,
-t = K_res·Δ − δ − 1/2, and drives DITHER[2:0] at 0 until the dither source is built.
+The window about the retiming flop's decision is one coarse tap either side, K_res fine steps, and is
+computed in the logic from the K_res in use. Through d_cosim the logic's ports are split into words of
+at most 32 bits, because the Icarus shim passes no wider port intact. The logic reads a Vernier code
+at the middle of its step, t = K_res·Δ − δ − 1/2.
