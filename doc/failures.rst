@@ -219,6 +219,56 @@ spreads the landings over eight of 16 phase bins but weights them unevenly. T_fi
 four landings in each of eight phase bins, only from windows that fill every bin, and never in
 tracking.
 
+The whole logic
+~~~~~~~~~~~~~~~
+
+A K_res count of 2,048 landings read K_res 0.04 to 0.09 step rms off, whatever order the fine code was
+swept in, so cases at 30 and 56 ps taps missed 1/16 step. The count is now 16,384 landings, and the
+sequencer steps the fine code in a pseudo-random order every four cycles, because a steady ramp dwelt
+where the DCO crossed a multiple of f_REF.
+
+In tracking, T_fine taken from 8 bins of 4 landings moved 1.1 % after a phase kick at FCW 30.75 with
+40 ps taps, and with 56 ps taps 32 bins never filled because a bin was narrower than a TDC step.
+Tracking now needs a full 1,024-cycle window with at least 8 landings in each of 16 phase bins, and
+uses every landing of it, which brought a slow sweep at 56 ps taps from 1.4 % to 0.1 %. The first
+window after a K_res count mixed readings of the old and new K_res and read T_fine 1.9 % short, so a
+new K_res restarts the window.
+
+The coarse step in lock never fired once the step was decided on the registered integrator, because
+the integrator clamps at the end of the bank and the margin is capped there. The compares include the
+threshold. A step size that rose before its valid flag could have been used stale, so both are
+registered together.
+
+In the dither's learning testbench the decoded time went stale whenever only the dither's shift or
+K_res changed, because the decoding function read them as module variables and Icarus re-evaluated it
+only when its arguments changed. The delays were learnt as 3, 5 and 14 sixteenths against 2, 4 and 8.
+Every operand is now an argument of the function.
+
+The monitor read nothing while the codes were held, because the phase detector realigned whenever the
+loop was open. In hold it stays aligned.
+
+At FCW 31.0005 with the dither off the phase error reached 0.061 UI in lock, past the lock detector's
+0.05 UI. The product resets with the dither on, which gives 0.021 UI.
+
+The DCO gain calibration held the previous codes for one cycle after its start while already asserting
+busy, and it failed the whole calibration on a step that did not rise far from the chosen band. The
+codes now load with the start, and such a step is only left out of the table.
+
+Model bench
+~~~~~~~~~~~
+
+The code-update coupling bench first read 2.19 MHz a fine unit, because the DCO was still rising by
+about 3 MHz until 13 ns, inside the fit window. The first code step now comes at 14 ns and the fit
+starts at 10 ns with a cubic trend.
+
+In the impulse sensitivity transient the phase after each charge kick kept moving while the amplitude
+recovered, and the mean sensitivity read about 20 % lower with 0.5 ns of settling than with 1.2 ns.
+Kicks are 2.4 ns apart and the phase is read 1.2 ns after each.
+
+``.noise`` at the cycle's bias points stopped with "input source has no AC value" until the source
+that holds the tank nodes was given an AC magnitude. The output buffer's last stages sat at a rail at
+the held crossing, so its noise is read at the self-biased first inverters only.
+
 Benches and tools
 -----------------
 
