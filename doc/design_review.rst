@@ -46,7 +46,10 @@ test belongs to a later part of the design names it and stands on the pending li
      - The monitor case holds the codes with the model's DCO at exactly FCW times f_REF, applies the
        step and reads the first whole 256-cycle window. A second, closed-loop case expects a mean near
        zero.
-     - Not built yet: the monitor and its model case are on the pending list.
+     - The logic bench's monitor case (codes held with the model's DCO exact, a 30 ps step, 32.1 ps
+       in the first full window; closed loop -0.01 ps), run and passing, and ``model.monitor_mean_ps``
+       with the logic's monitor in Icarus (29.6 ps at tt in a design run), pending at ss with the
+       model bench.
    * - DR-5
      - COUNT changes 0.31 to 0.63 ns after REF, so sampling it on REF rising after the clock tree
        takes either count or a mix, up to three bands off in band search.
@@ -60,7 +63,9 @@ test belongs to a later part of the design names it and stands on the pending li
      - serious
      - An FCW write while enabled restarts the sequencer at band search, and the lock detector checks
        the count's advance against the accumulator over each 256-cycle window.
-     - Not built yet: the sequencer and the lock detector are on the pending list.
+     - The logic bench's FCW writes from 30.25 to 31.25 and to 31.26 while locked, run and passing
+       (lock drops within 3 cycles and the loop relocks), and the lock detector's count check in its
+       own testbench (a step of 2 passes, 3 fails).
    * - DR-7
      - Twice the distance between rising and falling readings gives 0.9 T or 1.1 T at 45 or 55 % duty,
        so epsilon steps across the lock point.
@@ -164,45 +169,53 @@ ff. The findings below were fixed in the plan before more design work.
      - serious
      - Slowly varying products are registered in earlier cycles, which keeps exactly two cycles of
        latency.
-     - ``flow.setup_slack_ns``, pending with the flow, and a test of the code's latency.
+     - The latency test in the gain testbench (``tests/rtl/tb_gain.sv``, pytest), run and passing.
+       ``flow.setup_slack_ns`` is pending with the flow. Yosys's longest path after mapping to
+       generic gates reads 130 levels on the phase detector and filter, against 121 before, because
+       the gain normalisation is now a run-time input.
    * - DR-17
      - Doubling alpha, rho or the whole loop gain in the logic still passed every test.
      - moderate
      - A logic test kicks the phase error and checks the code step and the integral step that follows.
-     - Not built yet; on the pending list.
+     - The gain testbench in pytest, run and passing, which fails on copies with alpha, rho or the
+       gain normalisation doubled.
    * - DR-18
      - The aperture and the K_res count window were typed for 22 ps taps. With 43 ps taps the loop
        slips a whole UI at FCW 30.001 and K_res reads 1.5 % low.
      - serious
      - The aperture is two coarse taps computed in the logic, the count window follows T_fine/K_res,
        and T_fine is updated only from landings spread over at least eight phases.
-     - Logic testbench cases at 40 and 56 ps taps, run in pytest, with T_fine taken from landings that
-       fill eight phase bins and held in tracking. Two taps each side left no landing outside the
-       window with 49 ps taps, so the window is one tap either side of the retiming flop's decision,
-       whose place the benches measure; computing it from K_res in the logic is on the pending list.
+     - Loop logic testbench cases at 30, 40 and 56 ps taps at FCW 30.001 and 30.75 in pytest, and the
+       logic bench's cases at the same taps, run and passing. The window is two taps wide, one tap
+       (K_res fine steps) either side of the retiming flop's decision, computed in the logic from the
+       K_res in use. In tracking T_fine moves only after a 1,024-cycle window that fills 16 phase bins.
    * - DR-19
      - Near FCW integers the TDC quantisation error is a slow sawtooth inside the loop bandwidth,
        2.5 ps rms at tt and 3.6 ps at ss.
      - serious
      - DITHER[2:0] on REF ahead of the chain, with each bit's delay learnt in the logic and subtracted,
        and FCW 30.0000 and 30.0001 among the jitter cases.
-     - The tdc has its DITHER inputs; the dither source, its learning and the jitter cases are not
-       built yet and are on the pending list.
+     - The model's jitter cases include FCW 30.0000 and 30.0001 (model bench, design runs at tt and
+       ff), and the logic bench locks at FCW 30.0001 with the dither. The tdc bench does not yet
+       measure the dither's delays on transistors, which stays on the pending list.
    * - DR-20
      - The DCO's drift from -40 to 105 C in lock outruns the fine bank, and a coarse step kicks the
        phase by up to 0.37 UI.
      - serious
      - The coarse steps next to the chosen band are measured at start-up, and in tracking the coarse
        code moves by one with the integrator corrected by that step's measured gain.
-     - Not built yet; on the pending list.
+     - The logic bench's coarse step in lock (a 12 MHz drift), run and passing, and the model's drift
+       case (``model.drift_phase_ui``, 0.013 UI at tt over a measured 33.8 MHz drift), which is
+       pending at ss with the model bench.
    * - DR-21
      - The SUD reading could be sampled after it cleared, and the code density assumed a sweep that a
        DCO near a multiple of f_REF does not make.
      - serious
      - The tdc registers the SUD reading and holds it through the REF rising edge, and the sequencer
        steps the fine code during the count and checks that the taps are hit evenly.
-     - The tdc bench's SUD readings after the next REF rising edge; the sequencer's cases are not
-       built yet and are on the pending list.
+     - The tdc bench's SUD readings after the next REF rising edge, and the logic bench's cases with
+       a DCO parked 10 kHz from 31 f_REF and at FCW 30.75, run and passing (the parked case reads
+       K_res 3.73 against 3.67, just inside 1/16).
    * - DR-22
      - At ss, code 0, the core barely starts with the coil's series resistance 20 % high and stops at
        30 %.
@@ -235,15 +248,16 @@ ff. The findings below were fixed in the plan before more design work.
      - serious
      - SUD fires at least 1 ns after REF falls, and an 8-bit static register in the tdc holds the
        reading through the next REF rising edge.
-     - The tdc bench's SUD readings; the flow's hold slack on TDC_N and a logic case are pending with
-       the flow and the logic bench.
+     - The tdc bench's SUD readings, and the logic bench's case with array #1 changing 0.2 ns after
+       each REF edge, run and passing. The flow's hold slack on TDC_N is pending with the flow.
    * - DR-27
      - With thresholds at fine codes 16 and 48 a coarse step larger than half the fine range toggles
        the coarse code at the reference rate.
      - serious
      - The coarse code moves only past half the largest measured step plus the proportional swing,
        band search ends nearest the target, and the coarse code is retimed beside the bank.
-     - Not built yet; on the pending list.
+     - The logic bench's 0.75-band step in lock, run and passing (two moves, no reversal, largest
+       phase error 0.078 UI), and the gain testbench's 48-code step.
    * - DR-28
      - The loop bench sits at its time-out, and sixteen static arbiters do not fit a 280-device
        Vernier.
@@ -255,7 +269,9 @@ ff. The findings below were fixed in the plan before more design work.
      - A 3-bit LFSR never gives code 0, and a plain mean learns its bit delays wrongly.
      - moderate
      - Three taps of a long LFSR, with each bit's delay learnt by correlation.
-     - Not built yet; on the pending list.
+     - The dither testbench in pytest (all eight codes, known delays learnt within 1/16 step while
+       the offset moves), run and passing. The logic bench's case at FCW 30.0001 learns bit 1 as
+       0.3125 step against 0.24 and stays a listed failure on the pending list.
 
 Second review
 -------------
