@@ -40,11 +40,12 @@ transistors. The whole transistor deck, started with a 0.25 UI phase error, coun
 cycle right and corrects with the right sign, and the settle bench's loop on the transistor TDC and
 retiming settles to 6.9 ps rms over its last 16 cycles. At ff the whole deck counts and corrects
 right as well, but the settle bench reads 20.4 ps rms, and at ss the closed-loop benches stop at
-the TDC conversion of their presets. The logic now aligns to its first sample and
-guards only a window of one coarse tap either side of the retiming flop's decision, whose place the
-benches measure at the corner. The TDC still reads up to 10 fine steps wrong at tt against the limit
-of one. At ss it does not yet convert, and at ff three of 32 conversions are unreadable. Every row
-that is not met stands on the pending list, `signoff/pending`.
+the TDC conversion of their presets. The TDC still reads up to 10 fine steps wrong at tt against the
+limit of one. At ss it does not yet convert, and at ff three of 32 conversions are unreadable. The
+whole logic locks at every FCW case of the logic bench with the loop closed around a behavioural
+model, and flags a target outside the bank. The model, calibrated as the logic calibrates the DCO's
+gain, meets bandwidth, peaking, reference spur and the monitor at tt and ff, and jitter at tt only.
+Every row that is not met stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -69,6 +70,13 @@ that is not met stands on the pending list, `signoff/pending`.
 | count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
 | IB_DCO at nominal trim | | 98.6 uA | 101.7 uA | 100.4 uA | schematic, `make outbuf-check` |
+| loop bandwidth after the DCO gain calibration | 1.4 to 2.6 MHz | 1.71 MHz | no figure | 1.72 MHz | model fed by the corner's block runs, model bench in CI's clean-clone run; at ss the bench stops at its TDC conversion |
+| peaking after the DCO gain calibration | at most 1.5 dB | 0.89 dB | no figure | 0.88 dB | model, model bench in CI's clean-clone run |
+| integrated jitter, 10 kHz to 65 MHz, worst of six FCW values | at most 1.5 ps | 1.26 ps | no figure | 1.59 ps | estimate from .noise and the impulse sensitivity function, model bench in CI's clean-clone run; worst at FCW 30.0005, DCO share 0.92 and 1.43 ps |
+| reference spur at FCW 30.75 | at most -42 dBc | -88.6 dBc | no figure | -90.4 dBc | model fed by the code-update coupling bench, model bench in CI's clean-clone run |
+| monitor mean, static 30 ps at FCW 30.75 | 25 to 35 ps | 29.6 ps | no figure | 30.1 ps | model with the logic's monitor in Icarus, model bench in CI's clean-clone run |
+| largest phase error, -40 to 105 degC in lock | under 0.25 UI (own row) | 0.013 UI | no figure | 0.014 UI | model with the DCO's measured drift (-33.8 MHz at tt), model bench in CI's clean-clone run |
+| logic bench cases, failures, unknown outputs after reset | 0 failures, at least 8 cases, 0 unknown | 23, 1, 0 | | | logic bench in Icarus in CI's clean-clone run; the failure is the dither's learnt bit 1 (0.3125 step against 0.24) |
 | loop bandwidth, plan gains | 1.4 to 2.6 MHz | 2.02 MHz | | | model, `pytest tests/test_model.py` |
 | peaking, plan gains | at most 1.5 dB | 0.78 dB | | | model, `pytest tests/test_model.py` |
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
@@ -92,9 +100,9 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI took about 90 minutes on 8 cores in its last clean-clone run (the sign-off itself 87 minutes),
-with the ss benches stopping early at the TDC and a TDC design run sharing the cores for its first
-half, against the specification's aim of 30 minutes. The whole transistor deck alone takes about 55 minutes a corner at 100 points a DCO cycle and
+CI took about 81 minutes on 8 cores in its last clean-clone run (pytest 7 minutes, the sign-off's
+benches 60 minutes and its one fault 14), with the ss benches stopping early at the TDC, against the
+specification's aim of 30 minutes. The whole transistor deck alone takes about 55 minutes a corner at 100 points a DCO cycle and
 its presets another 5 to 8, and the settle bench about 45 minutes, because its deck runs at one maximum
 step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
 `make vernier`, `make presets-check`, `make counter-check`, `make outbuf-check`) are make targets
@@ -119,7 +127,8 @@ outside CI.
 | `loop` | presets from its own DCO runs at the deck's step and its own TDC conversion, then the whole transistor deck (1,341 devices) with the logic through d_cosim, started in tracking at FCW 30.75 with a 0.25 UI phase error, one lead-in and ten measured reference cycles at 100 points a DCO cycle | `count_errors`, `sign_errors`, `period_pp_ps`, `power_mw`, `step_error_pct` |
 | `settle` | XSPICE DCO and counter fitted to the corner's own DCO runs, transistor TDC, Vernier and retiming fed CKV only in windows about the REF edges, the logic in acquisition through d_cosim, one lead-in and 40 reference cycles from a 0.25 UI step | `phase_error_rms_ps` over the last 16 cycles, `model_rms_ps` beside it, `count_errors` |
 | `tdc` | 32 conversions covering 64 rising and falling offsets over one DCO period at T/50, with the normalisation and the SUD register read after the next REF rising edge | `fine_step_ps`, `error_steps`, `kres`, `k_true`, `coarse_step_ps`, `clock_to_q_ps`, `decision_ns` |
-| `model` | the corner's DCO fine gain and TDC step, then the phase-domain model | `bandwidth_mhz`, `peaking_db` |
+| `model` | the corner's K_res and TDC step, band search and fine gain, the DCO at -40 and 105 degC, code-update coupling (`benches/coupling.py`), impulse sensitivity from 20 charge kicks and `.noise` at 16 bias points (`benches/dco_noise.py`), then the phase-domain model with the DCO gain calibration, and the monitor case with the logic's `adpll_mon` in Icarus | `bandwidth_mhz`, `peaking_db`, `jitter_ps` with each source's share, `ref_spur_dbc`, `monitor_mean_ps`, `drift_phase_ui` |
+| `logic` | the whole logic in Icarus, one self-checking testbench run a case with the loop closed around a behavioural model of the analog blocks, and the reset test (no corners) | `failures`, `cases`, `unknown_outputs` |
 | `dco` | range ends and both sides of every binary carry at both fine ends, 50 points a cycle, with bias and outbuf, the ADC clock input as load | `fmin_ghz`, `fmax_ghz`, `overlap_min`, `clk_duty_pct` |
 
 The Vernier pair has a bench of its own on the block alone (`benches/vernier.py`, `make vernier`),
