@@ -1,10 +1,10 @@
 """Icarus testbenches of the DCO gain calibration and the lock detector, and their synthesis."""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from icarus import run_testbench, synthesise
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -16,32 +16,9 @@ WINDOW = 4096
 SPAN = 32
 
 
-def tool(name):
-    path = shutil.which(name)
-    assert path is not None, f"{name} is not installed"
-    return path
-
-
 def simulate(case, top, sources, **parameters):
     """Compile and run one testbench; every check in it must pass."""
-    folder = WORK / case
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / f"{top}.vvp"
-    vvp.unlink(missing_ok=True)
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(vvp)]
-    command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
-    command += [str(path) for path in sources]
-    build = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert build.returncode == 0, build.stdout
-    # hang guard only; both testbenches end after a fixed number of cycles
-    run = subprocess.run([tool("vvp"), "-n", str(vvp)], cwd=folder, timeout=300,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "output.txt").write_text(run.stdout)
-    lines = run.stdout.splitlines()
-    assert run.returncode == 0, run.stdout
-    assert not [line for line in lines if line.startswith("FAIL")], run.stdout
-    assert "failures = 0" in lines and "PASS" in lines, run.stdout
-    return lines
+    return run_testbench(WORK / case, top, sources, 300, **parameters)
 
 
 def mutated(case, name, old, new):
@@ -168,14 +145,4 @@ def test_missing_source_fails():
 
 @pytest.mark.parametrize("top", ["adpll_kdco", "adpll_lock"])
 def test_synthesis_alone(top):
-    folder = WORK / f"synthesis_{top}"
-    folder.mkdir(parents=True, exist_ok=True)
-    script = f"read_slang --top {top} {RTL / (top + '.sv')}; synth -top {top}; stat"
-    run = subprocess.run([tool("yosys"), "-p", script], cwd=folder,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "yosys.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout[-3000:]
-    assert "Found and reported 0 problems." in run.stdout
-    assert "Latch inferred" not in run.stdout
-    cells = run.stdout.rsplit("Printing statistics", 1)[-1]
-    assert "$_DFF" in cells and "LATCH" not in cells
+    synthesise(WORK / f"synthesis_{top}", "yosys.log", top, [RTL / f"{top}.sv"])

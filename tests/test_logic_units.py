@@ -1,10 +1,10 @@
 """Icarus testbenches of the register block, the monitor, the dither and the TDC decoder."""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from icarus import run_testbench, synthesise
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -12,33 +12,10 @@ BENCHES = ROOT / "tests" / "rtl"
 WORK = ROOT / "build" / "runs" / "units"
 
 
-def tool(name):
-    path = shutil.which(name)
-    assert path is not None, f"{name} is not installed"
-    return path
-
-
 def simulate(case, top, modules, **parameters):
     """Compile one testbench with the modules it needs and run it; every check in it must pass."""
-    folder = WORK / case
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / f"{top}.vvp"
-    vvp.unlink(missing_ok=True)
     sources = [RTL / f"{module}.sv" for module in modules] + [BENCHES / f"{top}.sv"]
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(vvp)]
-    command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
-    command += [str(path) for path in sources]
-    build = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert build.returncode == 0, build.stdout
-    # hang guard only; every testbench ends after a fixed number of cycles
-    run = subprocess.run([tool("vvp"), "-n", str(vvp)], cwd=folder, timeout=600,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "output.txt").write_text(run.stdout)
-    lines = run.stdout.splitlines()
-    assert run.returncode == 0, run.stdout
-    assert not [line for line in lines if line.startswith("FAIL")], run.stdout
-    assert "failures = 0" in lines and "PASS" in lines, run.stdout
-    return lines
+    return run_testbench(WORK / case, top, sources, 600, **parameters)
 
 
 def checked(lines, *names):
@@ -136,14 +113,4 @@ def test_tdc_decoding_with_dither():
 
 @pytest.mark.parametrize("module", ["adpll_regs", "adpll_mon", "adpll_dither", "adpll_tdc"])
 def test_synthesis(module):
-    folder = WORK / "synthesis"
-    folder.mkdir(parents=True, exist_ok=True)
-    script = f"read_slang --top {module} {RTL / f'{module}.sv'}; synth -top {module}; check; stat"
-    run = subprocess.run([tool("yosys"), "-p", script], cwd=folder,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{module}.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout[-3000:]
-    assert "Found and reported 0 problems." in run.stdout
-    assert "Latch inferred" not in run.stdout
-    cells = run.stdout.rsplit("Printing statistics", 1)[-1]
-    assert "$_DFF" in cells and "LATCH" not in cells
+    synthesise(WORK / "synthesis", f"{module}.log", module, [RTL / f"{module}.sv"], extra="check; ")

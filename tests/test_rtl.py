@@ -1,7 +1,5 @@
 """Self-checking Icarus testbenches of the loop logic, its synthesis and its d_cosim packaging."""
 
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cosim  # noqa: E402
+from icarus import run_testbench, synthesise, tool  # noqa: E402
 import spice  # noqa: E402
 
 # benches/model.py would shadow the model package
@@ -27,34 +26,10 @@ FCW_30_00 = 15728640
 FCW_30_001 = 15729164
 
 
-def tool(name):
-    path = shutil.which(name)
-    assert path is not None, f"{name} is not installed"
-    return path
-
-
 def simulate(case, top, sources, rtl=None, folder=None, check=True, **parameters):
     """Compile and run one testbench; every check in it must pass."""
-    folder = folder or WORK / case
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / f"{top}.vvp"
-    vvp.unlink(missing_ok=True)
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(vvp)]
-    command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
-    command += [str(path) for path in (rtl or RTL) + sources]
-    build = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert build.returncode == 0, build.stdout
-    # hang guard only; every testbench ends after a fixed number of cycles
-    run = subprocess.run([tool("vvp"), "-n", str(vvp)], cwd=folder, timeout=900,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "output.txt").write_text(run.stdout)
-    lines = run.stdout.splitlines()
-    if not check:
-        return lines
-    assert run.returncode == 0, run.stdout
-    assert not [line for line in lines if line.startswith("FAIL")], run.stdout
-    assert "failures = 0" in lines and "PASS" in lines, run.stdout
-    return lines
+    return run_testbench(folder or WORK / case, top, (rtl or RTL) + sources, 900, check=check,
+                         **parameters)
 
 
 def test_rtl_present():
@@ -202,18 +177,7 @@ def test_gain_test_refuses_doubled_gain(gain, tmp_path):
 
 
 def test_synthesis():
-    folder = WORK / "synthesis"
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = " ".join(str(path) for path in RTL)
-    script = f"read_slang --top adpll_core {sources}; synth -top adpll_core; stat"
-    run = subprocess.run([tool("yosys"), "-p", script], cwd=folder,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "yosys.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout[-3000:]
-    assert "Found and reported 0 problems." in run.stdout
-    assert "Latch inferred" not in run.stdout
-    cells = run.stdout.rsplit("Printing statistics", 1)[-1]
-    assert "$_DFF" in cells and "LATCH" not in cells
+    synthesise(WORK / "synthesis", "yosys.log", "adpll_core", RTL)
 
 
 # cosimulation deck
