@@ -222,6 +222,9 @@ tracking.
 The whole logic
 ~~~~~~~~~~~~~~~
 
+The figures in these notes come from the logic bench and the logic's Icarus testbenches in pytest,
+with a behavioural model of the analog blocks, in runs made while designing.
+
 A K_res count of 2,048 landings read K_res 0.04 to 0.09 step rms off, whatever order the fine code was
 swept in, so cases at 30 and 56 ps taps missed 1/16 step. The count is now 16,384 landings, and the
 sequencer steps the fine code in a pseudo-random order every four cycles, because a steady ramp dwelt
@@ -256,6 +259,9 @@ codes now load with the start, and such a step is only left out of the table.
 
 Model bench
 ~~~~~~~~~~~
+
+The figures in these notes come from the model bench's transistor runs (schematic) at tt, made while
+designing.
 
 The code-update coupling bench first read 2.19 MHz a fine unit, because the DCO was still rising by
 about 3 MHz until 13 ns, inside the fit window. The first code step now comes at 14 ns and the fit
