@@ -11,6 +11,10 @@ package adpll;
     localparam logic [15:0]        KDCO_NORM_PRESET = 16'd10947;
     localparam logic signed [24:0] START_OFFSET_PRESET = 25'sd0;
 
+    // tdc code widths: sampled taps, and arbiters in each Vernier array
+    localparam int TDC_TAPS = 13;
+    localparam int TDC_ARBITERS = 8;
+
     // calibration lengths, as powers of two: K_res landings and the DCO gain windows
     localparam int KRES_CAL_LOG2 = 14;
     localparam int KDCO_WINDOW_LOG2 = 12;
