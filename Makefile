@@ -14,7 +14,9 @@ deps:
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-test: deps pytest signoff
+# pytest runs beside the sign-off, each target's output printed whole when it ends
+test: deps
+	$(MAKE) --no-print-directory --output-sync=target -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

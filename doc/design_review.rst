@@ -319,3 +319,187 @@ shortest run or test that would show it, where the part exists.
      - Step the fine code through its range during the count and accept the result only when the
        coarse taps are hit evenly.
      - Not built yet (it belongs to the sequencer); on the pending list.
+
+Review of the logic and the model
+---------------------------------
+
+The landed logic, model and rebuilt TDC were read again with the tdc bench rerun at tt, single
+conversions at ss and ff with the internal nodes saved, the loop bench and a settle run at tt, the
+DCO's noise deck at tt and ff with one noise output a device, the logic bench and pytest. A further
+reading of the revised plan added DR-46 to DR-50, and cell measurements at three corners added DR-51
+to DR-54. The plan's TDC section was rewritten from these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - The loop bench at tt has a valid TDC sample in 3 of 10 cycles and holds its code in the rest,
+       and most of its correction is the DCO's start-up drift. Sign errors were taken against the
+       float preset, so a held code read as a correct correction, and the period deviation reads the
+       same for a frozen loop.
+     - serious
+     - ``phi_valid`` leaves the cosimulated logic. Detection errors count cycles without a valid
+       sample or with a phase error more than two fine steps from the waveform's. Sign errors are
+       taken against the held code, a held code counting as wrong while the phase error exceeds one
+       fine code.
+     - COVER-DR-30
+   * - DR-31
+     - The start is CKV through ten MIM-loaded inverters and the stop a three-high stack on a shared
+       dynamic node, so the residue gain is 1.42 and conversions 12 and 16 start a DCO period late.
+     - serious
+     - Static selection of tap Delta+m, a start replica of m chain stages with the same selection
+       gates, edge-triggered flip-flops of one kind, and a span with the zero well inside it.
+     - COVER-DR-31
+   * - DR-32
+     - A three-tap majority filter erases one-tap CKV runs, so 9 of 32 rising edges are lost at tt
+       and K_res calibrates to 3.6 to 4.3 against 5.6 at ss with no flag.
+     - serious
+     - Raw decoding by the boundary rule that selects the stop, and logic tests on the tdc bench's
+       own codes, one-tap runs among them.
+     - COVER-DR-32
+   * - DR-33
+     - Taps 0 to 3 carry no stack gates and the second rail starts late, so the stop taps average
+       53.55 ps against bins of 49.45 ps.
+     - serious
+     - Every tap carries the same load, and the tdc bench prints the tap spacings.
+     - COVER-DR-33
+   * - DR-34
+     - SUD1 and SUD2 reach the lines 116.9 ps apart and the reading saturates at 8.
+     - serious
+     - SUD1 and SUD2 from two adjacent rising outputs of a replica stage, agreeing with the density
+       K_res within one code.
+     - COVER-DR-34
+   * - DR-35
+     - At ss the bench's CKV runs at 36 % duty and the gating shrinks its pulses to 14 to 56 ps, so
+       every tap reads 1.
+     - serious
+     - CKV through the transistor outbuf, and every pulse keeps 80 % of its width at ss with 45 %
+       duty.
+     - COVER-DR-35
+   * - DR-36
+     - The DCO reads -97.1 dBc/Hz at 1 MHz at tt and -93.4 at ff, 96 % of it the bias block's noise
+       through the 30 times tail mirror.
+     - serious
+     - The tail gate filtered to the low kHz (about 1 MOhm and 10 pF) with a switch across the
+       resistor during the DCO start wait, and phase noise of at most -112 dBc/Hz at 1 MHz as a row of
+       the project's own.
+     - COVER-DR-36
+   * - DR-37
+     - The DCO drifts 11 fine codes between 2 and 25 ns, so the loop bench's correction is mostly
+       drift and the model comparison reads 84.5 %.
+     - serious
+     - The fine bus through about 10 kOhm at 0.15 to 0.2 V, initial conditions on the bus, the tail
+       filter and the tank, and a lead-in that ends within one fine code of the presets.
+     - COVER-DR-37
+   * - DR-38
+     - The K_res even-hit window moves with T_fine once the count ends, so a power-up at coarse 42
+       flags ``kres_fail`` on all four tries.
+     - serious
+     - The window is frozen when the count ends.
+     - COVER-DR-38
+   * - DR-39
+     - Coarse steps are measured three bands either side while the drift from -40 to 105 degC needs
+       about seven, and the logic loses lock twice on the ramp.
+     - serious
+     - Eight bands either side, and the model's drift case uses the logic's own step table.
+     - COVER-DR-39
+   * - DR-40
+     - After an FCW write the locked bit falls but the sticky loss bit stays clear.
+     - moderate
+     - The loss bit is set whenever the sequencer leaves tracking for any cause but the host's
+       disable, and the bench reads STATUS.
+     - COVER-DR-40
+   * - DR-41
+     - The model's TDC is ideal with a typed seam, dither step and duty, and T_fine never adapts in
+       lock at FCW 30.75, where the phase bins never fill.
+     - serious
+     - The model takes the tdc bench's readings against offsets, dither step and duty, and the logic
+       adapts 1/T_fine in lock by correlating the phase error with the fraction.
+     - COVER-DR-41
+   * - DR-42
+     - The coupling bench toggles one fine unit from ideal sources on an ideal supply, with no other
+       block switching.
+     - serious
+     - Every block that switches at the reference rate beside the DCO, with the code drivers on their
+       own supply branch, and a fractional-spur figure of the project's own.
+     - COVER-DR-42
+   * - DR-43
+     - The per-cycle logic path has 130 generic gate levels in 7.69 ns.
+     - serious
+     - The DCO gain normalisation folded into the registered weights, so the filter is shift and add,
+       or a third cycle of latency with alpha = 2^-4 + 2^-8 and rho = 2^-13.
+     - COVER-DR-43
+   * - DR-44
+     - Dither bit 1 is learnt as 0.3125 step against 0.24, because the delays are held to 1/16 step
+       and two taps repeat eleven cycles apart.
+     - moderate
+     - Delays held to 1/64 step, with taps that no short lag correlates.
+     - COVER-DR-44
+   * - DR-45
+     - The impulse-sensitivity kicks are spaced from a given frequency and left a 102 degree gap, and
+       flicker was combined through one square root.
+     - moderate
+     - Kicks spaced from measured edges, a failure when the largest gap exceeds twice the mean, and
+       flicker summed device by device.
+     - COVER-DR-45
+   * - DR-46
+     - An arm made as a plain OR of held boundaries fires on a stale boundary or on the window's
+       opening edge, 24 fine steps early.
+     - serious
+     - The arm is the selection taken a taps before the stop (a = 2), with a times the tap below the
+       shortest DCO period less a set-up margin.
+     - COVER-DR-46
+   * - DR-47
+     - An early decision leaves 1.5 to 2.8 ps below the span's lower end, and the m-tap mismatch can
+       push the residue past it.
+     - serious
+     - The zero about 0.55 tap inside a span of at least 2 taps, and each m-tap sum printed against the
+       replica.
+     - COVER-DR-47
+   * - DR-48
+     - Partly filled end codes count as full, so K_res reads 5.1 for a true 4.6.
+     - serious
+     - The full-code mean over codes at least a quarter tap plus one code inside both ends.
+     - COVER-DR-48
+   * - DR-49
+     - From 0.25 UI the loop is still at 0.123 UI after ten cycles, so the bench never measures in
+       lock, and the logic's phase error differs from the waveform's by the TDC's fixed delay.
+     - serious
+     - Ten cycles started in acquisition at 0.05 UI after a lead-in of at most three cycles that must
+       end within one fine code of the presets, with the offset from the bench's own conversion.
+     - COVER-DR-49
+   * - DR-50
+     - The run-time budget used 50 us a device and point against the measured 64.5, and a fault on
+       the loop bench would take over two hours.
+     - serious
+     - The loop bench at 50 points a cycle with a recorded run at 200, faults on short benches only,
+       and pytest beside the sign-off.
+     - COVER-DR-50
+   * - DR-51
+     - A sampler whose clock load depends on its data spreads the tap spacings by -11 to +12.5 %.
+     - serious
+     - A buffer from tap to sampler where the load depends on data, or a sampler whose load does not.
+     - COVER-DR-51
+   * - DR-52
+     - The TSPC sampler's aperture is 2.2 taps for rising edges and it settles in hundreds of
+       picoseconds near its tie.
+     - serious
+     - Regenerative samplers cleared after each sample, with their tie and settling measured at
+       every corner, and m sized from the measured settling.
+     - COVER-DR-52
+   * - DR-53
+     - The rule for m gave 9 at ff but 11 at ss with the first cut's sampler.
+     - moderate
+     - m is the largest over the corners of the smallest whole number with L < (m - 1) taps.
+     - COVER-DR-53
+   * - DR-54
+     - Ten arbiters give nine steps, 1.8 buffered taps at ff, short of the span rule.
+     - serious
+     - Fifteen to seventeen arbiters an array, or one pair of lines carrying pulses for both arrays.
+     - COVER-DR-54

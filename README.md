@@ -93,7 +93,7 @@ Two commands do all set-up on a fresh machine (they install the Python packages 
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the whole transistor loop at the typical corner, printing its figures |
-| `make test` | pytest, then `signoff run signoff/adpll.toml`, the whole sign-off |
+| `make test` | pytest beside `signoff run signoff/adpll.toml`, the whole sign-off |
 
 The project needs `signoff`, the sign-off tool of this machine, and the tools of its image: ngspice 45
 with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a run whose
