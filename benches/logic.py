@@ -24,6 +24,43 @@ HIGH_BANK_HZ = 4.06e9
 PARKED_BASE_HZ = 31 * F_REF + 10e3 - 64 * 4.9e6 - 32 * FINE_HZ
 # a K_res count of 4096 landings where the case checks something else, to save CPU time
 SHORT = dict(KRES_CAL_LOG2=12, CHECK_KRES=0)
+# the DCO's period during the K_res count, at coarse 64 and the fine codes' mean of 31.5
+COUNT_PERIOD_PS = 1e12 / (3.700e9 + 123.457e3 + 64 * 4.9e6 + 31.5 * FINE_HZ)
+
+
+def tdc_taps(rtl=ROOT / "rtl"):
+    """Sampled taps of the TDC as the package sets them."""
+    text = (Path(rtl) / "adpll.sv").read_text()
+    match = re.search(r"localparam int TDC_TAPS = (\d+);", text)
+    if not match:
+        raise BenchError("no TDC_TAPS in the package")
+    return int(match.group(1))
+
+
+def window_edge_tap(taps):
+    """A tap for which (tap + 1) K_res lands 0.05 tap inside T_fine once T_fine is measured, with
+    K_res preset 5 % low, while the preset T_fine left that tap outside the window."""
+    edge = 11 if taps >= 13 else 3
+    return COUNT_PERIOD_PS / (0.95 * (edge + 0.05))
+
+
+def cases(taps):
+    """The case list for a TDC of this many sampled taps."""
+    long_taps = taps < 13
+    window = 20.0 if long_taps else 90.0
+    return CASES + [
+        Case("one_tap_runs_30p75", "tb_logic",
+             dict(CASE="lock", FCW_TARGET=30.75, SAMPLER_WINDOW=window, ONE_TAP=1)),
+        Case("one_tap_runs_30p0001", "tb_logic",
+             dict(**SHORT, CASE="lock", FCW_TARGET=30.0001, SAMPLER_WINDOW=window, ONE_TAP=1)),
+        Case("kres_window_edge", "tb_logic",
+             dict(CASE="lock", FCW_TARGET=30.75, COARSE_DELAY=window_edge_tap(taps), PRESET_ERROR=0.95,
+                  FIRST_TRY=1)),
+        Case("kres_partial_end_codes", "tb_logic", dict(CASE="lock", FCW_TARGET=30.75, RESIDUE_SPREAD=1.0)),
+        Case("drift_ramp_m33p8mhz", "tb_logic",
+             dict(**SHORT, CASE="drift", FCW_TARGET=30.75, DRIFT_HZ=-33.8e6, DRIFT_CYCLES=40000), 600),
+        Case("tfine_5pct_in_tracking", "tb_logic", dict(CASE="tfine", FCW_TARGET=30.75)),
+    ]
 
 
 @dataclass
@@ -158,15 +195,16 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     args = parser.parse_args(argv)
 
-    cases = CASES
+    listed = cases(tdc_taps(args.rtl))
+    chosen = listed
     if args.only:
-        unknown = set(args.only) - {case.name for case in CASES}
+        unknown = set(args.only) - {case.name for case in listed}
         if unknown:
             raise BenchError(f"no case named {sorted(unknown)}")
-        cases = [case for case in CASES if case.name in args.only]
+        chosen = [case for case in listed if case.name in args.only]
 
     failed, unknown_outputs = 0, 0
-    for case in cases:
+    for case in chosen:
         before = cpu_seconds()
         result = run(case, args.rtl, args.folder)
         failed += result.failures > 0
@@ -177,7 +215,7 @@ def main(argv=None):
             if line.startswith("FAIL"):
                 print(f"    {line}")
     print(f"CPU time {cpu_seconds():.1f} s")
-    print(f"cases = {len(cases)}")
+    print(f"cases = {len(chosen)}")
     print(f"failures = {failed}")
     print(f"unknown_outputs = {unknown_outputs}")
     return 0

@@ -14,6 +14,8 @@ package adpll;
     // tdc code widths: sampled taps, and arbiters in each Vernier array
     localparam int TDC_TAPS = 13;
     localparam int TDC_ARBITERS = 8;
+    localparam int TDC_TAP_WIDTH = $clog2(TDC_TAPS);
+    localparam int TDC_RESIDUE_WIDTH = $clog2(TDC_ARBITERS + 1);
 
     // calibration lengths, as powers of two: K_res landings and the DCO gain windows
     localparam int KRES_CAL_LOG2 = 14;

@@ -35,10 +35,10 @@ module adpll_core
     output logic               pslverr,
 
     // tdc and counter
-    input  logic [12:0]        tc,
-    input  logic [7:0]         tr,
-    input  logic [7:0]         tf,
-    input  logic [7:0]         tn,
+    input  logic [TDC_TAPS-1:0]     tc,
+    input  logic [TDC_ARBITERS-1:0] tr,
+    input  logic [TDC_ARBITERS-1:0] tf,
+    input  logic [TDC_ARBITERS-1:0] tn,
     input  logic [7:0]         count,
 
     // test controls, tied low in use
@@ -63,16 +63,21 @@ module adpll_core
     output logic               kres_drift,
     output logic               tdc_miss,
     output logic               aperture,
-    output logic               locked
+    output logic               locked,
+
+    // tail filter switch of the DCO, closed during the bias and start waits
+    output logic               dco_start
 );
 
     localparam int TIME_WIDTH = 17;
-    localparam int TAPS = 13;
-    localparam int TAP_WIDTH = $clog2(TAPS);
+    localparam int TAPS = TDC_TAPS;
+    localparam int TAP_WIDTH = TDC_TAP_WIDTH;
+    localparam int RESIDUE_WIDTH = TDC_RESIDUE_WIDTH;
 
     // TDC codes and COUNT have settled by the falling edge of REF
     logic [TAPS-1:0] tc_held;
-    logic [7:0]  tr_held, tf_held, count_held;
+    logic [TDC_ARBITERS-1:0] tr_held, tf_held;
+    logic [7:0]  count_held;
     logic        codes_valid;
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -91,14 +96,14 @@ module adpll_core
     end
 
     // normalisation reading ends before the rising edge
-    logic [3:0] sud;
-    logic [7:0] count_aligned;
+    logic [RESIDUE_WIDTH-1:0] sud;
+    logic [7:0]               count_aligned;
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             sud           <= '0;
             count_aligned <= '0;
         end else begin
-            sud           <= 4'($countones(tn));
+            sud           <= RESIDUE_WIDTH'($countones(tn));
             count_aligned <= count_held;
         end
     end
@@ -112,7 +117,7 @@ module adpll_core
     logic signed [31:0] mon_mean;
     logic [31:0]        mon_rms;
     logic [3:0]         seq_state;
-    logic               cal_done, band_failed, kres_failed, lost, loss_of_lock;
+    logic               cal_done, band_failed, kres_failed, lost, loss_of_lock, left_tracking;
 
     adpll_regs #(
         .ENABLE_RESET(1'b1), .MODE_RESET(MODE_AUTO), .DITHER_RESET(DITHER_RESET), .FCW_RESET(FCW),
@@ -124,7 +129,7 @@ module adpll_core
         .enable(enable), .mode(mode), .restart(restart), .dither_enable(dither_enable),
         .fcw(fcw), .fcw_write(fcw_write), .alpha_shift(alpha_shift), .rho_shift(rho_shift),
         .dco_trim(dco_trim), .manual_coarse(manual_coarse), .manual_fine(manual_fine),
-        .coarse(coarse), .fine_code(fine_code), .locked(locked), .loss_of_lock(lost),
+        .coarse(coarse), .fine_code(fine_code), .locked(locked), .loss_of_lock(lost || left_tracking),
         .cal_done(cal_done), .band_fail(band_failed), .kres_fail(kres_failed), .seq_state(seq_state),
         .kres(kres), .mon_mean(mon_mean), .mon_rms(mon_rms)
     );
@@ -155,6 +160,7 @@ module adpll_core
         .kdco_start(kdco_start), .kdco_cancel(kdco_cancel),
         .force_codes(force_codes), .force_coarse(force_coarse), .force_fine(force_fine),
         .loop_open(loop_open), .tracking(seq_tracking), .lock_enable(lock_enable),
+        .left_tracking(left_tracking),
         .cal_done(cal_done), .band_failed(band_failed), .kres_failed(kres_failed)
     );
 
@@ -164,13 +170,21 @@ module adpll_core
         .coarse(band_coarse), .busy(band_busy), .done(band_done), .fail(band_fail)
     );
 
-    adpll_kdco #(.KDCO_NORM(KDCO_NORM), .WINDOW_LOG2(KDCO_WINDOW_LOG2)) gain (
+    adpll_kdco #(.KDCO_NORM(KDCO_NORM), .WINDOW_LOG2(KDCO_WINDOW_LOG2), .BANDS(8)) gain (
         .clk(ref_clk), .rst_n(rst_n), .start(kdco_start), .cancel(kdco_cancel), .band(band_coarse),
         .count(count_aligned), .coarse(coarse),
         .busy(kdco_busy), .coarse_request(kdco_coarse), .fine_request(kdco_fine),
         .done(kdco_done), .fail(kdco_fail), .kdco_norm(kdco_norm),
         .step_up(step_up), .step_down(step_down), .steps_valid(steps_valid), .step_largest()
     );
+
+    // registered, so that the switch never glitches as the state changes
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            dco_start <= 1'b0;
+        else
+            dco_start <= seq_state == STATE_BIAS || seq_state == STATE_DCO_START;
+    end
 
     // The hold mode keeps the phase detector aligned, so the monitor reads the phase error of
     // held codes. The test inputs act as they did before the sequencer.
@@ -181,15 +195,17 @@ module adpll_core
 
     logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
     logic [TAP_WIDTH-1:0]         tap_rise, tap_fall;
-    logic [3:0]                   residue_rise, residue_fall;
+    logic [RESIDUE_WIDTH-1:0]     residue_rise, residue_fall;
     logic                         sample_valid;
     logic [20:0]                  fine_weight;
     logic [23:0]                  coarse_weight;
     logic signed [16:0]           phi_detected;
     logic                         phi_detected_valid;
     logic [2:0]                   dither_code;
-    logic [5:0]                   dither_delay0, dither_delay1, dither_delay2;
-    logic [7:0]                   dither_shift;
+    logic [7:0]                   dither_delay0, dither_delay1, dither_delay2;
+    logic [9:0]                   dither_shift;
+    logic [2:0]                   dither_applied;
+    logic signed [39:0]           psi;
 
     adpll_dither #(.LATENCY(1)) dithering (
         .clk(ref_clk), .rst_n(rst_n), .enable(dither_enable), .tracking(tracking),
@@ -198,20 +214,22 @@ module adpll_core
         .delay0(dither_delay0), .delay1(dither_delay1), .delay2(dither_delay2)
     );
 
-    adpll_tdc #(.TAPS(TAPS), .TIME_WIDTH(TIME_WIDTH)) tdc (
+    adpll_tdc #(.TAPS(TAPS), .FINE_STAGES(TDC_ARBITERS), .TIME_WIDTH(TIME_WIDTH)) tdc (
         .clk(ref_clk), .rst_n(rst_n), .codes_valid(codes_valid),
         .tc(tc_held), .tr(tr_held), .tf(tf_held), .kres(kres),
         .dither_code(dither_code), .dither_delay0(dither_delay0), .dither_delay1(dither_delay1),
         .dither_delay2(dither_delay2),
         .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
-        .t_rise(t_rise), .t_fall(t_fall), .dither_shift(dither_shift), .valid(sample_valid), .miss(tdc_miss)
+        .t_rise(t_rise), .t_fall(t_fall), .dither_shift(dither_shift), .dither_applied(dither_applied),
+        .valid(sample_valid), .miss(tdc_miss)
     );
 
     adpll_kres #(.KRES(KRES), .TFINE(TFINE), .CAL_LOG2(KRES_CAL_LOG2), .TIME_WIDTH(TIME_WIDTH),
-                 .TAP_WIDTH(TAP_WIDTH)) normaliser (
+                 .TAP_WIDTH(TAP_WIDTH), .ARBITERS(TDC_ARBITERS)) normaliser (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid_in(sample_valid),
         .t_rise_in(t_rise), .t_fall_in(t_fall), .residue_rise_in(residue_rise),
         .tap_rise_in(tap_rise), .sud(sud), .calibrate(calibrate || seq_calibrate), .tracking(tracking),
+        .phi_in(phi_detected), .phi_valid_in(phi_detected_valid), .dither_on(dither_enable),
         .kres(kres), .tfine(tfine), .fine_weight(fine_weight), .coarse_weight(coarse_weight),
         .busy(kres_busy), .done(kres_done), .range_error(kres_range), .uneven(kres_uneven),
         .drift(kres_drift)
@@ -219,18 +237,20 @@ module adpll_core
 
     // phase detection and filtering share the cycle that ends with the code update
     adpll_pd #(.FCW(FCW), .START_OFFSET(START_OFFSET), .REF_LEAD(REF_LEAD),
-               .TIME_WIDTH(TIME_WIDTH), .TAP_WIDTH(TAP_WIDTH)) detector (
+               .TIME_WIDTH(TIME_WIDTH), .TAP_WIDTH(TAP_WIDTH), .RESIDUE_WIDTH(RESIDUE_WIDTH)) detector (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid(sample_valid),
-        .tap_rise(tap_rise), .residue_rise(residue_rise), .dither_shift(dither_shift),
+        .tap_rise(tap_rise), .residue_rise(residue_rise), .dither_applied(dither_applied),
+        .dither_delay0(dither_delay0), .dither_delay1(dither_delay1), .dither_delay2(dither_delay2),
         .t_rise(t_rise), .t_fall(t_fall), .count(count_aligned), .fcw(fcw),
-        .coarse_weight(coarse_weight), .fine_weight(fine_weight), .tfine(tfine), .kres(kres),
+        .coarse_weight(coarse_weight), .fine_weight(fine_weight), .tfine(tfine), .kres(kres), .kdco_norm(kdco_norm),
         .tracking(tracking), .realign(realign),
-        .phi(phi_detected), .phi_valid(phi_detected_valid), .aperture(aperture)
+        .phi(phi_detected), .phi_valid(phi_detected_valid), .psi(psi),
+        .aperture(aperture)
     );
 
     adpll_lf #(.COARSE(COARSE), .FINE(FINE)) filter (
         .clk(ref_clk), .rst_n(rst_n), .phi(phi_detected), .phi_valid(phi_detected_valid),
-        .hold(open_loop), .tracking(tracking),
+        .psi(psi), .hold(open_loop), .tracking(tracking),
         .kdco_norm(kdco_norm), .step_up(step_up), .step_down(step_down), .steps_valid(steps_valid),
         .force_codes(force_codes), .force_coarse(force_coarse), .force_fine(force_fine),
         .alpha_shift(alpha_shift), .rho_shift(rho_shift),

@@ -3,12 +3,12 @@
 module adpll_dither #(
     // cycles from dither_code to the phi of the same conversion (2 for adpll_lf's phi_used)
     parameter int          LATENCY = 2,
-    // learning time constant of about T_fine * 2^LEARN_SHIFT / 128 tracking cycles
-    parameter int          LEARN_SHIFT = 14,
-    // design values of the bit delays, fine steps with 4 fractional bits
-    parameter logic [5:0]  DELAY0_RESET = 6'd2,
-    parameter logic [5:0]  DELAY1_RESET = 6'd4,
-    parameter logic [5:0]  DELAY2_RESET = 6'd8,
+    // learning time constant of about T_fine * 2^LEARN_SHIFT / 32 tracking cycles
+    parameter int          LEARN_SHIFT = 12,
+    // design values of the bit delays, fine steps with 6 fractional bits
+    parameter logic [7:0]  DELAY0_RESET = 8'd8,
+    parameter logic [7:0]  DELAY1_RESET = 8'd16,
+    parameter logic [7:0]  DELAY2_RESET = 8'd32,
     parameter logic [30:0] SEED = 31'h2545_f491
 ) (
     input  logic               clk,
@@ -19,13 +19,13 @@ module adpll_dither #(
     input  logic               phi_valid,
     output logic [2:0]         dither,
     output logic [2:0]         dither_code,
-    output logic [5:0]         delay0,
-    output logic [5:0]         delay1,
-    output logic [5:0]         delay2
+    output logic [7:0]         delay0,
+    output logic [7:0]         delay1,
+    output logic [7:0]         delay2
 );
 
-    // x^31 + x^28 + 1, three taps 11 cycles apart of the same sequence, so every code occurs
-    // and the bits are uncorrelated
+    // x^31 + x^28 + 1. Taps of one register are the same sequence a few cycles apart, so bits 1
+    // and 2 are sums of taps, which are phases of the sequence far beyond any lag the loop sees.
     logic [30:0] lfsr;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -40,7 +40,7 @@ module adpll_dither #(
         if (!rst_n)
             dither <= '0;
         else
-            dither <= enable ? {lfsr[22], lfsr[11], lfsr[0]} : 3'b000;
+            dither <= enable ? {lfsr[9] ^ lfsr[14] ^ lfsr[23], lfsr[4] ^ lfsr[17], lfsr[0]} : 3'b000;
     end
 
     // code of the conversion that each rising edge starts, then its age at the registered phi
@@ -62,8 +62,8 @@ module adpll_dither #(
     // against phi times the bit taken as +-1. Samples beyond a quarter UI are skipped, because
     // there the dither's own step could have wrapped phi. phi is registered first to keep the
     // learning out of the loop's cycle.
-    localparam int WIDTH = LEARN_SHIFT + 8;
-    localparam logic signed [WIDTH-1:0] TOP = (WIDTH'(64) <<< LEARN_SHIFT) - (WIDTH'(1) <<< (LEARN_SHIFT - 1)) - 1;
+    localparam int WIDTH = LEARN_SHIFT + 10;
+    localparam logic signed [WIDTH-1:0] TOP = (WIDTH'(256) <<< LEARN_SHIFT) - (WIDTH'(1) <<< (LEARN_SHIFT - 1)) - 1;
     localparam logic signed [WIDTH-1:0] HALF = WIDTH'(1) <<< (LEARN_SHIFT - 1);
 
     logic signed [16:0] sample;
@@ -104,8 +104,8 @@ module adpll_dither #(
     for (genvar b = 0; b < 3; b++) begin : outputs
         assign rounded[b] = (accumulator[b] + HALF) >>> LEARN_SHIFT;
     end
-    assign delay0 = rounded[0][5:0];
-    assign delay1 = rounded[1][5:0];
-    assign delay2 = rounded[2][5:0];
+    assign delay0 = rounded[0][7:0];
+    assign delay1 = rounded[1][7:0];
+    assign delay2 = rounded[2][7:0];
 
 endmodule

@@ -9,7 +9,7 @@ module adpll_kdco #(
     parameter logic [6:0]  FINE_LOW = 7'd16,
     parameter logic [6:0]  FINE_HIGH = 7'd48,
     parameter logic [6:0]  FINE_MIDDLE = 7'd32,
-    parameter int          BANDS = 3
+    parameter int          BANDS = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -4,20 +4,26 @@ module adpll_kres #(
     parameter logic [11:0] KRES = 12'd940,
     parameter logic [15:0] TFINE = 16'd10675,
     parameter int CAL_LOG2 = 14,
-    parameter int CAL_TAP_FIRST = 2,
+    parameter int CAL_TAP_FIRST = 1,
     parameter int TIME_WIDTH = 17,
-    parameter int TAP_WIDTH = 4
+    parameter int TAP_WIDTH = 4,
+    parameter int ARBITERS = 8,
+    localparam int RESIDUE_WIDTH = $clog2(ARBITERS + 1)
 ) (
     input  logic                          clk,
     input  logic                          rst_n,
     input  logic                          sample_valid_in,
     input  logic signed [TIME_WIDTH-1:0]  t_rise_in,
     input  logic signed [TIME_WIDTH-1:0]  t_fall_in,
-    input  logic [3:0]                    residue_rise_in,
+    input  logic [RESIDUE_WIDTH-1:0]      residue_rise_in,
     input  logic [TAP_WIDTH-1:0]          tap_rise_in,
-    input  logic [3:0]                    sud,
+    input  logic [RESIDUE_WIDTH-1:0]      sud,
     input  logic                          calibrate,
     input  logic                          tracking,
+    // phase error of the same conversion as t_rise_in, and whether the dither runs
+    input  logic signed [16:0]            phi_in = '0,
+    input  logic                          phi_valid_in = 1'b0,
+    input  logic                          dither_on = 1'b0,
     output logic [11:0]                   kres,
     output logic [15:0]                   tfine,
     output logic [20:0]                   fine_weight,
@@ -38,10 +44,14 @@ module adpll_kres #(
     // the statistics run a cycle behind the loop, off its timing path
     logic                         sample_valid;
     logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
-    logic [3:0]                   residue_rise;
+    logic [RESIDUE_WIDTH-1:0]     residue_rise;
     logic [TAP_WIDTH-1:0]         tap_rise;
+    logic signed [16:0]           phi;
+    logic                         phi_valid;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            phi          <= '0;
+            phi_valid    <= 1'b0;
             sample_valid <= 1'b0;
             t_rise       <= '0;
             t_fall       <= '0;
@@ -53,66 +63,81 @@ module adpll_kres #(
             t_fall       <= t_fall_in;
             residue_rise <= residue_rise_in;
             tap_rise     <= tap_rise_in;
+            phi          <= phi_in;
+            phi_valid    <= phi_valid_in;
         end
     end
 
     // code density of the array #1 residue
-    logic [HIT_WIDTH-1:0] hits [0:8];
+    logic [HIT_WIDTH-1:0] hits [0:ARBITERS];
     logic [CAL_LOG2-1:0]  samples;
     logic [CAL_LOG2+2:0]  attempts;
     logic                 counting;
+    logic                 checking;
     logic                 calibrate_seen;
-    logic [3:0]           sud_at_end;
+    logic [RESIDUE_WIDTH-1:0] sud_at_end;
 
     // Landings are uniform over a DCO period, so only whole coarse delays inside one period count.
-    // The window starts at the second delay after tap 0 and ends a tap short of T_fine / K_res, so
-    // that preset errors of less than a tap cannot bring in a partly covered delay. It is held
-    // through the count, because a tap that joined it halfway would fail the even-hit check.
+    // The window starts at tap 1, the first boundary the decoding reports, and ends a tap short of
+    // T_fine / K_res, so that preset errors of less than a tap cannot bring in a partly covered
+    // delay. A 70 ps chain at the slow corner leaves only taps 1 and 2 inside a period. It is held
+    // from the start of the count to the end of the even-hit check, because T_fine moves on
+    // meanwhile and a tap that joined the window after the count holds no landings.
     localparam int TAPS = 1 << TAP_WIDTH;
     logic [TAPS-1:0] in_period;
     logic            in_window;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             in_period <= '0;
-        else if (!counting)
+        else if (!busy && !checking)
             for (int tap = 0; tap < TAPS; tap++)
                 in_period[tap] <= (tap >= CAL_TAP_FIRST)
                                && (TAP_WIDTH+13)'(tap + 1) * (TAP_WIDTH+13)'(kres) <= (TAP_WIDTH+13)'(tfine);
     end
     assign in_window = in_period[tap_rise];
 
-    // the full codes lie strictly between the lowest and the highest code hit, wherever the
-    // Vernier's constant offset puts them
-    logic [3:0]           code_low, code_high, full_codes;
-    logic [HIT_WIDTH-1:0] interior;
-    logic                 code_missing;
+    // Full codes lie at least a quarter tap plus one code inside the lowest and the highest code
+    // hit, because each tap's residue range ends in a slightly different place and the decision's
+    // uncertainty spreads both ends. An array too short for that margin, as the 8-arbiter one at
+    // 3.7 codes a tap, keeps the widest margin that leaves at least two codes.
+    logic [RESIDUE_WIDTH-1:0] code_low, code_high, margin, margin_rule, margin_room, full_codes;
+    logic [HIT_WIDTH-1:0]     interior;
+    logic                     code_missing;
+    logic [12:0]              margin_sum;
+    assign margin_sum  = 13'(kres) + 13'd2047;
+    assign margin_rule = RESIDUE_WIDTH'(margin_sum[12:10]);
+    assign margin_room = (code_high > code_low) ? (code_high - code_low - 1'b1) >> 1 : '0;
+    assign margin      = (margin_rule > margin_room) ? margin_room : margin_rule;
     always_comb begin
-        code_low  = 4'd8;
-        code_high = 4'd0;
-        for (int code = 8; code >= 0; code--)
+        code_low  = RESIDUE_WIDTH'(ARBITERS);
+        code_high = '0;
+        for (int code = ARBITERS; code >= 0; code--)
             if (hits[code] != '0)
-                code_low = 4'(code);
-        for (int code = 0; code <= 8; code++)
+                code_low = RESIDUE_WIDTH'(code);
+        for (int code = 0; code <= ARBITERS; code++)
             if (hits[code] != '0)
-                code_high = 4'(code);
+                code_high = RESIDUE_WIDTH'(code);
         interior     = '0;
+        full_codes   = '0;
         code_missing = 1'b0;
-        for (int code = 1; code < 8; code++)
-            if (code > code_low && code < code_high) begin
+        for (int code = 1; code < ARBITERS; code++)
+            if ((RESIDUE_WIDTH+1)'(code) >= (RESIDUE_WIDTH+1)'(code_low) + (RESIDUE_WIDTH+1)'(margin)
+                && (RESIDUE_WIDTH+1)'(code) + (RESIDUE_WIDTH+1)'(margin) <= (RESIDUE_WIDTH+1)'(code_high)) begin
                 interior     = interior + hits[code];
+                full_codes   = full_codes + 1'b1;
                 code_missing = code_missing || (hits[code] == '0);
             end
     end
-    assign full_codes = (code_high > code_low + 4'd1) ? code_high - code_low - 4'd1 : 4'd0;
 
+    localparam int DENSITY_WIDTH = CAL_LOG2 + 8 + RESIDUE_WIDTH;
     logic                     density_start;
-    logic [CAL_LOG2+10:0]     density_numerator;
-    logic [CAL_LOG2+10:0]     density_quotient;
+    logic [DENSITY_WIDTH-1:0] density_numerator;
+    logic [DENSITY_WIDTH-1:0] density_quotient;
     logic                     density_done;
 
-    assign density_numerator = (CAL_LOG2+11)'(full_codes) << (CAL_LOG2 + 8);
+    assign density_numerator = DENSITY_WIDTH'(full_codes) << (CAL_LOG2 + 8);
 
-    adpll_div #(.NUM_WIDTH(CAL_LOG2 + 11), .DEN_WIDTH(HIT_WIDTH)) density_divider (
+    adpll_div #(.NUM_WIDTH(DENSITY_WIDTH), .DEN_WIDTH(HIT_WIDTH)) density_divider (
         .clk(clk), .rst_n(rst_n), .start(density_start),
         .numerator(density_numerator), .denominator(interior),
         .quotient(density_quotient), .busy(), .done(density_done)
@@ -121,25 +146,25 @@ module adpll_kres #(
     // the code density gives the whole of K_res. The SUD reading carries the Vernier's offset, so it
     // is taken from the lowest code hit; it comes from a replica tap, so it only has to agree within
     // one and a half steps.
-    logic signed [CAL_LOG2+12:0] above_sud;
-    logic                        sud_agrees;
+    logic signed [DENSITY_WIDTH+1:0] above_sud;
+    logic                            sud_agrees;
     assign above_sud  = $signed({2'b00, density_quotient})
-                      - $signed((CAL_LOG2+13)'({sud_at_end - code_low, 8'h00}));
+                      - $signed((DENSITY_WIDTH+2)'({sud_at_end - code_low, 8'h00}));
     assign sud_agrees = (above_sud >= -384) && (above_sud < 384);
 
     // a missing code inside the range or a saturated array leaves K_res unknown
     logic density_usable;
-    assign density_usable = !code_missing && full_codes >= 4'd2 && code_high < 4'd8;
+    assign density_usable = !code_missing && full_codes >= RESIDUE_WIDTH'(2)
+                         && code_high < RESIDUE_WIDTH'(ARBITERS);
 
     logic sud_in_range;
-    assign sud_in_range = (sud >= 4'd2) && (sud <= 4'd7);
+    assign sud_in_range = (sud >= RESIDUE_WIDTH'(2)) && (sud < RESIDUE_WIDTH'(ARBITERS));
 
     // Even-hit check, one tap a cycle after the count, done well before the divider: every tap in
     // the window must hold the mean number of landings within 25 %, or the offset did not sweep
     // the period evenly and the density is biased.
     localparam int SPREAD_WIDTH = HIT_WIDTH + TAP_WIDTH + 3;
     logic [HIT_WIDTH-1:0]    tap_hits [0:TAPS-1];
-    logic                    checking;
     logic [TAP_WIDTH-1:0]    check_tap;
     logic [TAP_WIDTH:0]      window_taps;
     logic [SPREAD_WIDTH-1:0] spread;
@@ -151,7 +176,7 @@ module adpll_kres #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int code = 0; code <= 8; code++)
+            for (int code = 0; code <= ARBITERS; code++)
                 hits[code] <= '0;
             samples        <= '0;
             attempts       <= '0;
@@ -180,7 +205,7 @@ module adpll_kres #(
             end
 
             if (calibrate && !calibrate_seen && !busy) begin
-                for (int code = 0; code <= 8; code++)
+                for (int code = 0; code <= ARBITERS; code++)
                     hits[code] <= '0;
                 for (int tap = 0; tap < TAPS; tap++)
                     tap_hits[tap] <= '0;
@@ -199,7 +224,7 @@ module adpll_kres #(
                     busy        <= 1'b0;
                     range_error <= 1'b1;
                 end else if (in_window) begin
-                    if (residue_rise <= 4'd8)
+                    if (residue_rise <= RESIDUE_WIDTH'(ARBITERS))
                         hits[residue_rise] <= hits[residue_rise] + 1'b1;
                     tap_hits[tap_rise] <= tap_hits[tap_rise] + 1'b1;
                     samples <= samples + 1'b1;
@@ -220,7 +245,7 @@ module adpll_kres #(
                 busy <= 1'b0;
                 if (uneven) begin
                     done <= 1'b0;
-                end else if (sud_agrees && density_usable && density_quotient < (CAL_LOG2+11)'(4096)) begin
+                end else if (sud_agrees && density_usable && density_quotient < DENSITY_WIDTH'(4096)) begin
                     kres <= density_quotient[11:0];
                     done <= 1'b1;
                 end else begin
@@ -232,12 +257,12 @@ module adpll_kres #(
 
     // drift of the SUD reading away from the reading taken with K_res. The replica tap may read
     // one below K_res's integer part, so the reference is that reading, not K_res itself.
-    logic [3:0] sud_reference;
+    logic [RESIDUE_WIDTH-1:0] sud_reference;
     logic [7:0] drift_samples;
     logic [8:0] drift_mismatches;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sud_reference    <= KRES[11:8];
+            sud_reference    <= RESIDUE_WIDTH'(KRES[11:8]);
             drift_samples    <= '0;
             drift_mismatches <= '0;
             drift            <= 1'b0;
@@ -393,22 +418,74 @@ module adpll_kres #(
         .quotient(reciprocal), .busy(), .done(reciprocal_done)
     );
 
-    // period and reciprocal change together
+    // In lock 1/T_fine follows the correlation of phi with the landing phase about its mean. A
+    // weight off by a factor 1 + e leaves e times the landing phase in phi, a pattern that the loop
+    // does not remove at FCW 30.75, where the phase bins never fill. The landing phase is taken as
+    // the reading plus phi, the reference's own phase, because the reading alone carries the DCO's
+    // phase error too, whose variance would bias the weight high by 12 times its square in UI.
+    // Each cycle moves the weight by -phi * (x - mean x) / 2^17 of its LSB with phi and x in UI,
+    // a time constant of about 2^13 / (T_fine var(x)) cycles. Samples beyond a quarter UI are
+    // skipped, because there phi may have wrapped. Without the dither the four landings of FCW
+    // 30.75 keep fixed quantisation errors, whose chance slope against x is up to 1 / T_fine, so
+    // the weight adapts only while the dither runs.
+    localparam int ADAPT_FRACTION = 8;
+    logic signed [38:0]            landing_product;
+    logic signed [19:0]            landing, landing_centred;
+    logic signed [27:0]            landing_mean;
+    logic signed [36:0]            correlation;
+    logic                          adapt;
+    logic [ADAPT_FRACTION-1:0]     weight_fraction;
+    logic signed [22+ADAPT_FRACTION:0] weight_adapted;
+    assign landing_product = t_rise * $signed({1'b0, fine_weight});
+    assign landing         = 20'(landing_product >>> 16) + 20'(phi <<< 4);
+    assign landing_centred = landing - 20'(landing_mean >>> 8);
+    assign correlation     = phi * landing_centred;
+    assign adapt           = tracking && dither_on && sample_valid && phi_valid && phi > -17'sd1024
+                           && phi < 17'sd1024;
+    assign weight_adapted  = $signed({2'b00, fine_weight, weight_fraction})
+                           - $signed((23+ADAPT_FRACTION)'(correlation >>> 9));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            landing_mean <= '0;
+        else if (sample_valid && phi_valid)
+            landing_mean <= landing_mean + 28'(landing) - (landing_mean >>> 8);
+    end
+
+    // T_fine follows the adapted weight through a divider of its own
+    logic [31:0] period_adapted;
+    logic        adapted_start, adapted_busy, adapted_done;
+    adpll_div #(.NUM_WIDTH(32), .DEN_WIDTH(21)) period_divider (
+        .clk(clk), .rst_n(rst_n), .start(adapted_start),
+        .numerator(32'hffff_ffff), .denominator(fine_weight),
+        .quotient(period_adapted), .busy(adapted_busy), .done(adapted_done)
+    );
+
+    // period and reciprocal change together, and a measured period wins over the adaptation
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tfine            <= TFINE;
             fine_weight      <= FINE_WEIGHT;
+            weight_fraction  <= '0;
             period_pending   <= TFINE;
             reciprocal_start <= 1'b0;
+            adapted_start    <= 1'b0;
         end else begin
             reciprocal_start <= 1'b0;
+            adapted_start    <= tracking && dither_on && !adapted_busy && !adapted_start && !reciprocal_start;
             if (mean_done && period != tfine) begin
                 period_pending   <= period;
                 reciprocal_start <= 1'b1;
             end
             if (reciprocal_done) begin
-                tfine <= period_pending;
-                fine_weight <= (reciprocal > 32'h1f_ffff) ? 21'h1f_ffff : reciprocal[20:0];
+                tfine           <= period_pending;
+                fine_weight     <= (reciprocal > 32'h1f_ffff) ? 21'h1f_ffff : reciprocal[20:0];
+                weight_fraction <= '0;
+            end else begin
+                if (adapt && weight_adapted > 0 && weight_adapted[22+ADAPT_FRACTION:21+ADAPT_FRACTION] == 2'b00)
+                    {fine_weight, weight_fraction} <= weight_adapted[20+ADAPT_FRACTION:0];
+                if (adapted_done && tracking && dither_on)
+                    tfine <= (period_adapted > 32'hffff) ? 16'hffff : period_adapted[15:0];
             end
         end
     end

@@ -8,6 +8,8 @@ module adpll_lf #(
     input  logic                     rst_n,
     input  logic signed [16:0]       phi,
     input  logic                     phi_valid,
+    // phi scaled by kdco_norm, fine codes with 20 fractional bits
+    input  logic signed [39:0]       psi,
     input  logic                     hold,
     input  logic                     tracking,
     input  logic [15:0]              kdco_norm,
@@ -39,27 +41,27 @@ module adpll_lf #(
             thermometer[i] = (7'(i) < code);
     endfunction
 
-    // gains in fine codes per UI with 8 fractional bits, registered because kdco_norm and the shifts
-    // move slowly. alpha is 576 / 2^13 and rho 5 / 2^13, each scaled by 2^shift, held to 2^-4 of a
-    // unit more so that a negative shift of rho stays exact before the final rounding.
-    logic [20:0] alpha_weight, rho_weight;
-    logic [39:0] alpha_product, rho_product;
-    assign alpha_weight  = 21'd576 << (alpha_shift + 3'sd4);
-    assign rho_weight    = 21'd5 << (rho_shift + 3'sd4);
-    assign alpha_product = 40'(kdco_norm) * 40'(alpha_weight);
-    assign rho_product   = 40'(kdco_norm) * 40'(rho_weight);
+    // alpha = 2^-4 + 2^-7 and rho = 2^-11 + 2^-13, each scaled by 2^shift, act on psi, which
+    // carries kdco_norm, so the filter is shift-and-add
+    function automatic logic signed [WIDTH-1:0] scaled(input logic signed [39:0] value, input int shift);
+        return WIDTH'(value >>> shift);
+    endfunction
 
-    logic [19:0] gain_total, gain_integral, gain_proportional;
+    logic signed [WIDTH-1:0] proportional, integral;
+    assign proportional = scaled(psi, 4 - alpha_shift) + scaled(psi, 7 - alpha_shift);
+    assign integral     = scaled(psi, 11 - rho_shift) + scaled(psi, 13 - rho_shift);
+
+    // the proportional gain in fine codes per UI with 8 fractional bits, for the coarse thresholds
+    logic [20:0] alpha_weight;
+    logic [39:0] alpha_product;
+    logic [19:0] gain_proportional;
+    assign alpha_weight  = 21'd576 << (alpha_shift + 3'sd4);
+    assign alpha_product = 40'(kdco_norm) * 40'(alpha_weight);
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            gain_total        <= '0;
-            gain_integral     <= '0;
+        if (!rst_n)
             gain_proportional <= '0;
-        end else begin
-            gain_total        <= 20'((alpha_product + rho_product + 40'd4096) >> 13);
-            gain_integral     <= 20'((rho_product + 40'd4096) >> 13);
+        else
             gain_proportional <= 20'((alpha_product + 40'd4096) >> 13);
-        end
     end
 
     // Coarse thresholds in tracking: half the larger measured step plus the proportional swing at
@@ -92,8 +94,7 @@ module adpll_lf #(
         end
     end
 
-    logic signed [WIDTH-1:0] phi_wide, integrator;
-    assign phi_wide = {{(WIDTH-17){phi[16]}}, phi};
+    logic signed [WIDTH-1:0] integrator;
 
     // A coarse step in tracking moves the code and the integrator by the step's measured size at
     // once. It is decided on the integrator as registered, so that the correction is known before
@@ -108,9 +109,9 @@ module adpll_lf #(
 
     // the code takes the proportional and integral parts of this cycle in one sum
     logic signed [WIDTH-1:0] total, integrator_sum, integrator_stepped;
-    assign total              = base + HALF + phi_wide * $signed({1'b0, gain_total});
-    assign integrator_sum     = integrator + phi_wide * $signed({1'b0, gain_integral});
-    assign integrator_stepped = base + phi_wide * $signed({1'b0, gain_integral});
+    assign total              = base + HALF + proportional + integral;
+    assign integrator_sum     = integrator + integral;
+    assign integrator_stepped = base + integral;
 
     // clamp at the ends of the fine bank
     logic [6:0] code_next;

@@ -5,14 +5,18 @@ module adpll_pd #(
     parameter logic signed [24:0] START_OFFSET = 25'sd0,
     parameter logic [15:0]        REF_LEAD = 16'd940,
     parameter int TIME_WIDTH = 17,
-    parameter int TAP_WIDTH = 4
+    parameter int TAP_WIDTH = 4,
+    parameter int RESIDUE_WIDTH = 4
 ) (
     input  logic                          clk,
     input  logic                          rst_n,
     input  logic                          sample_valid,
     input  logic [TAP_WIDTH-1:0]          tap_rise,
-    input  logic [3:0]                    residue_rise,
-    input  logic [7:0]                    dither_shift,
+    input  logic [RESIDUE_WIDTH-1:0]      residue_rise,
+    input  logic [2:0]                    dither_applied = '0,
+    input  logic [7:0]                    dither_delay0 = '0,
+    input  logic [7:0]                    dither_delay1 = '0,
+    input  logic [7:0]                    dither_delay2 = '0,
     input  logic signed [TIME_WIDTH-1:0]  t_rise,
     input  logic signed [TIME_WIDTH-1:0]  t_fall,
     input  logic [7:0]                    count,
@@ -21,10 +25,13 @@ module adpll_pd #(
     input  logic [20:0]                   fine_weight,
     input  logic [15:0]                   tfine,
     input  logic [11:0]                   kres,
+    input  logic [15:0]                   kdco_norm,
     input  logic                          tracking,
     input  logic                          realign,
     output logic signed [16:0]            phi,
     output logic                          phi_valid,
+    // phi times f_REF over the fine-bank gain, fine codes with 20 fractional bits
+    output logic signed [39:0]            psi,
     output logic                          aperture
 );
 
@@ -45,35 +52,89 @@ module adpll_pd #(
     assign u_fall     = late_fall ? t_fall - period : t_fall;
     assign edge_order = u_rise < u_fall;
 
-    // Weights of every tap and of a fine step, registered because K_res and T_fine move slowly,
-    // so that the cycle holds a table look-up and one multiply ahead of the filter
+    // Weights of the taps, the residue codes and the dither codes, registered because K_res,
+    // T_fine and the learnt delays move slowly, so that epsilon is a sum of look-ups. Each has a
+    // twin scaled by kdco_norm, so that the filter needs no multiply.
     localparam int TAPS = 1 << TAP_WIDTH;
-    logic [28:0] tap_weight [0:TAPS-1];
-    logic [20:0] step_weight;
+    localparam int CODES = 1 << RESIDUE_WIDTH;
+    localparam int SCALED = 40;
+    logic [28:0]              tap_weight [0:TAPS-1];
+    logic [28:0]              residue_weight [0:CODES-1];
+    logic [28:0]              dither_weight [0:7];
+    logic signed [SCALED-1:0] tap_scaled [0:TAPS-1];
+    logic signed [SCALED-1:0] residue_scaled [0:CODES-1];
+    logic signed [SCALED-1:0] dither_scaled [0:7];
+    logic [20:0]              step_weight;
+    logic [28:0]              delay_weight [0:2];
+    logic [SCALED-1:0]        coarse_scaled, step_scaled;
+    logic [SCALED-1:0]        delay_scaled [0:2];
+    logic [15:0]              norm;
+    logic [7:0]               delays [0:2];
+    assign delays[0] = dither_delay0;
+    assign delays[1] = dither_delay1;
+    assign delays[2] = dither_delay2;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int tap = 0; tap < TAPS; tap++)
+            for (int tap = 0; tap < TAPS; tap++) begin
                 tap_weight[tap] <= '0;
-            step_weight <= '0;
+                tap_scaled[tap] <= '0;
+            end
+            for (int code = 0; code < CODES; code++) begin
+                residue_weight[code] <= '0;
+                residue_scaled[code] <= '0;
+            end
+            for (int code = 0; code < 8; code++) begin
+                dither_weight[code] <= '0;
+                dither_scaled[code] <= '0;
+            end
+            for (int b = 0; b < 3; b++) begin
+                delay_weight[b] <= '0;
+                delay_scaled[b] <= '0;
+            end
+            step_weight   <= '0;
+            coarse_scaled <= '0;
+            step_scaled   <= '0;
+            norm          <= '0;
         end else begin
-            for (int tap = 0; tap < TAPS; tap++)
+            norm          <= kdco_norm;
+            step_weight   <= fine_weight;
+            coarse_scaled <= (SCALED'(coarse_weight) * SCALED'(norm)) >> 8;
+            step_scaled   <= (SCALED'(fine_weight) * SCALED'(norm)) >> 8;
+            for (int b = 0; b < 3; b++) begin
+                delay_weight[b] <= 29'((31'(delays[b]) * 31'(step_weight)) >> 6);
+                delay_scaled[b] <= (SCALED'(delays[b]) * step_scaled) >> 6;
+            end
+            for (int tap = 0; tap < TAPS; tap++) begin
                 tap_weight[tap] <= 29'(tap) * 29'(coarse_weight);
-            step_weight <= fine_weight;
+                tap_scaled[tap] <= SCALED'(tap) * coarse_scaled;
+            end
+            // a residue code is read at the middle of its step
+            for (int code = 0; code < CODES; code++) begin
+                residue_weight[code] <= 29'(((2 * code + 1) * 30'(step_weight)) >> 1);
+                residue_scaled[code] <= ((2 * code + 1) * step_scaled) >>> 1;
+            end
+            for (int code = 0; code < 8; code++) begin
+                dither_weight[code] <= (code[0] ? delay_weight[0] : '0) + (code[1] ? delay_weight[1] : '0)
+                                     + (code[2] ? delay_weight[2] : '0);
+                dither_scaled[code] <= (code[0] ? delay_scaled[0] : '0) + (code[1] ? delay_scaled[1] : '0)
+                                     + (code[2] ? delay_scaled[2] : '0);
+            end
         end
     end
 
-    // phi = R - (N + 1 - epsilon), summed in one pass with epsilon taken from the tap and residue
-    // weights, the residue read at the middle of its step and the dither's delay added back
-    logic [28:0] sum;
-    logic [25:0] residue_product;
-    logic [28:0] dither_product;
+    // phi = R - (N + 1 - epsilon), summed in one pass, with the dither's delay added back
+    logic [28:0] fraction_sum, sum;
     logic [16:0] measured;
-    assign residue_product = 26'({residue_rise, 1'b1}) * 26'(step_weight);
-    assign dither_product  = 29'(dither_shift) * 29'(step_weight);
-    assign sum = {accumulator, 5'h00} - {count[4:0], 24'h0} + {4'h0, edge_order, 24'h0}
-               - {4'h0, late_rise, 24'h0}
-               + tap_weight[tap_rise] - 29'(residue_product[25:1]) + 29'(dither_product[28:4]);
+    assign fraction_sum = {accumulator[18:0], 5'h00} + tap_weight[tap_rise] - residue_weight[residue_rise]
+                        + dither_weight[dither_applied];
+    assign sum = fraction_sum + {accumulator[23:19], 24'h0} - {count[4:0], 24'h0} + {4'h0, edge_order, 24'h0}
+               - {4'h0, late_rise, 24'h0};
     assign measured = sum[28:12];
+
+    // the accumulator's fraction times kdco_norm is registered with the accumulator itself
+    logic [SCALED-1:0] accumulator_scaled;
+    logic [23:0]       accumulator_next;
 
     // Aperture: a falling edge within one tap (K_res fine steps) of the flop's decision may have
     // been caught by either falling edge, so the whole part is not read from COUNT there. The
@@ -135,19 +196,44 @@ module adpll_pd #(
     assign phi       = tracking ? {{5{phi_full[11]}}, phi_full[11:0]} : phi_full;
     assign phi_valid = sample_valid && (aligned || align_now) && !realign;
 
+    // psi is the scaled sum of the same fraction terms less kdco_norm times the whole UIs that
+    // separate phi from that sum, a small multiple taken by shift-and-add
+    logic signed [SCALED-1:0] fraction_scaled, offset_scaled, whole_scaled;
+    logic signed [17:0]       whole_difference;
+    logic signed [5:0]        wholes;
+    assign fraction_scaled  = $signed(accumulator_scaled) + tap_scaled[tap_rise] - residue_scaled[residue_rise]
+                            + dither_scaled[dither_applied];
+    assign whole_difference = $signed({fraction_sum[28], fraction_sum[28:12]}) - $signed({phi[16], phi});
+    assign wholes           = whole_difference[17:12];
+    always_comb begin
+        whole_scaled = '0;
+        for (int b = 0; b < 6; b++)
+            if (wholes[b])
+                whole_scaled = (b == 5) ? whole_scaled - (SCALED'(norm) << (16 + b))
+                                        : whole_scaled + (SCALED'(norm) << (16 + b));
+    end
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            offset_scaled <= '0;
+        else
+            offset_scaled <= $signed(SCALED'(OFFSET)) * $signed({1'b0, norm}) <<< 4;
+    end
+    assign psi       = align_now ? offset_scaled : fraction_scaled - whole_scaled;
+
+    assign accumulator_next = align_now ? accumulator - {measured, 7'h00} + START_OFFSET[23:0] + fcw
+                            : first_whole ? accumulator + {whole_step, 19'h00000} + fcw
+                            : accumulator + fcw;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             accumulator  <= '0;
+            accumulator_scaled <= '0;
             phi_previous <= '0;
             whole_known  <= 1'b0;
             aligned      <= 1'b0;
         end else begin
-            if (align_now)
-                accumulator <= accumulator - {measured, 7'h00} + START_OFFSET[23:0] + fcw;
-            else if (first_whole)
-                accumulator <= accumulator + {whole_step, 19'h00000} + fcw;
-            else
-                accumulator <= accumulator + fcw;
+            accumulator        <= accumulator_next;
+            accumulator_scaled <= (SCALED'({accumulator_next[18:0], 5'h00}) * SCALED'(norm)) >> 8;
             if (sample_valid)
                 phi_previous <= phi_full;
             whole_known <= (whole_known || (sample_valid && !aperture && (aligned || align_now))) && !realign;

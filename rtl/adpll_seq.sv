@@ -49,6 +49,7 @@ module adpll_seq
     output logic       loop_open,
     output logic       tracking,
     output logic       lock_enable,
+    output logic       left_tracking,
     output logic       cal_done,
     output logic       band_failed,
     output logic       kres_failed
@@ -90,6 +91,7 @@ module adpll_seq
             band_start   <= 1'b0;
             kdco_start   <= 1'b0;
             kdco_cancel  <= 1'b0;
+            left_tracking <= 1'b0;
             cal_done     <= 1'b0;
             band_failed  <= 1'b0;
             kres_failed  <= 1'b0;
@@ -98,8 +100,11 @@ module adpll_seq
             band_start  <= 1'b0;
             kdco_start  <= 1'b0;
             kdco_cancel <= 1'b0;
+            left_tracking <= 1'b0;
 
+            // every way out of tracking but the host's disable counts as a loss of lock
             if (!enable || mode != mode_running) begin
+                left_tracking <= enable && state == STATE_TRACK;
                 // a disable or a change of mode stops at once and starts afresh from idle
                 if (state != STATE_IDLE) begin
                     preset      <= 1'b0;
@@ -108,12 +113,14 @@ module adpll_seq
                 mode_running <= mode;
                 state        <= STATE_IDLE;
             end else if (restart && active) begin
+                left_tracking <= state == STATE_TRACK;
                 preset      <= 1'b0;
                 kdco_cancel <= 1'b1;
                 wait_cycles <= WAIT_WIDTH'(BIAS_CYCLES);
                 state       <= STATE_BIAS;
             end else if (fcw_write && active && state != STATE_IDLE && state != STATE_BIAS
                          && state != STATE_DCO_START && state != STATE_KRES) begin
+                left_tracking <= state == STATE_TRACK;
                 preset      <= 1'b0;
                 kdco_cancel <= 1'b1;
                 started     <= 1'b0;
@@ -214,6 +221,7 @@ module adpll_seq
 
                     STATE_TRACK: begin
                         if (lost && !preset) begin
+                            left_tracking <= 1'b1;
                             band_start <= 1'b1;
                             started    <= 1'b0;
                             state      <= STATE_BAND;

@@ -4,7 +4,8 @@ module adpll_tdc #(
     parameter int TAPS = 13,
     parameter int FINE_STAGES = 8,
     parameter int TIME_WIDTH = 17,
-    localparam int TAP_WIDTH = $clog2(TAPS)
+    localparam int TAP_WIDTH = $clog2(TAPS),
+    localparam int RESIDUE_WIDTH = $clog2(FINE_STAGES + 1)
 ) (
     input  logic                          clk,
     input  logic                          rst_n,
@@ -15,35 +16,29 @@ module adpll_tdc #(
     input  logic [11:0]                   kres,
     // left open they read as no dither
     input  logic [2:0]                    dither_code = '0,
-    input  logic [5:0]                    dither_delay0 = '0,
-    input  logic [5:0]                    dither_delay1 = '0,
-    input  logic [5:0]                    dither_delay2 = '0,
+    input  logic [7:0]                    dither_delay0 = '0,
+    input  logic [7:0]                    dither_delay1 = '0,
+    input  logic [7:0]                    dither_delay2 = '0,
     output logic [TAP_WIDTH-1:0]          tap_rise,
     output logic [TAP_WIDTH-1:0]          tap_fall,
-    output logic [3:0]                    residue_rise,
-    output logic [3:0]                    residue_fall,
+    output logic [RESIDUE_WIDTH-1:0]      residue_rise,
+    output logic [RESIDUE_WIDTH-1:0]      residue_fall,
     output logic signed [TIME_WIDTH-1:0]  t_rise,
     output logic signed [TIME_WIDTH-1:0]  t_fall,
-    output logic [7:0]                    dither_shift,
+    output logic [9:0]                    dither_shift,
+    output logic [2:0]                    dither_applied,
     output logic                          valid,
     output logic                          miss
 );
 
-    function automatic logic [3:0] ones(input logic [FINE_STAGES-1:0] code);
+    function automatic logic [RESIDUE_WIDTH-1:0] ones(input logic [FINE_STAGES-1:0] code);
         ones = '0;
         for (int i = 0; i < FINE_STAGES; i++)
-            ones = ones + 4'(code[i]);
+            ones = ones + RESIDUE_WIDTH'(code[i]);
     endfunction
 
-    // coarse code with single bubbles removed
-    logic [TAPS+1:0] padded;
-    logic [TAPS-1:0] smooth;
-    assign padded = {tc[TAPS-1], tc, tc[0]};
-    for (genvar k = 0; k < TAPS; k++) begin : majority
-        assign smooth[k] = (padded[k] & padded[k+1]) | (padded[k+1] & padded[k+2]) | (padded[k] & padded[k+2]);
-    end
-
-    // first edge after tap 0, as the index of the tap just after it
+    // First boundary of each kind in the raw sampler code, the rule that selected the stop. No
+    // bubble filter: it erased CKV runs caught by a single tap.
     logic [TAP_WIDTH-1:0] coarse_rise, coarse_fall;
     logic                 found_rise, found_fall;
     always_comb begin
@@ -52,22 +47,22 @@ module adpll_tdc #(
         found_rise  = 1'b0;
         found_fall  = 1'b0;
         for (int k = TAPS - 1; k >= 1; k--) begin
-            if (!smooth[k-1] && smooth[k]) begin
+            if (!tc[k-1] && tc[k]) begin
                 coarse_rise = TAP_WIDTH'(k);
                 found_rise  = 1'b1;
             end
-            if (smooth[k-1] && !smooth[k]) begin
+            if (tc[k-1] && !tc[k]) begin
                 coarse_fall = TAP_WIDTH'(k);
                 found_fall  = 1'b1;
             end
         end
     end
 
-    // delay of the applied dither code, fine steps with 4 fractional bits
-    logic [7:0] shift;
-    assign shift = (dither_code[0] ? 8'(dither_delay0) : 8'd0)
-                 + (dither_code[1] ? 8'(dither_delay1) : 8'd0)
-                 + (dither_code[2] ? 8'(dither_delay2) : 8'd0);
+    // delay of the applied dither code, fine steps with 6 fractional bits
+    logic [9:0] shift;
+    assign shift = (dither_code[0] ? 10'(dither_delay0) : 10'd0)
+                 + (dither_code[1] ? 10'(dither_delay1) : 10'd0)
+                 + (dither_code[2] ? 10'(dither_delay2) : 10'd0);
 
     // only the decoding fits the half cycle from the falling edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -77,6 +72,7 @@ module adpll_tdc #(
             residue_rise <= '0;
             residue_fall <= '0;
             dither_shift <= '0;
+            dither_applied <= '0;
             valid        <= 1'b0;
             miss         <= 1'b0;
         end else begin
@@ -85,6 +81,7 @@ module adpll_tdc #(
             residue_rise <= ones(tr);
             residue_fall <= ones(tf);
             dither_shift <= shift;
+            dither_applied <= dither_code;
             valid        <= codes_valid && found_rise && found_fall;
             miss         <= codes_valid && !(found_rise && found_fall);
         end
@@ -110,9 +107,9 @@ module adpll_tdc #(
     // short by the applied code's delay, which is added back. Every operand is an argument, because
     // Icarus does not wake a continuous assignment on a module variable read inside a function.
     function automatic logic signed [TIME_WIDTH-1:0] offset(input logic signed [TIME_WIDTH-1:0] weight,
-                                                            input logic [3:0] residue,
-                                                            input logic [7:0] delay);
-        offset = weight - TIME_WIDTH'({residue, 1'b1, 7'h00}) + TIME_WIDTH'({delay, 4'h0});
+                                                            input logic [RESIDUE_WIDTH-1:0] residue,
+                                                            input logic [9:0] delay);
+        offset = weight - TIME_WIDTH'({residue, 1'b1, 7'h00}) + TIME_WIDTH'({delay, 2'b00});
     endfunction
 
     assign t_rise = offset(tap_weight[tap_rise], residue_rise, dither_shift);

@@ -86,6 +86,13 @@ def test_kdco_short_window_one_band():
     kdco("kdco_short", WINDOW_LOG2=10, BANDS=1)
 
 
+def test_kdco_eight_bands_either_side():
+    # the product's count, as the drift from -40 to 105 degC needs
+    lines = kdco("kdco_eight", WINDOW_LOG2=10, BANDS=8)
+    steps = [line.split() for line in lines if line.startswith("step ")]
+    assert steps
+
+
 @pytest.mark.parametrize("case, old, new", [
     ("kdco_gain_doubled", "<< (WINDOW_LOG2 + 4)", "<< (WINDOW_LOG2 + 5)"),
     ("kdco_fine_sign", "$signed({1'b0, counts[1]}) - $signed({1'b0, counts[0]})",

@@ -97,6 +97,24 @@ def test_dither_learns_in_lock(case):
     simulate(f"dither_{case}", "tb_dither", DITHER, **DITHER_MISSES[case])
 
 
+def test_dither_bits_free_of_short_lags():
+    # too short a run to learn the delays, so only the lag check is read
+    sources = [RTL / f"{module}.sv" for module in DITHER] + [BENCHES / "tb_dither.sv"]
+    lines = run_testbench(WORK / "dither_lags", "tb_dither", sources, 600, check=False, CYCLES=8192)
+    checked(lines, "short lags")
+
+
+def test_dither_repeated_tap_fails(tmp_path):
+    # bit 1 taken eleven cycles after bit 0, as the taps of one register would give it
+    source = (RTL / "adpll_dither.sv").read_text()
+    old = "lfsr[4] ^ lfsr[17]"
+    assert old in source
+    (tmp_path / "adpll_dither.sv").write_text(source.replace(old, "lfsr[11]"))
+    lines = run_testbench(tmp_path / "run", "tb_dither", [tmp_path / "adpll_dither.sv", RTL / "adpll_tdc.sv",
+                                                          BENCHES / "tb_dither.sv"], 600, check=False, CYCLES=8192)
+    assert "FAIL bits correlated at a short lag" in lines
+
+
 def test_dither_misaligned_fails():
     with pytest.raises(AssertionError, match="FAIL bit"):
         simulate("dither_misaligned", "tb_dither", DITHER, MISALIGNED=1, **DITHER_CASES["from_zero"])
@@ -107,6 +125,23 @@ def test_dither_misaligned_fails():
 def test_tdc_decoding_with_dither():
     lines = simulate("tdc", "tb_tdc", ["adpll_tdc"])
     checked(lines, *[f"dither code {code}" for code in range(8)], "new delay", "largest delays", "new K_res")
+
+
+def test_tdc_decodes_raw_boundaries_and_one_tap_runs():
+    lines = simulate("tdc_raw", "tb_tdc", ["adpll_tdc"])
+    checked(lines, "bubble read raw", "one-tap high run", "first boundaries", "9 taps one-tap high run",
+            "9 taps one-tap low run", "9 taps rise at the last tap", "9 taps no rise")
+
+
+def test_tdc_bench_catches_a_bubble_filter(tmp_path):
+    # a majority vote over three taps erases the one-tap runs
+    source = (RTL / "adpll_tdc.sv").read_text()
+    raw = "if (!tc[k-1] && tc[k]) begin"
+    assert raw in source
+    voted = source.replace(raw, "if (!(tc[k-1] & (k > 1 ? tc[k-2] : tc[k-1])) && tc[k] && (k + 1 < TAPS ? tc[k+1] : 1'b1)) begin")
+    (tmp_path / "adpll_tdc.sv").write_text(voted)
+    with pytest.raises(AssertionError, match="FAIL"):
+        run_testbench(tmp_path / "run", "tb_tdc", [tmp_path / "adpll_tdc.sv", BENCHES / "tb_tdc.sv"], 600)
 
 
 # synthesis, each module alone

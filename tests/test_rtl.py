@@ -155,9 +155,11 @@ def test_filter_gains(case):
 
 # each doubles one gain in a copy of the logic; the gain test must refuse every one
 DOUBLED = {
-    "alpha": ("adpll_lf.sv", "21'd576 <<", "21'd1152 <<"),
-    "rho": ("adpll_lf.sv", "21'd5 <<", "21'd10 <<"),
-    "loop": ("adpll_lf.sv", "40'(kdco_norm)", "40'(kdco_norm) * 40'd2"),
+    "alpha": ("adpll_lf.sv", "scaled(psi, 4 - alpha_shift) + scaled(psi, 7 - alpha_shift)",
+              "scaled(psi, 3 - alpha_shift) + scaled(psi, 6 - alpha_shift)"),
+    "rho": ("adpll_lf.sv", "scaled(psi, 11 - rho_shift) + scaled(psi, 13 - rho_shift)",
+            "scaled(psi, 10 - rho_shift) + scaled(psi, 12 - rho_shift)"),
+    "loop": ("adpll_pd.sv", "norm          <= kdco_norm;", "norm          <= kdco_norm << 1;"),
 }
 
 

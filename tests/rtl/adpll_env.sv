@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
 module adpll_env #(
+    parameter int  TAPS = adpll::TDC_TAPS,
+    parameter int  ARBITERS = adpll::TDC_ARBITERS,
     parameter real DUTY = 0.5,
     parameter real COARSE_DELAY = 22.0,
     parameter real K = 3.67,
@@ -23,17 +25,23 @@ module adpll_env #(
     parameter real DITHER_DELAY1 = 0.25,
     parameter real DITHER_DELAY2 = 0.5,
     // array #1 is overwritten this long after each REF edge, 0 for never
-    parameter real ARRAY_CHANGE = 0.0
+    parameter real ARRAY_CHANGE = 0.0,
+    // a sampler reads 1 only where CKV has been high this long before its tap, so short high
+    // phases are caught by one tap; the stop path's fixed delay takes the same time off the residue
+    parameter real SAMPLER_WINDOW = 0.0,
+    // each tap's rising residue range shifted within this many fine steps, so that the codes
+    // next to the lowest and highest code hit are partly filled
+    parameter real RESIDUE_SPREAD = 0.0
 ) (
     input  logic [6:0]  coarse,
     input  logic [63:0] fine,
     input  logic [2:0]  dither = 3'b000,
     output logic        ref_clk,
     output logic        ckv,
-    output logic [12:0] tc,
-    output logic [7:0]  tr,
-    output logic [7:0]  tf,
-    output logic [7:0]  tn,
+    output logic [TAPS-1:0]     tc,
+    output logic [ARBITERS-1:0] tr,
+    output logic [ARBITERS-1:0] tf,
+    output logic [ARBITERS-1:0] tn,
     output logic [7:0]  count
 );
 
@@ -41,6 +49,8 @@ module adpll_env #(
     localparam real FINE_STEP = COARSE_DELAY / K;
 
     real    kick = 0.0;
+    // scale of every TDC delay, as temperature moves the chain and the Vernier together
+    real    tdc_scale = 1.0;
     // drift or a step of the DCO, and a frequency that overrides the codes when above zero
     real    offset_hz = 0.0;
     real    exact_hz = 0.0;
@@ -106,23 +116,32 @@ module adpll_env #(
 
     // TDC: coarse taps, two residue arrays with the Vernier's constant offset, and the normalisation
     // reading through the same array
-    function automatic logic [7:0] thermometer(input real steps);
+    function automatic real tap_offset(input int tap);
+        return RESIDUE_SPREAD * (real'((tap * 5) % 7) / 6.0 - 0.5);
+    endfunction
+
+    function automatic logic [ARBITERS-1:0] thermometer(input real steps);
         int n;
         n = int'($floor(steps + RESIDUE_OFFSET));
         if (n < 0) n = 0;
-        if (n > 8) n = 8;
-        return 8'((16'd1 << n) - 1);
+        if (n > ARBITERS) n = ARBITERS;
+        return ARBITERS'((33'd1 << n) - 1);
     endfunction
 
     function automatic real dither_delay(input logic [2:0] code);
         if ($isunknown(code))
             return 0.0;
-        return FINE_STEP * (DITHER_DELAY0 * code[0] + DITHER_DELAY1 * code[1] + DITHER_DELAY2 * code[2]);
+        return FINE_STEP * tdc_scale * (DITHER_DELAY0 * code[0] + DITHER_DELAY1 * code[1] + DITHER_DELAY2 * code[2]);
     endfunction
 
-    logic [12:0] samples;
-    logic [7:0]  residue_rise, residue_fall;
-    logic        found_rise, found_fall;
+    // conversions whose rising boundary starts a run of one tap
+    int one_tap_runs = 0;
+    int conversions = 0;
+
+    logic [TAPS-1:0]     samples;
+    logic [ARBITERS-1:0] residue_rise, residue_fall;
+    logic                found_rise, found_fall;
+    int                  rise_tap;
     initial begin
         tc = '0;
         tr = '0;
@@ -135,23 +154,29 @@ module adpll_env #(
             found_fall = 1'b0;
             residue_rise = '0;
             residue_fall = '0;
-            for (int k = 0; k < 13; k++) begin
-                #(COARSE_DELAY);
-                samples[k] = ckv;
+            rise_tap = -1;
+            for (int k = 0; k < TAPS; k++) begin
+                #(COARSE_DELAY * tdc_scale);
+                samples[k] = ckv && ($realtime - last_rise >= SAMPLER_WINDOW);
                 if (k > 0 && !found_rise && !samples[k-1] && samples[k]) begin
                     found_rise = 1'b1;
-                    residue_rise = thermometer(($realtime - last_rise) / FINE_STEP);
+                    rise_tap = k;
+                    residue_rise = thermometer(($realtime - last_rise - SAMPLER_WINDOW) / (FINE_STEP * tdc_scale)
+                                               + tap_offset(k));
                 end
                 if (k > 0 && !found_fall && samples[k-1] && !samples[k]) begin
                     found_fall = 1'b1;
-                    residue_fall = thermometer(($realtime - last_fall) / FINE_STEP);
+                    residue_fall = thermometer(($realtime - last_fall) / (FINE_STEP * tdc_scale));
                 end
                 tc[k] = samples[k];
             end
+            conversions++;
+            if (rise_tap > 0 && rise_tap < TAPS - 1 && !samples[rise_tap + 1])
+                one_tap_runs++;
             // isolated bubble, at least two taps from any edge
             if (BUBBLE_RATE > 0.0 && $urandom(seed) % 1000 < int'(BUBBLE_RATE * 1000.0)) begin
                 int k;
-                k = 2 + $urandom(seed) % 9;
+                k = 2 + $urandom(seed) % (TAPS - 4);
                 seed = seed + 1;
                 if (tc[k-2] == tc[k] && tc[k-1] == tc[k] && tc[k+1] == tc[k] && tc[k+2] == tc[k])
                     tc[k] = !tc[k];
@@ -166,11 +191,11 @@ module adpll_env #(
     if (ARRAY_CHANGE > 0.0) begin : overwrite
         always @(posedge ref_clk) begin
             #(ARRAY_CHANGE);
-            tr = 8'h01;
+            tr = ARBITERS'(1);
         end
         always @(negedge ref_clk) begin
             #(ARRAY_CHANGE);
-            tr = 8'(~tr);
+            tr = ~tr;
         end
     end
 
@@ -179,7 +204,7 @@ module adpll_env #(
         forever begin
             @(negedge ref_clk);
             #1000.0;
-            tn = 8'((16'd1 << sud_reading) - 1);
+            tn = ARBITERS'((33'd1 << sud_reading) - 1);
         end
     end
 

@@ -5,10 +5,10 @@ module tb_dither #(
     parameter real TRUE0 = 0.13,
     parameter real TRUE1 = 0.24,
     parameter real TRUE2 = 0.52,
-    // learnt values at reset, fine steps with 4 fractional bits
-    parameter int  START0 = 2,
-    parameter int  START1 = 4,
-    parameter int  START2 = 8,
+    // learnt values at reset, fine steps with 6 fractional bits
+    parameter int  START0 = 8,
+    parameter int  START1 = 16,
+    parameter int  START2 = 32,
     // CKV offset from REF: a slow drift a cycle, a fraction of the period a cycle, and white jitter
     parameter real DRIFT_PS = 0.37,
     parameter real STEP_UI = 0.0,
@@ -35,10 +35,10 @@ module tb_dither #(
     logic signed [16:0] phi = '0;
     logic phi_valid = 1'b0;
     logic [2:0] dither, dither_code;
-    logic [5:0] delay0, delay1, delay2;
+    logic [7:0] delay0, delay1, delay2;
 
-    adpll_dither #(.LATENCY(MISALIGNED ? 2 : 1), .DELAY0_RESET(6'(START0)), .DELAY1_RESET(6'(START1)),
-                   .DELAY2_RESET(6'(START2))) dut (
+    adpll_dither #(.LATENCY(MISALIGNED ? 2 : 1), .DELAY0_RESET(8'(START0)), .DELAY1_RESET(8'(START1)),
+                   .DELAY2_RESET(8'(START2))) dut (
         .clk(clk), .rst_n(rst_n), .enable(enable), .tracking(tracking), .phi(phi), .phi_valid(phi_valid),
         .dither(dither), .dither_code(dither_code), .delay0(delay0), .delay1(delay1), .delay2(delay2)
     );
@@ -48,7 +48,7 @@ module tb_dither #(
     logic [7:0]  tr = '0, tf = '0;
     logic signed [16:0] t_rise, t_fall;
     logic [3:0]  tap_rise, tap_fall, residue_rise, residue_fall;
-    logic [7:0]  dither_shift;
+    logic [9:0]  dither_shift;
     logic        valid, miss;
     adpll_tdc decoder (
         .clk(clk), .rst_n(rst_n), .codes_valid(1'b1), .tc(tc), .tr(tr), .tf(tf), .kres(KRES),
@@ -142,14 +142,25 @@ module tb_dither #(
     // The last bit of a learnt delay toggles about the true value, so its mean over the last
     // quarter of the run is held closer than the value at the end.
     real mean_delay [3];
-    task automatic check(input string name, input logic [5:0] learnt, input real mean, input real expected);
-        if ($abs(learnt / 16.0 - expected) > 1.0 / 16.0 || $abs(mean - expected) > 1.0 / 32.0) begin
+    task automatic check(input string name, input logic [7:0] learnt, input real mean, input real expected);
+        if ($abs(learnt / 64.0 - expected) > 1.0 / 16.0 || $abs(mean - expected) > 1.0 / 32.0) begin
             failures++;
-            $display("FAIL %s: learnt %.4f step, mean %.4f, true %.4f", name, learnt / 16.0, mean, expected);
+            $display("FAIL %s: learnt %.4f step, mean %.4f, true %.4f", name, learnt / 64.0, mean, expected);
         end else begin
-            $display("ok %s: learnt %.4f step, mean %.4f, true %.4f", name, learnt / 16.0, mean, expected);
+            $display("ok %s: learnt %.4f step, mean %.4f, true %.4f", name, learnt / 64.0, mean, expected);
         end
     endtask
+
+    // pins of the first cycles, for the bits' agreement at short lags
+    localparam int LAGS = 64;
+    localparam int KEPT = 4096;
+    logic [2:0] pins [KEPT];
+    int         kept = 0;
+    always @(posedge clk)
+        if (enable && kept < KEPT) begin
+            pins[kept] = dither;
+            kept++;
+        end
 
     initial begin
         #(3.2 * REF_PERIOD);
@@ -159,7 +170,7 @@ module tb_dither #(
         repeat (200) @(posedge clk);
         tracking = 1'b1;
         repeat (200) @(posedge clk);
-        if (dither !== 3'b000 || dither_code !== 3'b000 || {delay0, delay1, delay2} !== {6'(START0), 6'(START1), 6'(START2)}) begin
+        if (dither !== 3'b000 || dither_code !== 3'b000 || {delay0, delay1, delay2} !== {8'(START0), 8'(START1), 8'(START2)}) begin
             failures++;
             $display("FAIL disabled: dither %b code %b delays %0d %0d %0d", dither, dither_code, delay0, delay1, delay2);
         end
@@ -178,9 +189,9 @@ module tb_dither #(
             mean_delay[b] = 0.0;
         repeat (CYCLES / 4) begin
             @(posedge clk);
-            mean_delay[0] += delay0 / 16.0 / (CYCLES / 4);
-            mean_delay[1] += delay1 / 16.0 / (CYCLES / 4);
-            mean_delay[2] += delay2 / 16.0 / (CYCLES / 4);
+            mean_delay[0] += delay0 / 64.0 / (CYCLES / 4);
+            mean_delay[1] += delay1 / 64.0 / (CYCLES / 4);
+            mean_delay[2] += delay2 / 64.0 / (CYCLES / 4);
         end
         $display("learnt %0d %0d %0d, unrounded %.4f %.4f %.4f step", delay0, delay1, delay2,
                  dut.accumulator[0] / 2.0 ** 18, dut.accumulator[1] / 2.0 ** 18, dut.accumulator[2] / 2.0 ** 18);
@@ -202,6 +213,42 @@ module tb_dither #(
                          bit_sum[b], pair_sum[b], CYCLES);
             end
         end
+        // no bit repeats another, or itself, a few cycles later
+        begin
+            real worst;
+            int  worst_lag, worst_pair;
+            worst = 0.0;
+            for (int lag = 0; lag <= LAGS; lag++)
+                for (int pair = 0; pair < 9; pair++) begin
+                    int  first, second, equal;
+                    real agreement;
+                    first = pair / 3;
+                    second = pair % 3;
+                    if (lag == 0 && first >= second)
+                        continue;
+                    equal = 0;
+                    for (int n = lag; n < kept; n++) begin
+                        logic [2:0] later, earlier;
+                        later = pins[n];
+                        earlier = pins[n - lag];
+                        equal += later[first] == earlier[second];
+                    end
+                    agreement = $abs(real'(equal) / real'(kept - lag) - 0.5);
+                    if (agreement > worst) begin
+                        worst = agreement;
+                        worst_lag = lag;
+                        worst_pair = pair;
+                    end
+                end
+            $display("bits agree within %.4f of one half at lags up to %0d (worst bit %0d against bit %0d %0d cycles earlier)",
+                     worst, LAGS, worst_pair / 3, worst_pair % 3, worst_lag);
+            if (worst > 0.05) begin
+                failures++;
+                $display("FAIL bits correlated at a short lag");
+            end else begin
+                $display("ok short lags");
+            end
+        end
         $display("codes %0d %0d %0d %0d %0d %0d %0d %0d", codes[0], codes[1], codes[2], codes[3],
                  codes[4], codes[5], codes[6], codes[7]);
         if (code_errors != 0) begin
@@ -214,7 +261,7 @@ module tb_dither #(
         tracking = 1'b0;
         @(negedge clk);
         begin
-            logic [17:0] held;
+            logic [23:0] held;
             held = {delay0, delay1, delay2};
             repeat (2000) @(posedge clk);
             if ({delay0, delay1, delay2} !== held) begin

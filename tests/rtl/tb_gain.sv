@@ -43,6 +43,7 @@ module tb_gain;
     logic [20:0]        fine_weight;
     logic [23:0]        coarse_weight;
     logic signed [16:0] phi, phi_used;
+    logic signed [39:0] psi;
     logic               phi_valid, phi_used_valid, aperture;
     logic [6:0]         coarse, fine_code;
     logic [63:0]        fine;
@@ -56,14 +57,14 @@ module tb_gain;
 
     adpll_pd #(.FCW(FCW), .REF_LEAD(16'(KRES))) detector (
         .clk(clk), .rst_n(rst_n), .sample_valid(sample_valid), .tap_rise(tap_rise),
-        .residue_rise(residue_rise), .dither_shift(8'd0), .t_rise(t_rise), .t_fall(t_fall),
-        .count(count), .fcw(FCW),
+        .residue_rise(residue_rise), .t_rise(t_rise), .t_fall(t_fall),
+        .count(count), .fcw(FCW), .kdco_norm(KDCO_NORM),
         .coarse_weight(coarse_weight), .fine_weight(fine_weight), .tfine(tfine), .kres(kres),
-        .tracking(tracking), .realign(realign), .phi(phi), .phi_valid(phi_valid), .aperture(aperture)
+        .tracking(tracking), .realign(realign), .phi(phi), .phi_valid(phi_valid), .psi(psi), .aperture(aperture)
     );
 
     adpll_lf #(.COARSE(7'd60), .FINE(19'd81920)) filter (
-        .clk(clk), .rst_n(rst_n), .phi(phi), .phi_valid(phi_valid), .hold(hold), .tracking(tracking),
+        .clk(clk), .rst_n(rst_n), .phi(phi), .phi_valid(phi_valid), .psi(psi), .hold(hold), .tracking(tracking),
         .kdco_norm(KDCO_NORM), .step_up(step_up), .step_down(step_down), .steps_valid(steps_valid),
         .force_codes(force_codes), .force_coarse(force_coarse), .force_fine(force_fine),
         .alpha_shift(ALPHA_SHIFT), .rho_shift(RHO_SHIFT),

@@ -6,11 +6,16 @@ module tb_logic;
     parameter real   FCW_TARGET = 30.75;
     parameter real   FCW_NEXT = 31.25;
 
-    // model
-    parameter real COARSE_DELAY = 22.0;
-    parameter real K = 3.67;
+    // model: the first cut's 22 ps chain for 13 taps, the rebuilt 70 ps chain for 9
+    localparam bit LONG_TAPS = adpll::TDC_TAPS < 13;
+    parameter real COARSE_DELAY = LONG_TAPS ? 70.6 : 22.0;
+    parameter real K = LONG_TAPS ? 7.93 : 3.67;
     parameter real REPLICA_K = K;
-    parameter real RESIDUE_OFFSET = 1.3;
+    parameter real RESIDUE_OFFSET = LONG_TAPS ? 2.3 : 1.3;
+    parameter real SAMPLER_WINDOW = 0.0;
+    parameter real RESIDUE_SPREAD = 0.0;
+    // conversions with one-tap CKV runs must occur
+    parameter bit  ONE_TAP = 1'b0;
     parameter real BASE_HZ = 3.700e9 + 123.457e3;
     parameter real COARSE_HZ = 4.9e6;
     parameter real FINE_HZ = 0.19e6;
@@ -31,6 +36,11 @@ module tb_logic;
     parameter real DRIFT_HZ = -12.0e6;
     parameter int  DRIFT_CYCLES = 12000;
     parameter int  DITHER_CYCLES = 30000;
+    // the K_res count must succeed on its first try
+    parameter bit  FIRST_TRY = 1'b0;
+    // scale of the TDC's delays after lock, and the cycles given to 1/T_fine to follow it
+    parameter real TDC_SCALE = 1.0 / 1.05;
+    parameter int  ADAPT_CYCLES = 24000;
 
     localparam real F_REF = 130.0e6;
     localparam real FINE_STEP = COARSE_DELAY / K;
@@ -50,8 +60,9 @@ module tb_logic;
 
     logic        rst_n = 1'b0;
     logic        ref_clk, ckv;
-    logic [12:0] tc;
-    logic [7:0]  tr, tf, tn, count;
+    logic [adpll::TDC_TAPS-1:0]     tc;
+    logic [adpll::TDC_ARBITERS-1:0] tr, tf, tn;
+    logic [7:0]                     count;
     logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]  paddr = '0;
     logic [31:0] pwdata = '0;
@@ -66,12 +77,14 @@ module tb_logic;
     logic               phi_valid, locked;
     logic [11:0]        kres;
     logic [15:0]        tfine;
+    logic               dco_start;
 
     adpll_env #(
         .COARSE_DELAY(COARSE_DELAY), .K(K), .REPLICA_K(REPLICA_K), .RESIDUE_OFFSET(RESIDUE_OFFSET),
         .BASE_HZ(BASE_HZ), .COARSE_HZ(COARSE_HZ), .FINE_HZ(FINE_HZ), .MSB_ERROR(MSB_ERROR),
         .ARRAY_CHANGE(ARRAY_CHANGE), .DITHER_DELAY0(DITHER_DELAY0), .DITHER_DELAY1(DITHER_DELAY1),
-        .DITHER_DELAY2(DITHER_DELAY2), .BUBBLE_RATE(0.01), .SEED(SEED)
+        .DITHER_DELAY2(DITHER_DELAY2), .SAMPLER_WINDOW(SAMPLER_WINDOW),
+        .RESIDUE_SPREAD(RESIDUE_SPREAD), .SEED(SEED)
     ) env (
         .coarse(coarse), .fine(fine), .dither(dither), .ref_clk(ref_clk), .ckv(ckv),
         .tc(tc), .tr(tr), .tf(tf), .tn(tn), .count(count)
@@ -89,7 +102,7 @@ module tb_logic;
         .coarse(coarse), .fine(fine), .dither(dither), .dco_trim(dco_trim),
         .fine_code(fine_code), .phi(phi), .phi_valid(phi_valid), .kres(kres), .tfine(tfine),
         .kres_busy(), .kres_done(), .kres_range(), .kres_drift(), .tdc_miss(), .aperture(),
-        .locked(locked)
+        .locked(locked), .dco_start(dco_start)
     );
 
     // sequencer trace
@@ -99,6 +112,25 @@ module tb_logic;
             $display("state %0d at %0.2f us, coarse %0d fine %0d", dut.seq_state, $realtime / 1.0e6, coarse, fine_code);
             state_seen = dut.seq_state;
         end
+
+    // the tail-filter switch follows the bias and DCO start waits, a cycle behind the state
+    int         dco_start_errors = 0;
+    int         dco_start_cycles = 0;
+    logic [3:0] state_before = '0;
+    always @(posedge ref_clk) begin
+        #1;
+        if (rst_n && dco_start !== (state_before == adpll::STATE_BIAS || state_before == adpll::STATE_DCO_START))
+            dco_start_errors++;
+        dco_start_cycles += dco_start === 1'b1;
+        state_before = dut.seq_state;
+    end
+
+    // K_res tries, counted as the sequencer starts each count
+    int kres_tries = 0;
+    bit waits_run = 1'b1;
+    always @(posedge ref_clk)
+        if (dut.seq_calibrate)
+            kres_tries++;
 
     int failures = 0;
     task automatic fail(input string what);
@@ -235,6 +267,8 @@ module tb_logic;
             return;
         if (status[11:8] != adpll::STATE_TRACK)
             fail("locked outside tracking");
+        if (status[LOSS])
+            fail("loss of lock flagged on the way to lock");
         check_calibration(flag_allowed);
         check_frequency(FCW_TARGET, 1024, "in lock");
     endtask
@@ -277,9 +311,12 @@ module tb_logic;
             cycles(1);
             waited++;
         end
-        $display("lock dropped %0d cycles after the FCW write", waited);
+        read_status();
+        $display("lock dropped %0d cycles after the FCW write, STATUS loss of lock %0d", waited, status[LOSS]);
         if (locked)
             fail("lock held after the FCW write");
+        if (!status[LOSS])
+            fail("STATUS does not flag the loss of lock after the FCW write");
         wait_lock("relock", ok);
         if (!ok)
             return;
@@ -369,6 +406,30 @@ module tb_logic;
         if (!status[LOCKED] || status[LOSS])
             fail("lock lost during the drift");
         check_frequency(FCW_TARGET, 1024, "after the drift");
+    endtask
+
+    // the TDC's delays move in lock, so 1/T_fine must follow them without the phase bins
+    task automatic tfine_case();
+        bit  ok;
+        real truth, start, reached;
+        apb_write(8'h04, {8'd0, fcw_code(FCW_TARGET)});
+        wait_lock("lock", ok);
+        if (!ok)
+            return;
+        cycles(2000);
+        start = real'(tfine) / 256.0;
+        env.tdc_scale = TDC_SCALE;
+        truth = 1.0e12 / (FCW_TARGET * F_REF) / (FINE_STEP * TDC_SCALE);
+        cycles(ADAPT_CYCLES);
+        reached = real'(tfine) / 256.0;
+        read_status();
+        $display("T_fine %0.3f before, %0.3f %0d cycles after the TDC's delays scaled by %0.4f, against %0.3f, status %b",
+                 start, reached, ADAPT_CYCLES, TDC_SCALE, truth, status[4:0]);
+        if (magnitude(reached / truth - 1.0) > 0.005)
+            fail("T_fine beyond 0.5 % in tracking");
+        if (!status[LOCKED] || status[LOSS])
+            fail("lock lost while T_fine adapted");
+        check_frequency(FCW_TARGET, 1024, "after the adaptation");
     endtask
 
     // manual codes, hold, disable and restart, with the DCO following the codes written
@@ -474,9 +535,25 @@ module tb_logic;
             "monitor":   monitor_case();
             "drift":     drift_case();
             "dither":    dither_case();
-            "manual":    manual_case();
+            "tfine":     tfine_case();
+            "manual": begin
+                waits_run = 1'b0;
+                manual_case();
+            end
             default:     fail($sformatf("unknown case %s", CASE));
         endcase
+        $display("dco_start high for %0d cycles, %0d cycles against the sequencer's waits", dco_start_cycles,
+                 dco_start_errors);
+        if (dco_start_errors != 0)
+            fail("dco_start does not follow the bias and DCO start waits");
+        if (waits_run && dco_start_cycles < 512)
+            fail("dco_start never covered both waits");
+        $display("K_res counts started %0d, conversions %0d, one-tap runs %0d", kres_tries, env.conversions,
+                 env.one_tap_runs);
+        if (FIRST_TRY && kres_tries != 1)
+            fail("K_res needed more than one count");
+        if (ONE_TAP && env.one_tap_runs < env.conversions / 100)
+            fail("fewer than 1 % of conversions held a one-tap run");
         $display("failures = %0d", failures);
         if (failures == 0)
             $display("PASS");

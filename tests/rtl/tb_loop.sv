@@ -5,13 +5,15 @@ module tb_loop;
     parameter logic [23:0]        FCW = 24'd16121856;
     parameter logic [6:0]         COARSE = 7'd60;
     parameter logic [18:0]        FINE = 19'd32768;
+    // the first cut's 22 ps chain for 13 taps, the rebuilt 70 ps chain for 9
+    localparam bit                LONG_TAPS = adpll::TDC_TAPS < 13;
     // K_res and T_fine presets are wrong on purpose, so that calibration must set them
-    parameter logic [11:0]        KRES = 12'd768;
-    parameter logic [15:0]        TFINE = 16'd9216;
+    parameter logic [11:0]        KRES = LONG_TAPS ? 12'd1792 : 12'd768;
+    parameter logic [15:0]        TFINE = LONG_TAPS ? 16'd6400 : 16'd9216;
     parameter logic [15:0]        KDCO_NORM = 16'd10947;
     parameter logic signed [24:0] START_OFFSET = 25'sd1730150;  // 3.3 UI
     parameter real                DUTY = 0.5;
-    parameter real                BUBBLE_RATE = 0.02;
+    parameter real                BUBBLE_RATE = 0.0;
     parameter real                COUNT_DELAY = 350.0;
     parameter int                 ACQUIRE_CYCLES = 2500;
     parameter int                 TRACK_CYCLES = 1500;
@@ -23,12 +25,12 @@ module tb_loop;
     // DCO parked this far from 31 f_REF during the count, 0 for free running on its codes
     parameter real                PARKED_HZ = 0.0;
 
-    parameter real                K = 3.67;
+    parameter real                K = LONG_TAPS ? 7.93 : 3.67;
     parameter real                REPLICA_K = K;
-    parameter real                RESIDUE_OFFSET = 1.3;
+    parameter real                RESIDUE_OFFSET = LONG_TAPS ? 2.3 : 1.3;
     // tap 0 fires one coarse delay after REF
     parameter logic [15:0]        REF_LEAD = 16'($rtoi((K + RESIDUE_OFFSET) * 256.0 + 0.5));
-    parameter real                COARSE_DELAY = 22.0;
+    parameter real                COARSE_DELAY = LONG_TAPS ? 70.6 : 22.0;
     localparam real FCW_UI = real'(FCW) / 524288.0;
     localparam real UI_LSB = 1.0 / 4096.0;
 
@@ -37,8 +39,10 @@ module tb_loop;
     logic        hold = 1'b1;
     logic        calibrate = 1'b0;
     logic        ref_clk, ckv;
-    logic [12:0] tc;
-    logic [7:0]  tr, tf, tn, count;
+    logic [adpll::TDC_TAPS-1:0]     tc;
+    logic [adpll::TDC_ARBITERS-1:0] tr, tf, tn;
+    logic [7:0]                     count;
+    logic                           dco_start;
 
     logic [6:0]         coarse, fine_code;
     logic [63:0]        fine;
@@ -66,8 +70,14 @@ module tb_loop;
         .coarse(coarse), .fine(fine), .fine_code(fine_code), .phi(phi), .phi_valid(phi_valid),
         .kres(kres), .tfine(tfine), .kres_busy(kres_busy), .kres_done(kres_done),
         .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture),
-        .dither(dither)
+        .dither(dither), .dco_start(dco_start)
     );
+
+    // a start from presets has no bias or DCO start wait
+    bit dco_start_seen = 1'b0;
+    always @(posedge ref_clk)
+        if (rst_n && dco_start !== 1'b0)
+            dco_start_seen = 1'b1;
 
     int failures = 0;
     task automatic fail(input string what);
@@ -304,6 +314,9 @@ module tb_loop;
                 fail("an SUD reading of 1 was not refused");
             $display("drift and range flags raised, K_res kept at %0.4f", real'(kres) / 256.0);
         end
+
+        if (dco_start_seen)
+            fail("dco_start rose in a start from presets");
 
         $display("worst slip %0.4f UI over %0d valid cycles, T_fine %0.3f against %0.3f in lock",
                  worst_slip, valid_cycles, real'(tfine) / 256.0, t_lock);

@@ -7,10 +7,10 @@ module tb_reset;
 
     logic        rst_n;
     logic        ref_clk, ckv;
-    logic [12:0] tc_model;
-    logic [7:0]  tr_model, tf_model, tn_model, count_model;
-    logic [12:0] tc;
-    logic [7:0]  tr, tf, tn, count;
+    logic [adpll::TDC_TAPS-1:0]     tc_model, tc;
+    logic [adpll::TDC_ARBITERS-1:0] tr_model, tf_model, tn_model, tr, tf, tn;
+    logic [7:0]                     count_model, count;
+    logic                           dco_start, product_dco_start;
 
     logic [6:0]         coarse, fine_code;
     logic [63:0]        fine;
@@ -44,7 +44,7 @@ module tb_reset;
         .coarse(coarse), .fine(fine), .fine_code(fine_code), .phi(phi), .phi_valid(phi_valid),
         .kres(kres), .tfine(tfine), .kres_busy(kres_busy), .kres_done(kres_done),
         .kres_range(kres_range), .kres_drift(kres_drift), .tdc_miss(tdc_miss), .aperture(aperture),
-        .dither(dither), .dco_trim(), .locked(), .prdata(), .pready(), .pslverr()
+        .dither(dither), .dco_trim(), .locked(), .prdata(), .pready(), .pslverr(), .dco_start(dco_start)
     );
 
     // the product's start-up sequence with its registers, APB idle
@@ -65,7 +65,8 @@ module tb_reset;
         .fine_code(product_fine_code), .phi(product_phi), .phi_valid(product_phi_valid),
         .kres(product_kres), .tfine(product_tfine), .kres_busy(product_flags[0]),
         .kres_done(product_flags[1]), .kres_range(product_flags[2]), .kres_drift(product_flags[3]),
-        .tdc_miss(product_flags[4]), .aperture(product_flags[5]), .locked(locked)
+        .tdc_miss(product_flags[4]), .aperture(product_flags[5]), .locked(locked),
+        .dco_start(product_dco_start)
     );
 
     // din and dout split into words in bit order, as d_cosim sees them
@@ -87,7 +88,7 @@ module tb_reset;
                   kres_busy, kres_done, kres_range, kres_drift, tdc_miss, aperture, dither, dout,
                   product_coarse, product_fine, product_dither, product_fine_code, product_phi,
                   product_phi_valid, product_kres, product_tfine, product_flags, dco_trim, locked,
-                  prdata, pready, pslverr}) === 1'bx;
+                  prdata, pready, pslverr, dco_start, product_dco_start}) === 1'bx;
     endfunction
 
     // outputs are checked on both clock edges
@@ -109,7 +110,7 @@ module tb_reset;
     task automatic expect_presets(input string phase);
         if (coarse !== COARSE || fine_code !== 7'd18 || fine !== 64'h3ffff || dout[73:67] !== COARSE
             || dout[66:3] !== 64'h3ffff || dout[89:74] !== 16'h0000 || dout[2:0] !== 3'b000
-            || dither !== 3'b000) begin
+            || dither !== 3'b000 || dco_start !== 1'b0) begin
             failures++;
             $display("FAIL codes are not the presets %s: coarse %0d fine %0d", phase, coarse, fine_code);
         end
