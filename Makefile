@@ -36,8 +36,11 @@ tables:
 # logic
 synth-check:
 	mkdir -p build
-	yosys -q -p "read_slang --top adpll_core rtl/*.sv; synth -top adpll_core; tee -o build/synth-check.txt stat"
+	yosys -q -p "read_slang --top adpll_core rtl/*.sv; synth -flatten -top adpll_core; tee -o build/synth-check.txt stat; tee -q -o build/synth-path.txt ltp -noff"
 	tail -n 40 build/synth-check.txt
+	grep "Longest topological path" build/synth-path.txt
+	sed -n '/Longest topological path/{n;p}' build/synth-path.txt
+	tail -n 2 build/synth-path.txt
 
 # recorded runs outside CI
 tdc-t200:

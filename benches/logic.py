@@ -37,11 +37,13 @@ def tdc_taps(rtl=ROOT / "rtl"):
     return int(match.group(1))
 
 
-def window_edge_tap(taps):
-    """A tap for which (tap + 1) K_res lands 0.05 tap inside T_fine once T_fine is measured, with
-    K_res preset 5 % low, while the preset T_fine left that tap outside the window."""
-    edge = 11 if taps >= 13 else 3
-    return COUNT_PERIOD_PS / (0.95 * (edge + 0.05))
+def window_edge(taps):
+    """A tap for which (tap + 1) K_res lies 0.05 tap above T_fine as the K_res count starts, and a
+    drift of the DCO during the count that takes T_fine past it, so that a window recomputed at the
+    count's end would take in a tap without landings. T_fine and K_res both come from the taps, so
+    their ratio is the DCO period over the tap whatever the presets."""
+    edge, drift_hz = (11, -40e6) if taps >= 13 else (3, -100e6)
+    return COUNT_PERIOD_PS / (edge - 0.05), drift_hz
 
 
 def cases(taps):
@@ -54,8 +56,8 @@ def cases(taps):
         Case("one_tap_runs_30p0001", "tb_logic",
              dict(**SHORT, CASE="lock", FCW_TARGET=30.0001, SAMPLER_WINDOW=window, ONE_TAP=1)),
         Case("kres_window_edge", "tb_logic",
-             dict(CASE="lock", FCW_TARGET=30.75, COARSE_DELAY=window_edge_tap(taps), PRESET_ERROR=0.95,
-                  FIRST_TRY=1)),
+             dict(CASE="lock", FCW_TARGET=30.75, COARSE_DELAY=window_edge(taps)[0],
+                  COUNT_DRIFT_HZ=window_edge(taps)[1], FIRST_TRY=1)),
         Case("kres_partial_end_codes", "tb_logic", dict(CASE="lock", FCW_TARGET=30.75, RESIDUE_SPREAD=1.0)),
         Case("drift_ramp_m33p8mhz", "tb_logic",
              dict(**SHORT, CASE="drift", FCW_TARGET=30.75, DRIFT_HZ=-33.8e6, DRIFT_CYCLES=40000), 600),

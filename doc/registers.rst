@@ -108,8 +108,9 @@ Register map
      - 1
      - RO, W1C
      - 0
-     - Set when lock is lost and held until 1 is written to it. A loss in the cycle of the clear
-       wins.
+     - Set when the lock detector reports a loss, and whenever the sequencer leaves tracking for
+       any cause but a clear of enable (an FCW write, a restart, a change of mode). Held until 1
+       is written to it. A loss in the cycle of the clear wins.
    * -
      -
      - cal_done
@@ -185,15 +186,24 @@ the monitor adds at most 1 fs to the mean and 5 fs to the rms. In the unit testb
 Dither
 ------
 
-With dither_enable set, DITHER[2:0] takes three taps of a 31-bit LFSR (x^31 + x^28 + 1) 11 cycles
-apart, so all eight codes occur and the bits are uncorrelated. The pins change on the falling edge of
-REF, so a code is steady through every conversion. While the loop tracks, the delay of each bit is
-learnt by correlating the wrapped phase error with that bit taken as ±1, and the decoder adds the
-applied code's delay back to t_r and t_f, because the dither delays REF ahead of the chain. The learnt
-delays have 4 fractional bits, start from 1/8, 1/4 and 1/2 step, and settle with a time constant of
-about 128 · T_fine tracking cycles (3,700 cycles at T_fine = 29). The last bit of each toggles about
-the true value, so its mean over many cycles is closer than any one reading. Samples with a phase
-error beyond 1/4 UI are skipped, because there the dither alone could have wrapped the phase error. The learning needs the offset between REF and CKV to cover the fine step
-evenly, which a drifting offset does (FCW 30.0001 among others). With the offset held in lock at FCW
-30.75 or at an integer FCW with 1 ps of jitter, the unit testbench learns bit 1 at 0.15 to 0.17 step
-against 0.24, which is listed as a miss.
+With dither_enable set, DITHER[2:0] comes from a 31-bit LFSR (x^31 + x^28 + 1). Bit 0 is one tap of
+the register, and bits 1 and 2 are sums of two and three taps, which are phases of the same sequence
+far beyond any lag the loop sees. Taps of one register would repeat a bit a few cycles later. All eight
+codes occur, and in the unit testbench no bit agrees with another, or with itself, by more than 0.05
+away from one half at any lag up to 64 cycles. The pins change on the falling edge of REF, so a code is
+steady through every conversion.
+
+While the loop tracks, the delay of each bit is learnt by correlating the wrapped phase error with that
+bit taken as ±1, and the phase detector adds the applied code's delay back to the reading, because the
+dither delays REF ahead of the chain. The learnt delays have 6 fractional bits (1/64 step), start from
+1/8, 1/4 and 1/2 step, and settle with a time constant of about 128 · T_fine tracking cycles (3,700
+cycles at T_fine = 29). Samples with a phase error beyond 1/4 UI are skipped, because there the dither
+alone could have wrapped the phase error. The learning needs the offset between REF and CKV to cover
+the fine step evenly, which a drifting offset does (FCW 30.0001 among others). With the offset held in
+lock at FCW 30.75 or at an integer FCW with 1 ps of jitter, the learnt delays are off by more than 1/16
+step, which is listed as a miss.
+
+While the dither runs in tracking, 1/T_fine follows the correlation of the phase error with the landing
+phase, so that a change of the TDC's delays with temperature is followed without the phase bins, which
+never fill at FCW 30.75. Without the dither the four landings of FCW 30.75 keep fixed quantisation
+errors, whose chance slope would pull T_fine by up to one step in T_fine, so T_fine is held.

@@ -63,6 +63,54 @@ def test_case_list():
     assert logic.value("lock") == '"lock"' and logic.value(30.75) == "30.75" and logic.value(3) == "3"
 
 
+def test_cases_for_both_tdc_widths():
+    for taps in (13, 9):
+        listed = logic.cases(taps)
+        names = [case.name for case in listed]
+        assert len(names) == len(set(names)) and len(names) >= 8
+        assert {"one_tap_runs_30p75", "kres_window_edge", "kres_partial_end_codes", "drift_ramp_m33p8mhz",
+                "tfine_5pct_in_tracking"} <= set(names)
+        drift = next(case for case in listed if case.name == "drift_ramp_m33p8mhz")
+        assert drift.parameters["DRIFT_HZ"] == -33.8e6
+    assert logic.tdc_taps() == 13
+
+
+def test_window_edge_lies_a_twentieth_below_the_tap():
+    for taps, edge in ((13, 11), (9, 3)):
+        tap, drift_hz = logic.window_edge(taps)
+        # T_fine over K_res, the DCO period over the tap, before and after the drift
+        assert logic.COUNT_PERIOD_PS / tap - edge == pytest.approx(-0.05, abs=1e-9)
+        period_after = 1e12 / (1e12 / logic.COUNT_PERIOD_PS + drift_hz)
+        assert period_after / tap > edge
+
+
+def test_tdc_taps_needs_the_package(tmp_path):
+    (tmp_path / "adpll.sv").write_text("package adpll;\nendpackage\n")
+    with pytest.raises(logic.BenchError, match="TDC_TAPS"):
+        logic.tdc_taps(tmp_path)
+
+
+def rebuilt_tdc(folder):
+    """A copy of the logic with the rebuilt TDC's widths, 9 sampled taps and 16 arbiters."""
+    rtl = folder / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    package = (rtl / "adpll.sv").read_text()
+    assert "TDC_TAPS = 13;" in package and "TDC_ARBITERS = 8;" in package
+    (rtl / "adpll.sv").write_text(package.replace("TDC_TAPS = 13;", "TDC_TAPS = 9;")
+                                  .replace("TDC_ARBITERS = 8;", "TDC_ARBITERS = 16;"))
+    return rtl
+
+
+@pytest.mark.parametrize("name", ["one_tap_runs_30p75", "kres_partial_end_codes"])
+def test_rebuilt_tdc_cases(name, tmp_path):
+    rtl = rebuilt_tdc(tmp_path)
+    assert logic.tdc_taps(rtl) == 9
+    chosen = next(case for case in logic.cases(9) if case.name == name)
+    result = logic.run(chosen, rtl, tmp_path / "runs")
+    assert result.failures == 0, "\n".join(result.lines)
+    assert any(line.startswith("K_res ") for line in result.lines)
+
+
 def test_parked_dco_sits_10khz_from_31_fref():
     centre = logic.PARKED_BASE_HZ + 64 * 4.9e6 + 32 * logic.FINE_HZ
     assert centre - 31 * logic.F_REF == pytest.approx(10e3, abs=1e-3)
@@ -82,7 +130,7 @@ def test_broken_source_fails(tmp_path):
 
 
 def case(name):
-    return next(case for case in logic.CASES if case.name == name)
+    return next(case for case in logic.cases(13) if case.name == name)
 
 
 def test_band_search_known_answers():
@@ -106,3 +154,26 @@ def test_planted_band_bug_is_caught(tmp_path):
     result = logic.run(case("band_search_known_answers"), tmp_path / "rtl", tmp_path / "runs")
     assert result.failures == 2
     assert sum(line.startswith("FAIL expected band") for line in result.lines) == 2
+
+
+# each a copy of the logic with one finding's fault put back, which its bench case must catch
+PUT_BACK = {
+    "kres_window_edge": ("adpll_kres.sv", "        else if (!busy && !checking)", "        else if (!counting)",
+                         "FAIL K_res needed more than one count"),
+    "kres_partial_end_codes": ("adpll_kres.sv",
+                               "    assign margin      = (margin_rule > margin_room) ? margin_room : margin_rule;",
+                               "    assign margin      = RESIDUE_WIDTH'(1);", "FAIL K_res beyond 1/16"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(PUT_BACK))
+def test_case_catches_its_fault(name, tmp_path):
+    source, good, bad, expected = PUT_BACK[name]
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    text = (rtl / source).read_text()
+    assert text.count(good) == 1, f"{good!r} is not once in {source}"
+    (rtl / source).write_text(text.replace(good, bad))
+    result = logic.run(case(name), rtl, tmp_path / "runs")
+    assert result.failures > 0
+    assert any(line.startswith(expected) for line in result.lines), "\n".join(result.lines)

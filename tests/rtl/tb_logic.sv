@@ -36,8 +36,9 @@ module tb_logic;
     parameter real DRIFT_HZ = -12.0e6;
     parameter int  DRIFT_CYCLES = 12000;
     parameter int  DITHER_CYCLES = 30000;
-    // the K_res count must succeed on its first try
+    // the K_res count must succeed on its first try, with the DCO drifting this far during it
     parameter bit  FIRST_TRY = 1'b0;
+    parameter real COUNT_DRIFT_HZ = 0.0;
     // scale of the TDC's delays after lock, and the cycles given to 1/T_fine to follow it
     parameter real TDC_SCALE = 1.0 / 1.05;
     parameter int  ADAPT_CYCLES = 24000;
@@ -131,6 +132,18 @@ module tb_logic;
     always @(posedge ref_clk)
         if (dut.seq_calibrate)
             kres_tries++;
+
+    // a DCO that drifts through the first K_res count, at the rate of 2^14 landings in 20,000 cycles
+    int counting_cycles = 0;
+    always @(posedge ref_clk)
+        if (COUNT_DRIFT_HZ != 0.0 && kres_tries == 1 && dut.seq_state == adpll::STATE_KRES) begin
+            counting_cycles++;
+            env.offset_hz = COUNT_DRIFT_HZ * real'(counting_cycles) / 20000.0;
+            if (counting_cycles > 20000)
+                env.offset_hz = COUNT_DRIFT_HZ;
+        end else if (COUNT_DRIFT_HZ != 0.0 && counting_cycles > 0 && dut.seq_state != adpll::STATE_KRES) begin
+            env.offset_hz = 0.0;
+        end
 
     int failures = 0;
     task automatic fail(input string what);
