@@ -516,13 +516,13 @@ module tb_logic;
             average[b] = 0.0;
         repeat (4096) begin
             @(posedge ref_clk);
-            average[0] += real'(dut.dither_delay0) / 16.0 / 4096.0;
-            average[1] += real'(dut.dither_delay1) / 16.0 / 4096.0;
-            average[2] += real'(dut.dither_delay2) / 16.0 / 4096.0;
+            average[0] += real'(dut.dither_delay0) / 64.0 / 4096.0;
+            average[1] += real'(dut.dither_delay1) / 64.0 / 4096.0;
+            average[2] += real'(dut.dither_delay2) / 64.0 / 4096.0;
         end
-        learnt[0] = real'(dut.dither_delay0) / 16.0;
-        learnt[1] = real'(dut.dither_delay1) / 16.0;
-        learnt[2] = real'(dut.dither_delay2) / 16.0;
+        learnt[0] = real'(dut.dither_delay0) / 64.0;
+        learnt[1] = real'(dut.dither_delay1) / 64.0;
+        learnt[2] = real'(dut.dither_delay2) / 64.0;
         truth[0] = DITHER_DELAY0;
         truth[1] = DITHER_DELAY1;
         truth[2] = DITHER_DELAY2;
