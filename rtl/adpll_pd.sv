@@ -64,11 +64,13 @@ module adpll_pd #(
     logic signed [SCALED-1:0] tap_scaled [0:TAPS-1];
     logic signed [SCALED-1:0] residue_scaled [0:CODES-1];
     logic signed [SCALED-1:0] dither_scaled [0:7];
-    logic [20:0]              step_weight;
     logic [28:0]              delay_weight [0:2];
     logic [SCALED-1:0]        coarse_scaled, step_scaled;
     logic [SCALED-1:0]        delay_scaled [0:2];
     logic [15:0]              norm;
+    assign norm          = kdco_norm;
+    assign coarse_scaled = (SCALED'(coarse_weight) * SCALED'(norm)) >> 8;
+    assign step_scaled   = (SCALED'(fine_weight) * SCALED'(norm)) >> 8;
     logic [7:0]               delays [0:2];
     assign delays[0] = dither_delay0;
     assign delays[1] = dither_delay1;
@@ -92,17 +94,10 @@ module adpll_pd #(
                 delay_weight[b] <= '0;
                 delay_scaled[b] <= '0;
             end
-            step_weight   <= '0;
-            coarse_scaled <= '0;
-            step_scaled   <= '0;
-            norm          <= '0;
         end else begin
-            norm          <= kdco_norm;
-            step_weight   <= fine_weight;
-            coarse_scaled <= (SCALED'(coarse_weight) * SCALED'(norm)) >> 8;
-            step_scaled   <= (SCALED'(fine_weight) * SCALED'(norm)) >> 8;
+            // the tap and residue tables are one cycle behind their inputs, as the first sample needs
             for (int b = 0; b < 3; b++) begin
-                delay_weight[b] <= 29'((31'(delays[b]) * 31'(step_weight)) >> 6);
+                delay_weight[b] <= 29'((31'(delays[b]) * 31'(fine_weight)) >> 6);
                 delay_scaled[b] <= (SCALED'(delays[b]) * step_scaled) >> 6;
             end
             for (int tap = 0; tap < TAPS; tap++) begin
@@ -111,7 +106,7 @@ module adpll_pd #(
             end
             // a residue code is read at the middle of its step
             for (int code = 0; code < CODES; code++) begin
-                residue_weight[code] <= 29'(((2 * code + 1) * 30'(step_weight)) >> 1);
+                residue_weight[code] <= 29'(((2 * code + 1) * 30'(fine_weight)) >> 1);
                 residue_scaled[code] <= ((2 * code + 1) * step_scaled) >>> 1;
             end
             for (int code = 0; code < 8; code++) begin

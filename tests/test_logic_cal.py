@@ -35,14 +35,15 @@ def mutated(case, name, old, new):
 def kdco(case, source=RTL / "adpll_kdco.sv", **parameters):
     sources = [source, BENCHES / "tb_kdco.sv"]
     if parameters.get("ENV"):
-        sources.append(BENCHES / "adpll_env.sv")
+        # the model takes the TDC's widths from the package
+        sources = [RTL / "adpll.sv"] + sources + [BENCHES / "adpll_env.sv"]
     return simulate(case, "tb_kdco", sources, **parameters)
 
 
 def lock(case, source=RTL / "adpll_lock.sv", **parameters):
     sources = [source, BENCHES / "tb_lock.sv"]
     if parameters.get("ENV"):
-        sources.append(BENCHES / "adpll_env.sv")
+        sources = [RTL / "adpll.sv"] + sources + [BENCHES / "adpll_env.sv"]
     return simulate(case, "tb_lock", sources, **parameters)
 
 
