@@ -35,14 +35,15 @@ def mutated(case, name, old, new):
 def kdco(case, source=RTL / "adpll_kdco.sv", **parameters):
     sources = [source, BENCHES / "tb_kdco.sv"]
     if parameters.get("ENV"):
-        sources.append(BENCHES / "adpll_env.sv")
+        # the model takes the TDC's widths from the package
+        sources = [RTL / "adpll.sv"] + sources + [BENCHES / "adpll_env.sv"]
     return simulate(case, "tb_kdco", sources, **parameters)
 
 
 def lock(case, source=RTL / "adpll_lock.sv", **parameters):
     sources = [source, BENCHES / "tb_lock.sv"]
     if parameters.get("ENV"):
-        sources.append(BENCHES / "adpll_env.sv")
+        sources = [RTL / "adpll.sv"] + sources + [BENCHES / "adpll_env.sv"]
     return simulate(case, "tb_lock", sources, **parameters)
 
 
@@ -84,6 +85,13 @@ def test_kdco_with_the_logic_bench_dco():
 
 def test_kdco_short_window_one_band():
     kdco("kdco_short", WINDOW_LOG2=10, BANDS=1)
+
+
+def test_kdco_eight_bands_either_side():
+    # the product's count, as the drift from -40 to 105 degC needs
+    lines = kdco("kdco_eight", WINDOW_LOG2=10, BANDS=8)
+    steps = [line.split() for line in lines if line.startswith("step ")]
+    assert steps
 
 
 @pytest.mark.parametrize("case, old, new", [
