@@ -39,14 +39,14 @@ def ref_period(f_ckv, phases=PHASES):
 
 def retime_levels():
     """Every retiming stage holding a low REF, so CKR starts low."""
-    return {"xf1.x": 0, "hold": 0, "xf2.x": 1, "xf2.s": 0, "late": 1}
+    return {"xf1.x": 0, "hold": 0, "xf2.x": 1, "late": 1}
 
 
 def counter_levels():
     """Low pair at count 0 with no capture due, the ripple at UPPER_START's complement and the upper
     capture's first stages holding its complement."""
-    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "ckrl": 1, "bs": 0, "sa": 1, "gb": 0, "sb": 1, "clks": 0,
-              "zb": 1}
+    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "bs": 0, "sa": 1, "hb": 1, "g": 1, "s": 0, "zb": 1,
+              "clksb": 1}
     upper = (~UPPER_START) & 0x3F
     levels.update({f"r{k}": upper >> k & 1 for k in range(6)})
     levels.update({f"xc{k}.x": 1 - (upper >> k & 1) for k in range(6)})
