@@ -134,7 +134,7 @@ def timing(normalise):
     return dict(fall=fall, next_rise=next_rise, read=read, stop=next_rise + READ_AFTER_RISE)
 
 
-def deck(phase_s, normalise, steps_per_period, cells_text):
+def deck(phase_s, normalise, steps_per_period, cells_text, dither=("0", "0", "0")):
     vdd = spice.corner()["vdd"]
     when = timing(normalise)
     fall = when["fall"]
@@ -153,7 +153,7 @@ def deck(phase_s, normalise, steps_per_period, cells_text):
              f"rref refs ref {REF_IMPEDANCE}",
              "cref ref 0 10f",
              *dco_driver(phase_s, windows, vdd),
-             instance(),
+             instance(dither=dither),
              *[f"cl{n} {n} 0 {OUTPUT_LOAD}" for n in OUTPUTS],
              *initial_conditions(vdd=vdd),
              *[f".ic v({n})=0" for n in COARSE],
@@ -369,6 +369,36 @@ def ref_lead(kres, step, period, codes, ckv_rise, ckv_fall):
     periods = period / step
     angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(leads) / periods)))
     return float(angle / (2 * np.pi) * periods % periods)
+
+
+def transfer_table(folder, cells_text, conversions=16):
+    """True and read offsets of both edges over one period (the logic's reading with the density
+    K_res), the fine step, K_res, the delay of one DITHER LSB and CKV's duty, for the model."""
+    phases = [PERIOD * i / conversions for i in range(conversions)]
+    runs = [convert(phase, i == 0, 50, spice.run_folder(f"{Path(folder).name}/c{i:02d}"), cells_text)
+            for i, phase in enumerate(phases)]
+    unreadable = [i for i, run in enumerate(runs) if run[0] is None]
+    if unreadable:
+        raise MeasurementError(f"conversions {unreadable} could not be read: {runs[unreadable[0]][1]}")
+    result = evaluate([run[0] for run in runs], phases)
+    true = np.array([true_offsets(p) for p in phases])
+    read = true + result["errors"].reshape(2, -1).T
+    step = float(np.mean([run[2]["step"] for run in runs]))
+
+    # one DITHER LSB moves REF ahead of the chain, so tap 1 moves by its delay
+    folder_dither = spice.run_folder(f"{Path(folder).name}/dither")
+    vdd = spice.corner()["vdd"]
+    taps, duty = [], None
+    for level in ("0", "vdd"):
+        waves, _ = spice.run(folder_dither, f"dither_{level}",
+                             deck(0.0, False, 50, cells_text, dither=(level, "0", "0")))
+        ref = first_crossing(waves, "ref", "rise", 0.0, REF_RISE + REF_HIGH)
+        taps.append(first_crossing(waves, "xtdc.t1", "rise", ref, REF_RISE + REF_HIGH))
+        t = waves["time"]
+        keep = (t > REF_RISE) & (t < REF_RISE + 1.0e-9)
+        duty = measure.duty_cycle(t[keep], waves["v(ckv)"][keep].real, vdd / 2)
+    return dict(true_ps=true * 1e12, read_ps=read * 1e12, fine_step_ps=step * 1e12,
+                kres=result["kres"], dither_step_ps=(taps[1] - taps[0]) * 1e12, duty=float(duty))
 
 
 def measure_conversion(folder):
