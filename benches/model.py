@@ -33,7 +33,7 @@ def block_benches():
         raise spice.SimulationError(f"block bench missing: {exc}") from exc
     missing = [f"{module.__name__}.{name}"
                for module, name in ((dco, "find_band"), (dco, "deck"), (dco, "window_frequency"),
-                                    (tdc, "measure_kres"))
+                                    (tdc, "measure_kres"), (tdc, "transfer_table"))
                if not callable(getattr(module, name, None))]
     if missing:
         raise spice.SimulationError(f"block bench functions missing: {', '.join(missing)}")
@@ -109,19 +109,19 @@ class Tally:
 
 # the logic's default fine-gain normaliser, 190 kHz a code as codes per UI with 4 fractional bits
 KDCO_NORM_DEFAULT = 10947
-KRES_ERROR = 1 / 16
 TEMPERATURES = (-40.0, 105.0)
-LADDER_MOST = 16
+CONVERSIONS = 16
 SPUR_CYCLES = 8192
 DRIFT_CYCLES = 2**18
 SETTLE_CYCLES = 3000
+FRACTIONAL_FCWS = (30.0001, 30.0005, 31.0005)
 
 
 @dataclass
 class Blocks:
     """Everything the model takes from the corner's transistor runs."""
-    k_true: float
-    fine_step_s: float
+    transfer: object
+    tdc_scale: dict
     coarse: int
     fine: int
     f_bottom: float
@@ -161,14 +161,67 @@ def middle_frequency(dco, coarse, folder, temperature_c=None):
     return float(dco.window_frequency(t, waves["v(oscp)"].real, waves["v(oscn)"].real, start, stop))
 
 
-def ladder_codes(coarse, f_coarse, lsb_hz, target_hz, drift_hz):
-    """Coarse codes that the drift needs, a code of margin each side."""
-    needed = [coarse + round((target_hz - shift - f_coarse) / lsb_hz) for shift in drift_hz]
-    low, high = min(needed + [coarse]) - 1, max(needed + [coarse]) + 1
-    if high - low + 1 > LADDER_MOST:
-        raise spice.SimulationError(f"the drift needs coarse codes {low} to {high}, more than "
-                                    f"{LADDER_MOST}")
-    return list(range(max(low, 0), min(high, 127) + 1))
+def ladder_codes(coarse, bands=drift_model.TABLE_BANDS):
+    """The codes whose steps the logic measures, eight either side of the band, inside the bank."""
+    return list(range(max(coarse - bands, 0), min(coarse + bands, 127) + 1))
+
+
+class AtTemperature:
+    """Every deck that the block benches write, at another temperature while inside."""
+
+    def __init__(self, temperature_c):
+        self.temperature_c = temperature_c
+        self.patched = []
+
+    def __enter__(self):
+        source = Path(spice.__file__).resolve()
+        for module in list(sys.modules.values()):
+            path = getattr(module, "__file__", None)
+            if path and Path(path).resolve() == source:
+                original = module.header
+                self.patched.append((module, original))
+                module.header = lambda original=original: with_temperature(original(), self.temperature_c)
+        return self
+
+    def __exit__(self, *exc):
+        for module, original in self.patched:
+            module.header = original
+        return False
+
+
+def fine_step_at(tdc, folder, temperature_c=None):
+    """The TDC's fine step in ps from one short conversion, at the corner's or another temperature."""
+    if temperature_c is None:
+        return float(tdc.measure_kres(folder)[1])
+    with AtTemperature(temperature_c):
+        return float(tdc.measure_kres(folder)[1])
+
+
+def lock_codes(params, count, settle=SETTLE_CYCLES, search=4096):
+    """Fine and dither codes of the model in lock, `count` cycles that hold code steps both up
+    and down, for the coupling bench to drive."""
+    run = model.simulate(params, settle + search + count)
+    codes = run.fine_code.astype(int)
+    for start in range(settle, settle + search):
+        window = codes[start:start + count]
+        change = np.diff(window)
+        if (change > 0).any() and (change < 0).any():
+            return list(window), list(run.dither_code[start:start + count])
+    raise model.ModelError("the model's code in lock never steps both up and down within "
+                           f"{count} cycles")
+
+
+def preliminary_loop(plan, transfer, band):
+    """The loop as the logic closes it after its gain calibration, with the bank's mean gain, for
+    the code sequence of the coupling bench."""
+    kdco = (band.f_top - band.f_bottom) / plan.fine_codes
+    center = (plan.f_dco_hz - band.f_bottom) / kdco
+    params = plan.replace(fine_step_s=transfer.fine_step_s,
+                          coarse_delay_s=transfer.kres * transfer.fine_step_s, transfer=transfer,
+                          kdco_hz=kdco, fine_center=center, fine_preset=round(center), dither=True,
+                          fcw=30.75)
+    gain, _ = calibrated_gain(kdco, kdco, tdc_model.gain(params), plan.f_ref_hz)
+    return params.replace(loop_gain=gain)
 
 
 def measure_blocks(plan, dco, tdc):
@@ -176,44 +229,53 @@ def measure_blocks(plan, dco, tdc):
     import dco_noise
 
     corner = spice.corner()
+    bench_temperature = float(corner["temp"])
     with Tally() as tally:
-        k_true, fine_step_ps, _ = tdc.measure_kres(spice.run_folder("model/tdc"))
+        folder = spice.run_folder("model/tdc")
+        cells = spice.cells(*getattr(tdc, "BLOCKS", ("tdc", "vernier")))
+        table = tdc.transfer_table(folder, cells, conversions=CONVERSIONS)
+        transfer = tdc_model.from_table(table, tdc.PERIOD)
+
+        # the TDC's delays with temperature, each from one short conversion
+        steps = {bench_temperature: fine_step_at(tdc, spice.run_folder("model/tdc_temperature"))}
+        for temperature in TEMPERATURES:
+            if temperature != bench_temperature:
+                steps[temperature] = fine_step_at(
+                    tdc, spice.run_folder(f"model/tdc_t{temperature:+.0f}"), temperature)
+        scale = {temperature: step / steps[bench_temperature] for temperature, step in steps.items()}
+
         band = dco.find_band(plan.f_dco_hz, spice.run_folder("model/codes"))
         if not 0 <= band.fine < dco.FINE_UNITS:
-            raise spice.SimulationError(f"fine code {band.fine} leaves no unit to toggle")
+            raise spice.SimulationError(f"fine code {band.fine} leaves no room to move")
 
         # temperature at fixed codes
         folder = spice.run_folder("model/temperature")
         at_bench = middle_frequency(dco, band.coarse, folder)
-        shifts = {float(corner["temp"]): 0.0}
+        shifts = {bench_temperature: 0.0}
         for temperature in TEMPERATURES:
-            if temperature != float(corner["temp"]):
+            if temperature != bench_temperature:
                 shifts[temperature] = middle_frequency(dco, band.coarse, folder, temperature) - at_bench
 
-        # coarse codes around the band for the drift
+        # coarse codes the logic measures its steps on
         folder = spice.run_folder("model/ladder")
-        frequencies = {band.coarse: at_bench,
-                       band.coarse + 1: middle_frequency(dco, band.coarse + 1, folder)}
-        lsb = frequencies[band.coarse + 1] - at_bench
-        if not lsb > 0:
-            raise spice.SimulationError(f"coarse code {band.coarse + 1} runs below {band.coarse}")
-        fit = np.polyfit(list(shifts), list(shifts.values()), min(2, len(shifts) - 1))
-        ends = [float(np.polyval(fit, temperature)) for temperature in TEMPERATURES]
-        codes = ladder_codes(band.coarse, at_bench, lsb, plan.f_dco_hz, ends)
+        codes = ladder_codes(band.coarse)
+        frequencies = {band.coarse: at_bench}
         for code in codes:
             if code not in frequencies:
                 frequencies[code] = middle_frequency(dco, code, folder)
 
-        coupled = coupling.run(band.coarse, band.fine, spice.run_folder("model/coupling"))
+        # coupling with the codes the model's loop drives in lock at FCW 30.75
+        fine, dither = lock_codes(preliminary_loop(plan, transfer, band), coupling.cycles_needed())
+        coupled = coupling.run(band.coarse, fine, dither, spice.run_folder("model/coupling"))
         sensitivity, noise, buffer_s, _ = dco_noise.measure_noise(
             band.coarse, band.fine, plan.f_dco_hz, spice.run_folder("model/dco_noise"))
     if tally.runs == 0:
         raise spice.SimulationError("the block benches ran no ngspice job through benches/spice.py")
 
-    return Blocks(k_true=float(k_true), fine_step_s=float(fine_step_ps) * 1e-12,
+    return Blocks(transfer=transfer, tdc_scale=scale,
                   coarse=band.coarse, fine=band.fine, f_bottom=band.f_bottom, f_top=band.f_top,
                   ladder_coarse=tuple(codes), ladder_hz=tuple(frequencies[c] for c in codes),
-                  bench_temperature_c=float(corner["temp"]), temperature_shift_hz=shifts,
+                  bench_temperature_c=bench_temperature, temperature_shift_hz=shifts,
                   coupling=coupled, dco_noise=noise, buffer_s=buffer_s, isf=sensitivity,
                   devices=tally.devices, points=tally.points, cpu_s=tally.cpu_s)
 
@@ -229,15 +291,21 @@ def calibrated_gain(kdco_hz, kdco_measured_hz, detector_gain, f_ref_hz):
 
 def evaluate(plan, blocks, monitor_run):
     """Figures of the model at this corner, and what it could not give."""
-    fine_step = blocks.fine_step_s
-    timed = plan.replace(fine_step_s=fine_step, coarse_delay_s=blocks.k_true * fine_step,
-                         kres_error=KRES_ERROR)
+    transfer = blocks.transfer
+    fine_step = transfer.fine_step_s
+    timed = plan.replace(fine_step_s=fine_step, coarse_delay_s=transfer.kres * fine_step,
+                         transfer=transfer)
     kdco = (blocks.f_top - blocks.f_bottom) / plan.fine_codes
     if not kdco > 0:
         raise model.ModelError(f"fine bank gain {kdco:.4g} Hz a code is not positive")
     center = (plan.f_dco_hz - blocks.f_bottom) / kdco
     print(f"coarse code {blocks.coarse}, fine bank {blocks.f_bottom / 1e9:.5f} to "
           f"{blocks.f_top / 1e9:.5f} GHz, target at fine code {center:.2f}")
+    errors = transfer.error_s / fine_step
+    print(f"tdc transfer: K_res {transfer.kres:.3f}, step {fine_step * 1e12:.3f} ps, dither step "
+          f"{transfer.dither_steps:.4f} step, duty {transfer.duty:.3f}, reading error "
+          f"{np.abs(errors[:, 0]).max():.2f} (rising) and {np.abs(errors[:, 1]).max():.2f} "
+          "(falling) steps")
 
     # Loop gain before and after the fine-gain calibration. The calibration sees the bank's mean
     # gain, but the loop works with one unit's step at the target code, which the coupling run
@@ -256,9 +324,12 @@ def evaluate(plan, blocks, monitor_run):
     raw = model.closed_loop(loop.replace(loop_gain=raw_gain))
     response = model.closed_loop(loop)
 
-    # reference spur at FCW 30.75
+    # the model's own line at f_REF from its code updates, beside the coupling bench's
     run = model.simulate(loop.replace(fcw=30.75), SETTLE_CYCLES + SPUR_CYCLES)
-    spur = spur_model.reference_spur(loop.replace(fcw=30.75), run.fine_code[SETTLE_CYCLES:])
+    code_spur = spur_model.reference_spur(loop.replace(fcw=30.75), run.fine_code[SETTLE_CYCLES:])
+    fractional, fractional_fcw, fractional_hz = spur_model.fractional_spur(loop, FRACTIONAL_FCWS)
+    print(f"largest fractional line {fractional:.1f} dBc at FCW {fractional_fcw:.4f}, "
+          f"{fractional_hz / 1e3:.1f} kHz")
 
     # jitter, an estimate
     worst, budgets = worst_budget(loop, blocks.dco_noise, blocks.buffer_s * 1e12, FCW_CASES)
@@ -267,24 +338,31 @@ def evaluate(plan, blocks, monitor_run):
         print(f"jitter estimate at FCW {fcw:.4f}: {budget.total_ps:.3f} ps rms ({parts} ps)")
 
     # drift from -40 to 105 degC in lock
+    temperatures = tuple(blocks.temperature_shift_hz)
     ladder = drift_model.Ladder(coarse=blocks.ladder_coarse, frequency_hz=blocks.ladder_hz,
-                                middle=plan.fine_codes // 2,
-                                temperature_c=tuple(blocks.temperature_shift_hz),
-                                shift_hz=tuple(blocks.temperature_shift_hz.values()))
+                                middle=plan.fine_codes // 2, temperature_c=temperatures,
+                                shift_hz=tuple(blocks.temperature_shift_hz.values()),
+                                tdc_scale=tuple(blocks.tdc_scale[t] for t in temperatures))
     drifted = drift_model.simulate(loop, ladder, drift_model.ramp(*TEMPERATURES, DRIFT_CYCLES))
     span = ladder.drift_hz(TEMPERATURES[1]) - ladder.drift_hz(TEMPERATURES[0])
+    print("tdc delays over the corner's: " + ", ".join(
+        f"{blocks.tdc_scale[t]:.3f} at {t:g} degC" for t in sorted(blocks.tdc_scale)))
 
     figures = dict(
         bandwidth_mhz=response.bandwidth_hz / 1e6, peaking_db=response.peaking_db,
         loop_gain=gain, kdco_norm=norm, calibration_lsb_pct=100 / norm,
         bandwidth_uncalibrated_mhz=raw.bandwidth_hz / 1e6,
         peaking_uncalibrated_db=raw.peaking_db, loop_gain_uncalibrated=raw_gain,
-        kdco_fine_khz=kdco / 1e3, tdc_step_ps=fine_step * 1e12, k_true=blocks.k_true,
+        kdco_fine_khz=kdco / 1e3, tdc_step_ps=fine_step * 1e12, kres=transfer.kres,
+        tdc_error_steps=float(np.abs(errors).max()), dither_step=transfer.dither_steps,
+        ckv_duty=transfer.duty,
         bus_tau_ns=coupled.tau_s * 1e9, kick_up_ps=coupled.kick_up_ui * plan.period_s * 1e12,
         kick_down_ps=coupled.kick_down_ui * plan.period_s * 1e12,
         kdco_unit_khz=local / 1e3, coupling_displacement_ps=coupled.displacement_ps,
-        coupling_residual_ps=coupled.residual_ps, ref_spur_dbc=spur,
-        dco_pn_1mhz_dbc=float(blocks.dco_noise.dbc(1e6)),
+        coupling_residual_ps=coupled.residual_ps, ref_spur_dbc=coupled.spur_dbc,
+        ref_spur_code_model_dbc=code_spur, frac_spur_dbc=fractional,
+        frac_spur_fcw=fractional_fcw,
+        dco_phase_noise_dbc=float(blocks.dco_noise.dbc(1e6)),
         dco_pn_10mhz_dbc=float(blocks.dco_noise.dbc(10e6)),
         jitter_ps=budgets[worst].total_ps, jitter_fcw=worst,
         **{f"jitter_{name}_ps": value for name, value in budgets[worst].parts_ps.items()},
@@ -303,10 +381,11 @@ def evaluate(plan, blocks, monitor_run):
                   ladder_coarse=list(blocks.ladder_coarse), ladder_hz=list(blocks.ladder_hz),
                   band=[blocks.coarse, blocks.f_bottom, blocks.f_top],
                   temperature_shift_hz={str(k): v for k, v in blocks.temperature_shift_hz.items()},
+                  tdc_scale={str(k): v for k, v in blocks.tdc_scale.items()},
                   drift_phase_ui=drifted.phase_error_ui[::64].tolist(),
                   drift_temperature_c=drifted.temperature_c[::64].tolist(),
                   drift_coarse=drifted.coarse[::64].tolist(),
-                  params={k: v for k, v in vars(loop).items()},
+                  params=tdc_model.record_of(loop),
                   dco_noise=dict(white=blocks.dco_noise.white,
                                  frequency_hz=list(blocks.dco_noise.frequency_hz),
                                  flicker=list(blocks.dco_noise.flicker)),
@@ -333,7 +412,9 @@ def main():
     blocks = measure_blocks(plan, dco, tdc)
     figures, failures, record = evaluate(plan, blocks, monitor_runner(spice.run_folder("model/monitor")))
     print("jitter, DCO phase noise and buffer jitter are estimates from .noise at the cycle's bias "
-          "points and the impulse sensitivity from charge kicks")
+          "points and the impulse sensitivity from charge kicks; dco_phase_noise_dbc is the phase "
+          "noise at 1 MHz of dco_noise.measure_noise's DcoNoise, which the dco noise bench prints "
+          "as dco_pn_1mhz_dbc")
     spice.report(**figures, devices=blocks.devices, points=blocks.points,
                  cpu_s=blocks.cpu_s + self_cpu())
     (spice.run_folder("model") / "record.json").write_text(json.dumps(record, default=float))

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import monitor  # noqa: E402
 from model.params import ModelError, Params  # noqa: E402
+from model.tdc import params_from_record  # noqa: E402
 
 RTL = ROOT / "rtl" / "adpll_mon.sv"
 REF_HALF_PS = 3846
@@ -107,12 +108,13 @@ def monitor_mean_ps(params, folder, offset_s=30e-12, windows_before=2, windows_a
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", type=Path, default=RTL)
-    parser.add_argument("--record", type=Path, help="a model bench record, for its corner's loop")
+    parser.add_argument("--record", type=Path, help="a model bench record, for its corner's loop "
+                        "and measured TDC; without it the TDC is ideal and the dither off")
     args = parser.parse_args()
     if args.record:
-        params = Params(**json.loads(args.record.read_text())["params"]).replace(fcw=30.75)
+        params = params_from_record(json.loads(args.record.read_text())["params"]).replace(fcw=30.75)
     else:
-        params = Params(fcw=30.75, fine_step_s=8.7e-12, coarse_delay_s=40e-12, dither=True)
+        params = Params(fcw=30.75, fine_step_s=8.7e-12, coarse_delay_s=40e-12)
     mean, expected = monitor_mean_ps(params, ROOT / "build" / "monitor", rtl=args.rtl)
     print(f"monitor_mean_ps = {mean:.6g}")
     print(f"phi_window_mean_ps = {expected:.6g}")

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 from model import isf  # noqa: E402
+from model.tdc import params_from_record  # noqa: E402
 from model.noise import spectra  # noqa: E402
 
 RECORD = ROOT / "build" / "signoff" / "adpll.sim.model" / "spec" / "model" / "{corner}" / "model" \
@@ -27,7 +28,7 @@ SIZE = (6.0, 3.6)
 
 def load(path):
     record = json.loads(Path(path).read_text())
-    params = model.Params(**{key: value for key, value in record["params"].items()})
+    params = params_from_record(record["params"])
     noise = isf.DcoNoise(white=record["dco_noise"]["white"],
                          frequency_hz=np.array(record["dco_noise"]["frequency_hz"]),
                          flicker=np.array(record["dco_noise"]["flicker"]))

@@ -12,12 +12,14 @@ from .timedomain import Detector
 @dataclass(frozen=True)
 class Ladder:
     """DCO frequency at the middle fine code for neighbouring coarse codes, at the bench's own
-    temperature, and the frequency shift with temperature at fixed codes."""
+    temperature, the frequency shift with temperature at fixed codes, and the TDC's delays at
+    those temperatures over its delays at the bench's (1 where not measured)."""
     coarse: tuple
     frequency_hz: tuple
     middle: int
     temperature_c: tuple
     shift_hz: tuple
+    tdc_scale: tuple = ()
 
     def __post_init__(self):
         codes = list(self.coarse)
@@ -27,13 +29,22 @@ class Ladder:
             raise ModelError("the ladder's frequencies must rise with the coarse code")
         if len(self.temperature_c) != len(self.shift_hz) or len(set(self.temperature_c)) < 2:
             raise ModelError("the temperature shift needs two or more temperatures")
+        scale = tuple(self.tdc_scale) or (1.0,) * len(self.temperature_c)
+        if len(scale) != len(self.temperature_c) or not all(math.isfinite(x) and x > 0 for x in scale):
+            raise ModelError("the TDC's delay scale needs one positive value a temperature")
         order = min(2, len(set(self.temperature_c)) - 1)
         fit = np.polyfit(self.temperature_c, self.shift_hz, order)
         object.__setattr__(self, "_shift_fit", tuple(float(c) for c in fit))
+        fit = np.polyfit(self.temperature_c, scale, order)
+        object.__setattr__(self, "_scale_fit", tuple(float(c) for c in fit))
 
     def drift_hz(self, temperature_c):
         """Shift at fixed codes, linear or quadratic through the measured temperatures."""
         return np.polyval(self._shift_fit, temperature_c)
+
+    def scale(self, temperature_c):
+        """The TDC's delays over the bench's, through the measured temperatures."""
+        return np.polyval(self._scale_fit, temperature_c)
 
     def at(self, coarse):
         if coarse not in self.coarse:
@@ -42,13 +53,37 @@ class Ladder:
         return self.frequency_hz[self.coarse.index(coarse)]
 
 
-def steps(ladder, coarse, kdco_hz, resolution=1 / 256):
-    """Measured steps to the codes above and below, in fine codes, as the logic holds them."""
-    def held(value):
-        return round(value / kdco_hz / resolution) * resolution
-    up = held(ladder.at(coarse + 1) - ladder.at(coarse)) if coarse + 1 in ladder.coarse else 0.0
-    down = held(ladder.at(coarse) - ladder.at(coarse - 1)) if coarse - 1 in ladder.coarse else 0.0
-    return up, down
+# adpll_kdco's counts: 2^12 reference cycles a window, the fine span 16 to 48, eight bands either side
+WINDOW_CYCLES = 2**12
+FINE_LOW = 16
+FINE_HIGH = 48
+TABLE_BANDS = 8
+STEP_RESOLUTION = 1 / 256
+
+
+def step_table(ladder, band, kdco_hz, shift_hz, f_ref_hz, bands=TABLE_BANDS):
+    """The coarse steps as the logic measures them at start-up, in fine codes: DCO cycles counted
+    over one window at the middle code of each band beside `band`, over those the fine span adds.
+    Entry k is the step from code k to k + 1. Bands outside the ladder or the bank get no entry."""
+    def count(coarse, fine):
+        frequency = ladder.at(coarse) + kdco_hz * (fine - ladder.middle) + shift_hz
+        return math.floor(frequency * WINDOW_CYCLES / f_ref_hz)
+
+    span = count(band, FINE_HIGH) - count(band, FINE_LOW)
+    if span <= 0:
+        raise ModelError("the fine span adds no DCO cycles to the count")
+    table = {}
+    for code in range(band - bands, band + bands):
+        if code in ladder.coarse and code + 1 in ladder.coarse:
+            step = (count(code + 1, ladder.middle) - count(code, ladder.middle)) \
+                * (FINE_HIGH - FINE_LOW) / span
+            table[code] = round(step / STEP_RESOLUTION) * STEP_RESOLUTION
+    return table
+
+
+def steps(table, coarse):
+    """Steps to the codes above and below from the logic's table, 0 where it holds none."""
+    return table.get(coarse, 0.0), table.get(coarse - 1, 0.0)
 
 
 def margin(params, step_up, step_down, codes_per_ui):
@@ -75,10 +110,11 @@ class DriftRun:
 
 
 def simulate(params, ladder, temperatures_c):
-    """Tracking loop whose DCO drifts with temperature, one temperature a reference cycle.
+    """Tracking loop whose DCO and TDC drift with temperature, one temperature a reference cycle.
 
     The loop starts locked at the first temperature on the band nearest the target, with the
-    integrator holding the band's offset. Codes are launched params.latency_cycles after the edge.
+    integrator holding the band's offset, and the logic's step table and T_fine as start-up found
+    them there. Codes are launched params.latency_cycles after the edge.
     """
     temperatures = np.asarray(temperatures_c, dtype=float)
     if temperatures.ndim != 1 or temperatures.size < 2 or not np.all(np.isfinite(temperatures)):
@@ -101,9 +137,11 @@ def simulate(params, ladder, temperatures_c):
     integral = (params.f_dco_hz - frequency(coarse, middle, start)) / kdco / codes_per_ui
     first = min(max(round(middle + codes_per_ui * integral), 0), params.fine_codes)
     pending = deque([(coarse, first)] * params.latency_cycles)
-    step_up, step_down = steps(ladder, coarse, kdco)
+    table = step_table(ladder, coarse, kdco, start, params.f_ref_hz)
+    step_up, step_down = steps(table, coarse)
 
-    detect = Detector(params)
+    scales = ladder.scale(temperatures)
+    detect = Detector(params, scale=float(scales[0]))
     reference, theta = 0.0, 0.0
     cycles = temperatures.size
     error = np.empty(cycles)
@@ -112,6 +150,7 @@ def simulate(params, ladder, temperatures_c):
     for k in range(cycles):
         band, fine = pending.popleft()
         f_dco = frequency(band, fine, float(shifts[k]))
+        detect.scale = float(scales[k])
         phi = detect(reference, theta, f_dco)
 
         # pi filter with the coarse step of the tracking rule
@@ -121,11 +160,11 @@ def simulate(params, ladder, temperatures_c):
         if offset > threshold and coarse + 1 in ladder.coarse and step_up > 0:
             coarse += 1
             integral -= step_up / codes_per_ui
-            step_up, step_down = steps(ladder, coarse, kdco)
+            step_up, step_down = steps(table, coarse)
         elif offset < -threshold and coarse - 1 in ladder.coarse and step_down > 0:
             coarse -= 1
             integral += step_down / codes_per_ui
-            step_up, step_down = steps(ladder, coarse, kdco)
+            step_up, step_down = steps(table, coarse)
         target = middle + codes_per_ui * (params.alpha * phi + integral)
         if params.quantise and params.quantise_code:
             target = round(target)

@@ -120,13 +120,16 @@ def analytic_ps(params, name, dco_noise=None, f_low=10e3, f_high=65e6, points=40
 def jitter_budget(params, dco_noise, buffer_ps, fcw, cycles=2**16):
     """Each source's share at one FCW, in ps, an estimate.
 
-    The loop with every quantiser, the K_res seam and the learnt dither gives the whole
-    quantisation part. Runs with the TDC alone (K_res and the dither delays exact) and the code
-    alone give their shares, and the seam is what the whole has beyond them. DCO, reference and
+    The loop with every quantiser, the TDC's measured curve with its seam and the learnt dither
+    gives the whole quantisation part. Runs with the TDC alone (an ideal quantiser of the measured
+    step, the dither delays exact) and the code alone give their shares, and the seam is what the
+    whole has beyond them. DCO, reference and
     buffer noise are added as uncorrelated spectra.
     """
     case = params.replace(fcw=fcw)
-    exact = case.replace(kres_error=0.0, kres_resolution=1e-9, dither_resolution=1e-9)
+    ideal = case.transfer.ideal() if case.transfer is not None else None
+    exact = case.replace(kres_error=0.0, kres_resolution=1e-9, dither_resolution=1e-9,
+                         transfer=ideal)
     whole = quantisation_jitter_ps(case, cycles)
     tdc_alone = quantisation_jitter_ps(exact.replace(quantise_code=False), cycles)
     code_alone = quantisation_jitter_ps(case.replace(quantise_tdc=False), cycles)

@@ -30,19 +30,19 @@ class Params:
     coarse_delay_s: float = 22e-12
     coarse_taps: int = 13
     vernier_stages: int = 8
-    residue_offset: float = 1.0
+    residue_offset: float = 0.0
     kres_resolution: float = 1 / 16
     kres_error: float = 0.0
-    duty: float = 0.5
     quantise: bool = True
     quantise_tdc: bool = True
     quantise_code: bool = True
 
+    # the tdc bench's measured curve, dither step and duty (tdc.Transfer); without it the TDC is
+    # the ideal two-step converter above
+    transfer: object = None
+
     # dither of REF ahead of the chain, binary weighted, learnt to its resolution
     dither: bool = False
-    # The tdc bench has not measured the dither delay yet, so the lsb is taken 10 % above its
-    # 1/8 step aim, which the learnt delays then miss by up to half their resolution.
-    dither_step: float = 0.1375
     dither_resolution: float = 1 / 16
     seed: int = 1
 
@@ -59,7 +59,10 @@ class Params:
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.type is bool:
+            if field.name == "transfer":
+                if value is not None and type(value).__name__ != "Transfer":
+                    raise ModelError(f"transfer must be a measured tdc.Transfer, not {value!r}")
+            elif field.type is bool:
                 if not isinstance(value, bool):
                     raise ModelError(f"{field.name} must be true or false, not {value!r}")
             elif field.type is int:
@@ -77,16 +80,19 @@ class Params:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)!r}")
         if self.rho < 0 or self.latency_cycles < 0 or self.bus_tau_s < 0:
             raise ModelError("rho, latency_cycles and bus_tau_s must not be negative")
-        if not 0 <= self.dither_step < 1 or self.dither_resolution <= 0:
-            raise ModelError("the dither step must lie in 0 to 1 fine step, learnt to a positive resolution")
+        if self.dither_resolution <= 0:
+            raise ModelError("the dither's delays must be learnt to a positive resolution")
+        if self.dither and self.transfer is None:
+            raise ModelError("the dither needs the tdc bench's measured step")
+        if self.transfer is not None and not math.isclose(self.transfer.fine_step_s,
+                                                          self.fine_step_s, rel_tol=1e-9):
+            raise ModelError("the fine step must be the transfer table's own")
         if not 0 < self.fcw < 32:
             raise ModelError(f"fcw {self.fcw} is outside the 5-bit integer range")
         if not 0 <= self.fine_center <= self.fine_codes:
             raise ModelError(f"fine_center {self.fine_center} lies outside the fine bank")
         if not 0 <= self.fine_preset <= self.fine_codes:
             raise ModelError(f"fine_preset {self.fine_preset} lies outside the fine bank")
-        if not 0 < self.duty < 1:
-            raise ModelError(f"duty {self.duty} must lie between 0 and 1")
         if self.fine_step_s >= self.coarse_delay_s:
             raise ModelError("the fine step must be shorter than the coarse delay")
         if not 0 <= self.residue_offset < self.vernier_stages:
@@ -94,7 +100,7 @@ class Params:
         # the last arbiter stays set past its own delay, so residues up to one step beyond
         # the stages still read right
         span = self.vernier_stages + 1 - self.residue_offset
-        if span * self.fine_step_s < self.coarse_delay_s:
+        if self.transfer is None and span * self.fine_step_s < self.coarse_delay_s:
             raise ModelError(f"{self.vernier_stages} Vernier stages of "
                              f"{self.fine_step_s * 1e12:.3g} ps with an offset of "
                              f"{self.residue_offset:g} steps do not span a coarse delay "
@@ -120,8 +126,10 @@ class Params:
 
     @property
     def dither_delays(self):
-        """True delay of each dither bit, in fine steps."""
-        return tuple(self.dither_step * 2**bit for bit in range(3))
+        """True delay of each dither bit, in fine steps, as the tdc bench measured it."""
+        if self.transfer is None:
+            raise ModelError("the dither's delays come from the tdc bench's transfer table")
+        return tuple(self.transfer.dither_steps * 2**bit for bit in range(3))
 
     @property
     def dither_learnt(self):

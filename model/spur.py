@@ -2,6 +2,7 @@ import numpy as np
 from scipy.signal import lfilter
 
 from .params import ModelError
+from .timedomain import simulate
 
 
 def displacement(params, codes, samples=16):
@@ -59,3 +60,46 @@ def spur_dbc(advance_ui, samples):
 
 def reference_spur(params, codes, samples=16):
     return spur_dbc(displacement(params, codes, samples), samples)
+
+
+def line_dbc(sequence_ui, line_hz, f_ref_hz):
+    """Sideband in dBc of one line of a reference-rate phase sequence in UI, through a Hann window,
+    after a linear trend: (pi * A)^2 for a peak amplitude A."""
+    values = np.asarray(sequence_ui, dtype=float)
+    if values.ndim != 1 or values.size < 64 or not np.all(np.isfinite(values)):
+        raise ModelError("the line needs 64 or more finite phase values")
+    if not 0 < line_hz < f_ref_hz / 2:
+        raise ModelError(f"a line at {line_hz} Hz lies outside 0 to f_REF/2")
+    n = np.arange(values.size)
+    values = values - np.polyval(np.polyfit(n, values, 1), n)
+    window = np.hanning(values.size + 1)[:-1]
+    line = np.sum(window * values * np.exp(-2j * np.pi * line_hz / f_ref_hz * n))
+    amplitude = 2 * np.abs(line) / window.sum()
+    return float(20 * np.log10(np.pi * amplitude)) if amplitude > 0 else -400.0
+
+
+def fractional_lines(sequence_ui, fcw, f_ref_hz, band_hz=2e6):
+    """Lines at the harmonics of FCW's fraction off its nearest integer that lie below band_hz,
+    where the loop passes the TDC's pattern: [(frequency, dBc)]."""
+    offset = abs(fcw - round(fcw)) * f_ref_hz
+    if offset == 0:
+        raise ModelError(f"FCW {fcw} is an integer and has no fractional line")
+    resolution = f_ref_hz / np.asarray(sequence_ui).size
+    if offset < 4 * resolution:
+        raise ModelError(f"{np.asarray(sequence_ui).size} cycles do not resolve a line at {offset:.4g} Hz")
+    return [(m * offset, line_dbc(sequence_ui, m * offset, f_ref_hz))
+            for m in range(1, int(band_hz // offset) + 1) if m * offset < f_ref_hz / 2]
+
+
+def fractional_spur(params, fcws, cycles=2**16, settle=3000):
+    """The largest fractional line of the loop with its quantisers near FCW integers:
+    (dBc, FCW, frequency)."""
+    if len(fcws) == 0:
+        raise ModelError("no FCW to look for fractional lines at")
+    worst = None
+    for fcw in fcws:
+        run = simulate(params.replace(fcw=fcw), settle + cycles)
+        for frequency, level in fractional_lines(run.phase_error_ui[settle:], fcw, params.f_ref_hz):
+            if worst is None or level > worst[0]:
+                worst = (level, fcw, frequency)
+    return worst

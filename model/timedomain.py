@@ -15,6 +15,7 @@ class Run:
     detected_ui: np.ndarray
     fine_code: np.ndarray
     frequency_hz: np.ndarray
+    dither_code: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -40,31 +41,41 @@ def noise_sequence(values, cycles, name):
 
 
 class Detector:
-    """The logic's phi from the DCO phase at a REF edge: TDC with its dither, or exact."""
+    """The logic's phi from the DCO phase at a REF edge: TDC with its dither, or exact.
 
-    def __init__(self, params):
+    scale stretches the TDC's delays, as temperature does. T_fine stays as the start-up sweep
+    found it, at the scale of that moment.
+    """
+
+    def __init__(self, params, scale=1.0):
         if params.dither and not params.tracking:
             raise ModelError("the dither acts in tracking only")
         self.params = params
+        self.scale = scale
         self.quantised = params.quantise and params.quantise_tdc
-        self.t_fine = tdc.period_steps(params) if self.quantised else None
+        self.t_fine = tdc.period_steps(params, scale=scale) if self.quantised else None
         self.generator = np.random.default_rng(params.seed)
-        self.true = [delay * params.fine_step_s for delay in params.dither_delays]
-        self.learnt = params.dither_learnt
+        self.learnt = params.dither_learnt if params.dither else (0.0, 0.0, 0.0)
+        self.delays_s = tuple(delay * params.fine_step_s for delay in params.dither_delays) \
+            if params.dither else (0.0, 0.0, 0.0)
         self.k_res = params.k_res
+        self.code = 0
 
     def reading(self, offset):
         """tdc.reading for one offset, in plain floats for speed."""
         params = self.params
         if not 0 < offset < math.inf:
             raise ModelError("edge offsets must be finite and after REF")
+        offset /= self.scale
+        if params.transfer is not None:
+            return params.transfer.read_s_at(offset) / params.fine_step_s
         coarse = math.ceil(offset / params.coarse_delay_s)
         if coarse > params.coarse_taps - 1:
             raise ModelError(f"an edge {offset * 1e12:.1f} ps after REF lies beyond the coarse chain")
         residue = coarse * params.coarse_delay_s - offset
         fine = math.floor(residue / params.fine_step_s + params.residue_offset)
         fine = min(max(fine, 0), params.vernier_stages)
-        return self.k_res * coarse - fine - 0.5
+        return self.k_res * coarse - fine - 0.5 + params.residue_offset
 
     def __call__(self, reference, at_edge, f_dco):
         params = self.params
@@ -73,14 +84,14 @@ class Detector:
             offset = (whole + 1 - at_edge) / f_dco
             learnt = 0.0
             if params.dither:
-                code = int(self.generator.integers(8))
+                self.code = int(self.generator.integers(8))
                 for bit in range(3):
-                    if code >> bit & 1:
-                        offset -= self.true[bit]
+                    if self.code >> bit & 1:
+                        offset -= self.delays_s[bit] * self.scale
                         learnt += self.learnt[bit]
                 if offset <= 0:
                     offset += 1 / f_dco
-            read = self.reading(offset) + params.residue_offset + learnt
+            read = self.reading(offset) + learnt
             measured = whole + 1 - read / self.t_fine
         else:
             measured = at_edge
@@ -117,12 +128,14 @@ def simulate(params, cycles, step_ui=0.0, dco_noise_ui=None, reference_noise_ui=
     detected = np.empty(cycles)
     applied = np.empty(cycles)
     frequency = np.empty(cycles)
+    dither = np.zeros(cycles, dtype=int)
 
     for k in range(cycles):
         code = pending.popleft()
         f_dco = params.f_dco_hz + params.kdco_hz * (code - params.fine_center)
 
         phi = detect(reference, theta + reference_noise[k], f_dco)
+        dither[k] = detect.code
 
         # pi filter and code
         integral += params.rho * phi
@@ -149,7 +162,7 @@ def simulate(params, cycles, step_ui=0.0, dco_noise_ui=None, reference_noise_ui=
         theta -= shift
 
     return Run(phase_error_ui=true_error, detected_ui=detected, fine_code=applied,
-               frequency_hz=frequency)
+               frequency_hz=frequency, dither_code=dither)
 
 
 def phase_step(params, step_ui, cycles, window=16):

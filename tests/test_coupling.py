@@ -9,12 +9,12 @@ F0 = 4e9
 
 def edges_around(steps, kdco=250e3, tau=3e-9, kick_up=2e-4, kick_down=-1e-4, drift=0.0,
                  start=10e-9, stop=60e-9):
-    """Edge times of a DCO whose code steps at `steps` [(time, +1 or -1)], solved exactly."""
+    """Edge times of a DCO whose code steps at `steps` [(time, change in codes)], solved exactly."""
     def phase(t):
         value = F0 * t + 0.5 * drift * t**2
-        for time, direction in steps:
-            value = value + direction * kdco * coupling.settling_ramp(t - time, tau) \
-                + (kick_up if direction > 0 else kick_down) * (t > time)
+        for time, change in steps:
+            value = value + change * kdco * coupling.settling_ramp(t - time, tau) \
+                + abs(change) * (kick_up if change > 0 else kick_down) * (t > time)
         return value
 
     count = np.arange(np.ceil(start * F0), np.floor(stop * F0))
@@ -45,11 +45,49 @@ def test_fit_keeps_kicks_apart_in_both_orders():
     assert fitted["kick_down_ui"] == pytest.approx(2e-4, abs=5e-6)
 
 
-def test_toggle_schedule():
-    schedule, stop = coupling.toggle_schedule(22, held=1, toggled=3, start=14e-9)
-    assert [code for _, code in schedule] == [23, 22, 23, 22]
-    assert schedule[1][0] - schedule[0][0] == pytest.approx(1 / 130e6)
-    assert stop == pytest.approx(14e-9 + 4 / 130e6)
+def test_fit_counts_steps_of_several_codes():
+    steps = [(14e-9, 2), (21.7e-9, -1), (29.4e-9, -3), (37.1e-9, 1), (44.8e-9, 2), (52.5e-9, 0)]
+    fitted = coupling.fit(edges_around(steps, drift=1e14), steps)
+    assert fitted["kdco_hz"] == pytest.approx(250e3, rel=0.01)
+    assert fitted["kick_up_ui"] == pytest.approx(2e-4, abs=5e-6)
+    assert fitted["kick_down_ui"] == pytest.approx(-1e-4, abs=5e-6)
+
+
+def test_drive_lines_launch_the_codes_as_the_logic_does():
+    fine = [30, 31, 29, 30, 32, 30]
+    dither = [1, 6, 3, 0, 7, 2]
+    lines = coupling.drive_lines(67, fine, dither, 1.2)
+    text = "\n".join(lines)
+    # unit 30 is set in cycles 1 and 4 only, switching a logic delay after those REF edges
+    unit = next(line for line in lines if line.startswith("vf30_drive"))
+    edges = coupling.ref_edges(6) + coupling.LOGIC_DELAY
+    assert f"{edges[1]:.6g} {{0*vdd}}" in unit and f"{edges[2]:.6g} {{1*vdd}}" in unit
+    assert f"{edges[4]:.6g} {{0*vdd}}" in unit
+    assert "vf0_drive f0_drive 0 pwl(0 {1*vdd})" in text
+    assert "vf40_drive f40_drive 0 pwl(0 {0*vdd})" in text
+    # dither bit 1 of the second code is set one cycle ahead of its edge
+    bit = next(line for line in lines if line.startswith("vdither1_drive"))
+    assert f"{edges[0]:.6g} {{0*vdd}}" in bit
+    # coarse 67 is 1000011, held, and every code pin sees the logic's output impedance
+    assert "vc0_drive c0_drive 0 {1*vdd}" in text and "vc2_drive c2_drive 0 {0*vdd}" in text
+    assert "vc6_drive c6_drive 0 {1*vdd}" in text
+    assert f"rf63 f63_drive f63 {coupling.CODE_OHMS:g}" in text
+    assert lines[-1].startswith(".ic v(c0)=1.2 v(c1)=1.2 v(c2)=0")
+    with pytest.raises(measure.MeasurementError):
+        coupling.drive_lines(67, fine, dither[:5], 1.2)
+    with pytest.raises(measure.MeasurementError):
+        coupling.drive_lines(67, [65] + fine[1:], dither, 1.2)
+    with pytest.raises(measure.MeasurementError):
+        coupling.drive_lines(67, fine, [8] + dither[1:], 1.2)
+
+
+def test_line_of_a_known_displacement():
+    # 0.63 ps peak at 4 GHz is -42 dBc, twice that 6 dB more
+    assert coupling.line_dbc(0.63e-12, 4e9) == pytest.approx(-42.0, abs=0.05)
+    assert coupling.line_dbc(1.26e-12, 4e9) == pytest.approx(-36.0, abs=0.05)
+    assert coupling.line_dbc(0.0, 4e9) == -400.0
+    with pytest.raises(measure.MeasurementError):
+        coupling.line_dbc(float("nan"), 4e9)
 
 
 def test_displacement_of_a_known_tone():
@@ -67,6 +105,8 @@ def test_fit_garbled_fails():
         coupling.fit(edges[:30], STEPS)
     with pytest.raises(measure.MeasurementError):
         coupling.fit(edges, [(s, 1) for s, _ in STEPS])
+    with pytest.raises(measure.MeasurementError):
+        coupling.fit(edges, [(s, 0) for s, _ in STEPS])
     with pytest.raises(measure.MeasurementError):
         coupling.fit(edges[edges > 20e-9], STEPS)
     with pytest.raises(measure.MeasurementError):

@@ -18,6 +18,25 @@ NOMINAL = model.Params()
 LINEAR = NOMINAL.replace(quantise=False)
 
 
+def table(params, conversions=16, duty=0.5, dither_step=0.125, error=None, phase=0.3):
+    """A transfer table as the tdc bench gives it, in ps: an ideal quantiser of the step with an
+    optional error (s) against the true offset (s), rising and falling edges."""
+    period = params.period_s
+    step = params.fine_step_s
+    true = np.array([[(k + phase) / conversions * period,
+                      ((k + phase) / conversions + duty) % 1.0 * period] for k in range(conversions)])
+    read = np.vectorize(lambda t: tdc.ideal_read(t, step))(true)
+    if error is not None:
+        read = read + np.vectorize(error)(true)
+    return dict(true_ps=true * 1e12, read_ps=read * 1e12, fine_step_ps=step * 1e12, kres=3.67,
+                dither_step_ps=dither_step * step * 1e12, duty=duty)
+
+
+def measured(params, **options):
+    """params with a synthetic measured TDC."""
+    return params.replace(transfer=tdc.from_table(table(params, **options), params.period_s))
+
+
 def test_model_is_the_package():
     assert hasattr(model, "__path__")
 
@@ -139,12 +158,14 @@ def test_fine_bank_clamps():
 # tdc quantiser
 
 def test_tdc_reading_known_answer():
-    # 50 ps: first tap after the edge is tap 3 (66 ps), 16 ps to it is 2.67 steps, read as code 3 with
-    # the Vernier's offset of one step and at the middle of that step; K_res 3.6667 is held as 3.6875
+    # 50 ps: first tap after the edge is tap 3 (66 ps), 16 ps to it is 2.67 steps, read as code 2
+    # and at the middle of that step; K_res 3.6667 is held as 3.6875
     assert NOMINAL.k_res == pytest.approx(3.6875)
-    assert [int(x) for x in tdc.convert(50e-12, NOMINAL)] == [3, 3]
-    assert tdc.reading(50e-12, NOMINAL) == pytest.approx(3 * 3.6875 - 3 - 0.5)
-    assert tdc.fraction(50e-12, NOMINAL, 40.0) == pytest.approx((3 * 3.6875 - 3 - 0.5 + 1) / 40.0)
+    assert [int(x) for x in tdc.convert(50e-12, NOMINAL)] == [3, 2]
+    assert tdc.reading(50e-12, NOMINAL) == pytest.approx(3 * 3.6875 - 2 - 0.5)
+    assert tdc.fraction(50e-12, NOMINAL, 40.0) == pytest.approx((3 * 3.6875 - 2 - 0.5) / 40.0)
+    shifted = NOMINAL.replace(residue_offset=1.0)
+    assert tdc.reading(50e-12, shifted) == pytest.approx(3 * 3.6875 - 3 - 0.5 + 1)
 
 
 def test_tdc_coarse_code_is_the_tap_after_the_edge():
@@ -172,7 +193,7 @@ def test_tdc_reading_has_no_bias():
     # each reading lies within half a step of the true offset less the Vernier's offset, on average on it
     params = NOMINAL.replace(kres_error=0.0, coarse_delay_s=24e-12)
     offsets = (np.arange(2000) + 0.5) / 2000 * params.period_s
-    error = tdc.reading(offsets, params) + params.residue_offset - offsets / params.fine_step_s
+    error = tdc.reading(offsets, params) - offsets / params.fine_step_s
     assert np.abs(error).max() <= 0.5 + 1e-9
     assert abs(error.mean()) < 0.02
 
@@ -200,15 +221,105 @@ def test_tdc_gain_is_one_after_normalisation():
 
 @pytest.mark.parametrize("duty", [0.45, 0.55])
 def test_period_steps_hold_at_any_duty(duty):
-    expected = NOMINAL.period_s / NOMINAL.fine_step_s * NOMINAL.k_res / NOMINAL.k_true
-    params = NOMINAL.replace(duty=duty)
+    expected = NOMINAL.period_s / NOMINAL.fine_step_s
+    params = measured(NOMINAL, duty=duty)
+    assert params.transfer.duty == duty
     assert tdc.period_steps(params) == pytest.approx(expected, rel=0.01)
 
     # twice one edge order's distance reads the period 10% off
     landing = 0.25 if duty < 0.5 else 0.75
     rising = tdc.reading((1 - landing) * params.period_s, params)
-    falling = tdc.reading(((duty - landing) % 1.0) * params.period_s, params)
+    falling = tdc.reading(((duty - landing) % 1.0) * params.period_s, params, edge=1)
     assert abs(2 * abs(rising - falling) / expected - 1) > 0.08
+
+
+# measured transfer curve
+
+def test_transfer_passes_through_the_bench_readings():
+    # a seam of 0.4 step past 100 ps, in both directions
+    for seam in (0.4, -0.4):
+        params = measured(NOMINAL, error=lambda t: seam * NOMINAL.fine_step_s * (t > 100e-12))
+        transfer = params.transfer
+        true = np.asarray(transfer.true_s)[:, 0]
+        read = np.asarray(transfer.read_s)[:, 0]
+        common = transfer.error_s[0, 0] - (read[0] - true[0])
+        for t, r in zip(true, read):
+            assert transfer.read_s_at(t) == pytest.approx(r + common, abs=1e-16)
+        # between the bench's offsets it is the quantiser of the step with the seam
+        early, late = tdc.reading(60e-12, params), tdc.reading(180e-12, params)
+        assert late - early - (np.ceil(180 / 6) - np.ceil(60 / 6)) == pytest.approx(seam, abs=1e-9)
+
+
+def test_transfer_from_the_bench_table_in_ps():
+    params = measured(NOMINAL, duty=0.47, dither_step=0.14)
+    transfer = params.transfer
+    assert transfer.fine_step_s == pytest.approx(6e-12)
+    assert transfer.dither_steps == pytest.approx(0.14)
+    assert transfer.duty == 0.47
+    assert params.dither_delays == pytest.approx((0.14, 0.28, 0.56))
+    # an ideal quantiser reads within half a step, less the common part taken out
+    assert np.abs(transfer.error_s).max() <= 0.55 * 6e-12
+    assert tdc.gain(params) == pytest.approx(1.0, abs=0.01)
+
+
+def test_transfer_offset_is_removed_like_the_first_reading():
+    # a common 25 ps offset of both arrays leaves the fraction as it was
+    plain = measured(NOMINAL)
+    offset = measured(NOMINAL, error=lambda t: 25e-12)
+    offsets = np.linspace(10e-12, 230e-12, 7)
+    assert tdc.fraction(offsets, offset) == pytest.approx(tdc.fraction(offsets, plain), abs=1e-9)
+
+
+def test_transfer_ideal_drops_the_error_beyond_the_quantiser():
+    seamed = measured(NOMINAL, error=lambda t: 2 * NOMINAL.fine_step_s * (t > 100e-12))
+    ideal = seamed.replace(transfer=seamed.transfer.ideal())
+    plain = measured(NOMINAL)
+    offsets = np.linspace(5e-12, 240e-12, 50)
+    assert tdc.reading(offsets, ideal) == pytest.approx(tdc.reading(offsets, plain), abs=0.02)
+    difference = tdc.reading(offsets, seamed) - tdc.reading(offsets, plain)
+    seam = difference[offsets > 110e-12].mean() - difference[offsets < 90e-12].mean()
+    assert seam == pytest.approx(2.0, abs=0.05)
+
+
+def test_transfer_scale_stretches_the_delays():
+    params = measured(NOMINAL)
+    assert tdc.reading(120e-12, params, scale=1.2) == pytest.approx(tdc.reading(100e-12, params))
+    assert tdc.period_steps(params, scale=1.1) == pytest.approx(tdc.period_steps(params) / 1.1,
+                                                                rel=0.01)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.pop("duty"),
+    lambda t: t.update(duty=1.2),
+    lambda t: t.update(fine_step_ps=-6.0),
+    lambda t: t.update(dither_step_ps=7.0),
+    lambda t: t.update(read_ps=t["read_ps"][:, :1]),
+    lambda t: t.update(true_ps=np.where(np.eye(16, 2) > 0, np.nan, t["true_ps"])),
+    lambda t: t.update(kres="nine"),
+    lambda t: t.update(true_ps=np.zeros((16, 2))),
+])
+def test_transfer_garbled_fails(garble):
+    values = table(NOMINAL)
+    garble(values)
+    with pytest.raises(model.ModelError):
+        tdc.from_table(values, NOMINAL.period_s)
+
+
+def test_transfer_must_carry_the_model_step():
+    with pytest.raises(model.ModelError):
+        measured(NOMINAL).replace(fine_step_s=7e-12)
+    with pytest.raises(model.ModelError):
+        NOMINAL.replace(transfer=table(NOMINAL))
+    with pytest.raises(model.ModelError):
+        NOMINAL.replace(dither=True)
+
+
+def test_record_round_trip():
+    params = measured(NOMINAL, duty=0.46).replace(dither=True)
+    back = tdc.params_from_record(tdc.record_of(params))
+    assert back.transfer.duty == 0.46
+    offsets = np.linspace(5e-12, 240e-12, 9)
+    assert tdc.reading(offsets, back) == pytest.approx(tdc.reading(offsets, params))
 
 
 @pytest.mark.parametrize("offset", [0.0, -1e-12, np.nan, 12.5 * 22e-12, 21 * 22e-12])
@@ -281,7 +392,7 @@ def test_time_domain_noise_garbled_fails():
     dict(fcw=33.0),
     dict(latency_cycles=2.0),
     dict(fine_center=65.0),
-    dict(duty=1.0),
+    dict(transfer="a table"),
     dict(quantise="yes"),
     dict(residue_offset=-0.5),
     dict(residue_offset=float("nan")),
@@ -352,11 +463,15 @@ def fake_blocks(bench):
     import coupling
 
     coupled = coupling.Coupling(kdco_hz=220e3, tau_s=0.8e-9, kick_up_ui=1e-4, kick_down_ui=0.8e-4,
-                                displacement_ps=0.02, residual_ps=0.03)
+                                displacement_ps=0.02, spur_dbc=-73.9, residual_ps=0.03,
+                                ckr_edges=4)
     frequency = np.geomspace(1e3, 1e8, 30)
     noise = isf.DcoNoise(white=40.0, frequency_hz=frequency, flicker=40.0 * 1e7 / frequency)
-    ladder = tuple(range(64, 72))
-    return bench.Blocks(k_true=5.0, fine_step_s=8.08e-12, coarse=67, fine=22, f_bottom=3.99192e9,
+    ladder = tuple(range(59, 76))
+    step = NOMINAL.replace(fine_step_s=8.08e-12, coarse_delay_s=40.4e-12)
+    transfer = tdc.from_table(table(step, duty=0.48, dither_step=0.13), 1 / (30.75 * 130e6))
+    return bench.Blocks(transfer=transfer, tdc_scale={27.0: 1.0, -40.0: 0.9, 105.0: 1.12},
+                        coarse=67, fine=22, f_bottom=3.99192e9,
                         f_top=4.00844e9, ladder_coarse=ladder,
                         ladder_hz=tuple(3.9998e9 + 5e6 * (k - 67) for k in ladder),
                         bench_temperature_c=27.0,
@@ -369,6 +484,7 @@ def short_bench(monkeypatch):
     monkeypatch.setattr(bench, "FCW_CASES", (30.75,))
     monkeypatch.setattr(bench, "DRIFT_CYCLES", 20000)
     monkeypatch.setattr(bench, "SPUR_CYCLES", 1024)
+    monkeypatch.setattr(bench, "FRACTIONAL_FCWS", (30.0005,))
     return bench
 
 
@@ -386,7 +502,13 @@ def test_bench_evaluates_the_block_results(monkeypatch, capsys):
     assert figures["bandwidth_uncalibrated_mhz"] > 2.3
     assert figures["monitor_mean_ps"] == 29.9
     assert figures["jitter_fcw"] == 30.75
-    assert figures["ref_spur_dbc"] < -42
+    assert figures["ref_spur_dbc"] == -73.9
+    assert figures["ref_spur_code_model_dbc"] < -42
+    assert figures["frac_spur_dbc"] < 0
+    assert figures["dither_step"] == pytest.approx(0.13)
+    assert figures["ckv_duty"] == 0.48
+    assert figures["tdc_step_ps"] == pytest.approx(8.08)
+    assert figures["dco_phase_noise_dbc"] == pytest.approx(fake_blocks(bench).dco_noise.dbc(1e6))
     assert 0 < figures["drift_phase_ui"] < 0.25
     assert figures["dco_drift_mhz"] == pytest.approx(-17.0)
     assert "jitter estimate at FCW 30.7500" in capsys.readouterr().out
@@ -423,14 +545,25 @@ def test_bench_deck_temperature():
             bench.with_temperature(garbled, 105.0)
 
 
-def test_bench_ladder_covers_the_drift_both_ways():
+def test_bench_ladder_is_the_logic_step_span():
     bench = bench_module()
-    # 17 MHz of drift over 5 MHz steps: the band at -40 degC lies two codes down, at 105 two up
-    codes = bench.ladder_codes(67, 4.0e9, 5e6, 4.0e9, [8e6, -9e6])
-    assert codes[0] == 64 and codes[-1] == 70
-    assert bench.ladder_codes(67, 4.0e9, 5e6, 4.0e9, [-9e6, 8e6]) == codes
-    with pytest.raises(RuntimeError):
-        bench.ladder_codes(67, 4.0e9, 1e6, 4.0e9, [20e6, -20e6])
+    assert bench.ladder_codes(67) == list(range(59, 76))
+    assert bench.ladder_codes(3) == list(range(0, 12))
+    assert bench.ladder_codes(125) == list(range(117, 128))
+
+
+def test_bench_lock_codes_step_both_ways():
+    bench = bench_module()
+    params = measured(NOMINAL.replace(kdco_hz=250e3, fine_center=32.4)).replace(dither=True)
+    fine, dither = bench.lock_codes(params, 6)
+    assert len(fine) == len(dither) == 6
+    change = np.diff(fine)
+    assert (change > 0).any() and (change < 0).any()
+    assert all(0 <= code < 8 for code in dither)
+    # a loop held still never steps
+    with pytest.raises(model.ModelError):
+        bench.lock_codes(LINEAR.replace(quantise=True, quantise_tdc=False, quantise_code=True,
+                                        fine_center=32.0), 6, settle=100, search=200)
 
 
 # fine bus and code kicks
@@ -488,6 +621,42 @@ def test_spur_of_code_toggling_is_at_half_the_reference():
     params = NOMINAL.replace(kdco_hz=250e3, bus_tau_s=3e-9)
     codes = 32 + np.arange(4096) % 2
     assert spur.reference_spur(params, codes) < -100
+
+
+def test_line_of_a_known_tone():
+    k = np.arange(2**15)
+    f_ref = 130e6
+    # 1e-3 UI peak is 20 log10(pi 1e-3) = -50.06 dBc; twice that 6 dB more
+    tone = 1e-3 * np.sin(2 * np.pi * 65e3 / f_ref * k + 0.4)
+    assert spur.line_dbc(tone, 65e3, f_ref) == pytest.approx(-50.06, abs=0.1)
+    assert spur.line_dbc(2 * tone, 65e3, f_ref) == pytest.approx(-44.04, abs=0.1)
+    # the harmonics of 30.0005's fraction, and the one that holds the tone
+    lines = spur.fractional_lines(tone + 0.5e-3 * np.sin(2 * np.pi * 130e3 / f_ref * k), 30.0005,
+                                  f_ref)
+    assert lines[0][0] == pytest.approx(65e3) and len(lines) == 30
+    assert max(lines, key=lambda line: line[1])[0] == pytest.approx(65e3)
+    assert lines[1][1] == pytest.approx(-56.08, abs=0.1)
+    with pytest.raises(model.ModelError):
+        spur.fractional_lines(tone, 30.0, f_ref)
+    with pytest.raises(model.ModelError):
+        spur.fractional_lines(tone[:1000], 30.0005, f_ref)
+    with pytest.raises(model.ModelError):
+        spur.line_dbc(np.full(100, np.nan), 65e3, f_ref)
+
+
+def test_fractional_spur_grows_with_the_seam():
+    # a seam of one step past 120 ps repeats at the fraction's rate and raises its lines, in both
+    # FCW orders
+    base = NOMINAL.replace(kdco_hz=250e3, fine_center=32.3)
+    plain = measured(base)
+    seamed = measured(base, error=lambda t: NOMINAL.fine_step_s * (t > 120e-12))
+    for order in ((30.0005, 31.0005), (31.0005, 30.0005)):
+        level, fcw, frequency = spur.fractional_spur(seamed, order, cycles=2**14, settle=1000)
+        assert fcw in order
+        assert frequency / 65e3 == pytest.approx(round(frequency / 65e3), abs=1e-6)
+        assert level > spur.fractional_spur(plain, order, cycles=2**14, settle=1000)[0] + 3
+    with pytest.raises(model.ModelError):
+        spur.fractional_spur(plain, ())
 
 
 def test_spur_garbled_fails():
@@ -559,15 +728,15 @@ def test_buffer_jitter_of_a_flat_density():
 
 
 def test_dither_spreads_the_near_integer_sawtooth():
-    params = NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, kdco_hz=250e3,
-                             fcw=30.0001, fine_center=32.3)
+    params = measured(NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, kdco_hz=250e3,
+                                      fcw=30.0001, fine_center=32.3))
     plain = model.noise.quantisation_jitter_ps(params)
     dithered = model.noise.quantisation_jitter_ps(params.replace(dither=True))
     assert dithered < 0.7 * plain
 
 
 def test_dither_learnt_to_its_resolution():
-    params = NOMINAL.replace(dither_step=0.1375)
+    params = measured(NOMINAL, dither_step=0.1375)
     assert params.dither_delays == pytest.approx((0.1375, 0.275, 0.55))
     assert params.dither_learnt == pytest.approx((0.125, 0.25, 0.5625))
     with pytest.raises(model.ModelError):
@@ -624,14 +793,15 @@ def test_isf_garbled_fails():
 
 # drift
 
-def ladder(step_hz=5e6, shifts=(8e6, 0.0, -9e6), codes=range(60, 75)):
+def ladder(step_hz=5e6, shifts=(8e6, 0.0, -9e6), codes=range(59, 76), scale=()):
     return drift.Ladder(coarse=tuple(codes),
                         frequency_hz=tuple(3.998e9 + step_hz * (k - 67) for k in codes),
-                        middle=32, temperature_c=(-40.0, 27.0, 105.0), shift_hz=shifts)
+                        middle=32, temperature_c=(-40.0, 27.0, 105.0), shift_hz=shifts,
+                        tdc_scale=scale)
 
 
-DRIFTING = NOMINAL.replace(kdco_hz=250e3, fine_step_s=8.7e-12, coarse_delay_s=40.4e-12,
-                           fcw=30.75, dither=True)
+DRIFTING = measured(NOMINAL.replace(kdco_hz=250e3, fine_step_s=8.7e-12, coarse_delay_s=40.4e-12,
+                                    fcw=30.75)).replace(dither=True)
 
 
 def test_drift_margin_rule():
@@ -639,9 +809,34 @@ def test_drift_margin_rule():
     assert drift.margin(NOMINAL, 40.0, 20.0, 520.0) == pytest.approx(20 + 520 * NOMINAL.alpha / 4)
     assert drift.margin(NOMINAL, 20.0, 40.0, 520.0) == pytest.approx(20 + 520 * NOMINAL.alpha / 4)
     assert drift.margin(NOMINAL, 70.0, 20.0, 520.0) == 32
-    up, down = drift.steps(ladder(), 67, 250e3)
-    assert (up, down) == (20.0, 20.0)
-    assert drift.steps(ladder(step_hz=5.001e6), 67, 250e3)[0] == pytest.approx(20.004, abs=1 / 256)
+
+
+def test_drift_step_table_as_the_logic_counts():
+    # 5 MHz over 250 kHz a code is 20 codes; the counts over 2^12 cycles hold it to about a code
+    table = drift.step_table(ladder(), 67, 250e3, 0.0, 130e6)
+    assert sorted(table) == list(range(59, 75))
+    assert all(abs(step - 20.0) <= 1.0 for step in table.values())
+    assert drift.steps(table, 67) == (table[67], table[66])
+    assert drift.steps(table, 75) == (0.0, table[74])
+    assert drift.steps(table, 58) == (table[58] if 58 in table else 0.0, 0.0)
+    # a larger step reads larger, a band one side only where the ladder ends
+    wide = drift.step_table(ladder(step_hz=7e6), 67, 250e3, 0.0, 130e6)
+    assert all(step > 26.0 for step in wide.values())
+    edge = drift.step_table(ladder(codes=range(64, 76)), 64, 250e3, 0.0, 130e6)
+    assert min(edge) == 64 and max(edge) == 71
+    with pytest.raises(model.ModelError):
+        drift.step_table(ladder(), 67, 0.0, 0.0, 130e6)
+
+
+def test_drift_tdc_scale_through_the_temperatures():
+    stretched = ladder(scale=(0.9, 1.0, 1.12))
+    assert stretched.scale(-40.0) == pytest.approx(0.9)
+    assert stretched.scale(105.0) == pytest.approx(1.12)
+    assert ladder().scale(60.0) == pytest.approx(1.0)
+    with pytest.raises(model.ModelError):
+        ladder(scale=(1.0, 1.0))
+    with pytest.raises(model.ModelError):
+        ladder(scale=(1.0, 0.0, 1.0))
 
 
 def test_drift_moves_the_coarse_code_against_the_drift():
@@ -661,6 +856,16 @@ def test_drift_beyond_the_ladder_loses_lock():
     assert short.max_phase_ui > 0.25
 
 
+def test_drift_with_moving_tdc_delays():
+    # T_fine is held from -40 degC, so delays 25 % longer at 105 degC read every phase short, but
+    # the loop still holds lock
+    temperatures = drift.ramp(-40, 105, 40000, hold=2000)
+    moving = drift.simulate(DRIFTING, ladder(scale=(0.9, 1.0, 1.125)), temperatures)
+    still = drift.simulate(DRIFTING, ladder(), temperatures)
+    assert moving.max_phase_ui < 0.25
+    assert moving.coarse_moves == still.coarse_moves
+
+
 def test_drift_garbled_fails():
     with pytest.raises(model.ModelError):
         ladder(codes=(60, 62, 63))
@@ -674,7 +879,8 @@ def test_drift_garbled_fails():
 # monitor
 
 def test_monitor_phi_of_a_static_offset():
-    params = NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, fcw=30.75, dither=True)
+    params = measured(NOMINAL.replace(fine_step_s=8.7e-12, coarse_delay_s=40.4e-12,
+                                      fcw=30.75)).replace(dither=True)
     phi = monitor.held_codes_phi(params, 30e-12, 512, 512)
     to_ps = params.period_s * 1e12
     assert abs(phi[:512].mean()) * to_ps < 1.0

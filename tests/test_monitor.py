@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import monitor as bench
-from model import monitor
+from model import monitor, tdc
 from model.params import Params
 
 REFERENCE = Path(__file__).resolve().parent / "cases" / "monitor_reference.sv"
@@ -27,7 +27,13 @@ def test_icarus_negative_phi(tmp_path):
 
 
 def test_monitor_bench_with_the_model(tmp_path):
-    params = Params(fcw=30.75, fine_step_s=8.7e-12, coarse_delay_s=40.4e-12, dither=True)
+    # a measured TDC of the ideal quantiser, 16 conversions, with its dither
+    plain = Params(fcw=30.75, fine_step_s=8.7e-12, coarse_delay_s=40.4e-12)
+    true = np.array([[(k + 0.3) / 16, ((k + 0.3) / 16 + 0.5) % 1.0] for k in range(16)]) * plain.period_s
+    read = np.vectorize(lambda t: tdc.ideal_read(t, 8.7e-12))(true)
+    transfer = tdc.Transfer(true_s=true, read_s=read, fine_step_s=8.7e-12, dither_step_s=1.1e-12,
+                            duty=0.5, kres=4.64, period_s=plain.period_s)
+    params = plain.replace(transfer=transfer, dither=True)
     mean, expected = bench.monitor_mean_ps(params, tmp_path, rtl=REFERENCE)
     assert mean == pytest.approx(expected, abs=0.01)
     assert mean == pytest.approx(30.0, abs=1.5)
