@@ -23,14 +23,17 @@ F_REF = 130e6
 REF_PERIOD = 1 / F_REF
 BLOCKS = ("dco", "tdc", "vernier", "counter", "retime", "bias", "outbuf")
 
-# The core and its bias still pull the frequency up by some 3 MHz until about 13 ns, which a cubic
-# trend does not follow, so the measured cycles start at 14 ns and the fit at 10 ns.
-SETTLE_S = 14e-9
-FIT_FROM_S = 10e-9
+# The core and its bias still pull the frequency up by some 3 MHz until about 13 ns. The deck costs
+# about 0.14 s a time point, so the measured cycles start at 10 ns and the fit at 8 ns, and two
+# reference cycles are measured, to keep the model bench inside its time.
+SETTLE_S = 10e-9
+FIT_FROM_S = 8e-9
 LEAD_CYCLES = 1
-MEASURED_CYCLES = 4
+MEASURED_CYCLES = 2
 FIRST_REF = SETTLE_S - LEAD_CYCLES * REF_PERIOD
 STOP_AFTER_S = 0.3e-9
+# 50 points a cycle at the target frequency
+STEP_S = 1 / (50 * 30.75 * F_REF)
 
 # the logic's outputs as the loop bench drives them
 CODE_OHMS = closedloop.CODE_OHMS
@@ -107,7 +110,7 @@ def drive_lines(coarse, fine_codes, dither_codes, vdd):
     return lines + trims + [".ic " + " ".join(f"v({pin})={level * vdd:g}" for pin, level in initial)]
 
 
-def deck(coarse, fine_codes, dither_codes, cells_text, step=dco.STEP_S):
+def deck(coarse, fine_codes, dither_codes, cells_text, step=STEP_S):
     vdd = spice.corner()["vdd"]
     cycles = len(fine_codes)
     stop = ref_edges(cycles)[-1] + STOP_AFTER_S
@@ -143,7 +146,9 @@ def deck(coarse, fine_codes, dither_codes, cells_text, step=dco.STEP_S):
         closedloop.retime_initial_conditions(vdd, "xanalog."),
         closedloop.counter_initial_conditions(vdd, "xanalog."),
 
-        ".options method=trap acct",
+        # Gmin stepping fails on this deck after some 8 minutes and source stepping then finds
+        # the point in about 1.5, so gmin stepping is skipped.
+        ".options method=trap acct gminsteps=0",
         f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         ".save " + " ".join(f"v({n})" for n in saves),
         ".end",
@@ -157,10 +162,11 @@ def settling_ramp(x, tau):
 
 
 def design(edges, steps, tau, center):
-    """Columns of the edge-count fit: cubic drift, the settled code response, kicks up and down.
-    A step of n codes counts n times."""
+    """Columns of the edge-count fit: cubic drift, a line at f_REF, the settled code response,
+    kicks up and down. A step of n codes counts n times."""
     t = (edges - center) * 1e9
-    columns = [np.ones_like(t), t, t**2, t**3]
+    line = 2 * np.pi * F_REF * (edges - center)
+    columns = [np.ones_like(t), t, t**2, t**3, np.cos(line), np.sin(line)]
     ramp, up, down = np.zeros_like(edges), np.zeros_like(edges), np.zeros_like(edges)
     for time, change in steps:
         x = edges - time
@@ -202,30 +208,30 @@ def fit(edges, steps):
                                                 options=dict(xatol=1e-3)).x))
     coefficients, residue = solve(tau)
     period = (edges[-1] - edges[0]) / (edges.size - 1)
-    return dict(kdco_hz=float(coefficients[4]), tau_s=tau, kick_up_ui=float(coefficients[5]),
-                kick_down_ui=float(coefficients[6]),
+    return dict(kdco_hz=float(coefficients[6]), tau_s=tau, kick_up_ui=float(coefficients[7]),
+                kick_down_ui=float(coefficients[8]),
                 residual_ps=float(np.sqrt(np.mean(residue**2)) * period * 1e12))
 
 
 def displacement_at(edges, frequency_hz, start, stop):
     """Peak displacement (s) of the edges at frequency_hz over whole periods in (start, stop),
-    after a cubic trend."""
+    fitted together with a cubic trend.
+
+    Over two or three periods a cubic fitted first would take up a good part of the line, so the
+    line and the trend are fitted as one.
+    """
     edges = np.asarray(edges, float)
     keep = (edges > start) & (edges < stop)
     if keep.sum() < 40:
         raise measure.MeasurementError("fewer than 40 edges in the measured stretch")
     times = edges[keep]
     count = np.nonzero(keep)[0].astype(float)
-    center = float(times.mean())
-    t = (times - center) * 1e9
-    trend = np.polynomial.polynomial.polyfit(t, count, 3)
     period = (times[-1] - times[0]) / (times.size - 1)
-    advance = (count - np.polynomial.polynomial.polyval(t, trend)) * period
+    t = (times - times.mean()) / (times[-1] - times[0])
     phase = 2 * np.pi * frequency_hz * (times - start)
-    # edges sit at nearly even times, so the sums stand in for the integral
-    cosine = 2 * np.mean(advance * np.cos(phase))
-    sine = 2 * np.mean(advance * np.sin(phase))
-    return float(np.hypot(cosine, sine))
+    columns = np.column_stack([np.ones_like(t), t, t**2, t**3, np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(columns, count, rcond=None)
+    return float(np.hypot(coefficients[4], coefficients[5]) * period)
 
 
 def line_dbc(displacement_s, f_carrier_hz):
@@ -237,15 +243,8 @@ def line_dbc(displacement_s, f_carrier_hz):
     return float(20 * np.log10(np.pi * f_carrier_hz * displacement_s))
 
 
-def run(coarse, fine_codes, dither_codes, folder, cells_text=None, step=dco.STEP_S):
-    """Fine and dither codes one a reference cycle, from the first REF edge on."""
-    if len(fine_codes) != cycles_needed():
-        raise measure.MeasurementError(f"the coupling run takes {cycles_needed()} codes, "
-                                       f"not {len(fine_codes)}")
-    cells_text = cells_text if cells_text is not None else spice.cells(*BLOCKS)
-    vdd = spice.corner()["vdd"]
-    text = deck(coarse, list(fine_codes), list(dither_codes), cells_text, step)
-    waves, stats = spice.run(folder, f"coupling_c{coarse}", text)
+def analyse(waves, fine_codes, vdd):
+    """The f_REF line of CLKP and the code response of the tank from one run's waveforms."""
     t = waves["time"].real
     level = vdd / 2
 
@@ -268,12 +267,25 @@ def run(coarse, fine_codes, dither_codes, folder, cells_text=None, step=dco.STEP
                                            waves["v(xanalog.oscn)"].real)
     edges = edges[edges > FIT_FROM_S]
     launches = ref_edges(len(fine_codes)) + LOGIC_DELAY + CODE_EDGE / 2
+    # the last code is launched at the run's end and leaves too few edges to fit
     steps = [(time, int(now) - int(before))
-             for time, before, now in zip(launches[1:], fine_codes, fine_codes[1:])]
+             for time, before, now in zip(launches[1:], fine_codes, fine_codes[1:]) if time < stop]
     fitted = fit(edges, steps)
-    return Coupling(displacement_ps=displacement * 1e12, spur_dbc=line_dbc(displacement, frequency),
-                    ckr_edges=int(retimed.size), points=stats["points"], cpu_s=stats["cpu_s"],
-                    **fitted)
+    return dict(displacement_ps=displacement * 1e12, spur_dbc=line_dbc(displacement, frequency),
+                ckr_edges=int(retimed.size), **fitted)
+
+
+def run(coarse, fine_codes, dither_codes, folder, cells_text=None, step=STEP_S):
+    """Fine and dither codes one a reference cycle, from the first REF edge on."""
+    if len(fine_codes) != cycles_needed():
+        raise measure.MeasurementError(f"the coupling run takes {cycles_needed()} codes, "
+                                       f"not {len(fine_codes)}")
+    cells_text = cells_text if cells_text is not None else spice.cells(*BLOCKS)
+    vdd = spice.corner()["vdd"]
+    text = deck(coarse, list(fine_codes), list(dither_codes), cells_text, step)
+    waves, stats = spice.run(folder, f"coupling_c{coarse}", text)
+    return Coupling(points=stats["points"], cpu_s=stats["cpu_s"],
+                    **analyse(waves, list(fine_codes), vdd))
 
 
 def main():

@@ -63,23 +63,34 @@ def deck_devices(deck):
 
 
 class Tally:
-    """Accepted points and the largest deck of every ngspice run the block benches make."""
+    """Accepted points and the largest deck of every ngspice run the block benches make.
+
+    A deck the bench has already run, word for word, is not run again: the band search and the
+    model's own DCO runs share several decks, and the bench's time is tight.
+    """
 
     def __init__(self):
         self.points = 0
         self.runs = 0
+        self.reused = 0
         self.devices = 0
         self.cpu_s = 0.0
         self.patched = []
+        self.done = {}
 
     def wrap(self, original):
         def counted(folder, name, deck, *args, **kwargs):
+            if deck in self.done and not args and not kwargs:
+                self.reused += 1
+                return self.done[deck]
             waves, stats = original(folder, name, deck, *args, **kwargs)
             if not stats["points"] > 0:
                 raise spice.SimulationError(f"{name}: the log gives no accepted time points")
             self.points += stats["points"]
             self.runs += 1
             self.devices = max(self.devices, deck_devices(deck))
+            if not args and not kwargs:
+                self.done[deck] = (waves, stats)
             return waves, stats
         return counted
 
@@ -115,6 +126,7 @@ SPUR_CYCLES = 8192
 DRIFT_CYCLES = 2**18
 SETTLE_CYCLES = 3000
 FRACTIONAL_FCWS = (30.0001, 30.0005, 31.0005)
+LOCAL_UNITS = 4
 
 
 @dataclass
@@ -126,6 +138,7 @@ class Blocks:
     fine: int
     f_bottom: float
     f_top: float
+    kdco_local_hz: float
     ladder_coarse: tuple
     ladder_hz: tuple
     bench_temperature_c: float
@@ -161,9 +174,17 @@ def middle_frequency(dco, coarse, folder, temperature_c=None):
     return float(dco.window_frequency(t, waves["v(oscp)"].real, waves["v(oscn)"].real, start, stop))
 
 
-def ladder_codes(coarse, bands=drift_model.TABLE_BANDS):
-    """The codes whose steps the logic measures, eight either side of the band, inside the bank."""
-    return list(range(max(coarse - bands, 0), min(coarse + bands, 127) + 1))
+def ladder_codes(coarse, f_coarse, lsb_hz, target_hz, drift_hz, bands=drift_model.TABLE_BANDS):
+    """Coarse codes that the drift needs, a code of margin each side, inside the logic's step table
+    about the band it starts on (eight either side) and inside the bank.
+
+    The drift visits no other code, so the steps of the table's other codes are not run.
+    """
+    needed = [coarse + round((target_hz - shift - f_coarse) / lsb_hz) for shift in drift_hz]
+    start = needed[0]
+    low = max(min(needed + [coarse]) - 1, start - bands, 0)
+    high = min(max(needed + [coarse]) + 1, start + bands, 127)
+    return list(range(low, high + 1))
 
 
 class AtTemperature:
@@ -189,10 +210,8 @@ class AtTemperature:
         return False
 
 
-def fine_step_at(tdc, folder, temperature_c=None):
-    """The TDC's fine step in ps from one short conversion, at the corner's or another temperature."""
-    if temperature_c is None:
-        return float(tdc.measure_kres(folder)[1])
+def fine_step_at(tdc, folder, temperature_c):
+    """The TDC's fine step in ps from one short conversion at another temperature."""
     with AtTemperature(temperature_c):
         return float(tdc.measure_kres(folder)[1])
 
@@ -236,8 +255,8 @@ def measure_blocks(plan, dco, tdc):
         table = tdc.transfer_table(folder, cells, conversions=CONVERSIONS)
         transfer = tdc_model.from_table(table, tdc.PERIOD)
 
-        # the TDC's delays with temperature, each from one short conversion
-        steps = {bench_temperature: fine_step_at(tdc, spice.run_folder("model/tdc_temperature"))}
+        # the TDC's delays with temperature, each from one short conversion, against the table's
+        steps = {bench_temperature: transfer.fine_step_s * 1e12}
         for temperature in TEMPERATURES:
             if temperature != bench_temperature:
                 steps[temperature] = fine_step_at(
@@ -248,6 +267,12 @@ def measure_blocks(plan, dco, tdc):
         if not 0 <= band.fine < dco.FINE_UNITS:
             raise spice.SimulationError(f"fine code {band.fine} leaves no room to move")
 
+        # the units about the target code, which the loop works with
+        low = max(band.fine - LOCAL_UNITS, 0)
+        high = min(low + 2 * LOCAL_UNITS, dco.FINE_UNITS)
+        ends, _ = dco.simulate(band.coarse, [low, high], spice.run_folder("model/local"))
+        local = (ends[1][0] - ends[0][0]) / (high - low)
+
         # temperature at fixed codes
         folder = spice.run_folder("model/temperature")
         at_bench = middle_frequency(dco, band.coarse, folder)
@@ -256,10 +281,16 @@ def measure_blocks(plan, dco, tdc):
             if temperature != bench_temperature:
                 shifts[temperature] = middle_frequency(dco, band.coarse, folder, temperature) - at_bench
 
-        # coarse codes the logic measures its steps on
+        # coarse codes of the logic's step table that the drift visits
         folder = spice.run_folder("model/ladder")
-        codes = ladder_codes(band.coarse)
-        frequencies = {band.coarse: at_bench}
+        frequencies = {band.coarse: at_bench,
+                       band.coarse + 1: middle_frequency(dco, band.coarse + 1, folder)}
+        lsb = frequencies[band.coarse + 1] - at_bench
+        if not lsb > 0:
+            raise spice.SimulationError(f"coarse code {band.coarse + 1} runs below {band.coarse}")
+        fit = np.polyfit(list(shifts), list(shifts.values()), min(2, len(shifts) - 1))
+        ends = [float(np.polyval(fit, temperature)) for temperature in TEMPERATURES]
+        codes = ladder_codes(band.coarse, at_bench, lsb, plan.f_dco_hz, ends)
         for code in codes:
             if code not in frequencies:
                 frequencies[code] = middle_frequency(dco, code, folder)
@@ -274,6 +305,7 @@ def measure_blocks(plan, dco, tdc):
 
     return Blocks(transfer=transfer, tdc_scale=scale,
                   coarse=band.coarse, fine=band.fine, f_bottom=band.f_bottom, f_top=band.f_top,
+                  kdco_local_hz=local,
                   ladder_coarse=tuple(codes), ladder_hz=tuple(frequencies[c] for c in codes),
                   bench_temperature_c=bench_temperature, temperature_shift_hz=shifts,
                   coupling=coupled, dco_noise=noise, buffer_s=buffer_s, isf=sensitivity,
@@ -308,12 +340,12 @@ def evaluate(plan, blocks, monitor_run):
           "(falling) steps")
 
     # Loop gain before and after the fine-gain calibration. The calibration sees the bank's mean
-    # gain, but the loop works with one unit's step at the target code, which the coupling run
+    # gain, but the loop works with the units about the target code, which a run of its own
     # measures, so the loop gain carries their ratio.
     coupled = blocks.coupling
-    local = coupled.kdco_hz
+    local = blocks.kdco_local_hz
     if not local > 0:
-        raise model.ModelError(f"the coupling run's unit step {local:.4g} Hz is not positive")
+        raise model.ModelError(f"the units about the target code step {local:.4g} Hz, not up")
     measured = timed.replace(kdco_hz=local, fine_center=center, fine_preset=round(center))
     detector_gain = tdc_model.gain(measured)
     raw_gain = KDCO_NORM_DEFAULT / 16 * local / plan.f_ref_hz * detector_gain
@@ -358,7 +390,8 @@ def evaluate(plan, blocks, monitor_run):
         ckv_duty=transfer.duty,
         bus_tau_ns=coupled.tau_s * 1e9, kick_up_ps=coupled.kick_up_ui * plan.period_s * 1e12,
         kick_down_ps=coupled.kick_down_ui * plan.period_s * 1e12,
-        kdco_unit_khz=local / 1e3, coupling_displacement_ps=coupled.displacement_ps,
+        kdco_unit_khz=local / 1e3, kdco_coupling_khz=coupled.kdco_hz / 1e3,
+        coupling_displacement_ps=coupled.displacement_ps,
         coupling_residual_ps=coupled.residual_ps, ref_spur_dbc=coupled.spur_dbc,
         ref_spur_code_model_dbc=code_spur, frac_spur_dbc=fractional,
         frac_spur_fcw=fractional_fcw,

@@ -111,3 +111,52 @@ def test_fit_garbled_fails():
         coupling.fit(edges[edges > 20e-9], STEPS)
     with pytest.raises(measure.MeasurementError):
         coupling.fit(np.full(100, np.nan), STEPS)
+
+
+def synthetic_run(displacement_s, kick=0.0):
+    """Waveforms of a run whose tank edges carry a line of displacement_s at f_REF from the first
+    measured REF edge on, with its code steps and REF, CKR and CLKP as the deck saves them."""
+    fine = [30, 32, 31, 33]
+    launches = coupling.ref_edges(len(fine)) + coupling.LOGIC_DELAY + coupling.CODE_EDGE / 2
+    steps = [(time, b - a) for time, a, b in zip(launches[1:], fine, fine[1:])]
+    stop = coupling.ref_edges(len(fine))[-1] + coupling.STOP_AFTER_S
+    edges = edges_around(steps, kick_up=kick, kick_down=kick, start=2e-9, stop=stop)
+    start = coupling.ref_edges(len(fine))[coupling.LEAD_CYCLES]
+    edges = edges - displacement_s * np.sin(2 * np.pi * 130e6 * (edges - start))
+    t = np.arange(2e-9, stop, 2e-12)
+    phase = np.interp(t, edges, np.arange(edges.size))
+    ref = np.zeros_like(t)
+    ckr = np.zeros_like(t)
+    for edge in coupling.ref_edges(len(fine)):
+        ref += 1.2 * ((t > edge) & (t < edge + 3.8e-9))
+        ckr += 1.2 * ((t > edge + 0.5e-9) & (t < edge + 4.3e-9))
+    waves = {"time": t, "v(ref)": ref, "v(ckr)": ckr,
+             "v(clkp)": 0.6 - 0.6 * np.cos(2 * np.pi * (phase + 0.25)),
+             "v(xanalog.oscp)": 0.6 + 0.3 * np.sin(2 * np.pi * phase),
+             "v(xanalog.oscn)": 0.6 - 0.3 * np.sin(2 * np.pi * phase)}
+    return waves, fine
+
+
+def test_analyse_reads_a_known_line():
+    # the code steps' own settling leaves a line of about 0.012 ps; 0.63 ps at f_REF is -42 dBc at
+    # 4 GHz, and a tenth of it 20 dB less
+    quiet = coupling.analyse(*synthetic_run(0.0), 1.2)["displacement_ps"]
+    assert 0.005 < quiet < 0.02
+    for displacement, level in ((0.63e-12, -42.0), (0.063e-12, -62.0)):
+        waves, fine = synthetic_run(displacement)
+        result = coupling.analyse(waves, fine, 1.2)
+        assert abs(result["displacement_ps"] - displacement * 1e12) < quiet
+        assert result["spur_dbc"] == pytest.approx(level, abs=1.5)
+        assert result["ckr_edges"] == coupling.MEASURED_CYCLES
+        assert result["kdco_hz"] == pytest.approx(250e3, rel=0.05)
+
+
+def test_analyse_missing_retiming_fails():
+    waves, fine = synthetic_run(0.1e-12)
+    waves["v(ckr)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasurementError):
+        coupling.analyse(waves, fine, 1.2)
+    waves, fine = synthetic_run(0.1e-12)
+    del waves["v(clkp)"]
+    with pytest.raises(KeyError):
+        coupling.analyse(waves, fine, 1.2)

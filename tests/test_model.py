@@ -452,9 +452,13 @@ def test_bench_tally_counts_both_spice_imports(tmp_path):
     deck = "tally\nv1 a 0 pulse(0 1 0 1n 1n 5n 12n)\nr1 a 0 1k\n.tran 0.1n 20n\n.end\n"
     original = package_spice.run
     with bench.Tally() as tally:
-        bench.spice.run(tmp_path, "top_level", deck)
-        package_spice.run(tmp_path, "package", deck)
+        first, _ = bench.spice.run(tmp_path, "top_level", deck)
+        package_spice.run(tmp_path, "package", deck.replace("tally", "other title"))
+        again, _ = package_spice.run(tmp_path, "again", deck)
     assert tally.runs == 2
+    assert tally.reused == 1
+    assert again is first
+    assert not (tmp_path / "again.sp").exists()
     assert tally.points > 200
     assert package_spice.run is original
 
@@ -471,7 +475,7 @@ def fake_blocks(bench):
     step = NOMINAL.replace(fine_step_s=8.08e-12, coarse_delay_s=40.4e-12)
     transfer = tdc.from_table(table(step, duty=0.48, dither_step=0.13), 1 / (30.75 * 130e6))
     return bench.Blocks(transfer=transfer, tdc_scale={27.0: 1.0, -40.0: 0.9, 105.0: 1.12},
-                        coarse=67, fine=22, f_bottom=3.99192e9,
+                        coarse=67, fine=22, f_bottom=3.99192e9, kdco_local_hz=220e3,
                         f_top=4.00844e9, ladder_coarse=ladder,
                         ladder_hz=tuple(3.9998e9 + 5e6 * (k - 67) for k in ladder),
                         bench_temperature_c=27.0,
@@ -545,11 +549,29 @@ def test_bench_deck_temperature():
             bench.with_temperature(garbled, 105.0)
 
 
-def test_bench_ladder_is_the_logic_step_span():
+def test_bench_decks_at_another_temperature(monkeypatch):
     bench = bench_module()
-    assert bench.ladder_codes(67) == list(range(59, 76))
-    assert bench.ladder_codes(3) == list(range(0, 12))
-    assert bench.ladder_codes(125) == list(range(117, 128))
+    from benches import spice as package_spice
+    for module in (bench.spice, package_spice):
+        monkeypatch.setattr(module, "header", lambda: "* tt\n.temp 27\n.param vdd=1.2\n")
+    with bench.AtTemperature(-40.0):
+        assert ".temp -40\n" in bench.spice.header()
+        assert ".temp -40\n" in package_spice.header()
+    assert ".temp 27\n" in bench.spice.header()
+    monkeypatch.setattr(bench.spice, "header", lambda: "* no temperature\n")
+    with bench.AtTemperature(105.0), pytest.raises(RuntimeError):
+        bench.spice.header()
+
+
+def test_bench_ladder_covers_the_drift_both_ways():
+    bench = bench_module()
+    # 17 MHz of drift over 5 MHz steps: the band at -40 degC lies two codes down, at 105 two up
+    codes = bench.ladder_codes(67, 4.0e9, 5e6, 4.0e9, [8e6, -9e6])
+    assert codes == list(range(64, 71))
+    assert bench.ladder_codes(67, 4.0e9, 5e6, 4.0e9, [-9e6, 8e6]) == codes
+    # the logic's table holds eight codes either side of the band at -40 degC, and the bank ends
+    assert bench.ladder_codes(67, 4.0e9, 1e6, 4.0e9, [20e6, -20e6]) == list(range(46, 56))
+    assert bench.ladder_codes(2, 4.0e9, 5e6, 4.0e9, [8e6, -9e6]) == list(range(0, 6))
 
 
 def test_bench_lock_codes_step_both_ways():
