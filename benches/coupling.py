@@ -3,6 +3,7 @@
 with the code drivers, the TDC, the counter's gating and the retiming all beside the DCO."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,6 +59,35 @@ class Coupling:
     ckr_edges: int
     points: int = 0
     cpu_s: float = 0.0
+
+
+def dco_deck(title, coarse, fine, schedule, stop_s, extra=(), step=dco.STEP_S, cells_text=None,
+             saves=("v(oscp)", "v(oscn)", "v(clkp)", "v(clkn)")):
+    """The dco bench's deck (bias, fine drivers, buffer, adc input, clock loads) with a code
+    schedule, extra lines and its own stop time."""
+    cells_text = cells_text if cells_text is not None else spice.cells("dco", "bias", "outbuf")
+    header = spice.header()
+    parts = [title, header]
+    if not re.search(r"(?im)^\.subckt\s+coil\b", cells_text) and "coil" not in header.lower():
+        parts.append((ROOT / "circuits" / "coil.spice").read_text())
+    parts += [cells_text, dco.kit_cell("sg13g2_buf_16"), "vsupply vdd 0 {vdd}",
+              dco.dco_instance(coarse, fine, schedule=schedule),
+              "xoutbuf oscp oscn ibcml clkp clkn ckv ckvb vdd 0 outbuf",
+              "xadc_p adc_p clkp vdd 0 sg13g2_buf_16",
+              "xadc_n adc_n clkn vdd 0 sg13g2_buf_16",
+              f"cadc_wire_p clkp 0 {dco.ADC_WIRE_F:g}",
+              f"cadc_wire_n clkn 0 {dco.ADC_WIRE_F:g}",
+              f"cwire_oscp oscp 0 {dco.TANK_WIRE_F:g}",
+              f"cwire_oscn oscn 0 {dco.TANK_WIRE_F:g}",
+              f"cload_ckv ckv 0 {dco.CLOCK_LOAD_F:g}",
+              f"cload_ckvb ckvb 0 {dco.CLOCK_LOAD_F:g}"]
+    parts += list(extra)
+    parts.append(f".ic v(oscp)={{vdd/2+{dco.KICK_V / 2:g}}} v(oscn)={{vdd/2-{dco.KICK_V / 2:g}}}")
+    parts.append(".options method=trap acct")
+    parts.append(".save " + " ".join(saves))
+    parts.append(f".tran {step:.6g} {stop_s:.6g} 0 {step:.6g}")
+    parts.append(".end")
+    return "\n".join(parts) + "\n"
 
 
 def bus(prefix, width):
@@ -267,9 +297,10 @@ def analyse(waves, fine_codes, vdd):
                                            waves["v(xanalog.oscn)"].real)
     edges = edges[edges > FIT_FROM_S]
     launches = ref_edges(len(fine_codes)) + LOGIC_DELAY + CODE_EDGE / 2
-    # the last code is launched at the run's end and leaves too few edges to fit
+    # The last code is launched shortly before the run ends, so the kick of its direction rests
+    # on a few edges.
     steps = [(time, int(now) - int(before))
-             for time, before, now in zip(launches[1:], fine_codes, fine_codes[1:]) if time < stop]
+             for time, before, now in zip(launches[1:], fine_codes, fine_codes[1:])]
     fitted = fit(edges, steps)
     return dict(displacement_ps=displacement * 1e12, spur_dbc=line_dbc(displacement, frequency),
                 ckr_edges=int(retimed.size), **fitted)

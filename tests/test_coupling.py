@@ -120,10 +120,10 @@ def synthetic_run(displacement_s, kick=0.0):
     launches = coupling.ref_edges(len(fine)) + coupling.LOGIC_DELAY + coupling.CODE_EDGE / 2
     steps = [(time, b - a) for time, a, b in zip(launches[1:], fine, fine[1:])]
     stop = coupling.ref_edges(len(fine))[-1] + coupling.STOP_AFTER_S
-    edges = edges_around(steps, kick_up=kick, kick_down=kick, start=2e-9, stop=stop)
+    edges = edges_around(steps, kick_up=kick, kick_down=kick, start=2e-9, stop=stop + 0.6e-9)
     start = coupling.ref_edges(len(fine))[coupling.LEAD_CYCLES]
     edges = edges - displacement_s * np.sin(2 * np.pi * 130e6 * (edges - start))
-    t = np.arange(2e-9, stop, 2e-12)
+    t = np.arange(2e-9, stop + 0.4e-9, 2e-12)
     phase = np.interp(t, edges, np.arange(edges.size))
     ref = np.zeros_like(t)
     ckr = np.zeros_like(t)
