@@ -126,7 +126,6 @@ SPUR_CYCLES = 8192
 DRIFT_CYCLES = 2**18
 SETTLE_CYCLES = 3000
 FRACTIONAL_FCWS = (30.0001, 30.0005, 31.0005)
-LOCAL_UNITS = 4
 
 
 @dataclass
@@ -138,7 +137,7 @@ class Blocks:
     fine: int
     f_bottom: float
     f_top: float
-    kdco_local_hz: float
+    kdco_loop_hz: float
     ladder_coarse: tuple
     ladder_hz: tuple
     bench_temperature_c: float
@@ -267,11 +266,10 @@ def measure_blocks(plan, dco, tdc):
         if not 0 <= band.fine < dco.FINE_UNITS:
             raise spice.SimulationError(f"fine code {band.fine} leaves no room to move")
 
-        # the units about the target code, which the loop works with
-        low = max(band.fine - LOCAL_UNITS, 0)
-        high = min(low + 2 * LOCAL_UNITS, dco.FINE_UNITS)
-        ends, _ = dco.simulate(band.coarse, [low, high], spice.run_folder("model/local"))
-        local = (ends[1][0] - ends[0][0]) / (high - low)
+        # The units about the target code were read from two windows of one run, but the DCO's
+        # start-up drift between the windows doubled their step, so the loop takes the bank's
+        # mean gain from the band's own runs, each read at the same time after its start.
+        local = band.step
 
         # temperature at fixed codes
         folder = spice.run_folder("model/temperature")
@@ -305,7 +303,7 @@ def measure_blocks(plan, dco, tdc):
 
     return Blocks(transfer=transfer, tdc_scale=scale,
                   coarse=band.coarse, fine=band.fine, f_bottom=band.f_bottom, f_top=band.f_top,
-                  kdco_local_hz=local,
+                  kdco_loop_hz=local,
                   ladder_coarse=tuple(codes), ladder_hz=tuple(frequencies[c] for c in codes),
                   bench_temperature_c=bench_temperature, temperature_shift_hz=shifts,
                   coupling=coupled, dco_noise=noise, buffer_s=buffer_s, isf=sensitivity,
@@ -339,11 +337,10 @@ def evaluate(plan, blocks, monitor_run):
           f"{np.abs(errors[:, 0]).max():.2f} (rising) and {np.abs(errors[:, 1]).max():.2f} "
           "(falling) steps")
 
-    # Loop gain before and after the fine-gain calibration. The calibration sees the bank's mean
-    # gain, but the loop works with the units about the target code, which a run of its own
-    # measures, so the loop gain carries their ratio.
+    # Loop gain before and after the fine-gain calibration. The loop's gain a code is the bank's
+    # mean, as the calibration sees it, so only the calibration's resolution is left.
     coupled = blocks.coupling
-    local = blocks.kdco_local_hz
+    local = blocks.kdco_loop_hz
     if not local > 0:
         raise model.ModelError(f"the units about the target code step {local:.4g} Hz, not up")
     measured = timed.replace(kdco_hz=local, fine_center=center, fine_preset=round(center))

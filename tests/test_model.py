@@ -475,7 +475,7 @@ def fake_blocks(bench):
     step = NOMINAL.replace(fine_step_s=8.08e-12, coarse_delay_s=40.4e-12)
     transfer = tdc.from_table(table(step, duty=0.48, dither_step=0.13), 1 / (30.75 * 130e6))
     return bench.Blocks(transfer=transfer, tdc_scale={27.0: 1.0, -40.0: 0.9, 105.0: 1.12},
-                        coarse=67, fine=22, f_bottom=3.99192e9, kdco_local_hz=220e3,
+                        coarse=67, fine=22, f_bottom=3.99192e9, kdco_loop_hz=220e3,
                         f_top=4.00844e9, ladder_coarse=ladder,
                         ladder_hz=tuple(3.9998e9 + 5e6 * (k - 67) for k in ladder),
                         bench_temperature_c=27.0,
