@@ -61,7 +61,7 @@ vernier:
 	KV_CORNER=$(CORNER) $(PYTHON) benches/vernier.py
 
 counter-check:
-	$(PYTHON) benches/counter_check.py
+	KV_CORNER=$(CORNER) $(PYTHON) benches/counter.py
 
 outbuf-check:
 	$(PYTHON) benches/outbuf_check.py

@@ -329,8 +329,9 @@ def convert(phase_s, normalise, steps_per_period, folder, cells_text):
     return codes, "", timing_, stats
 
 
-def evaluate(conversions, phases):
-    """Figures from decoded conversions: kres, period in steps and the worst reading error."""
+def evaluate(conversions, phases, kres=None):
+    """Figures from decoded conversions: kres (the code density's unless given), period in steps
+    and the worst reading error."""
     coarse_r, coarse_f, res_r, res_f, suds = [], [], [], [], []
     for codes in conversions:
         rise, fall = decode_coarse(codes["tc"])
@@ -342,7 +343,8 @@ def evaluate(conversions, phases):
             suds.append(decode_fine(codes["tn"]))
     if not suds:
         raise MeasurementError("no normalisation reading")
-    kres = code_density_kres(suds, res_r)
+    if kres is None:
+        kres = code_density_kres(suds, res_r)
     t_r = offsets(kres, coarse_r, res_r)
     t_f = offsets(kres, coarse_f, res_f)
     t_fine = period_in_steps(t_r, t_f)
@@ -372,18 +374,20 @@ def ref_lead(kres, step, period, codes, ckv_rise, ckv_fall):
 
 
 def transfer_table(folder, cells_text, conversions=16):
-    """True and read offsets of both edges over one period (the logic's reading with the density
-    K_res), the fine step, K_res, the delay of one DITHER LSB and CKV's duty, for the model."""
+    """True and read offsets of both edges over one period by the logic's reading, the fine step,
+    K_res, the delay of one DITHER LSB and CKV's duty, for the model."""
     phases = [PERIOD * i / conversions for i in range(conversions)]
     runs = [convert(phase, i == 0, 50, spice.run_folder(f"{Path(folder).name}/c{i:02d}"), cells_text)
             for i, phase in enumerate(phases)]
     unreadable = [i for i, run in enumerate(runs) if run[0] is None]
     if unreadable:
         raise MeasurementError(f"conversions {unreadable} could not be read: {runs[unreadable[0]][1]}")
-    result = evaluate([run[0] for run in runs], phases)
+    # sixteen conversions leave residue codes empty, so K_res is the delays' ratio, not the density's
+    step = float(np.mean([run[2]["step"] for run in runs]))
+    kres = float(np.mean([run[2]["t_inv1"] for run in runs])) / step
+    result = evaluate([run[0] for run in runs], phases, kres)
     true = np.array([true_offsets(p) for p in phases])
     read = true + result["errors"].reshape(2, -1).T
-    step = float(np.mean([run[2]["step"] for run in runs]))
 
     # one DITHER LSB moves REF ahead of the chain, so tap 1 moves by its delay
     folder_dither = spice.run_folder(f"{Path(folder).name}/dither")
