@@ -348,40 +348,40 @@ to DR-54. The plan's TDC section was rewritten from these findings.
        sample or with a phase error more than two fine steps from the waveform's. Sign errors are
        taken against the held code, a held code counting as wrong while the phase error exceeds one
        fine code.
-     - COVER-DR-30
+     - Not in the design yet. Loop and settle benches that count ``detection_errors`` and take signs against the held code, with known-answer tests of a held loop, are on the side branch ``lockrows`` (pending rows ``loop_bench_held_loop`` and the detection rows).
    * - DR-31
      - The start is CKV through ten MIM-loaded inverters and the stop a three-high stack on a shared
        dynamic node, so the residue gain is 1.42 and conversions 12 and 16 start a DCO period late.
      - serious
      - Static selection of tap Delta+m, a start replica of m chain stages with the same selection
        gates, edge-triggered flip-flops of one kind, and a span with the zero well inside it.
-     - COVER-DR-31
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-32
      - A three-tap majority filter erases one-tap CKV runs, so 9 of 32 rising edges are lost at tt
        and K_res calibrates to 3.6 to 4.3 against 5.6 at ss with no flag.
      - serious
      - Raw decoding by the boundary rule that selects the stop, and logic tests on the tdc bench's
        own codes, one-tap runs among them.
-     - COVER-DR-32
+     - The logic decodes raw boundaries with no bubble filter, and logic bench case ``one_tap_runs_30p75`` holds one-tap runs (13,336 of 33,107 conversions). The TDC whose stop uses the same rule is on the side branch ``tdc``, and logic tests on its own conversions wait for it.
    * - DR-33
      - Taps 0 to 3 carry no stack gates and the second rail starts late, so the stop taps average
        53.55 ps against bins of 49.45 ps.
      - serious
      - Every tap carries the same load, and the tdc bench prints the tap spacings.
-     - COVER-DR-33
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-34
      - SUD1 and SUD2 reach the lines 116.9 ps apart and the reading saturates at 8.
      - serious
      - SUD1 and SUD2 from two adjacent rising outputs of a replica stage, agreeing with the density
        K_res within one code.
-     - COVER-DR-34
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-35
      - At ss the bench's CKV runs at 36 % duty and the gating shrinks its pulses to 14 to 56 ps, so
        every tap reads 1.
      - serious
      - CKV through the transistor outbuf, and every pulse keeps 80 % of its width at ss with 45 %
        duty.
-     - COVER-DR-35
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-36
      - The DCO reads -97.1 dBc/Hz at 1 MHz at tt and -93.4 at ff, 96 % of it the bias block's noise
        through the 30 times tail mirror.
@@ -389,117 +389,117 @@ to DR-54. The plan's TDC section was rewritten from these findings.
      - The tail gate filtered to the low kHz (about 1 MOhm and 10 pF) with a switch across the
        resistor during the DCO start wait, and phase noise of at most -112 dBc/Hz at 1 MHz as a row of
        the project's own.
-     - COVER-DR-36
+     - Not in the design yet. The filtered tail gate is on the side branch ``dco`` (-115.7 and -114.3 dBc/Hz at 1 MHz at tt and ff, estimate), pending rows ``dco_tail_filter`` and ``dco_phase_noise``.
    * - DR-37
      - The DCO drifts 11 fine codes between 2 and 25 ns, so the loop bench's correction is mostly
        drift and the model comparison reads 84.5 %.
      - serious
      - The fine bus through about 10 kOhm at 0.15 to 0.2 V, initial conditions on the bus, the tail
        filter and the tank, and a lead-in that ends within one fine code of the presets.
-     - COVER-DR-37
+     - Not in the design yet. The 10 kOhm fine bus and the 20 ns dco bench are on the side branch ``dco`` and the lead-in check on ``lockrows`` (pending rows ``dco_fine_bus`` and ``dco_bench_settling``).
    * - DR-38
      - The K_res even-hit window moves with T_fine once the count ends, so a power-up at coarse 42
        flags ``kres_fail`` on all four tries.
      - serious
      - The window is frozen when the count ends.
-     - COVER-DR-38
+     - Logic bench case ``kres_window_edge``, where the DCO drifts during the count: K_res calibrates on the first count, and the unfrozen window needs two.
    * - DR-39
      - Coarse steps are measured three bands either side while the drift from -40 to 105 degC needs
        about seven, and the logic loses lock twice on the ramp.
      - serious
      - Eight bands either side, and the model's drift case uses the logic's own step table.
-     - COVER-DR-39
+     - Logic bench case ``drift_ramp_m33p8mhz``: coarse 59 to 66 in seven moves with no reversal and the largest phase error 0.039 UI. The model's drift case takes the logic's step table of eight bands either side (``model.drift_phase_ui``).
    * - DR-40
      - After an FCW write the locked bit falls but the sticky loss bit stays clear.
      - moderate
      - The loss bit is set whenever the sequencer leaves tracking for any cause but the host's
        disable, and the bench reads STATUS.
-     - COVER-DR-40
+     - The FCW-write cases of the logic bench read STATUS, whose loss bit is set three cycles after the write.
    * - DR-41
      - The model's TDC is ideal with a typed seam, dither step and duty, and T_fine never adapts in
        lock at FCW 30.75, where the phase bins never fill.
      - serious
      - The model takes the tdc bench's readings against offsets, dither step and duty, and the logic
        adapts 1/T_fine in lock by correlating the phase error with the fraction.
-     - COVER-DR-41
+     - The model bench takes the transfer table of its own 16 TDC conversions at the corner, the measured dither step and CKV's duty. The logic adapts 1/T_fine in lock while the dither runs (logic bench case ``tfine_5pct_in_tracking``); two pytest loop cases without the dither end 1.3 % off and are listed misses.
    * - DR-42
      - The coupling bench toggles one fine unit from ideal sources on an ideal supply, with no other
        block switching.
      - serious
      - Every block that switches at the reference rate beside the DCO, with the code drivers on their
        own supply branch, and a fractional-spur figure of the project's own.
-     - COVER-DR-42
+     - The coupling bench runs the whole analog deck with the codes and dither of the model's own lock sequence at FCW 30.75 and measures CLKP's f_REF line for ``model.ref_spur_dbc``. The model prints ``frac_spur_dbc``. The fit of the bus time constant is open (pending row ``model_bus_fit``).
    * - DR-43
      - The per-cycle logic path has 130 generic gate levels in 7.69 ns.
      - serious
      - The DCO gain normalisation folded into the registered weights, so the filter is shift and add,
        or a third cycle of latency with alpha = 2^-4 + 2^-8 and rho = 2^-13.
-     - COVER-DR-43
+     - Not met. The gain is folded into the registered weights, but the path is 171 gate levels (pending row ``logic_timing``); the flow's setup slack waits for the flow.
    * - DR-44
      - Dither bit 1 is learnt as 0.3125 step against 0.24, because the delays are held to 1/16 step
        and two taps repeat eleven cycles apart.
      - moderate
      - Delays held to 1/64 step, with taps that no short lag correlates.
-     - COVER-DR-44
+     - Logic bench case ``dither_delays_learnt`` (delays held to 1/64 step, taps checked for lag correlation up to 64).
    * - DR-45
      - The impulse-sensitivity kicks are spaced from a given frequency and left a 102 degree gap, and
        flicker was combined through one square root.
      - moderate
      - Kicks spaced from measured edges, a failure when the largest gap exceeds twice the mean, and
        flicker summed device by device.
-     - COVER-DR-45
+     - Not in the design yet; the noise bench's repair is on the side branch ``dco`` (pending row ``dco_noise_kicks``).
    * - DR-46
      - An arm made as a plain OR of held boundaries fires on a stale boundary or on the window's
        opening edge, 24 fine steps early.
      - serious
      - The arm is the selection taken a taps before the stop (a = 2), with a times the tap below the
        shortest DCO period less a set-up margin.
-     - COVER-DR-46
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-47
      - An early decision leaves 1.5 to 2.8 ps below the span's lower end, and the m-tap mismatch can
        push the residue past it.
      - serious
      - The zero about 0.55 tap inside a span of at least 2 taps, and each m-tap sum printed against the
        replica.
-     - COVER-DR-47
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-48
      - Partly filled end codes count as full, so K_res reads 5.1 for a true 4.6.
      - serious
      - The full-code mean over codes at least a quarter tap plus one code inside both ends.
-     - COVER-DR-48
+     - The logic's density count takes its full-code mean inside a margin of a quarter tap plus one code (logic bench case ``kres_partial_end_codes``, K_res 3.668 for 3.67); with eight arbiters the margin is capped to leave two codes.
    * - DR-49
      - From 0.25 UI the loop is still at 0.123 UI after ten cycles, so the bench never measures in
        lock, and the logic's phase error differs from the waveform's by the TDC's fixed delay.
      - serious
      - Ten cycles started in acquisition at 0.05 UI after a lead-in of at most three cycles that must
        end within one fine code of the presets, with the offset from the bench's own conversion.
-     - COVER-DR-49
+     - Not in the design yet; the loop bench with a three-cycle lead-in and ten cycles from 0.05 UI in acquisition is on the side branch ``lockrows`` (pending row ``loop_bench_held_loop``).
    * - DR-50
      - The run-time budget used 50 us a device and point against the measured 64.5, and a fault on
        the loop bench would take over two hours.
      - serious
      - The loop bench at 50 points a cycle with a recorded run at 200, faults on short benches only,
        and pytest beside the sign-off.
-     - COVER-DR-50
+     - pytest runs beside the sign-off in ``make test``, and the only fault is aimed at the logic bench. The loop bench at 50 points a cycle is on the side branch ``lockrows``, where it took as many points a ns as at 100 (pending row ``loop_bench_held_loop``).
    * - DR-51
      - A sampler whose clock load depends on its data spreads the tap spacings by -11 to +12.5 %.
      - serious
      - A buffer from tap to sampler where the load depends on data, or a sampler whose load does not.
-     - COVER-DR-51
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-52
      - The TSPC sampler's aperture is 2.2 taps for rising edges and it settles in hundreds of
        picoseconds near its tie.
      - serious
      - Regenerative samplers cleared after each sample, with their tie and settling measured at
        every corner, and m sized from the measured settling.
-     - COVER-DR-52
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-53
      - The rule for m gave 9 at ff but 11 at ss with the first cut's sampler.
      - moderate
      - m is the largest over the corners of the smallest whole number with L < (m - 1) taps.
-     - COVER-DR-53
+     - Not in the design yet. The rebuilt TDC on the side branch ``tdc`` follows the fix but does not yet read right (pending rows ``tdc_rebuild`` and ``tdc_error``).
    * - DR-54
      - Ten arbiters give nine steps, 1.8 buffered taps at ff, short of the span rule.
      - serious
      - Fifteen to seventeen arbiters an array, or one pair of lines carrying pulses for both arrays.
-     - COVER-DR-54
+     - The sixteen-arbiter Vernier on the side branch ``tdc`` spans 142.9, 199.9 and 100.8 ps at tt, ss and ff on its own bench; it is not in the design yet (pending row ``tdc_rebuild``).

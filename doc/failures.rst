@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the loop, with its cause and the fix that was made.
+Each entry is a failure met while building the loop, with its cause and the fix that was made, or
+the state it was left in where it is still open.
 Figures below come from the schematic, measured by the block's own bench (dco, outbuf-check,
 counter-check, tdc) at the corner named, in runs made while designing.
 
@@ -308,3 +309,122 @@ bank and the bench stopped. The DCO alone reads 2.8 MHz of this as settling over
 top level puts an estimated 10 fF of route on each side of the tank, which the dco bench and the
 presets left out, and 5 fF across 1.3 pF is about 7.6 MHz. The dco bench now loads the tank as the top
 level does.
+
+TDC, third cut
+--------------
+
+The third TDC follows the plan's TDC section (double-tail samplers on nine taps, raw boundaries that
+select stop and arm, a nine-stage start replica, the SUD pair from adjacent replica stages) in 990
+devices. It is kept in the project's history on the side branch ``tdc`` and is not in the design,
+because it does not yet read right. Figures are from design runs of its tdc bench at tt with 16
+conversions and from single conversions at ss and ff.
+
+Replica pulses closed within four stages, because the stages were too slow for 4 GHz pulses. The
+stage is 2.5u/6u with 0.3u cross-coupling, which leaves the taps alternating 40.8 and 52.3 ps (14 %
+spread against 5 %).
+
+The TSPC start flip-flop's output node dipped to 0.18 V on clock edges before its arm and sent a
+pulse down the slow line, which spoiled five of 16 rising conversions. Stage 3's pull-down races
+stage 2's. A wider stage 2 and narrower stage 3 held the node above 0.81 V in a flip-flop deck at tt,
+ss and ff, but a full conversion with that change never started, so it is open.
+
+The copy of the selection path loses CKV pulses, so the falling start comes one or two DCO periods
+late and falling residues read 0 in 12 of 16 conversions. Skewed sizes mend the rising path only.
+
+The samplers settle 524 ps after their tap with data 0.1 ps from the tie (377 ps at 1 ps), which
+needs m = 13 against the nine stages built. At ss the replica's pulses die and at ff the start
+flip-flop fires early. The bench cost 6,953 CPU seconds for 16 conversions at tt.
+
+An operating point held arbiters with both lines high and gmin stepping failed, because REF low
+launched the SUD pair at t = 0. The SUD launch node gets an initial condition. The output buffer held
+CKV still for about 0.8 ns when the tank stand-in started away from its common mode, so the window now
+opens at a zero crossing.
+
+Vernier, sixteen arbiters an array
+----------------------------------
+
+The sixteen-arbiter Vernier (656 devices, an arbiter on every stage with NAND and NOR mutexes on
+alternate edges and a holding latch each) meets 9.52, 13.33 and 6.72 ps with spans of 142.9, 199.9 and
+100.8 ps at tt, ss and ff on its own bench. It belongs with the third TDC and is kept with it on the
+side branch ``tdc``.
+
+The first sizing gave 14 to 22 ps a step at tt, larger past arbiters the slow line had won, because
+the slow line was too narrow for an arbiter on every stage and a losing input's stacked NMOS lightens
+its line. The slow line is 0.76u/1.3u. The first step was about 5 ps short, because the driver shaped
+the first tap's edge, so a lead stage now comes before tap 1. With wp = 2 wn on the slow line the
+steps alternated 7.3 and 9.0 ps between rising and falling taps, and a 1.3u PMOS evens them.
+
+An arbiter 0.1 ps from its tie took about 330 ps to decide, past the bench's 300 ps window, and the
+bench read it as a failure. A run with an arbiter still deciding is repeated once, 600 ps longer.
+Without initial conditions the holding latches start near mid-rail, so the cell has its own.
+
+DCO with a filtered tail gate
+-----------------------------
+
+A DCO with about 1 MOhm and 10 pF on the tail gate, a start switch, a three times wider core and the
+fine bus at 0.2 V through 10 kOhm is kept on the side branch ``dco``. It reads a start-up gain of
+3.38, 2.25 and 4.72 at tt, ss and ff (code 0, coil resistance 30 % high) and -115.7 and -114.3 dBc/Hz
+at 1 MHz at tt and ff (estimate), but its dco bench costs about 59 CPU minutes a corner and was run
+whole only at tt, with 35 MHz of margin at the top of the range. It is not in the design, because the
+closed-loop presets that measure the DCO after 20 ns would take the loop bench past CI's time.
+
+Fractional multipliers on the PSP pairs misled the sizing (2.27 at ss against 1.94 with the same size
+as real widths), so the pairs are sized by width and finger count only. A wider reference device lost
+start-up gain and no current. Wider pairs pulled the range down to 3.45 GHz, and the fixed plates were
+cut to 11 um. One transient over all codes drifted up to 77 MHz at ss after a coarse carry, because
+the plates discharge through 180 kOhm a unit, so every code has its own run. A whole fine-bank step
+settles for about 12 ns, which is the swing and not the bus, so the bench waits once per run.
+
+Counter at the top of the range
+-------------------------------
+
+The counter bench runs the retiming flop and the counter at each corner's highest DCO frequency with
+CKV through the output buffer's last driver stages. The first cut stops at ss with a count bit at
+0.40 V at REF's falling edge. A redesign with a static output stage in the retiming flop and
+full-cycle paths in the counter read 3, 5 and 5 wrong counts of 8 at ss, tt and ff, and is kept in the
+project's history (on the side branch ``counter``), not in the design. When CKR lands in count 0 its
+capture window opens on the same edge that closes it, so the upper count comes one short, and at tt
+and ff CKR lands 110 to 152 ps after its CKV edge, later than the capture latch expects.
+
+With real CKV edges at 4.27 GHz at ss the Johnson pair ran a five-state cycle, because its cross node
+settled 122 to 210 ps after the CKV rise. Larger flip-flops closed the pair at 4.27 GHz but not at
+4.45 GHz. A single-finger bench driver gave CKV 0.83 V at 33 % duty at ss, so the bench drives CKV
+through the output buffer's own multi-finger stages.
+
+Logic, third revision
+---------------------
+
+Correlating the phase error with the raw reading biased the T_fine adaptation by the DCO's own phase
+error, and FCW 30.75 without the dither drifted T_fine 1.4 % in 1,500 cycles, because its four
+landings keep fixed quantisation errors. T_fine adapts in lock only while the dither runs, so two
+loop cases that start without the dither end with T_fine 1.3 % off and stay as listed misses.
+
+The K_res window-edge case first caught nothing, because T_fine over K_res equals the DCO period over
+the tap whatever the presets. The case drifts the DCO during the count. The residue tables ran two
+cycles behind their inputs and the second sample after reset read -0.060 UI, so they are built one
+cycle from their inputs.
+
+Folding the DCO gain normalisation into the registered tap, residue and dither weights left the
+filter as shift and add, but the whole part of the phase error now feeds a six-term sum, and the
+per-cycle path is 171 generic gate levels against 138 before. This is open.
+
+Model bench
+-----------
+
+The coupling deck's operating point failed gmin stepping after about 8 minutes and source stepping
+found it in about 1.5, so the deck skips gmin stepping. A cubic trend fitted before the f_REF line
+took up a third of a two-cycle line, so the line and trend are fitted as one. The local fine gain
+from two windows of one DCO run read 482.5 kHz against a bank mean of 258 kHz, because the DCO still
+drifts after start-up, and the loop takes the bank's mean gain. The bus time constant that the
+coupling fit gives (17 ns from three code steps) is not credible and is open.
+
+Closed-loop benches that see a held loop
+----------------------------------------
+
+Loop and settle benches that count detection errors, take signs against the held code and start the
+DCO from an operating point are kept on the side branch ``lockrows``. At tt the loop deck timed out
+at 72.0 of 112.8 ns, because 50 points a DCO cycle still gives about 415 points a ns under trap's
+error control, the same as at 100. The old DCO ran 11.8, 19.6 and 23.4 fine codes fast of its
+presets in three lead-in cycles, because the fine bus floated at 4 uV in the operating point and the
+presets are read from 2 ns, so the lead-in check would fail. The Icarus shim accepts a wrong node list
+without an error and leaves the outputs in reset, so a test requires a valid sample from each width.

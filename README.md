@@ -105,7 +105,7 @@ benches 60 minutes and its one fault 14), with the ss benches stopping early at 
 specification's aim of 30 minutes. The whole transistor deck alone takes about 55 minutes a corner at 100 points a DCO cycle and
 its presets another 5 to 8, and the settle bench about 45 minutes, because its deck runs at one maximum
 step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
-`make vernier`, `make presets-check`, `make counter-check`, `make outbuf-check`) are make targets
+`make vernier`, `make presets-check`, `make outbuf-check`) are make targets
 outside CI.
 
 ## Layout of the sources
@@ -127,8 +127,9 @@ outside CI.
 | `loop` | presets from its own DCO runs at the deck's step and its own TDC conversion, then the whole transistor deck (1,341 devices) with the logic through d_cosim, started in tracking at FCW 30.75 with a 0.25 UI phase error, one lead-in and ten measured reference cycles at 100 points a DCO cycle | `count_errors`, `sign_errors`, `period_pp_ps`, `power_mw`, `step_error_pct` |
 | `settle` | XSPICE DCO and counter fitted to the corner's own DCO runs, transistor TDC, Vernier and retiming fed CKV only in windows about the REF edges, the logic in acquisition through d_cosim, one lead-in and 40 reference cycles from a 0.25 UI step | `phase_error_rms_ps` over the last 16 cycles, `model_rms_ps` beside it, `count_errors` |
 | `tdc` | 32 conversions covering 64 rising and falling offsets over one DCO period at T/50, with the normalisation and the SUD register read after the next REF rising edge | `fine_step_ps`, `error_steps`, `kres`, `k_true`, `coarse_step_ps`, `clock_to_q_ps`, `decision_ns` |
-| `model` | the corner's K_res and TDC step, band search and fine gain, the DCO at -40 and 105 degC, code-update coupling (`benches/coupling.py`), impulse sensitivity from 20 charge kicks and `.noise` at 16 bias points (`benches/dco_noise.py`), then the phase-domain model with the DCO gain calibration, and the monitor case with the logic's `adpll_mon` in Icarus | `bandwidth_mhz`, `peaking_db`, `jitter_ps` with each source's share, `ref_spur_dbc`, `monitor_mean_ps`, `drift_phase_ui` |
+| `model` | the corner's band search and fine gain, 16 TDC conversions for the transfer table of readings against offsets with one DITHER LSB's delay and CKV's duty, the DCO at -40 and 105 degC, the coupling bench (`benches/coupling.py`, the whole analog deck driven with the codes and dither of the model's own lock sequence at FCW 30.75), impulse sensitivity from 20 charge kicks and `.noise` at 16 bias points (`benches/dco_noise.py`), then the phase-domain model with the DCO gain calibration, and the monitor case with the logic's `adpll_mon` in Icarus | `bandwidth_mhz`, `peaking_db`, `jitter_ps` with each source's share, `ref_spur_dbc`, `frac_spur_dbc`, `monitor_mean_ps`, `drift_phase_ui`, `dco_phase_noise_dbc` |
 | `logic` | the whole logic in Icarus, one self-checking testbench run a case with the loop closed around a behavioural model of the analog blocks, and the reset test (no corners) | `failures`, `cases`, `unknown_outputs` |
+| `counter` | the retiming flop and the counter at the corner's highest DCO frequency (4.36, 4.27 and 4.44 GHz at tt, ss and ff), CKV through the output buffer's last driver stages, REF stepped by 1/8 of a DCO period over eight checks | `count_errors`, `checks`, `ckr_delay_ps` |
 | `dco` | range ends and both sides of every binary carry at both fine ends, 50 points a cycle, with bias and outbuf, the ADC clock input as load | `fmin_ghz`, `fmax_ghz`, `overlap_min`, `clk_duty_pct` |
 
 The Vernier pair has a bench of its own on the block alone (`benches/vernier.py`, `make vernier`),
@@ -150,8 +151,12 @@ acquisition. `adpll_lock` declares lock after 64 cycles within 0.05 UI and hands
 tracking. In tracking the coarse code moves by one band when the integrator leaves the centre by more
 than half the larger measured step plus the proportional swing, and the integrator is corrected by
 that step in the same cycle. `adpll_mon` reports the mean and rms phase error over 256 cycles in fs.
-`adpll_dither` drives DITHER[2:0] from three taps of a 31-bit LFSR and learns each bit's delay by
-correlation with the tracking phase error.
+`adpll_dither` drives DITHER[2:0] from a 31-bit LFSR, bits 1 and 2 from sums of taps that no lag up to
+64 correlates, and learns each bit's delay to 1/64 step by correlation with the tracking phase error.
+While the dither runs in tracking, 1/T_fine follows the correlation of the phase error with the
+fraction. The TDC codes are decoded from raw sampler boundaries with no bubble filter, and the DCO gain
+normalisation is folded into registered tap, residue and dither weights, so the filter is shift and add.
+The coarse steps are measured eight bands either side of the chosen band.
 
 | STATUS state | Meaning |
 |---|---|
