@@ -13,6 +13,11 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
+
+class Undecided(MeasurementError):
+    pass
+
+
 FINE = 16
 STEP = 0.2e-12
 LEAD = 20e-12
@@ -23,6 +28,9 @@ LEVEL_HIGH = 0.8
 # longer, but their outputs stay low until they decide
 SETTLE = 300e-12
 MARGIN = 20e-12
+# an arbiter that lands within a fraction of a ps of its tie can take longer (330 ps at tt, 0.1 ps
+# from it), so such a run is repeated once with this much more time
+LATE_SETTLE = 600e-12
 
 # survey run: array 1 led far past its last flip, array 2 far behind its first
 SURVEY_RISE = 240e-12
@@ -134,8 +142,10 @@ def bits(waveforms, names, at, vdd):
         if key not in waveforms:
             raise MeasurementError(f"no waveform for {name}")
         level = float(np.interp(at, t, waveforms[key])) / vdd
-        if not np.isfinite(level) or LEVEL_LOW < level < LEVEL_HIGH:
-            raise MeasurementError(f"{name} at {level:.2f} vdd is not a logic level")
+        if not np.isfinite(level):
+            raise MeasurementError(f"{name} is not finite")
+        if LEVEL_LOW < level < LEVEL_HIGH:
+            raise Undecided(f"{name} at {level:.2f} vdd is not a logic level")
         out.append(int(level >= LEVEL_HIGH))
     return out
 
@@ -308,10 +318,22 @@ def run_time_for(offset_rise, offset_fall, line_delay, pulse=None):
 
 
 def run_point(name, offset_rise, offset_fall, run_time, step, **options):
-    folder = spice.run_folder(f"vernier/step{step * 1e12:g}ps/{name}")
-    waveforms, stats = spice.run(folder, "pair", deck(offset_rise, offset_fall, run_time, step, **options))
+    """Both pairs at one pair of offsets, once more with LATE_SETTLE added if an arbiter is undecided."""
     vdd = spice.corner()["vdd"]
-    return {pair: read_pair(waveforms, pair, vdd) for pair in PAIRS}, stats
+    cost = dict(cpu_s=0.0, points=0, reruns=0)
+    for extra in (0.0, LATE_SETTLE):
+        folder = spice.run_folder(f"vernier/step{step * 1e12:g}ps/{name}" + ("_late" if extra else ""))
+        waveforms, stats = spice.run(folder, "pair",
+                                     deck(offset_rise, offset_fall, run_time + extra, step, **options))
+        cost["cpu_s"] += stats["cpu_s"]
+        cost["points"] += stats["points"]
+        try:
+            return {pair: read_pair(waveforms, pair, vdd) for pair in PAIRS}, cost
+        except Undecided as exc:
+            if extra:
+                raise
+            print(f"{name}: {exc}, run again {LATE_SETTLE * 1e12:.0f} ps longer", flush=True)
+            cost["reruns"] += 1
 
 
 def main():
@@ -321,11 +343,11 @@ def main():
     args = parser.parse_args()
     step = args.step_ps * 1e-12
     results = {pair: ([], [], []) for pair in PAIRS}
-    cost = dict(cpu_s=0.0, points=0)
+    cost = dict(cpu_s=0.0, points=0, reruns=0)
 
     def keep(read, stats, label):
-        cost["cpu_s"] += stats["cpu_s"]
-        cost["points"] += stats["points"]
+        for key in cost:
+            cost[key] += stats[key]
         for pair, (offset, skews, code, *_) in read.items():
             results[pair][0].append(offset)
             results[pair][1].append(skews)
@@ -356,6 +378,7 @@ def main():
     spice.report(**evaluate(results),
                  hold_errors=held,
                  devices=spice.count_mosfets(spice.cells("vernier"), "vernier"),
+                 reruns=cost["reruns"],
                  points=cost["points"],
                  cpu_s=cost["cpu_s"])
 

@@ -293,16 +293,19 @@ def ramp(t, at, rising=True):
     return up if rising else VDD - up
 
 
-def pair_waveforms(start, stop, code):
-    """Rise pair: start and stop edges at the inputs, each line adding 30 and 20 ps a stage, odd taps
+def pair_waveforms(start, stop, code, lines=("s1", "f1", "tr"), w=None):
+    """One pair: start and stop edges at the inputs, each line adding 30 and 20 ps a stage, odd taps
     rising and even taps falling."""
+    slow, fast, out = lines
     t = np.arange(0, 1200 * PS, 0.2 * PS)
-    w = {"time": t, "v(s1)": ramp(t, start), "v(f1)": ramp(t, stop)}
+    w = {"time": t} if w is None else w
+    w[f"v({slow})"] = ramp(t, start)
+    w[f"v({fast})"] = ramp(t, stop)
     for j in range(16):
         rising = j % 2 == 0
-        w[f"v(xv.s1_{j + 1})"] = ramp(t, start + 30 * PS * (j + 2), rising)
-        w[f"v(xv.f1_{j + 1})"] = ramp(t, stop + 20 * PS * (j + 2), rising)
-        w[f"v(tr{j})"] = np.full_like(t, VDD * code[j])
+        w[f"v(xv.{slow}_{j + 1})"] = ramp(t, start + 30 * PS * (j + 2), rising)
+        w[f"v(xv.{fast}_{j + 1})"] = ramp(t, stop + 20 * PS * (j + 2), rising)
+        w[f"v({out}{j})"] = np.full_like(t, VDD * code[j])
     return w
 
 
@@ -351,3 +354,43 @@ def test_read_pair_read_before_settling_fails():
     w = {k: v[keep] for k, v in w.items()}
     with pytest.raises(vernier.MeasurementError):
         vernier.read_pair(w, "rise", VDD)
+
+
+def fake_runs(monkeypatch, tmp_path, undecided):
+    """spice.run stand-in: both pairs, tf3 halfway on the first `undecided` runs."""
+    calls = []
+
+    def run(folder, name, deck):
+        calls.append(deck)
+        w = pair_waveforms(100 * PS, 125 * PS, CODE)
+        w = pair_waveforms(100 * PS, 90 * PS, [0] * 16, ("s2", "f2", "tf"), w)
+        if len(calls) <= undecided:
+            w["v(tf3)"][-1] = VDD / 2
+        return w, dict(cpu_s=10.0, points=100)
+
+    monkeypatch.setattr(vernier.spice, "run", run)
+    monkeypatch.setattr(vernier.spice, "run_folder", lambda name: tmp_path)
+    monkeypatch.setattr(vernier.spice, "corner", lambda: dict(name="tt", vdd=VDD))
+    monkeypatch.setattr(vernier, "deck", lambda *args, **kwargs: args[2])
+    return calls
+
+
+def test_undecided_arbiter_runs_once_more_and_longer(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, undecided=1)
+    read, cost = vernier.run_point("p00", 25 * PS, -10 * PS, 1e-9, 0.2 * PS)
+    assert calls == pytest.approx([1e-9, 1e-9 + vernier.LATE_SETTLE])
+    assert cost == dict(cpu_s=20.0, points=200, reruns=1)
+    assert read["rise"][2] == CODE and read["fall"][2] == [0] * 16
+    assert read["fall"][0] == pytest.approx(-10 * PS, abs=0.01 * PS)
+
+
+def test_undecided_twice_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, undecided=2)
+    with pytest.raises(vernier.MeasurementError):
+        vernier.run_point("p00", 25 * PS, -10 * PS, 1e-9, 0.2 * PS)
+
+
+def test_decided_runs_once(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, tmp_path, undecided=0)
+    _, cost = vernier.run_point("p00", 25 * PS, -10 * PS, 1e-9, 0.2 * PS)
+    assert len(calls) == 1 and cost["reruns"] == 0
