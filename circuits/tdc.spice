@@ -53,8 +53,8 @@ xxf f r vss vss sg13_lv_nmos w={wx} l=0.13u as={wx*0.34e-6} ad={wx*0.34e-6} ps={
 
 * double-tail sampler: the input stage runs on the tap, the latch on the other rail
 * q follows d at the tap's rising edge, q and qb both sit low while the tap is low
-* The sizes below settle the boundary gate 310 ps after the tap at 0.1 ps from the tie at tt, no
-* faster with twice the latch, so the chain's depth m is set from that figure.
+* regeneration sets the delay from a tap to its settled boundary, which the tdc bench measures
+* against the chain's depth m
 .subckt tdc_sampler d db clk clkb q qb vdd vss wt=2u wi=1.5u wlt=3u wlp=1.5u wln=0.8u wr=0.8u
 * tail about as wide as the input pair, for a short tie after the tap; pair wide enough to empty
 * the input-stage node in about 20 ps
