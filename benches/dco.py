@@ -24,11 +24,11 @@ F_CEILING = 4.4e9
 F_FLOOR = 3.5e9
 STEP_S = 1.0 / (50 * F_CEILING)
 KICK_V = 0.02
-# the core, the bias plates and outbuf's coupling settle for about 20 ns after start-up, the fine
-# bus for about 3 ns after a code step
+# The core, the bias plates and outbuf's coupling settle for about 20 ns after start-up. A step
+# of the whole fine bank moves the swing, which takes about 12 ns to settle within a fine code.
 START_S = 20e-9
-SETTLE_S = 3.5e-9
-COARSE_SETTLE_S = 5.5e-9
+SETTLE_S = 12e-9
+COARSE_SETTLE_S = 6e-9
 WINDOW_CYCLES = 10
 WINDOW_S = WINDOW_CYCLES / F_FLOOR
 # a window whose halves differ by more than this has not settled
@@ -494,15 +494,10 @@ def startup_gain(folder, cells_text=None):
 
 
 def sweep_steps(codes):
-    """(coarse, fine) in measuring order: both fine ends of each code, the fine code held across
-    every coarse change so that each change settles on its own."""
-    steps, fine = [], 0
-    for coarse in codes:
-        for _ in range(2):
-            steps.append((coarse, fine))
-            fine = FINE_UNITS - fine
-        fine = FINE_UNITS - fine
-    return steps
+    """(coarse, fine) in measuring order: up through the codes at fine 0 and back down at the
+    full fine code, so that the slow fine step is taken once."""
+    codes = sorted(codes)
+    return [(coarse, 0) for coarse in codes] + [(coarse, FINE_UNITS) for coarse in codes[::-1]]
 
 
 def sweep_plan(steps):

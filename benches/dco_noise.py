@@ -4,6 +4,7 @@ transient, device noise from .noise at the cycle's bias points."""
 
 import argparse
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -386,13 +387,24 @@ def main():
     parser.add_argument("--frequency", type=float, default=130e6 * 30.75)
     args = parser.parse_args()
     folder = spice.run_folder("dco_noise")
-    result, noise, buffer, clock = measure_noise(args.coarse, args.fine, args.frequency, folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = sensitivity(args.coarse, args.fine, args.frequency, folder)
+    spectra, clock, per_device = run_noise(folder, args.coarse, args.fine, result.bias_p,
+                                           result.bias_n)
+    noise, parts = dco_noise(result, spectra, spice.corner()["temp"], per_device)
+    buffer = buffer_jitter_s(result, spectra)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for phase, value in sorted(zip(result.phases, result.per_coulomb)):
         print(f"kick at {np.degrees(phase):6.1f} deg: {value:.4g} rad/C")
+
+    # the flicker joined through one square root, for comparison only
     spice.report(**figures(result, noise), dco_pn_100khz_dbc=float(noise.dbc(1e5)),
+                 joined_pn_1mhz_dbc=float(parts["joined"].dbc(PHASE_NOISE_OFFSET)),
+                 frequency_ghz=result.frequency_hz / 1e9,
                  isf_rms=float(np.sqrt(np.mean(result.per_coulomb**2))),
                  buffer_jitter_fs=buffer * 1e15, buffer_op_v=max(clock),
-                 points=result.points, cpu_s=result.cpu_s)
+                 devices=len(per_device["devices"]), points=result.points,
+                 cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
 
 
 if __name__ == "__main__":

@@ -48,8 +48,8 @@ xtail tail tailgate vdd vdd sg13_lv_pmos w=900u l=0.3u ng=90 as=180p ad=171p ps=
 xfilter_r ib tailgate vss rhigh w=0.5u l=300u
 * about 10 pF to vdd, so the gate follows the supply as the tail's source does
 xfilter_c tailgate vdd cap_cmim w=82u l=82u
-* Shorts the resistor during the dco start wait, so the gate settles within tens of ns.
-* The source sits near 0.55 V, so a 1.2 V gate leaves it well on.
+* Shorts the resistor during the dco start wait, which leaves the reference's 1/gm of about
+* 1 kohm on the plate, some 10 ns. Its source sits near 0.55 V, so a 1.2 V gate keeps it on.
 xfilter_switch ib dcostart tailgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.06p ad=0.76p ps=6.12u pd=3.52u
 
 * cross-coupled pairs
@@ -82,14 +82,14 @@ xcoarse6 oscp oscn c6 vdd vss dco_coarse_bit n=64
 * about 150 fF against some 115 fF on the bus, which also divides the bus swing
 xfine_series_p oscp finep cap_cmim w=10u l=10u
 xfine_series_n oscn finen cap_cmim w=10u l=10u
-* Both buses sit near 0.2 V, so the swing on them leaves every off varactor's junction
-* reverse biased. The divider is held by its own plate against code steps.
+* Both buses sit near 0.2 V, so with the swing on them an off varactor's junction sees at
+* most about 0.15 V forward, far from conduction. The divider is held by its own plate.
 * about 39 and 7.8 kohm, 25 uA, for 0.2 V
 xfine_top vdd finebias vss rhigh w=0.5u l=12u
 xfine_bottom finebias vss vss rhigh w=0.5u l=2.3u
 * about 1 pF
 xfine_hold finebias vss cap_cmim w=26u l=26u
-* about 10 kohm on some 250 fF settles a code step in about 3 ns
+* about 10 kohm on some 250 fF, 2.5 ns for the bus itself
 xfine_bias_p finep finebias vss rhigh w=0.5u l=3u
 xfine_bias_n finen finebias vss rhigh w=0.5u l=3u
 xfine0 finep finen f0 vddf vss dco_fine_unit

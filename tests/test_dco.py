@@ -333,13 +333,14 @@ def test_loop_gain_rejects_a_rising_phase_or_garbled_sweep():
 # sweep
 
 def test_sweep_steps_hold_the_fine_code_across_coarse_changes():
-    steps = dco.sweep_steps([0, 1, 2])
-    assert steps == [(0, 0), (0, 64), (1, 64), (1, 0), (2, 0), (2, 64)]
+    steps = dco.sweep_steps([2, 0, 1])
+    assert steps == [(0, 0), (1, 0), (2, 0), (2, 64), (1, 64), (0, 64)]
     steps = dco.sweep_steps(dco.carry_codes())
     for coarse in dco.carry_codes():
         assert {(coarse, 0), (coarse, 64)} <= set(steps)
     for before, after in zip(steps, steps[1:]):
         assert (before[0] == after[0]) != (before[1] == after[1])
+    assert sum(before[1] != after[1] for before, after in zip(steps, steps[1:])) == 1
 
 
 def test_sweep_plan_settles_each_change():
