@@ -244,7 +244,7 @@ def noise_devices(folder, coarse, fine, bias_p, bias_n, cells_text=None):
     """Noise totals of every device in the noise deck, from one analysis at one frequency."""
     text, _ = noise_deck(coarse, fine, bias_p[:1], bias_n[:1], cells_text)
     control = [".control", f"alter vhold_p dc = {bias_p[0]:.6f}", f"alter vhold_n dc = {bias_n[0]:.6f}",
-               "noise v(sense_p) vhold_p lin 1 1e6 1e6 1", "setplot noise1", "display", ".endc"]
+               "noise v(sense_p) vhold_p dec 1 1e6 1e7 1", "setplot noise1", "display", ".endc"]
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\s*$", "\n".join(control), text, count=1)
     log = run_deck(folder, f"names_c{coarse}_f{fine}", text)
     return device_totals(log)
