@@ -28,7 +28,6 @@ KICK_V = 0.02
 # of the whole fine bank moves the swing, which takes about 12 ns to settle within a fine code.
 START_S = 20e-9
 SETTLE_S = 12e-9
-COARSE_SETTLE_S = 6e-9
 WINDOW_CYCLES = 10
 WINDOW_S = WINDOW_CYCLES / F_FLOOR
 # a window whose halves differ by more than this has not settled
@@ -96,18 +95,15 @@ def pwl_levels(levels, times, edge=EDGE_S):
 
 def dco_instance(coarse, fine_ones, prefix="dco", oscp="oscp", oscn="oscn", ib="ibdco",
                  ibcml="ibcml", vdd="vdd", vss="0", vddf=None, bias=True, schedule=None,
-                 dcostart=None, coarse_schedule=None):
+                 dcostart=None):
     """Text that places the dco, its coil, the bias at nominal trim and the code drivers.
 
     The caller supplies vdd and loads oscp, oscn (outbuf) and ibcml. Without vddf the fine
-    drivers get a supply branch of their own. schedule lists (time, fine_ones) steps and
-    coarse_schedule (time, coarse) steps. Without
+    drivers get a supply branch of their own. schedule lists (time, fine_ones) steps. Without
     dcostart the tail filter's switch is held open, as after the sequencer's start wait; the
     operating point starts the filter settled.
     """
-    coarse_steps = [(0.0, coarse)] + list(coarse_schedule or [])
-    coarse_times = [t for t, _ in coarse_steps]
-    coarse_levels = [coarse_bits(code) for _, code in coarse_steps]
+    coarse_levels = coarse_bits(coarse)
     steps = [(0.0, fine_ones)] + list(schedule or [])
     times = [t for t, _ in steps]
     fine_levels = [fine_bits(ones) for _, ones in steps]
@@ -126,14 +122,10 @@ def dco_instance(coarse, fine_ones, prefix="dco", oscp="oscp", oscn="oscn", ib="
 
     # code drivers
     coarse_pins = []
-    for k in range(COARSE_BITS):
+    for k, level in enumerate(coarse_levels):
         pin = f"{prefix}_c{k}"
         coarse_pins.append(pin)
-        pattern = [levels[k] for levels in coarse_levels]
-        if len(set(pattern)) == 1:
-            lines.append(f"v{prefix}_c{k} {pin}_drive {vss} {{{pattern[0]}*vdd}}")
-        else:
-            lines.append(f"v{prefix}_c{k} {pin}_drive {vss} {pwl_levels(pattern, coarse_times)}")
+        lines.append(f"v{prefix}_c{k} {pin}_drive {vss} {{{level}*vdd}}")
         lines.append(f"r{prefix}_c{k} {pin}_drive {pin} {SOURCE_OHMS:g}")
     drives = {}
     fine_pins = []
@@ -167,12 +159,11 @@ def dco_instance(coarse, fine_ones, prefix="dco", oscp="oscp", oscn="oscn", ib="
 def deck(coarse, segments, cells_text=None, step=STEP_S):
     """Deck of one run: fine code segments[i] is measured in window i, at most step apart."""
     schedule, windows = plan(segments)
-    return sweep_text(f"dco bench coarse {coarse} fine {' '.join(str(s) for s in segments)}",
-                      coarse, segments[0], schedule, [], windows[-1][1], cells_text, step), windows
+    title = f"dco bench coarse {coarse} fine {' '.join(str(s) for s in segments)}"
+    return deck_text(title, coarse, segments[0], schedule, windows[-1][1], cells_text, step), windows
 
 
-def sweep_text(title, coarse, fine_ones, schedule, coarse_schedule, stop, cells_text=None,
-               step=STEP_S):
+def deck_text(title, coarse, fine_ones, schedule, stop, cells_text=None, step=STEP_S):
     header = spice.header()
     cells_text = cells_text if cells_text is not None else spice.cells("dco", "bias", "outbuf")
     parts = [title, header]
@@ -181,7 +172,7 @@ def sweep_text(title, coarse, fine_ones, schedule, coarse_schedule, stop, cells_
     parts.append(cells_text)
     parts.append(kit_cell("sg13g2_buf_16"))
     parts.append("vsupply vdd 0 {vdd}")
-    parts.append(dco_instance(coarse, fine_ones, schedule=schedule, coarse_schedule=coarse_schedule))
+    parts.append(dco_instance(coarse, fine_ones, schedule=schedule))
     parts.append("xoutbuf oscp oscn ibcml clkp clkn ckv ckvb vdd 0 outbuf")
 
     # adc clock input and clock loads
@@ -276,8 +267,8 @@ def least_overlap(bands):
     return min(band_overlap(bands[a], bands[b]) for a, b in pairs)
 
 
-def simulate(coarse, segments, folder, name=None, cells_text=None, step=STEP_S):
-    """Run one deck. Returns per window (frequency, duty at clkp, duty at clkn) and stats."""
+def measure_windows(coarse, segments, folder, name=None, cells_text=None, step=STEP_S):
+    """Run one deck. Returns per window (frequency, duty at clkp, duty at clkn, drift) and stats."""
     text, windows = deck(coarse, segments, cells_text, step)
     name = name or f"dco_c{coarse}_" + "_".join(str(s) for s in segments)
     waves, stats = spice.run(folder, name, text)
@@ -288,8 +279,15 @@ def simulate(coarse, segments, folder, name=None, cells_text=None, step=STEP_S):
     for start, stop in windows:
         duties = tuple(window_duty(t, waves[side].real, level, start, stop)
                        for side in ("v(clkp)", "v(clkn)"))
-        results.append((window_frequency(t, p, n, start, stop),) + duties)
+        results.append((window_frequency(t, p, n, start, stop),) + duties
+                       + (window_drift(t, p, n, start, stop),))
     return results, stats
+
+
+def simulate(coarse, segments, folder, name=None, cells_text=None, step=STEP_S):
+    """Run one deck. Returns per window (frequency, duty at clkp, duty at clkn) and stats."""
+    results, stats = measure_windows(coarse, segments, folder, name, cells_text, step)
+    return [result[:3] for result in results], stats
 
 
 def measure_frequency(coarse, fine_ones, folder, cells_text=None, step=STEP_S):
@@ -493,31 +491,6 @@ def startup_gain(folder, cells_text=None):
     return magnitude, f0, stats
 
 
-def sweep_steps(codes):
-    """(coarse, fine) in measuring order: up through the codes at fine 0 and back down at the
-    full fine code, so that the slow fine step is taken once."""
-    codes = sorted(codes)
-    return [(coarse, 0) for coarse in codes] + [(coarse, FINE_UNITS) for coarse in codes[::-1]]
-
-
-def sweep_plan(steps):
-    """Fine and coarse schedules and measurement windows for a list of (coarse, fine) steps."""
-    if not steps:
-        raise ValueError("no codes to measure")
-    fine_schedule, coarse_schedule, windows = [], [], []
-    t = START_S
-    for (coarse, fine), (last_coarse, last_fine) in zip(steps, [steps[0]] + steps[:-1]):
-        if windows:
-            if fine != last_fine:
-                fine_schedule.append((t, fine))
-            if coarse != last_coarse:
-                coarse_schedule.append((t, coarse))
-            t += EDGE_S + (COARSE_SETTLE_S if coarse != last_coarse else SETTLE_S)
-        windows.append((t, t + WINDOW_S))
-        t += WINDOW_S
-    return fine_schedule, coarse_schedule, windows
-
-
 def window_drift(t, p, n, start, stop):
     """Frequency of the window's second half less its first half's."""
     middle = (start + stop) / 2
@@ -532,26 +505,6 @@ def duty_pair(duty_p, duty_n, limit=DUTY_MATCH):
             f"clkp duty {100 * duty_p:.2f} % and clkn {100 * duty_n:.2f} % differ by more than "
             f"{100 * limit:.2g} %, so the buffer has not settled")
     return worst_duty([duty_p, duty_n])
-
-
-def sweep(steps, folder, name="sweep", cells_text=None, step=STEP_S):
-    """One run through the steps. Returns per step (frequency, duty at clkp, duty at clkn,
-    drift) and the run's stats."""
-    fine_schedule, coarse_schedule, windows = sweep_plan(steps)
-    title = "dco bench sweep " + " ".join(f"{c}/{f}" for c, f in steps)
-    text = sweep_text(title, steps[0][0], steps[0][1], fine_schedule, coarse_schedule,
-                      windows[-1][1], cells_text, step)
-    waves, stats = spice.run(folder, name, text)
-    t = waves["time"].real
-    p, n = waves["v(oscp)"].real, waves["v(oscn)"].real
-    level = spice.corner()["vdd"] / 2
-    results = []
-    for start, stop in windows:
-        duties = tuple(window_duty(t, waves[side].real, level, start, stop)
-                       for side in ("v(clkp)", "v(clkn)"))
-        results.append((window_frequency(t, p, n, start, stop),) + duties
-                       + (window_drift(t, p, n, start, stop),))
-    return results, stats
 
 
 def bench_devices(cells_text):
@@ -577,22 +530,23 @@ def main(cells_text=None):
     points, cpu = stats["points"], stats["cpu_s"]
     print(f"start-up loop gain {gain:.3f} at {f_start / 1e9:.4f} GHz", flush=True)
 
-    # Every code runs in one transient after a single start-up. Each window is checked for
-    # drift, so a change that has not settled fails the bench instead of biasing a band.
-    steps = sweep_steps(carry_codes())
-    results, stats = sweep(steps, folder, cells_text=cells_text)
-    points += stats["points"]
-    cpu += stats["cpu_s"]
+    # A coarse carry settles for some 15 ns at ss, as long as a fresh start, so every code gets
+    # its own run. Both fine ends share that run, the full fine step taken once.
     bands, duties, drifts = {}, [], []
-    for (coarse, fine), (frequency, duty_p, duty_n, drift) in zip(steps, results):
-        bands.setdefault(coarse, {})[fine] = frequency
-        duties.append(duty_pair(duty_p, duty_n))
-        drifts.append(drift)
-        print(f"coarse {coarse:3d}  fine {fine:2d}  {frequency / 1e9:.6f} GHz  duty "
-              f"{100 * duty_p:.2f} / {100 * duty_n:.2f} %  drift {drift / 1e3:+.1f} kHz", flush=True)
-        if abs(drift) > SETTLED_HZ:
-            raise measure.MeasurementError(
-                f"coarse {coarse} fine {fine} drifts {drift / 1e3:.0f} kHz within its window")
+    for coarse in carry_codes():
+        results, stats = measure_windows(coarse, [0, FINE_UNITS], folder, cells_text=cells_text)
+        points += stats["points"]
+        cpu += stats["cpu_s"]
+        for fine, (frequency, duty_p, duty_n, drift) in zip((0, FINE_UNITS), results):
+            bands.setdefault(coarse, {})[fine] = frequency
+            duties.append(duty_pair(duty_p, duty_n))
+            drifts.append(drift)
+            print(f"coarse {coarse:3d}  fine {fine:2d}  {frequency / 1e9:.6f} GHz  duty "
+                  f"{100 * duty_p:.2f} / {100 * duty_n:.2f} %  drift {drift / 1e3:+.1f} kHz",
+                  flush=True)
+            if abs(drift) > SETTLED_HZ:
+                raise measure.MeasurementError(
+                    f"coarse {coarse} fine {fine} drifts {drift / 1e3:.0f} kHz within its window")
     bands = {coarse: (ends[0], ends[FINE_UNITS]) for coarse, ends in bands.items()}
 
     check_monotonic(bands)

@@ -330,37 +330,12 @@ def test_loop_gain_rejects_a_rising_phase_or_garbled_sweep():
         dco.loop_gain(f[::-1], h[::-1])
 
 
-# sweep
+# windows
 
-def test_sweep_steps_hold_the_fine_code_across_coarse_changes():
-    steps = dco.sweep_steps([2, 0, 1])
-    assert steps == [(0, 0), (1, 0), (2, 0), (2, 64), (1, 64), (0, 64)]
-    steps = dco.sweep_steps(dco.carry_codes())
-    for coarse in dco.carry_codes():
-        assert {(coarse, 0), (coarse, 64)} <= set(steps)
-    for before, after in zip(steps, steps[1:]):
-        assert (before[0] == after[0]) != (before[1] == after[1])
-    assert sum(before[1] != after[1] for before, after in zip(steps, steps[1:])) == 1
-
-
-def test_sweep_plan_settles_each_change():
-    fine, coarse, windows = dco.sweep_plan([(0, 0), (0, 64), (1, 64)])
-    assert windows[0][0] == pytest.approx(dco.START_S)
-    assert fine == [(windows[0][1], 64)] and coarse == [(windows[1][1], 1)]
-    assert windows[1][0] - windows[0][1] == pytest.approx(dco.EDGE_S + dco.SETTLE_S)
-    assert windows[2][0] - windows[1][1] == pytest.approx(dco.EDGE_S + dco.COARSE_SETTLE_S)
-    assert all(b - a == pytest.approx(dco.WINDOW_S) for a, b in windows)
-    with pytest.raises(ValueError):
-        dco.sweep_plan([])
-
-
-def test_instance_places_dcostart_and_a_coarse_schedule():
-    text = dco.dco_instance(1, 0, coarse_schedule=[(30e-9, 2)])
+def test_instance_places_dcostart_open():
+    text = dco.dco_instance(1, 0)
     assert re.search(r"(?m)^xdco oscp oscn ibdco dco_dcostart dco_c0 ", text)
     assert "vdco_dcostart dco_dcostart_drive 0 0" in text
-    assert "vdco_c0 dco_c0_drive 0 pwl(0 {1*vdd} 3e-08 {1*vdd} 3.005e-08 {0*vdd})" in text
-    assert "vdco_c1 dco_c1_drive 0 pwl(0 {0*vdd} 3e-08 {0*vdd} 3.005e-08 {1*vdd})" in text
-    assert "vdco_c2 dco_c2_drive 0 {0*vdd}" in text
     text = dco.dco_instance(1, 0, dcostart="start")
     assert re.search(r"(?m)^xdco oscp oscn ibdco start dco_c0 ", text)
     assert "vdco_dcostart" not in text
