@@ -83,7 +83,7 @@ xcoarse6 oscp oscn c6 vdd vss dco_coarse_bit n=64
 xfine_series_p oscp finep cap_cmim w=10u l=10u
 xfine_series_n oscn finen cap_cmim w=10u l=10u
 * Both buses sit near 0.2 V, so with the swing on them an off varactor's junction sees at
-* most about 0.15 V forward, far from conduction. The divider is held by its own plate.
+* most about 0.2 V forward, short of conduction. The divider is held by its own plate.
 * about 39 and 7.8 kohm, 25 uA, for 0.2 V
 xfine_top vdd finebias vss rhigh w=0.5u l=12u
 xfine_bottom finebias vss vss rhigh w=0.5u l=2.3u
