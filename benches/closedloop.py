@@ -43,9 +43,6 @@ DATA_LOAD = "2f"
 
 KDCO_AGREEMENT_PCT = 2.0
 
-# the logic's gains at alpha_shift and rho_shift 0, in UI of phase to fine-bank units over f_REF
-LOOP_ALPHA = 576 / 2 ** 13
-LOOP_RHO = 5 / 2 ** 13
 PHI_FRACTION_BITS = 12
 
 
@@ -276,7 +273,7 @@ def dco_initial_conditions(levels, path="xanalog.xdco."):
 def code_phase_ui(p):
     """Phase error that moves the fine code by one through the logic's proportional and integral
     gains at the nominal shifts."""
-    codes_per_ui = (LOOP_ALPHA + LOOP_RHO) * F_REF / p.k_fine
+    codes_per_ui = (Params.alpha + Params.rho) * F_REF / p.k_fine
     return 1.0 / codes_per_ui
 
 

@@ -236,3 +236,49 @@ def test_cosim_words_follow_the_tdc_widths(tmp_path, monkeypatch, taps, arbiters
     assert waves["v(phi_valid)"][-1] > 0.6
     coarse = sum(int(waves[f"v(c{k})"][-1] > 0.6) << k for k in range(7))
     assert coarse == 64
+
+
+def test_code_phase_is_one_code_through_the_loop_gain():
+    # (576 + 5) / 8192 of f_REF / K_DCO fine codes a UI
+    assert closedloop.code_phase_ui(presets(k_fine=250e3)) == pytest.approx(8192 / 581 / 520, rel=1e-9)
+    assert closedloop.code_phase_ui(presets(k_fine=125e3)) == pytest.approx(8192 / 581 / 1040, rel=1e-9)
+
+
+def test_logic_phase_reads_signed_twelve_fraction_bits():
+    t = np.array([0.0, 1e-9])
+    code = (-1024) % 65536
+    waves = {f"v(phi{k})": np.full(2, 1.2 * (code >> k & 1)) for k in range(16)}
+    waves["v(phi_valid)"] = np.array([0.0, 1.2])
+    phi, valid = closedloop.logic_phase(t, waves, [0.0, 1e-9], 1.2)
+    assert list(phi) == [-0.25, -0.25] and list(valid) == [False, True]
+    del waves["v(phi_valid)"]
+    with pytest.raises(KeyError):
+        closedloop.logic_phase(t, waves, [0.0], 1.2)
+
+
+def test_dco_initial_conditions_below_the_instance():
+    text = closedloop.dco_initial_conditions({f"n{k}": 0.1 * k for k in range(10)})
+    lines = text.splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    assert "v(xanalog.xdco.n3)=0.3" in text and text.count("v(") == 10
+
+
+ANALOG = ".subckt adpll_analog ref clkp clkn ckr t0 t1\n+ t2 t3 {extra}vdd vddf vss\nxbias a b bias\n.ends\n"
+
+
+def test_analog_instance_follows_the_cell_ports(capsys):
+    import loop
+    ports = loop.analog_ports(ANALOG.format(extra="dcostart "))
+    assert ports[-4:] == ["dcostart", "vdd", "vddf", "vss"]
+    text = loop.analog_instance(ports)
+    assert "dcostart vdd vddf 0" in text and text.endswith("+ adpll_analog")
+    loop.analog_instance(loop.analog_ports(ANALOG.format(extra="")))
+    assert "no port dcostart" in capsys.readouterr().out
+
+
+def test_analog_instance_unknown_port_fails():
+    import loop
+    with pytest.raises(spice.SimulationError):
+        loop.analog_instance(loop.analog_ports(ANALOG.format(extra="spare ")))
+    with pytest.raises(spice.SimulationError):
+        loop.analog_ports(".subckt other a b\n.ends\n")
