@@ -155,11 +155,12 @@ def analyse(waves, p):
     # The DCO must sit within one fine code of its presets after the lead-in, or the measured
     # cycles would show its start-up drift.
     held = int(loop.fine_ones(t, waves, [release], vdd)[0])
-    lead_in = ckv[(ckv >= refs[start - 1]) & (ckv <= refs[start])]
-    f_start = measure.frequency(lead_in)
-    off_codes = (f_start - (p.f_band + held * p.k_fine)) / p.k_fine
-    print(f"last lead-in cycle {f_start / 1e9:.6f} GHz, {off_codes:+.2f} fine codes from the presets at "
-          f"code {held}, {(f_start - p.f_target) / p.k_fine:+.2f} from the target")
+    f_held = p.f_band + held * p.k_fine
+    for k in range(start):
+        f_start = measure.frequency(ckv[(ckv >= refs[k]) & (ckv <= refs[k + 1])])
+        off_codes = (f_start - f_held) / p.k_fine
+        print(f"lead-in cycle {k}: {f_start / 1e9:.6f} GHz, {off_codes:+.2f} fine codes from the presets at "
+              f"code {held}")
     if abs(off_codes) > 1:
         raise measure.MeasurementError(f"the DCO is {off_codes:+.2f} fine codes off its presets after "
                                        f"the lead-in")
