@@ -37,8 +37,11 @@ TRIM = (0, 0, 0, 1)
 LATENCY = 2
 READ_AFTER = 0.5
 
-# deck time-out at 50 points a cycle, scaled with the points
-TIMEOUT_S = 3600
+# Trap's error control, not the maximum step, sets the step here: at tt the deck took about 415
+# points a ns at 50 points a cycle, as many as at 100, and reached 72 of its 112.8 ns with 29,714
+# points in 3,600 s. The whole deck comes to about 46,800 points and 5,700 s, so the time-out
+# leaves the bench's presets (about 700 s) inside its 110 minutes. Scaled with the points.
+TIMEOUT_S = 5900
 
 
 def bus(prefix, width):
