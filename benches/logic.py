@@ -8,12 +8,14 @@ import re
 import resource
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "rtl"
+WORKERS = 4
 F_REF = 130e6
 
 # fine and coarse steps of the model's DCO, and a bank that starts 4.06 GHz up, past the targets
@@ -205,14 +207,17 @@ def main(argv=None):
             raise BenchError(f"no case named {sorted(unknown)}")
         chosen = [case for case in listed if case.name in args.only]
 
+    # cases are independent Icarus runs in folders of their own, so a few run side by side to keep
+    # the bench and its fault reruns short at the end of the sign-off
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda case: run(case, args.rtl, args.folder), chosen))
+
     failed, unknown_outputs = 0, 0
-    for case in chosen:
-        before = cpu_seconds()
-        result = run(case, args.rtl, args.folder)
+    for case, result in zip(chosen, results):
         failed += result.failures > 0
         unknown_outputs += result.unknown_outputs
         print(f"case {case.name}: {'pass' if result.failures == 0 else 'FAIL'} "
-              f"({result.failures} failed checks, {cpu_seconds() - before:.1f} s CPU)", flush=True)
+              f"({result.failures} failed checks)", flush=True)
         for line in result.lines:
             if line.startswith("FAIL"):
                 print(f"    {line}")

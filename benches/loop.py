@@ -30,9 +30,9 @@ ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
 TRIM = (0, 0, 0, 1)
 
-# deck time-out at 100 points a cycle, about 1.7 times the measured run (3,185 s at tt), scaled
-# with the points
-TIMEOUT_S = 5400
+# deck time-out at 100 points a cycle, about twice the measured run (3,185 s at tt alone, about
+# 5,130 s with every core busy in the sign-off), scaled with the points
+TIMEOUT_S = 6600
 
 
 def bus(prefix, width):

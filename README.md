@@ -35,56 +35,57 @@ IEEE JSSC, 2010, Section III-B). A proportional-integral digital filter sets a 2
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) or from the
-model. None comes from an extracted layout, because no block is drawn yet. At tt the loop locks on
-transistors. The whole transistor deck, started with a 0.25 UI phase error, counts every reference
-cycle right and corrects with the right sign, and the settle bench's loop on the transistor TDC and
-retiming settles to 6.9 ps rms over its last 16 cycles. At ff the whole deck counts and corrects
-right as well, but the settle bench reads 20.4 ps rms, and at ss the closed-loop benches stop at
-the TDC conversion of their presets. The TDC still reads up to 10 fine steps wrong at tt against the
-limit of one. At ss it does not yet convert, and at ff three of 32 conversions are unreadable. The
-whole logic locks at every FCW case of the logic bench with the loop closed around a behavioural
-model, and flags a target outside the bank. The model, calibrated as the logic calibrates the DCO's
-gain, meets bandwidth, peaking, reference spur and the monitor at tt and ff, and jitter at tt only.
-Every row that is not met stands on the pending list, `signoff/pending`.
+model. None comes from an extracted layout, because no block is drawn yet. Lock on transistors is not
+yet shown. The whole transistor deck at tt and ff counts every reference cycle right and moves its
+code with the sign of the phase error, and the settle bench's loop on the transistor TDC and retiming
+settles to 7.0 ps rms at tt, but neither bench yet counts cycles without a valid TDC sample or reads
+a held code as wrong, so the detection rows have no figure. At ff the settle bench reads 44.3 ps rms,
+and at ss every closed-loop bench stops at the TDC conversion of its presets. The TDC reads up to 10
+fine steps wrong at tt against the limit of one, does not convert at ss, and leaves three of 32
+conversions unreadable at ff. The logic passes all 29 cases of its bench with the loop closed around a
+behavioural model, flags a target outside the bank, and holds lock over the DCO's drift from -40 to
+105 degC. The model now takes the TDC's measured readings, so the TDC's error sets its jitter at tt.
+Every figure comes from this session's clean-clone run of the sign-off unless the row names another
+command. Every row that is not met stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 3.90 GHz | 3.688 GHz | 3.560 GHz | 3.811 GHz | schematic, dco bench in CI's clean-clone run (`signoff sim signoff/adpll.toml dco --corner C` while designing) |
-| DCO highest frequency | at least 4.10 GHz | 4.357 GHz | 4.268 GHz | 4.440 GHz | schematic, dco bench in CI's clean-clone run |
-| least band overlap | at least 0.25 band | 0.623 | 0.594 | 0.628 | schematic, dco bench in CI's clean-clone run |
-| duty at the ADC clock input | 45 to 55 % | 50.6 % | 46.6 % | 50.3 % | schematic, dco bench in CI's clean-clone run |
-| fine step of the DCO | plan 250 kHz | 256 kHz | 248 kHz | 249 kHz | schematic, dco bench in CI's clean-clone run |
-| coarse step of the DCO | plan 5 MHz | 5.10 MHz | 5.41 MHz | 4.79 MHz | schematic, dco bench in CI's clean-clone run |
+| DCO lowest frequency | at most 3.90 GHz | 3.688 GHz | 3.560 GHz | 3.811 GHz | schematic, dco bench (`signoff sim signoff/adpll.toml dco --corner C` while designing) |
+| DCO highest frequency | at least 4.10 GHz | 4.357 GHz | 4.268 GHz | 4.440 GHz | schematic, dco bench |
+| least band overlap | at least 0.25 band | 0.623 | 0.594 | 0.628 | schematic, dco bench |
+| duty at the ADC clock input | 45 to 55 % | 50.6 % | 46.6 % | 50.3 % | schematic, dco bench |
+| fine step of the DCO | plan 250 kHz | 256 kHz | 248 kHz | 249 kHz | schematic, dco bench |
+| coarse step of the DCO | plan 5 MHz | 5.10 MHz | 5.41 MHz | 4.79 MHz | schematic, dco bench |
 | Vernier fine step, block alone | at most 15 ps | 8.85 ps | 12.44 ps | 5.99 ps | schematic, vernier bench (`make vernier CORNER=C`) |
 | Vernier offset and span (arbiters 0 and 7) | | 0.26 / 62.2 ps | 0.36 / 87.4 ps | 0.04 / 42.0 ps | schematic, vernier bench |
-| TDC fine step, in the TDC | at most 15 ps | 7.62 ps | no conversion | 5.74 ps | schematic, tdc bench in CI's clean-clone run (`KV_CORNER=tt python3 benches/tdc.py` while designing) |
-| TDC coarse tap | plan 40 ps | 50.9 ps | | 36.6 ps | schematic, tdc bench in CI's clean-clone run; K_res from the code density 9.41 at tt against 6.68 from the delays |
-| TDC reading error | at most 1 step | 10.16 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench in CI's clean-clone run; residue codes pile up at 0 and the SUD reading saturates at 8 |
-| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | 0 | schematic, loop bench in CI's clean-clone run, loop closed; at ss the bench stops at the TDC conversion of its presets |
-| corrections of the wrong sign | 0 | 0 of 10 | no figure | 0 of 10 | schematic, loop bench in CI's clean-clone run |
-| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.28 ps | no figure | 0.32 ps | schematic, loop bench in CI's clean-clone run, loop closed |
-| power of the analog blocks | at most 90 mW | 16.0 mW | no figure | 18.4 mW | schematic, loop bench in CI's clean-clone run |
-| model agreement on the phase step | at most 20 % | 84.5 % | no figure | 135 % | schematic against model, loop bench in CI's clean-clone run; the deck's DCO still settles in the lead-in, where the model takes its frequency |
-| settling, rms over the last 16 of 40 cycles | at most 10 ps | 6.9 ps (model 3.7 ps) | no figure | 20.4 ps (model 4.3 ps) | schematic, settle bench in CI's clean-clone run, 0 count errors at both corners |
+| TDC fine step, in the TDC | at most 15 ps | 7.62 ps | no conversion | 5.74 ps | schematic, tdc bench (`KV_CORNER=tt python3 benches/tdc.py` while designing) |
+| TDC coarse tap | plan 40 ps | 50.9 ps | | 36.6 ps | schematic, tdc bench; K_res from the code density 9.41 at tt against 6.68 from the delays |
+| TDC reading error | at most 1 step | 10.16 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes pile up at 0 and the SUD reading saturates at 8 |
+| count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | 0 | schematic, loop bench, loop closed; at ss the bench stops at the TDC conversion of its presets |
+| corrections of the wrong sign | 0 | 0 of 10 | no figure | 0 of 10 | schematic, loop bench |
+| period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.28 ps | no figure | 0.32 ps | schematic, loop bench, loop closed |
+| power of the analog blocks | at most 90 mW | 16.0 mW | no figure | 18.4 mW | schematic, loop bench |
+| model agreement on the phase step | at most 20 % | 94.6 % | no figure | 135 % | schematic against model, loop bench; the deck's DCO still settles in the lead-in, where the model takes its frequency |
+| settling, rms over the last 16 of 40 cycles | at most 10 ps | 7.04 ps (model 3.68 ps) | no figure | 44.3 ps (model 4.30 ps) | schematic, settle bench, 0 count errors at both corners |
 | presets' fine gain against the dco bench's | within 2 % | 0 % at T/100 and at the dco bench's step | | | schematic, `make presets-check` |
-| count errors at 4.0 GHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, `make counter-check` (first cut of the counter) |
+| count errors at the top of the range, eight REF phases | 0 | 0 of 8 at 4.36 GHz | see below | 0 of 8 at 4.44 GHz | schematic, counter bench (`make counter-check CORNER=C` while designing), first cut of the counter |
 | output buffer current | | 9.07 mA | 7.69 mA | 9.95 mA | schematic, `make outbuf-check` |
 | IB_DCO at nominal trim | | 98.6 uA | 101.7 uA | 100.4 uA | schematic, `make outbuf-check` |
-| loop bandwidth after the DCO gain calibration | 1.4 to 2.6 MHz | 1.71 MHz | no figure | 1.72 MHz | model fed by the corner's block runs, model bench in CI's clean-clone run; at ss the bench stops at its TDC conversion |
-| peaking after the DCO gain calibration | at most 1.5 dB | 0.89 dB | no figure | 0.88 dB | model, model bench in CI's clean-clone run |
-| integrated jitter, 10 kHz to 65 MHz, worst of six FCW values | at most 1.5 ps | 1.26 ps | no figure | 1.59 ps | estimate from .noise and the impulse sensitivity function, model bench in CI's clean-clone run; worst at FCW 30.0005, DCO share 0.92 and 1.43 ps |
-| reference spur at FCW 30.75 | at most -42 dBc | -88.6 dBc | no figure | -90.4 dBc | model fed by the code-update coupling bench, model bench in CI's clean-clone run |
-| monitor mean, static 30 ps at FCW 30.75 | 25 to 35 ps | 29.6 ps | no figure | 30.1 ps | model with the logic's monitor in Icarus, model bench in CI's clean-clone run |
-| largest phase error, -40 to 105 degC in lock | under 0.25 UI (own row) | 0.013 UI | no figure | 0.014 UI | model with the DCO's measured drift (-33.8 MHz at tt), model bench in CI's clean-clone run |
-| logic bench cases, failures, unknown outputs after reset | 0 failures, at least 8 cases, 0 unknown | 23, 1, 0 | | | logic bench in Icarus in CI's clean-clone run; the failure is the dither's learnt bit 1 (0.3125 step against 0.24) |
+| loop bandwidth after the DCO gain calibration | 1.4 to 2.6 MHz | 2.63 MHz | no figure | no figure | model fed by the corner's block runs, model bench; the loop takes a 17 ns bus time constant from the coupling fit, which is not credible; at ss and ff the bench stops at its TDC table |
+| peaking after the DCO gain calibration | at most 1.5 dB | 0.86 dB | no figure | no figure | model, model bench |
+| integrated jitter, 10 kHz to 65 MHz, worst of six FCW values | at most 1.5 ps | 22.9 ps | no figure | no figure | estimate from .noise, the impulse sensitivity function and the TDC's measured transfer table, model bench; worst at FCW 30.0005, seam term 22.86 ps from the TDC's 10.8-step error, DCO share 0.84 ps at -97.0 dBc/Hz at 1 MHz |
+| reference spur at FCW 30.75 | at most -42 dBc | -67.7 dBc | no figure | no figure | model fed by the coupling bench with every block that switches at the reference rate, model bench; the largest fractional spur is -10.8 dBc at FCW 31.0005 |
+| monitor mean, static 30 ps at FCW 30.75 | 25 to 35 ps | 29.7 ps | no figure | no figure | model with the logic's monitor in Icarus, model bench |
+| largest phase error, -40 to 105 degC in lock | under 0.25 UI (own row) | 0.096 UI | no figure | no figure | model with the DCO's measured drift (-33.8 MHz at tt), the logic's step table and the TDC's delays moving with temperature, model bench |
+| logic bench cases, failures, unknown outputs after reset | 0 failures, at least 8 cases, 0 unknown | 29, 0, 0 | | | logic bench in Icarus |
 | loop bandwidth, plan gains | 1.4 to 2.6 MHz | 2.02 MHz | | | model, `pytest tests/test_model.py` |
 | peaking, plan gains | at most 1.5 dB | 0.78 dB | | | model, `pytest tests/test_model.py` |
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
 
 The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
-outbuf 40, 1,335 in all against a cap of 1,410. In CI's clean-clone run the loop bench's deck at tt
-took 3,310 s of CPU for 38,255 time points, the whole bench 3,794 s, and the settle bench 2,661 s with
-85,767 points in its deck.
+outbuf 40, 1,335 in all against a cap of 1,410. In this session's clean-clone run, with every core
+busy, the loop bench's deck at tt took 5,127 s of CPU for 38,393 time points and the whole bench
+5,819 s, the settle bench 3,874 s with 85,708 points in its deck, and the model bench 2,554 s.
 
 ## Running it
 
@@ -100,11 +101,13 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI took about 81 minutes on 8 cores in its last clean-clone run (pytest 7 minutes, the sign-off's
-benches 60 minutes and its one fault 14), with the ss benches stopping early at the TDC, against the
-specification's aim of 30 minutes. The whole transistor deck alone takes about 55 minutes a corner at 100 points a DCO cycle and
-its presets another 5 to 8, and the settle bench about 45 minutes, because its deck runs at one maximum
-step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
+CI took about 132 minutes on 8 cores in this session's clean-clone run (pytest 26 minutes beside
+the sign-off), with the ss benches stopping early at the TDC, against the specification's aim of 30
+minutes. The whole transistor deck alone takes about 85 minutes a corner at 100 points a DCO cycle
+with every core busy and its presets another 11, and the settle bench about 64 minutes, because its
+deck runs at one maximum step of T/50 throughout. After that run the TDC's mismatch samples were cut
+to 16 conversions each and the logic bench runs four cases at a time (5 minutes for its 29 cases on
+an idle machine), to bring CI under 120 minutes; CI has not been run whole since. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
 `make vernier`, `make presets-check`, `make outbuf-check`) are make targets
 outside CI.
 
