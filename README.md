@@ -101,7 +101,7 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI took about 132 minutes on 8 cores in this session's clean-clone run (pytest 26 minutes beside
+CI took about 136 minutes on 8 cores in this session's clean-clone run (pytest 26 minutes beside
 the sign-off), with the ss benches stopping early at the TDC, against the specification's aim of 30
 minutes. The whole transistor deck alone takes about 85 minutes a corner at 100 points a DCO cycle
 with every core busy and its presets another 11, and the settle bench about 64 minutes, because its
