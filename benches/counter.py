@@ -21,9 +21,9 @@ STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell
 F_MAX = {"tt": 4.36e9, "ss": 4.27e9, "ff": 4.44e9}
 
 # the upper count the ripple starts from, so that the first cycles carry through 63 to 0
-# its complement 010101 never sets a ripple bit whose clock, the bit below, is also set,
-# which a toggle flip-flop with its clock high cannot hold at the operating point
-UPPER_START = 42
+# its complement 001010 never sets a ripple bit whose clock is high at the start (r0's clock follows a,
+# which starts high), which a toggle flip-flop with its clock high cannot hold at the operating point
+UPPER_START = 53
 
 REF_START = 1e-9
 REF_EDGE = 100e-12
@@ -39,14 +39,13 @@ def ref_period(f_ckv, phases=PHASES):
 
 def retime_levels():
     """Every retiming stage holding a low REF, so CKR starts low."""
-    return {"xf1.x": 0, "hold": 0, "xf2.x": 1, "late": 1}
+    return {"xf1.m": 1, "hold": 0, "xf2.x": 1, "late": 1}
 
 
 def counter_levels():
-    """Low pair at count 0 with no capture due, the ripple at UPPER_START's complement and the upper
-    capture's first stages holding its complement."""
-    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "bs": 0, "sa": 1, "hb": 1, "g": 1, "s": 0, "zb": 1,
-              "clksb": 1}
+    """Low pair at count 0 with CKR low and no capture, the ripple at UPPER_START's complement and the
+    upper capture's first stages holding its complement."""
+    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "nb": 1, "bs": 0, "sa": 1, "zb": 1, "clks": 0}
     upper = (~UPPER_START) & 0x3F
     levels.update({f"r{k}": upper >> k & 1 for k in range(6)})
     levels.update({f"xc{k}.x": 1 - (upper >> k & 1) for k in range(6)})
@@ -206,7 +205,12 @@ def main(argv=None):
     cells = spice.cells("counter", "retime")
     devices = spice.count_mosfets(cells, "counter") + spice.count_mosfets(cells, "retime")
 
-    result = run(cells, f_ckv, args.cycles, args.points)
+    try:
+        result = run(cells, f_ckv, args.cycles, args.points)
+    except (spice.SimulationError, MeasurementError, OSError, ValueError) as exc:
+        # no figure is printed, so signoff reads the row as failed
+        print("counter bench failed: " + str(exc).replace("=", " "), file=sys.stderr)
+        return 1
     print(f"{corner['name']} at {f_ckv / 1e9:.3f} GHz: {result['errors']} of {result['checks']} cycles "
           f"wrong, COUNT valid {result['valid'] * 1e9:.3f} ns after CKR, CKR {result['ckr'] * 1e12:.1f} ps "
           f"after the CKV falling edge")

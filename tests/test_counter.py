@@ -201,3 +201,17 @@ def test_settle_time_takes_the_worst_window(delays):
 def test_ckr_delay_takes_the_worst_edge(delays):
     rises = np.array([ckv_falls()[5] + delays[0], ckv_falls()[20] + delays[1]])
     assert counter.ckr_delay(T, ckv_wave(), ckr_wave(rises), VDD) == pytest.approx(140e-12, abs=2e-12)
+
+
+def test_failing_run_prints_its_reason_and_no_figure(monkeypatch, capsys):
+    def stuck(*args, **kwargs):
+        raise MeasurementError("q3 is at 0.399 V at 3.596e-08 s")
+
+    monkeypatch.setattr(counter, "run", stuck)
+    monkeypatch.setenv("KV_CORNER", "ss")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert counter.main([]) == 1
+    out, err = capsys.readouterr()
+    assert "q3 is at 0.399 V" in err
+    assert "count_errors" not in out
