@@ -21,9 +21,9 @@ STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell
 F_MAX = {"tt": 4.36e9, "ss": 4.27e9, "ff": 4.44e9}
 
 # the upper count the ripple starts from, so that the first cycles carry through 63 to 0
-# its complement 001010 never sets a ripple bit whose clock is high at the start (r0's clock follows a,
-# which starts high), which a toggle flip-flop with its clock high cannot hold at the operating point
-UPPER_START = 53
+# its complement 010101 never sets a ripple bit whose clock, the bit below, is also set,
+# which a toggle flip-flop with its clock high cannot hold at the operating point
+UPPER_START = 42
 
 REF_START = 1e-9
 REF_EDGE = 100e-12
@@ -39,13 +39,14 @@ def ref_period(f_ckv, phases=PHASES):
 
 def retime_levels():
     """Every retiming stage holding a low REF, so CKR starts low."""
-    return {"xf1.m": 1, "hold": 0, "xf2.x": 1, "late": 1}
+    return {"xf1.x": 0, "hold": 0, "xf2.x": 1, "late": 1}
 
 
 def counter_levels():
-    """Low pair at count 0 with CKR low and no capture, the ripple at UPPER_START's complement and the
-    upper capture's first stages holding its complement."""
-    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "nb": 1, "bs": 0, "sa": 1, "zb": 1, "clks": 0}
+    """Low pair at count 0 with no capture due, the ripple at UPPER_START's complement and the upper
+    capture's first stages holding its complement."""
+    levels = {"a": 1, "b": 0, "ab": 0, "bb": 1, "bs": 0, "sa": 1, "hb": 1, "g": 1, "s": 0, "zb": 1,
+              "clksb": 1}
     upper = (~UPPER_START) & 0x3F
     levels.update({f"r{k}": upper >> k & 1 for k in range(6)})
     levels.update({f"xc{k}.x": 1 - (upper >> k & 1) for k in range(6)})

@@ -20,92 +20,154 @@ xn8 q clk n3 vss sg13_lv_nmos w={0.5u*o} l=0.13u as={0.17p*o} ad={0.17p*o} ps={2
 xn9 n3 y vss vss sg13_lv_nmos w={0.5u*o} l=0.13u as={0.17p*o} ad={0.17p*o} ps={2*(0.5u*o+0.34u)} pd={2*(0.5u*o+0.34u)}
 .ends
 
+* positive-edge tspc flip-flop with a nand2 in its first stage, q = nand(a, b)
+.subckt counter_dffp_nand2 a b clk q vdd vss
+* parallel pmos under the clocked pmos, so x rises through two devices
+xp1a n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xp1b n1 b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xp2 x clk n1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* two nmos in series, unclocked, light load on ab and b
+xn3a x a n4 vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn3b n4 b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* stage 2 and 3 sized as the johnson pair
+xp4 y clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn5 y clk n2 vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn6 n2 x vss vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* drives one flip-flop input within half a cycle, nmos kept below stage 2 so a held high dips only briefly
+xp7 q y vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xn8 q clk n3 vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn9 n3 y vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends
+
+* negative-edge tspc flip-flop, q takes the complement of d
+.subckt counter_dffn d clk q vdd vss
+* clocked by g, which stays high for one ckv cycle and low for three, so every device is small
+xp1 x d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn2 x d n1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn3 n1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn4 y clk vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* the clocked pmos sits next to y as in counter_dffp
+xp5 n2 x vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xp6 y clk n2 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* drives one ripple clock and one capture input, sharp edges because the full carry has three cycles
+xp7 n3 clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xp8 q y n3 vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xn9 q y vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+.ends
+
+* tspc latch with a nand2 in its first stage, q = a and b while clk is high, held while clk is low
+.subckt counter_latch_nand2 a b clk q vdd vss
+* slow inputs, minimum pull-up
+xp1a x a vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xp1b x b vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* three nmos in series, clock last to arrive and at the top
+* a ckr edge just before ckv rises must reach q within the high half cycle, so the stack is wide
+xn3 x clk n1 vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2a n1 a n2 vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2b n2 b vss vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* second stage drives the wide nand nmos and the flag stack within the high half cycle
+xp4 q x vdd vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn5 q clk n3 vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xn6 n3 x vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+.ends
+
 .subckt counter ckv ckr q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * low pair, a johnson counter on ckv
 * states (a b) run 10 11 01 00, which are the low counts 0 1 2 3
-* flop a, the ab inverter and flop b form a loop that must close within one ckv cycle at ss
-xa b ckv a vdd vss counter_dffp s=3.5 o=4
-xb ab ckv b vdd vss counter_dffp s=3.5 o=4
-* inside the loop, drives flop b, the capture flag and the ripple clock
-xpi ab a vdd vdd sg13_lv_pmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xni ab a vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* drives the capture flag, which must settle before ckr rises at ss
-xpbb bb b vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnbb bb b vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ripple clock, rises with a at count 0, minimum size so it adds little to ab
-xpar ar ab vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnar ar ab vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa b ckv a vdd vss counter_dffp s=2.5 o=2.5
+xb ab ckv b vdd vss counter_dffp s=2.5 o=2.5
+* inside the 4.32 ghz loop, drives flop b, the q1 sampler and the decode
+xpi ab a vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xni ab a vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* drives the q0 sampler, small to keep the load on b down
+xpbb bb b vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbb bb b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * low sampler on ckr
-* a and b hold from their clock to q after one ckv rising edge to the same after the next, and ckr
-* rises about that long after the falling edge between, so the samplers take them near the middle
-* of that window at every corner
-* the outputs are driven while ckr is high, which covers the read on REF's falling edge
-* q1 = not a comes straight from its sampler, which drives q1's logic load and the decode
-xs0 b ckr nb vdd vss counter_dffp
-xs1 a ckr q1 vdd vss counter_dffp o=1.5
+* ab and bb settle later after a ckv edge than a and b, which centres the sampling window on a late ckr
+* first stages at 1.5 size, because x has to rise between ab or bb settling and ckr
+xs0 bb ckr bs vdd vss counter_dffp s=1.5 o=0.75
+xs1 ab ckr sa vdd vss counter_dffp s=1.5 o=0.75
 
-* q0 = xnor(a, b), after the sampler so that no gate delay sits ahead of it
-* minimum size, drive the decode only
-xpsa sa q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnsa sa q1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpbs bs nb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnbs bs nb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* two pmos pairs and two nmos pairs drive q0 and its logic load
-xpx1 nx1 sa vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpx2 q0 bs nx1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpx3 nx3 q1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpx4 q0 nb nx3 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* q1 = not sa and q0 = xnor(sa, bs), after the sampler so that no gate delay sits ahead of it
+* drives q1 and its logic load
+xpq1 q1 sa vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnq1 q1 sa vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* minimum size, drives the clocked inverters only
+xpnb bsb bs vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnnb bsb bs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two clocked inverters drive q0 and its logic load
+xpx1 nx1 bsb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpx2 q0 q1 nx1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xnx1 q0 sa nx2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnx2 nx2 nb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnx2 nx2 bsb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpx3 nx3 bs vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpx4 q0 sa nx3 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xnx3 q0 q1 nx4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnx4 nx4 bs vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* quarter-rate gating
+* hb is low during count 3, registered from the count 2 decode
+* g is hb a cycle later and inverted, high during count 0
+* g is never held high across an edge, so it has none of the dips a tspc output shows then
+* g must settle before ckv falls, so its flip-flop is sized as the johnson pair with a stronger output
+xh ab b ckv hb vdd vss counter_dffp_nand2
+xg hb ckv g vdd vss counter_dffp s=2.5 o=4
+* s is ckr and zb as they stood when ckv last fell
+* a ckr edge later than that waits for the next quarter-rate window
+xs ckr zb ckv s vdd vss counter_latch_nand2
+* drives the nand and the flag stack, sized for a 20 ps edge
+xpk ckvb ckv vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnk ckvb ckv vss vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* clksb = nand(ckvb, g, s), low while ckv is low in count 0 when a capture is due
+* g and s only move after ckvb has fallen, so the window opens and closes on ckv
+* three nmos in series open the window into six capture clocks and the wire, ckvb arrives last and sits at the top
+* at ss the window is barely longer than the fall through the stack, so the stack is wide
+xne1 clksb ckvb ne1 vss sg13_lv_nmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xne2 ne1 g ne2 vss sg13_lv_nmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xne3 ne2 s vss vss sg13_lv_nmos w=5.0u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* the closing edge follows ckv rising and times the capture, so its pmos is wide
+xpe1 clksb ckvb vdd vdd sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the other two only hold clksb high
+xpe2 clksb g vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpe3 clksb s vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* capture done flag, pulled low in the window and set again while ckr is low
+* the window needs s, so it never overlaps a low ckr and the pmos never fights the stack
+* zb floats above vdd after ckr rises, and three nmos in series must pull it below the latch threshold in the window
+xnz1 zb ckvb nz1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnz2 nz1 g nz2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnz3 nz2 s vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpz zb ckr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * upper ripple counter, r counts down so its complement counts up
-* r0 moves when a rises into count 0, so the full carry has three cycles before count 3
-xr0 r0 ar r0 vdd vss counter_dffp
-xr1 r1 r0 r1 vdd vss counter_dffp
-xr2 r2 r1 r2 vdd vss counter_dffp
-xr3 r3 r2 r3 vdd vss counter_dffp
-xr4 r4 r3 r4 vdd vss counter_dffp
-xr5 r5 r4 r5 vdd vss counter_dffp
+* r0 moves on the falling edge of g, just after the capture, and the full carry has until the next window, three cycles
+* at ss and 4.32 ghz the full carry takes most of that, so the ripple flip-flops are sized for speed, not count
+xr0 r0 g r0 vdd vss counter_dffn
+xr1 r1 r0 r1 vdd vss counter_dffp s=1.5 o=1.5
+xr2 r2 r1 r2 vdd vss counter_dffp s=1.5 o=1.5
+xr3 r3 r2 r3 vdd vss counter_dffp s=1.5 o=1.5
+xr4 r4 r3 r4 vdd vss counter_dffp s=1.5 o=1.5
+xr5 r5 r4 r5 vdd vss counter_dffp s=1.5 o=1.5
 
-* upper capture flag
-* zb is set while ckr is low and falls at the first count 3 that ckr is high in, which is the count
-* of the low sample or the next count 3 after it, so the ripple has settled and stays so for half a
-* cycle or more, and the upper count matches the low sample
-* low counts 0 to 2 wait for count 3 of the same group, and a ckr edge in count 3 is taken at once
-xpz zb ckr vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* three nmos in series, in this order so that zb never shares charge with a node left low while
-* ckr is high, only in count 3, when it is meant to fall
-xnz1 zb bb nz1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnz2 nz1 ab nz2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnz3 nz2 ckr vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* keepers, long so that the precharge and the stack each overcome them, hold zb once set
-* through the rest of ckr's high time, so clks rises exactly once
-xpzk zb clks vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnzk zb clks vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* drives six capture clocks and the wire
-xpck clks zb vdd vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnck clks zb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
-* upper capture on the rising edge of clks
-* the outputs are driven while clks is high, from the capture until ckr falls
-* first stages at half size to lighten clks, because their input has been steady for two cycles
-xc0 r0 clks q2 vdd vss counter_dffp s=0.5 o=0.75
-xc1 r1 clks q3 vdd vss counter_dffp s=0.5 o=0.75
-xc2 r2 clks q4 vdd vss counter_dffp s=0.5 o=0.75
-xc3 r3 clks q5 vdd vss counter_dffp s=0.5 o=0.75
-xc4 r4 clks q6 vdd vss counter_dffp s=0.5 o=0.75
-xc5 r5 clks q7 vdd vss counter_dffp s=0.5 o=0.75
+* upper capture on the rising edge of clksb, which is the ckv rising edge into count 1
+* the ripple moves only after g falls and has settled long before, so the capture always takes a whole value
+* the outputs are driven while clksb is high, which is nearly the whole quarter-rate period
+* first stages at half size to lighten clksb, because their input has been steady for three cycles
+xc0 r0 clksb q2 vdd vss counter_dffp s=0.5 o=0.75
+xc1 r1 clksb q3 vdd vss counter_dffp s=0.5 o=0.75
+xc2 r2 clksb q4 vdd vss counter_dffp s=0.5 o=0.75
+xc3 r3 clksb q5 vdd vss counter_dffp s=0.5 o=0.75
+xc4 r4 clksb q6 vdd vss counter_dffp s=0.5 o=0.75
+xc5 r5 clksb q7 vdd vss counter_dffp s=0.5 o=0.75
 
 * wire loads
 cw1 ckv vss 6f
-cw2 clks vss 5f
+cw2 clksb vss 5f
 cw3 ckr vss 3f
 cw4 a vss 2f
 cw5 b vss 2f
-cw6 ab vss 2f
 
 .ends
