@@ -206,7 +206,12 @@ def main(argv=None):
     cells = spice.cells("counter", "retime")
     devices = spice.count_mosfets(cells, "counter") + spice.count_mosfets(cells, "retime")
 
-    result = run(cells, f_ckv, args.cycles, args.points)
+    try:
+        result = run(cells, f_ckv, args.cycles, args.points)
+    except (spice.SimulationError, MeasurementError, OSError, ValueError) as exc:
+        # no figure is printed, so signoff reads the row as failed
+        print("counter bench failed: " + str(exc).replace("=", " "), file=sys.stderr)
+        return 1
     print(f"{corner['name']} at {f_ckv / 1e9:.3f} GHz: {result['errors']} of {result['checks']} cycles "
           f"wrong, COUNT valid {result['valid'] * 1e9:.3f} ns after CKR, CKR {result['ckr'] * 1e12:.1f} ps "
           f"after the CKV falling edge")
