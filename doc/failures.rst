@@ -340,6 +340,20 @@ launched the SUD pair at t = 0. The SUD launch node gets an initial condition. T
 CKV still for about 0.8 ns when the tank stand-in started away from its common mode, so the window now
 opens at a zero crossing.
 
+A second attempt (988 devices, kept at commit 4dd50e4 on the side branch ``tdc2``) buffered the
+sampler outputs, used one static master-slave flip-flop for start and stop, took m = 10 with the arm
+four taps before the stop, gave both rails the same gate area and NAND gating, and gated the copy
+path by the arm. Its tdc bench at tt with 16 conversions read worse than the first attempt: four
+conversions could not be read, most starts came a period late or never, and every falling residue
+read 0. The samplers still settle 408, 600 and 274 ps after their tap at tt, ss and ff with data
+0.1 ps from the tie, because the losing input node stays at 0.8 V and holds the winner's reset device
+on, and neither resizing nor a bleed device helped. Samplers that slow force long, heavily loaded
+taps (53.4 and 48.9 ps, 7 % apart, ten-tap sums 17 % above the replica's delay), and those stages do
+not carry 4 GHz pulses through a ten-stage replica and the copy path; at ss the replica's pulses die
+in every variant tried. At ss the bench's tank stand-in keeps tt's common mode and swing, so CKV from
+the output buffer is only 88 ps high and the gating leaves 55 ps. A single trial conversion cost 95 to
+150 CPU seconds.
+
 Vernier, sixteen arbiters an array
 ----------------------------------
 
@@ -375,6 +389,18 @@ cut to 11 um. One transient over all codes drifted up to 77 MHz at ss after a co
 the plates discharge through 180 kOhm a unit, so every code has its own run. A whole fine-bank step
 settles for about 12 ns, which is the swing and not the bus, so the bench waits once per run.
 
+A retuned version on the side branch ``dco2`` cuts the fixed plates to 9.3 um, because with 11 um the
+top of the range was lowest at ff (4.064 GHz, from the wide pairs' MOS capacitance), and holds the fine
+bias on 0.25 pF so the bus settles sooner after a code step. Its dco bench reads 3.662, 3.648 and
+3.660 GHz to 4.319, 4.397 and 4.220 GHz at tt, ss and ff, overlap 0.591, 0.544 and 0.638, duty
+50.87, 50.63 and 50.40 %, start-up gain 3.55, 2.37 and 4.94, in 1,390, 1,195 and 1,395 CPU seconds
+(ss one commit before the last bench change), and the noise bench estimates -115.8, -115.8 and
+-114.9 dBc/Hz at 1 MHz. Releasing the start switch before a window read 250 kHz low, one fine code,
+because the tail's gate leakage drops 2.2 mV across the 1 MOhm resistor, so the switch stays open
+from the operating point. CLKN settles for about 5 ns, so the duty is read in each run's later
+window. It is still not in the design, because the closed-loop decks on it do not fit CI's time
+(the last entry below).
+
 Counter at the top of the range
 -------------------------------
 
@@ -390,6 +416,16 @@ With real CKV edges at 4.27 GHz at ss the Johnson pair ran a five-state cycle, b
 settled 122 to 210 ps after the CKV rise. Larger flip-flops closed the pair at 4.27 GHz but not at
 4.45 GHz. A single-finger bench driver gave CKV 0.83 V at 33 % duty at ss, so the bench drives CKV
 through the output buffer's own multi-finger stages.
+
+A second redesign (side branch ``counter2``, commit 8f05bde) samples a and b on CKR itself, fires the
+six upper captures once from a flag set at the first count 3 while CKR is high, and retimes with two
+static master-slave stages. In a shorter deck it counted right at tt but read 6 or 7 wrong of 7 at
+ss, with 11 to 17 CKR edges for 8 REF edges, because the slave that drives CKR reaches only about
+0.71 V within CKV's low half cycle and sags back through mid-rail. On the way, a TSPC first stage gave
+runt CKR edges (its output came 112 to 137 ps after the CKV fall), a static output of three stages came
+157 ps after the fall, and a strong slave keeper pulled a 0.71 V CKR back down. The first cut stays in
+the design. The counter bench ended in a traceback where a corner could not be read, and now prints
+its reason and exits with 1.
 
 Logic, third revision
 ---------------------
@@ -428,3 +464,13 @@ error control, the same as at 100. The old DCO ran 11.8, 19.6 and 23.4 fine code
 presets in three lead-in cycles, because the fine bus floated at 4 uV in the operating point and the
 presets are read from 2 ns, so the lead-in check would fail. The Icarus shim accepts a wrong node list
 without an error and leaves the outputs in reset, so a test requires a valid sample from each width.
+
+A second attempt on the retuned DCO (side branch ``lockrows2``) reads the presets from runs that
+start the DCO as the deck does, at 120 points a cycle, and has two lead-in cycles. At tt its deck was
+stopped at 81.5 of 102.4 ns. The operating point failed gmin stepping and took about 740 s of source
+stepping, and the deck ran at 525 points a ns and 0.10 CPU s a point, so the whole run would take
+6,700 to 8,000 s plus about 13 minutes of presets, past CI's time. The DCO ran 13.3 and 12.6 fine codes
+fast of its presets in the lead-in: 9.4 codes come from trap's step, because the preset runs at T/50
+took 50 to 56 points a cycle where the whole deck takes about 121, and 3.2 from the whole deck, for
+a cause not yet found. Over seven of the ten measured cycles the run read 0 count errors, 1 sign
+error and 3 detection errors, the last from the present TDC's misreadings.
