@@ -2,7 +2,6 @@
 """tdc bench: fine step, reading error over one DCO period and normalisation, at one corner."""
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,30 +16,33 @@ FCW = 30.75
 F_REF = 130e6
 PERIOD = 1.0 / (FCW * F_REF)
 CONVERSIONS = 32
-# a mismatch sample covers the period at half the density
-SAMPLE_CONVERSIONS = 16
 NORMALISED_EVERY = 8
+BLOCKS = ("tdc", "vernier", "outbuf", "bias")
 
-REF_RISE = 0.5e-9
+REF_RISE = 0.6e-9
 REF_HIGH = 0.5 / F_REF
 REF_EDGE = 40e-12
 REF_IMPEDANCE = 100
-READ_AFTER_FALL = 0.15e-9
-READ_AFTER_RISE = 0.6e-9
+READ_AFTER_FALL = 20e-12
+READ_AFTER_RISE = 0.5e-9
 
-# bench-only stand-in for outbuf: a differential sine through its source impedance into cmos drivers,
-# present from DCO_LEAD before each REF rising edge for DCO_WINDOW
-DCO_AMPLITUDE = 0.6
-DCO_IMPEDANCE = 50
-DCO_LEAD = 0.45e-9
-DCO_WINDOW = 1.6e-9
-CKV_WIRE = "20f"
+# tank stand-in into the transistor outbuf, common mode and swing per side as the dco's at tt,
+# present from TANK_LEAD before each REF rising edge for TANK_WINDOW
+TANK_CM = 0.5
+TANK_AMPLITUDE = 0.46
+TANK_IMPEDANCE = 150
+TANK_LEAD = 0.55e-9
+TANK_WINDOW = 2.6e-9
+TRIM = "1000"
+STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # a kit sg13g2_dfrbp_1 d input (1.55 fF) and a short wire
 OUTPUT_LOAD = "2f"
 
-TAPS = 13
-FINE = 8
+TAPS = 9
+CHAIN = 18
+FINE = 16
+M = 9
 LEVEL_LOW = 0.2
 LEVEL_HIGH = 0.8
 
@@ -50,10 +52,15 @@ FALL = [f"tf{k}" for k in range(FINE)]
 NORM = [f"tn{k}" for k in range(FINE)]
 OUTPUTS = COARSE + RISE + FALL + NORM
 LINES = ["s1", "f1", "s2", "f2"]
+DITHER = ["dither0", "dither1", "dither2"]
 
-# the Vernier's line nodes at its arbiters, slow and fast, for the fine step
-SLOW_TAPS = [f"sa{2 * j + 2}" for j in range(FINE)]
-FAST_TAPS = [f"fa{2 * j + 2}" for j in range(FINE)]
+# the Vernier's line nodes at its arbiters, slow and fast, array 1; arbiter j sits on tap j + 1,
+# which carries the lines' rising edges for even j and their falling edges for odd j
+SLOW_TAPS = [f"s1_{j + 1}" for j in range(FINE)]
+FAST_TAPS = [f"f1_{j + 1}" for j in range(FINE)]
+TAP_EDGES = ["rise" if j % 2 == 0 else "fall" for j in range(FINE)]
+TAP_NODES = [f"xtdc.t{k}" for k in range(CHAIN)]
+REPLICA_NODES = [f"xtdc.rr{k}" for k in range(M)]
 
 
 class MeasurementError(ValueError):
@@ -62,7 +69,7 @@ class MeasurementError(ValueError):
 
 def instance(name="xtdc", ref="ref", ckv="ckv", ckvb="ckvb", prefix="", vdd="vdd", vss="0",
              dither=("0", "0", "0")):
-    """Instance lines of the tdc and its Vernier, outputs named prefix + tc0 ... tn7."""
+    """Instance lines of the tdc and its Vernier, outputs named prefix + tc0 ... tn15."""
     lines = [f"{name}_{line}" for line in LINES]
     coarse = " ".join(prefix + pin for pin in COARSE)
     rise = " ".join(prefix + pin for pin in RISE)
@@ -76,93 +83,116 @@ def instance(name="xtdc", ref="ref", ckv="ckv", ckvb="ckvb", prefix="", vdd="vdd
 def initial_conditions(prefix="", name="xtdc", vdd=None):
     """.ic lines for the SUD register, whose latches have no state of their own at the operating point.
 
-    prefix is the path of the level that holds the instances (for example "xanalog."). The samplers
-    and the Vernier's arbiters settle to defined states with REF and both lines low, and the dynamic
-    nodes are precharged while REF is low, so they need none.
+    prefix is the path of the level that holds the instances (for example "xanalog."). The samplers,
+    flip-flops and arbiters are cleared while REF and the lines are low, so they need none.
     """
     high = spice.corner()["vdd"] if vdd is None else vdd
-    return [f".ic v({prefix}{name}.mb{j})={high:g}" for j in range(FINE)]
+    # the SUD pair is held off at the operating point, which REF low would otherwise launch, leaving
+    # every arbiter with both lines high and no state of its own
+    return ([f".ic v({prefix}{name}.mb{j})={high:g}" for j in range(FINE)]
+            + [f".ic v({prefix}{name}.la)=0"])
 
 
 def window_edges(phase_s, start, stop):
-    """First and last minimum of the sine at phase phase_s that enclose start to stop."""
+    """First zero crossing of the tank at phase phase_s at or after start, and the first at or after
+    stop. The tank starts at its common mode, because outbuf's input coupling would take an offset
+    from a tank that starts anywhere else and hold CKV still for most of a nanosecond."""
     if stop <= start:
         raise MeasurementError("a window must end after it starts")
-    first = phase_s - PERIOD / 4 + np.ceil((start - phase_s + PERIOD / 4) / PERIOD) * PERIOD
-    last = first + np.ceil((stop - first) / PERIOD) * PERIOD
+    half = PERIOD / 2
+    first = phase_s + np.ceil((start - phase_s) / half) * half
+    last = first + np.ceil((stop - first) / half) * half
     return float(first), float(last)
 
 
-def dco_driver(phase_s, windows, vdd):
-    """Bench-only ckv/ckvb source, a sine of phase phase_s inside each (start, stop) window.
-
-    Each window opens and closes at a minimum of the positive side, so the drive holds ckv low
-    between windows without a step.
-    """
+def tank_lines(phase_s, windows):
+    """Bench-only tank stand-in: a differential sine at phase phase_s inside each window, through
+    the tank's impedance into outbuf. Each window opens and closes at a zero crossing."""
     terms = []
     for start, stop in windows:
         first, last = window_edges(phase_s, start, stop)
         terms.append(f"u(time-{first:.6e})*u({last:.6e}-time)")
     window = "(" + "+".join(terms) + ")"
-    sine = f"sin(2*pi*{1 / PERIOD:.9e}*(time-{phase_s:.6e}))"
-    wave = f"{DCO_AMPLITUDE}*({sine}*{window}-(1-{window}))"
-    return [f"bdcop dcop 0 v={vdd / 2} + {wave}",
-            f"bdcon dcon 0 v={vdd / 2} - {wave}",
-            f"rdcop dcop gdp {DCO_IMPEDANCE}",
-            f"rdcon dcon gdn {DCO_IMPEDANCE}",
-            # tapered by about 2.5 a stage, so the pulses keep their width at 4 GHz at ss
-            "xdrv1p gdn hdp vdd 0 tdc_inv wn=2u wp=4u",
-            "xdrv2p hdp jdp vdd 0 tdc_inv wn=5u wp=10u",
-            "xdrv3p jdp ckv vdd 0 tdc_inv wn=12u wp=24u",
-            "xdrv1n gdp hdn vdd 0 tdc_inv wn=2u wp=4u",
-            "xdrv2n hdn jdn vdd 0 tdc_inv wn=5u wp=10u",
-            "xdrv3n jdn ckvb vdd 0 tdc_inv wn=12u wp=24u",
-            f"cckv ckv 0 {CKV_WIRE}",
-            f"cckvb ckvb 0 {CKV_WIRE}"]
+    wave = f"{TANK_AMPLITUDE}*sin(2*pi*{1 / PERIOD:.9e}*(time-{phase_s:.6e}))*{window}"
+    return [f"btankp sp 0 v={TANK_CM} + {wave}",
+            f"btankn sn 0 v={TANK_CM} - {wave}",
+            f"rtankp sp oscp {TANK_IMPEDANCE}",
+            f"rtankn sn oscn {TANK_IMPEDANCE}"]
+
+
+def buffer_lines(vdd):
+    """outbuf with its bias block, the ADC clock input as its load, CKV and CKVB with their wires."""
+    lines = []
+    for bit, value in zip((3, 2, 1, 0), TRIM):
+        lines.append(f"vtrim{bit} trims{bit} 0 {vdd if value == '1' else 0.0}")
+        lines.append(f"rtrim{bit} trims{bit} trim{bit} 1k")
+    return lines + [
+        "xbias ibdco ibcml trim0 trim1 trim2 trim3 vdd 0 bias",
+        # the dco's own diode-connected reference
+        "xdcoref ibdco ibdco vdd vdd sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+        "xbuf oscp oscn ibcml clkp clkn ckv ckvb vdd 0 outbuf",
+        "xadcp adcp clkp vdd 0 sg13g2_buf_16",
+        "xadcn adcn clkn vdd 0 sg13g2_buf_16",
+        "cwirep clkp 0 150f",
+        "cwiren clkn 0 150f",
+        # the counter and retiming on CKV beside the tdc, as in the whole deck
+        "cckv ckv 0 60f",
+        "cckvb ckvb 0 30f"]
+
+
+def dither_lines(code, vdd):
+    if not 0 <= code <= 7:
+        raise MeasurementError("dither code must be 0 to 7")
+    lines = []
+    for bit in range(3):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines += [f"vdith{bit} dithers{bit} 0 {level}", f"rdith{bit} dithers{bit} dither{bit} 1k"]
+    return lines
 
 
 def probes():
-    """Internal nets whose delays give t_inv1 and the fine step."""
-    return ([f"xtdc.t{k}" for k in range(TAPS)]
+    """Internal nets the measurements need."""
+    return (TAP_NODES + REPLICA_NODES + ["xtdc.dp", "xtdc.dn", "xtdc.ru0", "xtdc.la"]
             + [f"xtdc_vernier.{n}" for n in SLOW_TAPS + FAST_TAPS])
 
 
 def timing(normalise):
     """REF edges of one conversion, the read times and the end of the run."""
     fall = REF_RISE + REF_HIGH
-    read = fall + READ_AFTER_FALL * 0.9
+    read = fall + READ_AFTER_FALL
     if not normalise:
-        return dict(fall=fall, next_rise=None, read=read, stop=fall + READ_AFTER_FALL)
+        return dict(fall=fall, next_rise=None, read=read, stop=read + 10e-12)
     next_rise = fall + REF_HIGH
     return dict(fall=fall, next_rise=next_rise, read=read, stop=next_rise + READ_AFTER_RISE)
 
 
-def deck(phase_s, normalise, steps_per_period, cells_text, dither=("0", "0", "0")):
+def deck(phase_s, normalise, steps_per_period, cells_text, dither=0, stop=None):
     vdd = spice.corner()["vdd"]
     when = timing(normalise)
     fall = when["fall"]
     ref = f"0 0 {REF_RISE:.6e} 0 {REF_RISE + REF_EDGE:.6e} {vdd} {fall:.6e} {vdd} {fall + REF_EDGE:.6e} 0"
-    windows = [(REF_RISE - DCO_LEAD, REF_RISE + DCO_WINDOW)]
+    windows = [(REF_RISE - TANK_LEAD, REF_RISE + TANK_WINDOW)]
     if normalise:
         rise = when["next_rise"]
         ref += f" {rise:.6e} 0 {rise + REF_EDGE:.6e} {vdd}"
-        windows.append((rise - DCO_LEAD, rise + DCO_WINDOW))
+        windows.append((rise - TANK_LEAD, rise + READ_AFTER_RISE))
     step = PERIOD / steps_per_period
-    saves = " ".join([f"v({n})" for n in ["ref", "ckv", "ckvb"] + OUTPUTS + [f"xtdc_{x}" for x in LINES]]
-                     + [f"v({n})" for n in probes()])
-    lines = ["tdc conversion", spice.header(), cells_text,
-             "vsup vdd 0 {vdd}",
+    nodes = ["ref", "ckv", "ckvb"] + OUTPUTS + [f"xtdc_{x}" for x in LINES] + probes()
+    saves = " ".join(f"v({n})" for n in nodes)
+    lines = ["tdc conversion", spice.header(), f".include {STDCELLS}", cells_text,
+             f"vsup vdd 0 {vdd}",
              f"vref refs 0 pwl({ref})",
              f"rref refs ref {REF_IMPEDANCE}",
-             "cref ref 0 10f",
-             *dco_driver(phase_s, windows, vdd),
-             instance(dither=dither),
+             "cref ref 0 40f",
+             *tank_lines(phase_s, windows),
+             *buffer_lines(vdd),
+             *dither_lines(dither, vdd),
+             instance(dither=DITHER),
              *[f"cl{n} {n} 0 {OUTPUT_LOAD}" for n in OUTPUTS],
              *initial_conditions(vdd=vdd),
-             *[f".ic v({n})=0" for n in COARSE],
              f".save time {saves}",
              ".options method=trap acct",
-             f".tran {step:.4e} {when['stop']:.6e} 0 {step:.4e}",
+             f".tran {step:.4e} {stop or when['stop']:.6e} 0 {step:.4e}",
              ".end", ""]
     return "\n".join(lines)
 
@@ -191,13 +221,20 @@ def binary(code, width):
     return bits_
 
 
-def decode_coarse(tc):
-    """Delta_r and Delta_f: the first tap k >= 1 after a rising and after a falling CKV edge."""
+def boundaries(tc):
+    """Raw boundaries of the sampler code, no bubble filter: (rising k, falling k), the first of each
+    kind, B^r_k = not Q_k-1 and Q_k, B^f_k = Q_k-1 and not Q_k; None where there is none."""
     tc = binary(tc, TAPS)
     rise = next((k for k in range(1, TAPS) if not tc[k - 1] and tc[k]), None)
     fall = next((k for k in range(1, TAPS) if tc[k - 1] and not tc[k]), None)
+    return rise, fall
+
+
+def decode_coarse(tc):
+    """Delta_r and Delta_f by the boundary rule; a code without both kinds fails."""
+    rise, fall = boundaries(tc)
     if rise is None or fall is None:
-        raise MeasurementError(f"no rising or falling edge in {''.join(map(str, tc))}")
+        raise MeasurementError(f"no rising or falling boundary in {''.join(map(str, binary(tc, TAPS)))}")
     return rise, fall
 
 
@@ -212,27 +249,44 @@ def is_thermometer(code):
     return code == [1] * ones + [0] * (len(code) - ones)
 
 
-def code_density_kres(sud, residues):
-    """K_res from the code density of array 1's residue codes, checked against every SUD reading.
+def code_density_kres(residues, tap_steps):
+    """K_res from the code density: all hits over the mean hits of a full code.
 
-    Full codes are those between the lowest and the highest code hit. The SUD reading may sit up to
-    half a step above or 1.5 steps below the density, as in the logic.
+    The mean is taken over codes at least tap_steps/4 plus one code inside both ends of the codes hit,
+    because each tap's residue range ends in a slightly different place.
     """
     residues = np.asarray(residues, int)
     if residues.size < 16:
         raise MeasurementError("too few residues for a code density")
     if np.any(residues < 0) or np.any(residues > FINE):
         raise MeasurementError("residue code out of range")
+    if not np.isfinite(tap_steps) or tap_steps <= 0:
+        raise MeasurementError("the tap in fine steps must be positive")
     hits = np.bincount(residues, minlength=FINE + 1)
     used = np.nonzero(hits)[0]
-    full = hits[used[0] + 1:used[-1]]
+    inset = int(np.ceil(tap_steps / 4)) + 1
+    full = hits[used[0] + inset:used[-1] - inset + 1]
     if full.size == 0 or np.any(full == 0):
         raise MeasurementError("no full residue code")
-    density = residues.size / full.mean()
+    return float(residues.size / full.mean())
+
+
+def whole_taps(coarse):
+    """Mask of the conversions whose coarse tap the offsets covered whole. One period is not a whole
+    number of taps, so one tap's residues cover only part of its range, and those codes would count
+    twice as often as the rest."""
+    coarse = np.asarray(coarse, int)
+    if coarse.size == 0:
+        raise MeasurementError("no coarse taps")
+    counts = np.bincount(coarse)
+    return counts[coarse] >= 0.75 * counts.max()
+
+
+def check_sud(sud, kres):
+    """The SUD reading must agree with the density K_res within one code."""
     for reading in np.atleast_1d(sud):
-        if not -0.5 <= density - reading < 1.5:
-            raise MeasurementError(f"SUD reading {reading} disagrees with code density {density:.3f}")
-    return float(density)
+        if abs(kres - reading) > 1.0:
+            raise MeasurementError(f"SUD reading {reading} disagrees with code density {kres:.3f}")
 
 
 def offsets(kres, coarse, residue):
@@ -269,7 +323,37 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def first_crossing(waveforms, name, edge, after, before):
+def spread(values):
+    """Largest deviation from the mean, as a fraction of the mean."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.mean(values) <= 0:
+        raise MeasurementError("need two or more positive values")
+    return float(np.max(np.abs(values / np.mean(values) - 1)))
+
+
+def span_margin(residues_ps, first_ps, last_ps):
+    """Least distance of any residue from either end of the Vernier's span."""
+    residues_ps = np.asarray(residues_ps, float)
+    if residues_ps.size == 0 or not np.all(np.isfinite(residues_ps)):
+        raise MeasurementError("no residues")
+    if not last_ps > first_ps:
+        raise MeasurementError("the span must end after it starts")
+    return float(min(np.min(residues_ps - first_ps), np.min(last_ps - residues_ps)))
+
+
+def pulse_widths(t, v, level, after, before):
+    """Widths of the whole high pulses of v between after and before."""
+    up = measure.crossings(t, v, level, "rise")
+    down = measure.crossings(t, v, level, "fall")
+    widths = []
+    for start in up[(up > after) & (up < before)]:
+        end = down[down > start]
+        if end.size and end[0] < before:
+            widths.append(end[0] - start)
+    return np.array(widths)
+
+
+def crossing(waveforms, name, edge, after, before):
     key = f"v({name})"
     if key not in waveforms:
         raise MeasurementError(f"no waveform for {name}")
@@ -281,30 +365,148 @@ def first_crossing(waveforms, name, edge, after, before):
 
 
 def delays(waveforms, codes):
-    """Tap spacing, fine step, latest sampler clock to q and latest arbiter decision, in seconds.
-
-    The fine step is the slow line's delay between arbiters less the fast line's, over array 1.
-    """
+    """Taps, fine step, replica delay, residue at the lines, the span's ends and pulse widths."""
     fall = REF_RISE + REF_HIGH
-    ref = first_crossing(waveforms, "ref", "rise", 0.0, fall)
-    taps = np.array([first_crossing(waveforms, f"xtdc.t{k}", "rise", ref, fall) for k in range(TAPS)])
-    t_inv1 = float(np.mean(np.diff(taps)))
-    slow = np.array([first_crossing(waveforms, f"xtdc_vernier.{n}", "rise", ref, fall) for n in SLOW_TAPS])
-    fast = np.array([first_crossing(waveforms, f"xtdc_vernier.{n}", "rise", ref, fall) for n in FAST_TAPS])
-    step = float(np.mean(np.diff(slow) - np.diff(fast)))
-    to_q = [first_crossing(waveforms, f"tc{k}", "rise", taps[k], fall) - taps[k]
-            for k in range(TAPS) if codes["tc"][k]]
-    decided = [first_crossing(waveforms, name, "rise", ref, fall)
-               for key, names in (("tr", RISE), ("tf", FALL))
-               for name, bit in zip(names, codes[key]) if bit]
-    ckv_rise = first_crossing(waveforms, "ckv", "rise", ref, fall) - ref
-    ckv_fall = first_crossing(waveforms, "ckv", "fall", ref, fall) - ref
-    return dict(t_inv1=t_inv1, step=step, clock_to_q=max(to_q) if to_q else np.nan,
-                decision=(max(decided) - ref) if decided else np.nan, ckv_rise=ckv_rise, ckv_fall=ckv_fall)
+    ref = crossing(waveforms, "ref", "rise", 0.0, fall)
+    taps = np.array([crossing(waveforms, node, "rise", ref, fall) for node in TAP_NODES])
+    slow_at = crossing(waveforms, "xtdc_s1", "rise", ref, fall)
+    fast_at = crossing(waveforms, "xtdc_f1", "rise", ref, fall)
+    slow = np.array([crossing(waveforms, f"xtdc_vernier.{n}", edge, slow_at, fall)
+                     for n, edge in zip(SLOW_TAPS, TAP_EDGES)])
+    fast = np.array([crossing(waveforms, f"xtdc_vernier.{n}", edge, fast_at, fall)
+                     for n, edge in zip(FAST_TAPS, TAP_EDGES)])
+    ends = (slow - slow_at) - (fast - fast_at)
+    step = float(np.mean(np.diff(ends)))
+
+    # the replica's delay for the CKV rising edge that started the stop's residue
+    rise_k, fall_k = decode_coarse(codes["tc"])
+    t = waveforms["time"]
+    vdd = spice.corner()["vdd"]
+    dp = measure.crossings(t, waveforms["v(xtdc.dp)"], vdd / 2, "rise")
+    dp = dp[(dp > ref) & (dp < taps[rise_k])]
+    replica = np.nan
+    if dp.size:
+        start = float(dp[-1])
+        replica = crossing(waveforms, REPLICA_NODES[-1], "rise", start, fall) - start
+
+    ckv_rise = crossing(waveforms, "ckv", "rise", ref, fall) - ref
+    ckv_fall = crossing(waveforms, "ckv", "fall", ref, fall) - ref
+    window = (ref + 0.1e-9, taps[-1])
+    ckv_width = pulse_widths(t, waveforms["v(ckv)"], vdd / 2, *window)
+    gated = pulse_widths(t, waveforms["v(xtdc.dp)"], vdd / 2, *window)
+    first = pulse_widths(t, waveforms["v(xtdc.rr0)"], vdd / 2, *window)
+    period = np.diff(measure.crossings(t, waveforms["v(ckv)"], vdd / 2, "rise"))
+    period = period[period < 1.5 * PERIOD]
+    return dict(taps=taps - ref, step=step, span=(float(ends[0]), float(ends[-1])),
+                residue=fast_at - slow_at, replica=replica, ckv_rise=ckv_rise, ckv_fall=ckv_fall,
+                ckv_width=float(np.min(ckv_width)) if ckv_width.size else np.nan,
+                gated_width=float(np.min(gated)) if gated.size else np.nan,
+                first_width=float(np.min(first)) if first.size else np.nan,
+                duty=float(np.mean(ckv_width) / np.mean(period)) if ckv_width.size and period.size else np.nan)
+
+
+def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9):
+    """One sampler as the chain drives it: its tap and other rail from a chain stage, its data pair
+    from the samplers' data drivers, its outputs loaded as in the tdc. data_delay is the data edge's
+    time after REF's."""
+    vdd = spice.corner()["vdd"]
+    low, high = (0, vdd) if rising else (vdd, 0)
+    edge = 30e-12
+    at = 0.3e-9 + data_delay
+    lines = ["sampler tie", spice.header(), cells_text, f"vsup vdd 0 {vdd}",
+             f"vref refs 0 pwl(0 0 0.3n 0 {0.3e-9 + REF_EDGE:.6e} {vdd})",
+             f"rref refs ref {REF_IMPEDANCE}",
+             "xi1 ref refx vdd 0 tdc_inv wn=2u wp=4u",
+             "xi2 refx hr vdd 0 tdc_inv wn=2u wp=4u",
+             "xa hr refx ta ua vdd 0 tdc_stage",
+             "xb ta ua t u vdd 0 tdc_stage",
+             "xc t u tc uc vdd 0 tdc_stage",
+             "xtl t u vdd 0 tdc_clockload",
+             "ctw t 0 6f",
+             "cuw u 0 4f",
+             f"vd ds 0 pwl(0 {low} {at:.6e} {low} {at + edge:.6e} {high})",
+             f"vdb dbs 0 pwl(0 {high} {at:.6e} {high} {at + edge:.6e} {low})",
+             "xd1 ds dpb vdd 0 tdc_inv wn=1u wp=2u",
+             "xd2 dbs dnb vdd 0 tdc_inv wn=1u wp=2u",
+             "xd3 dpb dp vdd 0 tdc_inv wn=4u wp=8u",
+             "xd4 dnb dn vdd 0 tdc_inv wn=4u wp=8u",
+             "cdp dp 0 30f",
+             "cdn dn 0 30f",
+             "xs dp dn t u q qb vdd 0 tdc_sampler",
+             "xgq q vdd 0 tdc_gates n=3",
+             "xgb qb vdd 0 tdc_gates n=3",
+             "xbq vdd q vdd bq vdd 0 tdc_nand3",
+             "xbb vdd qb vdd bb vdd 0 tdc_nand3",
+             "xoq q oq vdd 0 tdc_inv wn=0.5u wp=1u",
+             "xob qb ob vdd 0 tdc_inv wn=0.5u wp=1u",
+             ".options method=trap",
+             f".tran 0.1p {stop:.4e} 0 0.5p",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def sample(folder, data_delay, rising, cells_text):
+    """(q, data edge after the tap, tap to settled boundary gate) of one sampler run; q is None if
+    it never settles."""
+    waveforms, stats = spice.run(folder, "sampler", sampler_deck(data_delay, rising, cells_text))
+    vdd = spice.corner()["vdd"]
+    t = waveforms["time"]
+    tap = crossing(waveforms, "t", "rise", 0.0, t[-1])
+    settled = []
+    for gate in ("bq", "bb"):
+        falls = measure.crossings(t, waveforms[f"v({gate})"], vdd / 2, "fall")
+        settled.append(falls[0] if falls.size else np.inf)
+    q = int(settled[0] < settled[1]) if min(settled) < np.inf else None
+    data = crossing(waveforms, "dp", "rise" if rising else "fall", 0.0, t[-1])
+    return q, data - tap, min(settled) - tap, stats["cpu_s"]
+
+
+def sampler_tie(folder, cells_text, rising=True, resolution=0.05e-12):
+    """The data edge's time after its tap at which the sampler's decision flips, found by bisection,
+    and L at 0.1 ps and 1 ps from it (tap to settled boundary gate)."""
+    low, high = -0.1e-9, 0.3e-9
+    cpu = 0.0
+    want = 1 if rising else 0
+    q_low, _, _, c = sample(folder, low, rising, cells_text)
+    cpu += c
+    q_high, _, _, c = sample(folder, high, rising, cells_text)
+    cpu += c
+    if q_low != want or q_high != 1 - want:
+        raise MeasurementError("the sampler does not flip across its search range")
+    tie = np.nan
+    while high - low > resolution:
+        middle = (low + high) / 2
+        q, tie, _, c = sample(folder, middle, rising, cells_text)
+        cpu += c
+        if q is None:
+            raise MeasurementError("the sampler did not settle")
+        if q == want:
+            low = middle
+        else:
+            high = middle
+    middle = (low + high) / 2
+    slowest = {}
+    for distance in (0.1e-12, 1e-12):
+        times = []
+        for delay in (middle - distance, middle + distance):
+            q, _, settle, c = sample(folder, delay, rising, cells_text)
+            cpu += c
+            if q is None:
+                raise MeasurementError(f"the sampler did not settle {distance * 1e12:g} ps from its tie")
+            times.append(settle)
+        slowest[distance] = max(times)
+    return dict(tie=tie, l_near=slowest[0.1e-12], l_far=slowest[1e-12], cpu=cpu)
+
+
+def stages_needed(settle, tap):
+    """The smallest m with settle < (m - 1) * tap."""
+    if not (np.isfinite(settle) and np.isfinite(tap)) or tap <= 0 or settle < 0:
+        raise MeasurementError("settling and tap must be finite and positive")
+    return int(np.floor(settle / tap)) + 2
 
 
 def true_offsets(phase_s):
-    """REF to the next rising and falling zero crossing of the dco sine, modulo one period."""
+    """REF to the next rising and falling zero crossing of the tank, modulo one period."""
     ref = REF_RISE + REF_EDGE / 2
     return (phase_s - ref) % PERIOD, (phase_s + PERIOD / 2 - ref) % PERIOD
 
@@ -326,15 +528,18 @@ def convert(phase_s, normalise, steps_per_period, folder, cells_text):
             if codes["tn"] != sud:
                 raise MeasurementError(f"tn {''.join(map(str, codes['tn']))} does not hold the SUD "
                                        f"reading {''.join(map(str, sud))}")
-        timing_ = delays(waveforms, codes)
+        times = delays(waveforms, codes)
+        if normalise:
+            times["sud_after_fall"] = (crossing(waveforms, "xtdc.la", "rise", when["fall"], when["next_rise"])
+                                       - when["fall"])
     except (MeasurementError, measure.MeasurementError) as exc:
         return None, str(exc), None, stats
-    return codes, "", timing_, stats
+    return codes, "", times, stats
 
 
-def evaluate(conversions, phases, kres=None):
-    """Figures from decoded conversions: kres (the code density's unless given), period in steps
-    and the worst reading error."""
+def evaluate(conversions, phases, tap_steps):
+    """Figures from decoded conversions: K_res by code density, the period in steps and each reading
+    error by the logic's rule, in fine steps."""
     coarse_r, coarse_f, res_r, res_f, suds = [], [], [], [], []
     for codes in conversions:
         rise, fall = decode_coarse(codes["tc"])
@@ -344,20 +549,17 @@ def evaluate(conversions, phases, kres=None):
         res_f.append(decode_fine(codes["tf"]))
         if "tn" in codes:
             suds.append(decode_fine(codes["tn"]))
-    if not suds:
-        raise MeasurementError("no normalisation reading")
-    if kres is None:
-        kres = code_density_kres(suds, res_r)
+    keep = whole_taps(coarse_r + coarse_f)
+    kres = code_density_kres(np.array(res_r + res_f)[keep], tap_steps)
     t_r = offsets(kres, coarse_r, res_r)
     t_f = offsets(kres, coarse_f, res_f)
     t_fine = period_in_steps(t_r, t_f)
     true = np.array([true_offsets(p) for p in phases])
-    read_r = (t_r / t_fine % 1.0) * PERIOD
-    read_f = (t_f / t_fine % 1.0) * PERIOD
-    errors = np.concatenate([reading_errors(read_r, true[:, 0], PERIOD),
-                             reading_errors(read_f, true[:, 1], PERIOD)])
-    return dict(kres=kres, sud=max(suds), t_fine=t_fine, errors=errors,
-                residues=(res_r, res_f))
+    read = np.column_stack([(t_r / t_fine % 1.0) * PERIOD, (t_f / t_fine % 1.0) * PERIOD])
+    errors = np.column_stack([reading_errors(read[:, 0], true[:, 0], PERIOD),
+                              reading_errors(read[:, 1], true[:, 1], PERIOD)])
+    return dict(kres=kres, suds=suds, t_fine=t_fine, errors=errors / PERIOD * t_fine, true=true,
+                read=read, residues=(res_r, res_f))
 
 
 def reading(kres, coarse, residue):
@@ -376,48 +578,20 @@ def ref_lead(kres, step, period, codes, ckv_rise, ckv_fall):
     return float(angle / (2 * np.pi) * periods % periods)
 
 
-def transfer_table(folder, cells_text, conversions=16):
-    """True and read offsets of both edges over one period by the logic's reading, the fine step,
-    K_res, the delay of one DITHER LSB and CKV's duty, for the model."""
-    phases = [PERIOD * i / conversions for i in range(conversions)]
-    runs = [convert(phase, i == 0, 50, spice.run_folder(f"{Path(folder).name}/c{i:02d}"), cells_text)
-            for i, phase in enumerate(phases)]
-    unreadable = [i for i, run in enumerate(runs) if run[0] is None]
-    if unreadable:
-        raise MeasurementError(f"conversions {unreadable} could not be read: {runs[unreadable[0]][1]}")
-    # sixteen conversions leave residue codes empty, so K_res is the delays' ratio, not the density's
-    step = float(np.mean([run[2]["step"] for run in runs]))
-    kres = float(np.mean([run[2]["t_inv1"] for run in runs])) / step
-    result = evaluate([run[0] for run in runs], phases, kres)
-    true = np.array([true_offsets(p) for p in phases])
-    read = true + result["errors"].reshape(2, -1).T
-
-    # one DITHER LSB moves REF ahead of the chain, so tap 1 moves by its delay
-    folder_dither = spice.run_folder(f"{Path(folder).name}/dither")
-    vdd = spice.corner()["vdd"]
-    taps, duty = [], None
-    for level in ("0", "vdd"):
-        waves, _ = spice.run(folder_dither, f"dither_{level}",
-                             deck(0.0, False, 50, cells_text, dither=(level, "0", "0")))
-        ref = first_crossing(waves, "ref", "rise", 0.0, REF_RISE + REF_HIGH)
-        taps.append(first_crossing(waves, "xtdc.t1", "rise", ref, REF_RISE + REF_HIGH))
-        t = waves["time"]
-        keep = (t > REF_RISE) & (t < REF_RISE + 1.0e-9)
-        duty = measure.duty_cycle(t[keep], waves["v(ckv)"][keep].real, vdd / 2)
-    return dict(true_ps=true * 1e12, read_ps=read * 1e12, fine_step_ps=step * 1e12,
-                kres=result["kres"], dither_step_ps=(taps[1] - taps[0]) * 1e12, duty=float(duty))
+def tap_spacing(times):
+    return float(np.mean(np.diff(times["taps"])))
 
 
 def measure_conversion(folder):
     """(k_true, fine step in ps, T -> T in fine steps, REF's lead in fine steps at T) from one
     short conversion at this corner."""
-    codes, why, times, _ = convert(0.0, False, 50, Path(folder), spice.cells("tdc", "vernier"))
+    codes, why, times, _ = convert(0.0, False, 50, Path(folder), spice.cells(*BLOCKS))
     if codes is None:
         raise MeasurementError(f"conversion unreadable, {why}")
     if times["step"] <= 0:
         raise MeasurementError("fine step is not positive")
     step = times["step"]
-    kres = times["t_inv1"] / step
+    kres = tap_spacing(times) / step
     lead = ref_lead(kres, step, PERIOD, codes, times["ckv_rise"], times["ckv_fall"])
     return kres, step * 1e12, lambda period: period / step, lead
 
@@ -427,60 +601,155 @@ def measure_kres(folder):
     return measure_conversion(folder)[:3]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--step", type=int, default=50, help="time points per DCO period at most")
-    parser.add_argument("--jobs", type=int, default=1, help="conversions run side by side")
-    args = parser.parse_args()
-    cells_text = spice.cells("tdc", "vernier")
-    count = SAMPLE_CONVERSIONS if int(os.environ.get("SIGNOFF_SEED") or 0) else CONVERSIONS
-    phases = [PERIOD * i / count for i in range(count)]
+def dither_step(folder, cells_text):
+    """Delay of one DITHER LSB at tap 0, from two short runs at codes 0 and 7."""
+    at = []
+    cpu = 0.0
+    for code in (0, 7):
+        text = deck(0.0, False, 200, cells_text, dither=code, stop=REF_RISE + 1e-9)
+        waveforms, stats = spice.run(Path(folder) / f"d{code}", "dither", text)
+        cpu += stats["cpu_s"]
+        ref = crossing(waveforms, "ref", "rise", 0.0, 1.0)
+        at.append(crossing(waveforms, "xtdc.t0", "rise", ref, 1.0) - ref)
+    return (at[1] - at[0]) / 7, cpu
 
-    def run(i):
-        folder = spice.run_folder(f"tdc/step{args.step}/c{i:02d}")
-        return convert(phases[i], i % NORMALISED_EVERY == 0, args.step, folder, cells_text)
 
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(run, range(count)))
+def run_conversions(folder_name, phases, normalised, steps, cells_text, jobs):
+    def one(i):
+        folder = spice.run_folder(f"{folder_name}/c{i:02d}")
+        folder.mkdir(parents=True, exist_ok=True)
+        return convert(phases[i], normalised(i), steps, folder, cells_text)
 
-    conversions, readable, timing_, cpu, points, unreadable = [], [], [], 0.0, 0, 0
-    for i, (codes, why, times, stats) in enumerate(results):
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, range(len(phases))))
+
+
+def collect(results, phases, echo=True):
+    conversions, readable, times, cpu, points, unreadable = [], [], [], 0.0, 0, 0
+    for i, (codes, why, timing_, stats) in enumerate(results):
         cpu += stats["cpu_s"]
         points += stats["points"]
         if codes is None:
             unreadable += 1
-            print(f"conversion {i:2d}: unreadable, {why}".replace("=", ":"), flush=True)
+            if echo:
+                print(f"conversion {i:2d}: unreadable, {why}".replace("=", ":"), flush=True)
             continue
         conversions.append(codes)
         readable.append(phases[i])
-        timing_.append(times)
-        text = " ".join("".join(map(str, codes[key])) for key in ("tc", "tr", "tf", "tn") if key in codes)
-        print(f"conversion {i:2d}: {text}", flush=True)
-    if not timing_:
+        times.append(timing_)
+        if echo:
+            text = " ".join("".join(map(str, codes[key])) for key in ("tc", "tr", "tf", "tn") if key in codes)
+            print(f"conversion {i:2d}: {text}  residue {timing_['residue'] * 1e12:.1f} ps", flush=True)
+    return dict(conversions=conversions, phases=readable, times=times, cpu=cpu, points=points,
+                unreadable=unreadable)
+
+
+def transfer_table(folder, cells_text, conversions=16, jobs=1):
+    """True and read offsets of both edges over one period, with the fine step, K_res, the dither
+    step and CKV's duty, for the model."""
+    phases = [PERIOD * i / conversions for i in range(conversions)]
+    results = run_conversions(Path(folder).name, phases, lambda i: i == 0, 50, cells_text, jobs)
+    got = collect(results, phases, echo=False)
+    if got["unreadable"]:
+        raise MeasurementError(f"{got['unreadable']} conversions could not be read")
+    step = float(np.mean([x["step"] for x in got["times"]]))
+    tap = float(np.mean([tap_spacing(x) for x in got["times"]]))
+    result = evaluate(got["conversions"], got["phases"], tap / step)
+    dither, _ = dither_step(spice.run_folder(f"{Path(folder).name}/dither"), cells_text)
+    read = result["true"] + result["errors"] / result["t_fine"] * PERIOD
+    return dict(true_ps=result["true"] * 1e12, read_ps=read * 1e12, fine_step_ps=step * 1e12,
+                kres=result["kres"], dither_step_ps=dither * 1e12,
+                duty=float(np.nanmean([x["duty"] for x in got["times"]])))
+
+
+def write_codes(path, conversions, phases, corner):
+    lines = ["# generated by benches/tdc.py (the tdc bench) from its transistor conversions at "
+             f"{corner}; do not edit",
+             "phase_ps,true_rise_ps,true_fall_ps,tc,tr,tf,tn"]
+    for codes, phase in zip(conversions, phases):
+        rise, fall = true_offsets(phase)
+        row = [f"{phase * 1e12:.3f}", f"{rise * 1e12:.3f}", f"{fall * 1e12:.3f}"]
+        row += ["".join(map(str, codes[key])) if key in codes else "" for key in ("tc", "tr", "tf", "tn")]
+        lines.append(",".join(row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", type=int, default=50, help="time points per DCO period at most")
+    parser.add_argument("--jobs", type=int, default=1, help="conversions run side by side")
+    parser.add_argument("--conversions", type=int, default=CONVERSIONS)
+    parser.add_argument("--write-codes", action="store_true",
+                        help="write the raw codes to tests/cases/tdc_conversions_CORNER.csv")
+    args = parser.parse_args()
+    cells_text = spice.cells(*BLOCKS)
+    phases = [PERIOD * i / args.conversions for i in range(args.conversions)]
+    results = run_conversions(f"tdc/step{args.step}", phases, lambda i: i % NORMALISED_EVERY == 0,
+                              args.step, cells_text, args.jobs)
+    got = collect(results, phases)
+    times = got["times"]
+    if not times:
         raise MeasurementError("no conversion could be read")
-    t_inv1 = float(np.mean([x["t_inv1"] for x in timing_]))
-    step = float(np.mean([x["step"] for x in timing_]))
-    bubbles = sum(not is_thermometer(c[key]) for c in conversions for key in ("tr", "tf", "tn") if key in c)
+
+    step = float(np.mean([x["step"] for x in times]))
+    tap = float(np.mean([tap_spacing(x) for x in times]))
+    spacings = np.mean([np.diff(x["taps"]) for x in times], axis=0)
+    taps = np.mean([x["taps"] for x in times], axis=0)
+    sums = taps[M:] - taps[:-M]
+    replica = float(np.nanmean([x["replica"] for x in times]))
+    first, last = np.mean([x["span"] for x in times], axis=0)
+    residues = [x["residue"] for x in times]
+    devices = spice.count_mosfets(cells_text, "tdc") + spice.count_mosfets(cells_text, "vernier")
+    print("tap spacings, ps: " + " ".join(f"{s * 1e12:.1f}" for s in spacings))
+    print(f"{M}-tap sums of the chain, ps: " + " ".join(f"{s * 1e12:.1f}" for s in sums))
+    print(f"span of array 1, ps: {first * 1e12:.1f} to {last * 1e12:.1f}")
     spice.report(fine_step_ps=step * 1e12,
-                 coarse_step_ps=t_inv1 * 1e12,
-                 k_true=t_inv1 / step,
-                 clock_to_q_ps=float(np.nanmax([x["clock_to_q"] for x in timing_])) * 1e12,
-                 decision_ns=float(np.nanmax([x["decision"] for x in timing_])) * 1e9,
-                 residue_bubbles=bubbles,
-                 devices=spice.count_mosfets(cells_text, "tdc") + spice.count_mosfets(cells_text, "vernier"),
-                 unreadable_conversions=unreadable,
-                 points=points,
-                 cpu_s=cpu)
-    if unreadable:
-        raise MeasurementError(f"{unreadable} conversions could not be read")
-    result = evaluate(conversions, readable)
-    res_r, res_f = result["residues"]
+                 coarse_step_ps=tap * 1e12,
+                 k_true=tap / step,
+                 tap_spread_pct=100 * spread(spacings),
+                 replica_ps=replica * 1e12,
+                 sum_mismatch_pct=100 * float(np.max(np.abs(sums / replica - 1))),
+                 span_margin_ps=span_margin(residues, first, last) * 1e12,
+                 ckv_duty_pct=100 * float(np.nanmean([x["duty"] for x in times])),
+                 ckv_width_ps=float(np.nanmin([x["ckv_width"] for x in times])) * 1e12,
+                 gated_width_pct=100 * float(np.nanmin([x["gated_width"] / x["ckv_width"] for x in times])),
+                 replica_width_pct=100 * float(np.nanmin([x["first_width"] / x["ckv_width"] for x in times])),
+                 devices=devices,
+                 unreadable_conversions=got["unreadable"])
+    samplers = [sampler_tie(spice.run_folder(f"tdc/sampler_{kind}"), cells_text, rising=kind == "rise")
+                for kind in ("rise", "fall")]
+    settle = max(x["l_near"] for x in samplers)
+    spice.report(sampler_tie_rise_ps=samplers[0]["tie"] * 1e12,
+                 sampler_tie_fall_ps=samplers[1]["tie"] * 1e12,
+                 sampler_l_ps=settle * 1e12,
+                 sampler_l_1ps_ps=max(x["l_far"] for x in samplers) * 1e12,
+                 stages_needed=stages_needed(settle, tap),
+                 stages=M,
+                 points=got["points"],
+                 cpu_s=got["cpu"] + sum(x["cpu"] for x in samplers))
+    name = spice.corner()["name"]
+    if args.write_codes:
+        write_codes(spice.ROOT / "tests" / "cases" / f"tdc_conversions_{name}.csv",
+                    got["conversions"], got["phases"], name)
+    if got["unreadable"]:
+        raise MeasurementError(f"{got['unreadable']} conversions could not be read")
+    result = evaluate(got["conversions"], got["phases"], tap / step)
+    check = []
+    try:
+        check_sud(result["suds"], result["kres"])
+    except MeasurementError as exc:
+        check.append(str(exc))
+    launches = [x["sud_after_fall"] for x in times if "sud_after_fall" in x]
+    if launches:
+        spice.report(sud_launch_ns=min(launches) * 1e9)
     spice.report(kres=result["kres"],
-                 sud_code=result["sud"],
-                 residue_min=min(res_r + res_f),
-                 residue_max=max(res_r + res_f),
+                 sud_code=max(result["suds"]) if result["suds"] else -1,
                  period_steps=result["t_fine"],
-                 error_steps=worst(result["errors"]) / step)
+                 error_steps=worst(result["errors"]))
+    if not result["suds"]:
+        raise MeasurementError("no normalisation reading")
+    if check:
+        raise MeasurementError(check[0])
 
 
 if __name__ == "__main__":

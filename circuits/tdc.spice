@@ -13,6 +13,7 @@ xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={
 xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends
 
+* input a sits next to the output
 .subckt tdc_nor2 a b y vdd vss wn=0.5u wp=2u
 xna y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
@@ -20,274 +21,474 @@ xpa y a m vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*
 xpb m b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends
 
+* boundary and tap select, the tap at the top of the stack because it arrives last; sizes are set
+* per edge where the gate is placed
+.subckt tdc_nand3 tap q qb y vdd vss wn=1.5u wp=1.5u
+xnt y tap m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xnq m1 q m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xnb m2 qb vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xpt y tap vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xpq y q vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xpb y qb vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends
+
+* gate load standing in for n select inputs where a tap drives fewer than the others
+.subckt tdc_gates a vdd vss n=1
+xn vss a vss vss sg13_lv_nmos w={n*1.5u} l=0.13u as={n*1.5u*0.34e-6} ad={n*1.5u*0.34e-6} ps={2*(n*1.5u+0.34e-6)} pd={2*(n*1.5u+0.34e-6)}
+xp vdd a vdd vdd sg13_lv_pmos w={n*1.5u} l=0.13u as={n*1.5u*0.34e-6} ad={n*1.5u*0.34e-6} ps={2*(n*1.5u+0.34e-6)} pd={2*(n*1.5u+0.34e-6)}
+.ends
+
 * one stage of a pseudo-differential chain, r rises while f falls
-.subckt tdc_stage ir if r f vdd vss wn=1.7u wp=3.4u wx=1u
+* 2.5u/6u against a tap's load gives about 45 ps a tap at tt with edges fast enough for the replica
+* to carry CKV's pulses; with 1.7u/3.4u and a heavier load the pulses closed within four stages
+.subckt tdc_stage ir if r f vdd vss wn=2.5u wp=6u wx=0.3u
 xr if r vdd vss tdc_inv wn={wn} wp={wp}
 xf ir f vdd vss tdc_inv wn={wn} wp={wp}
 * cross-coupled pull-downs hold the two sides of a stage together, without them the even and
-* odd taps drift apart as two separate chains
+* odd taps drift apart as two separate chains; narrow, because wider ones slow the rising edge
+* and close the replica's pulses
 xxr r f vss vss sg13_lv_nmos w={wx} l=0.13u as={wx*0.34e-6} ad={wx*0.34e-6} ps={2*(wx+0.34e-6)} pd={2*(wx+0.34e-6)}
 xxf f r vss vss sg13_lv_nmos w={wx} l=0.13u as={wx*0.34e-6} ad={wx*0.34e-6} ps={2*(wx+0.34e-6)} pd={2*(wx+0.34e-6)}
 .ends
 
-* positive-edge tspc flip-flop on a tap, q is the complement of d and y equals d while the tap is high
-.subckt tdc_sampler d clk q y vdd vss
-* series pull-up about as strong as the single pull-down, so both data edges set up alike
-xp1 n1 d vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp2 x clk n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn3 x d vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-* slow precharge, so y stays low until the falling tap has turned xn8 off and q keeps its level
-xp4 y clk vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* wide, y carries two stack gates and must settle two taps after the clock
-xn5 y clk n2 vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xn6 n2 x vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xp7 q y vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* pull-down as strong as xp7, so q turns the keeper on as soon as y sits above mid-rail
-xn8 q clk n3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn9 n3 y vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* keeper, pulls a partly discharged y back up after a marginal sample, weak enough not to slow
-* a clean discharge
-xk y q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* double-tail sampler: the input stage runs on the tap, the latch on the other rail
+* q follows d at the tap's rising edge, q and qb both sit low while the tap is low
+* regeneration sets the delay from a tap to its settled boundary, which the tdc bench measures
+* against the chain's depth m
+.subckt tdc_sampler d db clk clkb q qb vdd vss wt=2u wi=1.5u wlt=3u wlp=1.5u wln=0.8u wr=0.8u
+* tail about as wide as the input pair, for a short tie after the tap; pair wide enough to empty
+* the input-stage node in about 20 ps
+xtail cs clk vss vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
+xdp dip d cs vss sg13_lv_nmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps={2*(wi+0.34e-6)} pd={2*(wi+0.34e-6)}
+xdn din db cs vss sg13_lv_nmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps={2*(wi+0.34e-6)} pd={2*(wi+0.34e-6)}
+* small precharge, it only has to refill two nodes between conversions
+xpp dip clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpn din clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* latch tail twice a latch pmos, so the tail does not limit regeneration
+xlt lt clkb vdd vdd sg13_lv_pmos w={wlt} l=0.13u as={wlt*0.34e-6} ad={wlt*0.34e-6} ps={2*(wlt+0.34e-6)} pd={2*(wlt+0.34e-6)}
+xlpq q qb lt vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
+xlnq q qb vss vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
+xlpb qb q lt vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
+xlnb qb q vss vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
+* reset devices as narrow as the latch's own pull-downs, so a falling input-stage node frees its
+* output at once
+xrq q dip vss vss sg13_lv_nmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
+xrb qb din vss vss sg13_lv_nmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
+* a rising output empties its own input-stage node, which cuts the data off as the latch
+* regenerates, so the later CKV edges of the window cannot reach it
+* minimum-ish, it only has to finish what the input pair began
+xcq dip q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcb din qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
-* nmos stack onto a dynamic node, the tap at the bottom: a stack whose tap rose earlier
-* discharges only its own inner nodes, which an off code gate keeps off the node, so the node's
-* load does not grow with the tap that stops it (with the tap on top it grew 7 to 12 ps a tap)
-.subckt tdc_stack3 node tap b c vss wt=1.5u wd=1u
-xb node b m1 vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
-xc m1 c m2 vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34e-6} ad={wd*0.34e-6} ps={2*(wd+0.34e-6)} pd={2*(wd+0.34e-6)}
-xt m2 tap vss vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
+* the clock load of a sampler on a tap that has none, the same gate widths
+.subckt tdc_clockload clk clkb vdd vss
+
+xtail vss clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpre vdd clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlt vdd clkb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends
 
-.subckt tdc ref ckv ckvb dither0 dither1 dither2 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11
-+ tc12 s1 f1 s2 f2 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vdd vss
+* tspc flip-flop, z falls on the first clock edge with d high and stays low until en falls
+* the first two stages only ever see d high, minimum sizes with the pmos doubled
+.subckt tdc_flop d clk en z vdd vss
 
-* reference input, weak and loaded so tap 0 comes about 150 ps after the window opens
+xp1 n1 d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 x clk n1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1 x d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 y x n2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn3 n2 clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp4 z y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clock-to-z sets the edge into the line driver, so this stack is the wide one
+xn4 z clk n3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn5 n3 y vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clear while REF is low, when the clock is low too; narrow, it has the whole low phase
+xpr z en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends
+
+.subckt tdc ref ckv ckvb dither0 dither1 dither2 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 s1 f1 s2 f2
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 vdd vss
+
+* reference input, weak and loaded so tap 0 comes well after the window opens
 xin ref refx vdd vss tdc_inv wn=1u wp=2u
-xinc refx vss cap_cmim w=4.5u l=4.5u
+xinc refx vss cap_cmim w=5u l=5u
 
 * dither, each switch adds its channel and open source junction to refx when on
 xd0 refx dither0 dc0 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xd1 refx dither1 dc1 vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xd2 refx dither2 dc2 vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* second polarity for the chain, the cross-coupled stages take out its one-gate skew before tap 3
+* second polarity for the chain
 xhr refx hr vdd vss tdc_inv wn=1.5u wp=3u
 
-* coarse chain, tap k rises k stages after tap 0
-* 1.7u/3.4u give about 49 ps a tap at tt with a sampler clock and up to four stack gates
-xc0 hr refx t0 u0 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc1 t0 u0 t1 u1 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc2 t1 u1 t2 u2 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc3 t2 u2 t3 u3 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc4 t3 u3 t4 u4 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc5 t4 u4 t5 u5 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc6 t5 u5 t6 u6 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc7 t6 u6 t7 u7 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc8 t7 u7 t8 u8 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc9 t8 u8 t9 u9 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc10 t9 u9 t10 u10 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc11 t10 u10 t11 u11 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc12 t11 u11 t12 u12 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc13 t12 u12 t13 u13 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc14 t13 u13 t14 u14 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc15 t14 u14 t15 u15 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xc16 t15 u15 t16 u16 vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
+* two strongly coupled stages take out the one-gate skew between refx and hr, which weakly coupled
+* tap stages would carry down the chain as alternating spacings
+xp0 hr refx pr0 pf0 vdd vss tdc_stage wx=2u
+xp1 pr0 pf0 pr1 pf1 vdd vss tdc_stage wx=2u
+cwpr0 pr0 vss 6f
+cwpf0 pf0 vss 4f
+cwpr1 pr1 vss 6f
+cwpf1 pf1 vss 4f
 
-* taps without a sampler carry its clock load, about 14 ff
-xct13 t13 vss cap_cmim w=3.1u l=3.1u
-xct14 t14 vss cap_cmim w=3.1u l=3.1u
-xct15 t15 vss cap_cmim w=3.1u l=3.1u
+* coarse chain, tap k rises k stages after tap 0, the last stage only loads the last tap
 
-* window, open from REF until the last stage, so no tap that times a stop carries its load
-xenb ref u16 enb vdd vss tdc_nand2 wn=3u wp=3u
+xc0 pr1 pf1 t0 u0 vdd vss tdc_stage
+xc1 t0 u0 t1 u1 vdd vss tdc_stage
+xc2 t1 u1 t2 u2 vdd vss tdc_stage
+xc3 t2 u2 t3 u3 vdd vss tdc_stage
+xc4 t3 u3 t4 u4 vdd vss tdc_stage
+xc5 t4 u4 t5 u5 vdd vss tdc_stage
+xc6 t5 u5 t6 u6 vdd vss tdc_stage
+xc7 t6 u6 t7 u7 vdd vss tdc_stage
+xc8 t7 u7 t8 u8 vdd vss tdc_stage
+xc9 t8 u8 t9 u9 vdd vss tdc_stage
+xc10 t9 u9 t10 u10 vdd vss tdc_stage
+xc11 t10 u10 t11 u11 vdd vss tdc_stage
+xc12 t11 u11 t12 u12 vdd vss tdc_stage
+xc13 t12 u12 t13 u13 vdd vss tdc_stage
+xc14 t13 u13 t14 u14 vdd vss tdc_stage
+xc15 t14 u14 t15 u15 vdd vss tdc_stage
+xc16 t15 u15 t16 u16 vdd vss tdc_stage
+xc17 t16 u16 t17 u17 vdd vss tdc_stage
+xc18 t17 u17 t18 u18 vdd vss tdc_stage
+
+* estimated wire, about 40 um a tap
+
+cwt0 t0 vss 6f
+cwu0 u0 vss 4f
+cwt1 t1 vss 6f
+cwu1 u1 vss 4f
+cwt2 t2 vss 6f
+cwu2 u2 vss 4f
+cwt3 t3 vss 6f
+cwu3 u3 vss 4f
+cwt4 t4 vss 6f
+cwu4 u4 vss 4f
+cwt5 t5 vss 6f
+cwu5 u5 vss 4f
+cwt6 t6 vss 6f
+cwu6 u6 vss 4f
+cwt7 t7 vss 6f
+cwu7 u7 vss 4f
+cwt8 t8 vss 6f
+cwu8 u8 vss 4f
+cwt9 t9 vss 6f
+cwu9 u9 vss 4f
+cwt10 t10 vss 6f
+cwu10 u10 vss 4f
+cwt11 t11 vss 6f
+cwu11 u11 vss 4f
+cwt12 t12 vss 6f
+cwu12 u12 vss 4f
+cwt13 t13 vss 6f
+cwu13 u13 vss 4f
+cwt14 t14 vss 6f
+cwu14 u14 vss 4f
+cwt15 t15 vss 6f
+cwu15 u15 vss 4f
+cwt16 t16 vss 6f
+cwu16 u16 vss 4f
+cwt17 t17 vss 6f
+cwu17 u17 vss 4f
+
+* taps with fewer select inputs than the others carry gate dummies
+xgt0 t0 vdd vss tdc_gates n=4
+xgt1 t1 vdd vss tdc_gates n=4
+xgt2 t2 vdd vss tdc_gates n=4
+xgt3 t3 vdd vss tdc_gates n=4
+xgt4 t4 vdd vss tdc_gates n=4
+xgt5 t5 vdd vss tdc_gates n=4
+xgt6 t6 vdd vss tdc_gates n=4
+xgt7 t7 vdd vss tdc_gates n=4
+xgt8 t8 vdd vss tdc_gates n=2
+xgt9 t9 vdd vss tdc_gates n=2
+xgt16 t16 vdd vss tdc_gates n=2
+xgt17 t17 vdd vss tdc_gates n=2
+
+* taps past the samplers carry a sampler's clock load
+xlt9 t9 u9 vdd vss tdc_clockload
+xlt10 t10 u10 vdd vss tdc_clockload
+xlt11 t11 u11 vdd vss tdc_clockload
+xlt12 t12 u12 vdd vss tdc_clockload
+xlt13 t13 u13 vdd vss tdc_clockload
+xlt14 t14 u14 vdd vss tdc_clockload
+xlt15 t15 u15 vdd vss tdc_clockload
+xlt16 t16 u16 vdd vss tdc_clockload
+xlt17 t17 u17 vdd vss tdc_clockload
+
+* window, open while REF is high
+xenb ref enb vdd vss tdc_inv wn=2u wp=4u
 xen enb en vdd vss tdc_inv wn=5u wp=10u
 
-* gated data, dn drives the samplers and both drive the start replicas
-* dn carries 13 sampler inputs, about 64 um of gate, so the last stage is 8u/16u
-xdpb ckv en dpb vdd vss tdc_nand2 wn=6u wp=6u
-xdnb ckvb en dnb vdd vss tdc_nand2 wn=6u wp=6u
-xdp dpb dp vdd vss tdc_inv wn=8u wp=16u
-xdn dnb dn vdd vss tdc_inv wn=8u wp=16u
-* dp carries the samplers' load as well, so both replicas start from the same slope
-xdpc dp vss cap_cmim w=5u l=5u
+* gated CKV on two rails, one gate each, so dp and dn switch together
+xgp ckv en gpb vdd vss tdc_nand2 wn=3u wp=3u
+xgn ckvb enb gnb vdd vss tdc_nor2 wn=1.5u wp=6u
+* nine sampler inputs and a replica stage, about 16 um of gate a rail
+xdp gpb dp vdd vss tdc_inv wn=4u wp=8u
+xdn gnb dn vdd vss tdc_inv wn=4u wp=8u
+cwdp dp vss 10f
+cwdn dn vss 10f
 
 * samplers
-xs0 dn t0 tc0 y0 vdd vss tdc_sampler
-xs1 dn t1 tc1 y1 vdd vss tdc_sampler
-xs2 dn t2 tc2 y2 vdd vss tdc_sampler
-xs3 dn t3 tc3 y3 vdd vss tdc_sampler
-xs4 dn t4 tc4 y4 vdd vss tdc_sampler
-xs5 dn t5 tc5 y5 vdd vss tdc_sampler
-xs6 dn t6 tc6 y6 vdd vss tdc_sampler
-xs7 dn t7 tc7 y7 vdd vss tdc_sampler
-xs8 dn t8 tc8 y8 vdd vss tdc_sampler
-xs9 dn t9 tc9 y9 vdd vss tdc_sampler
-xs10 dn t10 tc10 y10 vdd vss tdc_sampler
-xs11 dn t11 tc11 y11 vdd vss tdc_sampler
-xs12 dn t12 tc12 y12 vdd vss tdc_sampler
 
-* start replicas, 10 stages of about 45 ps, loaded apart so each array's codes sit mid-range
-* per-stage delay stays under half the 125 ps pulse, longer stages lose the first ckv pulse
-* the falling replica's nmos is as wide as its pmos, because with 2:1 stages the first gated
-* ckv-low pulse (about 105 ps) shrank and died before the last stage
-xdpr1 dp dp1 vdd vss tdc_inv wn=1u wp=2u
-xdpc1 dp1 vss cap_cmim w=2.0u l=2.0u
-xdpr2 dp1 dp2 vdd vss tdc_inv wn=1u wp=2u
-xdpc2 dp2 vss cap_cmim w=2.0u l=2.0u
-xdpr3 dp2 dp3 vdd vss tdc_inv wn=1u wp=2u
-xdpc3 dp3 vss cap_cmim w=2.0u l=2.0u
-xdpr4 dp3 dp4 vdd vss tdc_inv wn=1u wp=2u
-xdpc4 dp4 vss cap_cmim w=2.0u l=2.0u
-xdpr5 dp4 dp5 vdd vss tdc_inv wn=1u wp=2u
-xdpc5 dp5 vss cap_cmim w=2.0u l=2.0u
-xdpr6 dp5 dp6 vdd vss tdc_inv wn=1u wp=2u
-xdpc6 dp6 vss cap_cmim w=2.0u l=2.0u
-xdpr7 dp6 dp7 vdd vss tdc_inv wn=1u wp=2u
-xdpc7 dp7 vss cap_cmim w=2.0u l=2.0u
-xdpr8 dp7 dp8 vdd vss tdc_inv wn=1u wp=2u
-xdpc8 dp8 vss cap_cmim w=2.0u l=2.0u
-xdpr9 dp8 dp9 vdd vss tdc_inv wn=1u wp=2u
-xdpc9 dp9 vss cap_cmim w=2.0u l=2.0u
-xdpr10 dp9 dpd vdd vss tdc_inv wn=1u wp=2u
-xdpc10 dpd vss cap_cmim w=2.0u l=2.0u
-xdnr1 dn dn1 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc1 dn1 vss cap_cmim w=2.05u l=2.05u
-xdnr2 dn1 dn2 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc2 dn2 vss cap_cmim w=2.05u l=2.05u
-xdnr3 dn2 dn3 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc3 dn3 vss cap_cmim w=2.05u l=2.05u
-xdnr4 dn3 dn4 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc4 dn4 vss cap_cmim w=2.05u l=2.05u
-xdnr5 dn4 dn5 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc5 dn5 vss cap_cmim w=2.05u l=2.05u
-xdnr6 dn5 dn6 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc6 dn6 vss cap_cmim w=2.05u l=2.05u
-xdnr7 dn6 dn7 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc7 dn7 vss cap_cmim w=2.05u l=2.05u
-xdnr8 dn7 dn8 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc8 dn8 vss cap_cmim w=2.05u l=2.05u
-xdnr9 dn8 dn9 vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc9 dn9 vss cap_cmim w=2.05u l=2.05u
-xdnr10 dn9 dnd vdd vss tdc_inv wn=1.5u wp=1.5u
-xdnc10 dnd vss cap_cmim w=2.05u l=2.05u
+xs0 dp dn t0 u0 q0 qb0 vdd vss tdc_sampler
+xs1 dp dn t1 u1 q1 qb1 vdd vss tdc_sampler
+xs2 dp dn t2 u2 q2 qb2 vdd vss tdc_sampler
+xs3 dp dn t3 u3 q3 qb3 vdd vss tdc_sampler
+xs4 dp dn t4 u4 q4 qb4 vdd vss tdc_sampler
+xs5 dp dn t5 u5 q5 qb5 vdd vss tdc_sampler
+xs6 dp dn t6 u6 q6 qb6 vdd vss tdc_sampler
+xs7 dp dn t7 u7 q7 qb7 vdd vss tdc_sampler
+xs8 dp dn t8 u8 q8 qb8 vdd vss tdc_sampler
 
-* transition seen, 3 taps after the later sample so both samples have settled
-* wider than the stop stacks because the seen edge must arm the start before the true edge
-xrsn1 rsn t4 y0 tc1 vss tdc_stack3 wt=2u wd=1.5u
-xrsn2 rsn t5 y1 tc2 vss tdc_stack3 wt=2u wd=1.5u
-xrsn3 rsn t6 y2 tc3 vss tdc_stack3 wt=2u wd=1.5u
-xrsn4 rsn t7 y3 tc4 vss tdc_stack3 wt=2u wd=1.5u
-xrsn5 rsn t8 y4 tc5 vss tdc_stack3 wt=2u wd=1.5u
-xrsn6 rsn t9 y5 tc6 vss tdc_stack3 wt=2u wd=1.5u
-xrsn7 rsn t10 y6 tc7 vss tdc_stack3 wt=2u wd=1.5u
-xrsn8 rsn t11 y7 tc8 vss tdc_stack3 wt=2u wd=1.5u
-xrsn9 rsn t12 y8 tc9 vss tdc_stack3 wt=2u wd=1.5u
-xfsn1 fsn t4 tc0 y1 vss tdc_stack3 wt=2u wd=1.5u
-xfsn2 fsn t5 tc1 y2 vss tdc_stack3 wt=2u wd=1.5u
-xfsn3 fsn t6 tc2 y3 vss tdc_stack3 wt=2u wd=1.5u
-xfsn4 fsn t7 tc3 y4 vss tdc_stack3 wt=2u wd=1.5u
-xfsn5 fsn t8 tc4 y5 vss tdc_stack3 wt=2u wd=1.5u
-xfsn6 fsn t9 tc5 y6 vss tdc_stack3 wt=2u wd=1.5u
-xfsn7 fsn t10 tc6 y7 vss tdc_stack3 wt=2u wd=1.5u
-xfsn8 fsn t11 tc7 y8 vss tdc_stack3 wt=2u wd=1.5u
-xfsn9 fsn t12 tc8 y9 vss tdc_stack3 wt=2u wd=1.5u
-* high threshold, so the seen edge leaves before the slow node has fallen half way
-xrs rsn rs vdd vss tdc_inv wn=0.3u wp=1.4u
-xfs fsn fs vdd vss tdc_inv wn=0.3u wp=1.4u
+* raw outputs, q while the sampler has decided; the extra load on qb is the same in every
+* sampler, so it moves every tie alike
+xo0 qb0 tc0 vdd vss tdc_inv wn=0.5u wp=1u
+xo1 qb1 tc1 vdd vss tdc_inv wn=0.5u wp=1u
+xo2 qb2 tc2 vdd vss tdc_inv wn=0.5u wp=1u
+xo3 qb3 tc3 vdd vss tdc_inv wn=0.5u wp=1u
+xo4 qb4 tc4 vdd vss tdc_inv wn=0.5u wp=1u
+xo5 qb5 tc5 vdd vss tdc_inv wn=0.5u wp=1u
+xo6 qb6 tc6 vdd vss tdc_inv wn=0.5u wp=1u
+xo7 qb7 tc7 vdd vss tdc_inv wn=0.5u wp=1u
+xo8 qb8 tc8 vdd vss tdc_inv wn=0.5u wp=1u
+* the end samplers drive half the select inputs of the others
+xge0 q0 vdd vss tdc_gates n=2
+xgf0 qb0 vdd vss tdc_gates n=2
+xge8 q8 vdd vss tdc_gates n=2
+xgf8 qb8 vdd vss tdc_gates n=2
 
-* stop, tap delta + 5 after a rising edge and tap delta + 6 after a falling edge
-xspr1 spr t6 y0 tc1 vss tdc_stack3
-xspr2 spr t7 y1 tc2 vss tdc_stack3
-xspr3 spr t8 y2 tc3 vss tdc_stack3
-xspr4 spr t9 y3 tc4 vss tdc_stack3
-xspr5 spr t10 y4 tc5 vss tdc_stack3
-xspr6 spr t11 y5 tc6 vss tdc_stack3
-xspr7 spr t12 y6 tc7 vss tdc_stack3
-xspr8 spr t13 y7 tc8 vss tdc_stack3
-xspr9 spr t14 y8 tc9 vss tdc_stack3
-xspf1 spf t7 tc0 y1 vss tdc_stack3
-xspf2 spf t8 tc1 y2 vss tdc_stack3
-xspf3 spf t9 tc2 y3 vss tdc_stack3
-xspf4 spf t10 tc3 y4 vss tdc_stack3
-xspf5 spf t11 tc4 y5 vss tdc_stack3
-xspf6 spf t12 tc5 y6 vss tdc_stack3
-xspf7 spf t13 tc6 y7 vss tdc_stack3
-xspf8 spf t14 tc7 y8 vss tdc_stack3
-xspf9 spf t15 tc8 y9 vss tdc_stack3
+* armr: OR over k of the rising boundary at k and tap k+7
+xarmra1 t8 q1 qb0 armra1 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra2 t9 q2 qb1 armra2 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra3 t10 q3 qb2 armra3 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra4 t11 q4 qb3 armra4 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra5 t12 q5 qb4 armra5 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra6 t13 q6 qb5 armra6 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra7 t14 q7 qb6 armra7 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra8 t15 q8 qb7 armra8 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmrb0 armra1 armra2 armrb0 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrb1 armra3 armra4 armrb1 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrb2 armra5 armra6 armrb2 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrb3 armra7 armra8 armrb3 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrc0 armrb0 armrb1 armrc0 vdd vss tdc_nor2 wn=2u wp=5u
+xarmrc1 armrb2 armrb3 armrc1 vdd vss tdc_nor2 wn=2u wp=5u
+xarmrd armrc0 armrc1 armr vdd vss tdc_nand2 wn=2u wp=4u
 
-* start, the first replica edge after the transition was seen, a small node for a fast edge
-xsra str dpd sr vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsrb sr rs vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsfa stf dnd sf vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsfb sf fs vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* stopr: OR over k of the rising boundary at k and tap k+9
+xstopra1 t10 q1 qb0 stopra1 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra2 t11 q2 qb1 stopra2 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra3 t12 q3 qb2 stopra3 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra4 t13 q4 qb3 stopra4 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra5 t14 q5 qb4 stopra5 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra6 t15 q6 qb5 stopra6 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra7 t16 q7 qb6 stopra7 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra8 t17 q8 qb7 stopra8 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstoprb0 stopra1 stopra2 stoprb0 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprb1 stopra3 stopra4 stoprb1 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprb2 stopra5 stopra6 stoprb2 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprb3 stopra7 stopra8 stoprb3 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprc0 stoprb0 stoprb1 stoprc0 vdd vss tdc_nor2 wn=2u wp=5u
+xstoprc1 stoprb2 stoprb3 stoprc1 vdd vss tdc_nor2 wn=2u wp=5u
+xstoprd stoprc0 stoprc1 stopr vdd vss tdc_nand2 wn=2u wp=4u
 
-* precharge while taps 1 and 16 are both low, after the falling wave has passed every stack
-xpre u1 u16 preb vdd vss tdc_nand2 wn=1u wp=1u
-xpcrsn rsn preb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcfsn fsn preb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcspr spr preb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcspf spf preb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcstr str preb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcstf stf preb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* keepers against charge sharing with the stacks whose tap rises first
-xkrsn rsn rs vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkfsn fsn fs vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkspr spr f1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkspf spf f2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkstr str s1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkstf stf s2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* armf: OR over k of the falling boundary at k and tap k+7
+xarmfa1 t8 qb1 q0 armfa1 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa2 t9 qb2 q1 armfa2 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa3 t10 qb3 q2 armfa3 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa4 t11 qb4 q3 armfa4 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa5 t12 qb5 q4 armfa5 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa6 t13 qb6 q5 armfa6 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa7 t14 qb7 q6 armfa7 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa8 t15 qb8 q7 armfa8 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfb0 armfa1 armfa2 armfb0 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfb1 armfa3 armfa4 armfb1 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfb2 armfa5 armfa6 armfb2 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfb3 armfa7 armfa8 armfb3 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfc0 armfb0 armfb1 armfc0 vdd vss tdc_nor2 wn=1.75u wp=5u
+xarmfc1 armfb2 armfb3 armfc1 vdd vss tdc_nor2 wn=1.75u wp=5u
+xarmfd armfc0 armfc1 armf vdd vss tdc_nand2 wn=2u wp=3.5u
 
-* sud launch, the falling wave delayed by about 0.7 ns so the pair reaches array 1
-* at least 1 ns after REF falls
-xlr u16 lr vss rhigh w=0.5u l=10u
+* stopf: OR over k of the falling boundary at k and tap k+9
+xstopfa1 t10 qb1 q0 stopfa1 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa2 t11 qb2 q1 stopfa2 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa3 t12 qb3 q2 stopfa3 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa4 t13 qb4 q3 stopfa4 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa5 t14 qb5 q4 stopfa5 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa6 t15 qb6 q5 stopfa6 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa7 t16 qb7 q6 stopfa7 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa8 t17 qb8 q7 stopfa8 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfb0 stopfa1 stopfa2 stopfb0 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfb1 stopfa3 stopfa4 stopfb1 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfb2 stopfa5 stopfa6 stopfb2 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfb3 stopfa7 stopfa8 stopfb3 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfc0 stopfb0 stopfb1 stopfc0 vdd vss tdc_nor2 wn=1.75u wp=5u
+xstopfc1 stopfb2 stopfb3 stopfc1 vdd vss tdc_nor2 wn=1.75u wp=5u
+xstopfd stopfc0 stopfc1 stopf vdd vss tdc_nand2 wn=2u wp=3.5u
+
+* start replica, m chain stages with the chain's load, fed the samplers' own data; stage m only loads
+* the last
+
+xr0 dp dn rr0 ru0 vdd vss tdc_stage
+xr1 rr0 ru0 rr1 ru1 vdd vss tdc_stage
+xr2 rr1 ru1 rr2 ru2 vdd vss tdc_stage
+xr3 rr2 ru2 rr3 ru3 vdd vss tdc_stage
+xr4 rr3 ru3 rr4 ru4 vdd vss tdc_stage
+xr5 rr4 ru4 rr5 ru5 vdd vss tdc_stage
+xr6 rr5 ru5 rr6 ru6 vdd vss tdc_stage
+xr7 rr6 ru6 rr7 ru7 vdd vss tdc_stage
+xr8 rr7 ru7 rr8 ru8 vdd vss tdc_stage
+xr9 rr8 ru8 rr9 ru9 vdd vss tdc_stage
+cwrr0 rr0 vss 6f
+cwru0 ru0 vss 4f
+cwrr1 rr1 vss 6f
+cwru1 ru1 vss 4f
+cwrr2 rr2 vss 6f
+cwru2 ru2 vss 4f
+cwrr3 rr3 vss 6f
+cwru3 ru3 vss 4f
+cwrr4 rr4 vss 6f
+cwru4 ru4 vss 4f
+cwrr5 rr5 vss 6f
+cwru5 ru5 vss 4f
+cwrr6 rr6 vss 6f
+cwru6 ru6 vss 4f
+cwrr7 rr7 vss 6f
+cwru7 ru7 vss 4f
+cwrr8 rr8 vss 6f
+cwru8 ru8 vss 4f
+cwrr9 rr9 vss 6f
+cwru9 ru9 vss 4f
+xrl0 rr0 ru0 vdd vss tdc_clockload
+xrg0 rr0 vdd vss tdc_gates n=4
+xrl1 rr1 ru1 vdd vss tdc_clockload
+xrg1 rr1 vdd vss tdc_gates n=4
+xrl2 rr2 ru2 vdd vss tdc_clockload
+xrg2 rr2 vdd vss tdc_gates n=4
+xrl3 rr3 ru3 vdd vss tdc_clockload
+xrg3 rr3 vdd vss tdc_gates n=4
+xrl4 rr4 ru4 vdd vss tdc_clockload
+xrg4 rr4 vdd vss tdc_gates n=4
+xrl5 rr5 ru5 vdd vss tdc_clockload
+xrg5 rr5 vdd vss tdc_gates n=4
+xrl6 rr6 ru6 vdd vss tdc_clockload
+xrg6 rr6 vdd vss tdc_gates n=4
+xrl7 rr7 ru7 vdd vss tdc_clockload
+xrg7 rr7 vdd vss tdc_gates n=4
+xrl8 rr8 ru8 vdd vss tdc_clockload
+xrg8 rr8 vdd vss tdc_gates n=4
+
+* copy of the select path with its other inputs tied, so start and stop see the same gates
+
+xcpra rr8 vdd vdd cpra vdd vss tdc_nand3 wn=2u wp=1.2u
+xcprb cpra vdd cprb vdd vss tdc_nand2 wn=2u wp=4u
+xcprc cprb vss cprc vdd vss tdc_nor2 wn=2u wp=5u
+xcprd cprc vdd cprd vdd vss tdc_nand2 wn=2u wp=4u
+xcpfa ru8 vdd vdd cpfa vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xcpfb cpfa vdd cpfb vdd vss tdc_nand2 wn=2u wp=3.5u
+xcpfc cpfb vss cpfc vdd vss tdc_nor2 wn=1.75u wp=5u
+xcpfd cpfc vdd cpfd vdd vss tdc_nand2 wn=2u wp=3.5u
+
+* start is the first replica edge after the arm, stop the selected tap
+xfsr armr cprd en zsr vdd vss tdc_flop
+xfpr vdd stopr en zpr vdd vss tdc_flop
+xfsf armf cpfd en zsf vdd vss tdc_flop
+xfpf vdd stopf en zpf vdd vss tdc_flop
+
+* fixed delay on both stops, so a zero residue sits about half a tap inside the span
+xdr1 zpr zpr1 vdd vss tdc_inv wn=1.5u wp=3u
+xdr2 zpr1 zpr2 vdd vss tdc_inv wn=3u wp=6u
+xdf1 zpf zpf1 vdd vss tdc_inv wn=1.5u wp=3u
+xdf2 zpf1 zpf2 vdd vss tdc_inv wn=3u wp=6u
+
+* sud launch, from the falling wave at the end of the chain and a slow rc, so the pair
+* reaches array 1 well over 1 ns after REF falls at every corner
+xlr u17 lr vss rhigh w=0.5u l=6u
 xlc lr vss cap_cmim w=5u l=5u
-xlb lr refx lb vdd vss tdc_nand2 wn=1u wp=1u
-xsr0 lb sr0 vdd vss tdc_inv wn=1.5u wp=3u
-xsn0 lb vdd sf0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsp0 lb vss sf0 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* sud pair, two stages sized and loaded as the chain to sit one tap apart; the launch skew and
-* the cross-coupled hold leave them 119 ps apart at tt
-xsu1 sr0 sf0 sud1 sud1b vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xsu2 sud1 sud1b sud2 sud2b vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xsu3 sud2 sud2b sud3 sud3b vdd vss tdc_stage wn=1.7u wp=3.4u wx=1u
-xscsud1 sud1 vss cap_cmim w=2u l=2u
-xscsud2 sud2 vss cap_cmim w=2u l=2u
-xscsud3 sud3 vss cap_cmim w=2u l=2u
+xlb lr lb vdd vss tdc_inv wn=0.5u wp=1u
+* la also opens the sud register, 16 pass gates
+xla ref lb la vdd vss tdc_nor2 wn=1u wp=4u
+xlab la lab vdd vss tdc_inv wn=1.5u wp=3u
+xlad lab lad vdd vss tdc_inv wn=3u wp=6u
 
-* line drivers, one gate type on both lines of a pair so their delays cancel
-* the fast lines' first stage is 2.6 times the slow lines', so are their drivers
-xls1 str sud1b s1 vdd vss tdc_nand2 wn=1u wp=2u
-xlf1 spr sud2b f1 vdd vss tdc_nand2 wn=2.6u wp=5.2u
-xls2 stf s2 vdd vss tdc_inv wn=1u wp=2u
-xlf2 spf f2 vdd vss tdc_inv wn=2.6u wp=5.2u
+* sud replica, chain stages with the chain's load, one tap a stage
 
-* sud register, transparent from the sud launch until REF rises, so it closes on the finished reading
+xsu0 lad lab sr0 su0 vdd vss tdc_stage
+xsu1 sr0 su0 sr1 su1 vdd vss tdc_stage
+xsu2 sr1 su1 sr2 su2 vdd vss tdc_stage
+xsu3 sr2 su2 sr3 su3 vdd vss tdc_stage
+cwsr0 sr0 vss 6f
+cwsu0 su0 vss 4f
+xsl0 sr0 su0 vdd vss tdc_clockload
+xsg0 sr0 vdd vss tdc_gates n=4
+cwsr1 sr1 vss 6f
+cwsu1 su1 vss 4f
+xsl1 sr1 su1 vdd vss tdc_clockload
+xsg1 sr1 vdd vss tdc_gates n=4
+cwsr2 sr2 vss 6f
+cwsu2 su2 vss 4f
+xsl2 sr2 su2 vdd vss tdc_clockload
+xsg2 sr2 vdd vss tdc_gates n=4
+
+* line drivers, one gate type on every line, the fast lines' drivers as much wider as their
+* first stage; the sud pair falls on array 1's drivers while the flip-flops are cleared
+xls1 zsr su1 s1 vdd vss tdc_nand2 wn=1u wp=2u
+xlf1 zpr2 su2 f1 vdd vss tdc_nand2 wn=2.6u wp=5.2u
+xls2 zsf vdd s2 vdd vss tdc_nand2 wn=1u wp=2u
+xlf2 zpf2 vdd f2 vdd vss tdc_nand2 wn=2.6u wp=5.2u
+
+* sud register, transparent from the launch until REF rises, so it closes on the finished reading
 * the pass device lifts tn only to about vdd - vt, so the inverter after it switches low and the long
 * feedback inverter, weak enough to overwrite, restores the full level
-xlen ref lb len vdd vss tdc_nor2 wn=0.5u wp=2u
-xg0 tr0 len tn0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xg0 tr0 la tn0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm0 tn0 mb0 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw0 mb0 tn0 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg1 tr1 len tn1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg1 tr1 la tn1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm1 tn1 mb1 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw1 mb1 tn1 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg2 tr2 len tn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg2 tr2 la tn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm2 tn2 mb2 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw2 mb2 tn2 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg3 tr3 len tn3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg3 tr3 la tn3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm3 tn3 mb3 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw3 mb3 tn3 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg4 tr4 len tn4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg4 tr4 la tn4 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm4 tn4 mb4 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw4 mb4 tn4 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg5 tr5 len tn5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg5 tr5 la tn5 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5 tn5 mb5 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw5 mb5 tn5 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg6 tr6 len tn6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg6 tr6 la tn6 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm6 tn6 mb6 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw6 mb6 tn6 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
-xg7 tr7 len tn7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg7 tr7 la tn7 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm7 tn7 mb7 vdd vss tdc_inv wn=0.6u wp=0.3u
 xw7 mb7 tn7 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg8 tr8 la tn8 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8 tn8 mb8 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw8 mb8 tn8 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg9 tr9 la tn9 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm9 tn9 mb9 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw9 mb9 tn9 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg10 tr10 la tn10 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm10 tn10 mb10 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw10 mb10 tn10 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg11 tr11 la tn11 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm11 tn11 mb11 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw11 mb11 tn11 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg12 tr12 la tn12 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12 tn12 mb12 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw12 mb12 tn12 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg13 tr13 la tn13 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 tn13 mb13 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw13 mb13 tn13 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg14 tr14 la tn14 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm14 tn14 mb14 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw14 mb14 tn14 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
+xg15 tr15 la tn15 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm15 tn15 mb15 vdd vss tdc_inv wn=0.6u wp=0.3u
+xw15 mb15 tn15 vdd vss tdc_inv wn=0.15u wp=0.15u l=1u
 .ends tdc

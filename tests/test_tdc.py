@@ -10,79 +10,165 @@ def code(text):
     return [int(c) for c in text]
 
 
-# coarse decoding
+# boundary decode
 
-def test_coarse_low_at_tap_0():
-    assert tdc.decode_coarse(code("0011001100110")) == (2, 4)
-
-
-def test_coarse_high_at_tap_0():
-    assert tdc.decode_coarse(code("1100110011001")) == (4, 2)
+def test_boundaries_with_ckv_low_at_tap_0():
+    assert tdc.decode_coarse(code("001100110")) == (2, 4)
 
 
-def test_coarse_takes_the_first_transition():
-    assert tdc.decode_coarse(code("0001110000111")) == (3, 6)
+def test_boundaries_with_ckv_high_at_tap_0():
+    assert tdc.decode_coarse(code("110011001")) == (4, 2)
 
 
-@pytest.mark.parametrize("bad", ["0011", "001100110011a", "0000000000000", "1111111111111",
-                                 "00110011001100"])
-def test_coarse_garbled_fails(bad):
+def test_first_boundary_of_each_kind_wins():
+    assert tdc.decode_coarse(code("000111000")) == (3, 6)
+    assert tdc.decode_coarse(code("011011101")) == (1, 3)
+
+
+def test_one_tap_runs_are_kept():
+    # no bubble filter: a CKV phase caught by one sampler is a boundary of each kind
+    assert tdc.decode_coarse(code("010000100")) == (1, 2)
+    assert tdc.decode_coarse(code("101111111")) == (2, 1)
+
+
+def test_a_code_with_one_kind_has_no_other():
+    assert tdc.boundaries(code("000011111")) == (4, None)
+    assert tdc.boundaries(code("111100000")) == (None, 4)
+
+
+@pytest.mark.parametrize("bad", ["0011", "00110011a", "000000000", "111111111", "0011001100",
+                                 "000001111"])
+def test_garbled_coarse_code_fails(bad):
     with pytest.raises(tdc.MeasurementError):
         tdc.decode_coarse(list(bad))
 
 
-# fine decoding
+# fine decode
 
 def test_fine_counts_ones():
-    assert tdc.decode_fine(code("11100000")) == 3
-    assert tdc.decode_fine(code("11111110")) == 7
+    assert tdc.decode_fine(code("1110000000000000")) == 3
+    assert tdc.decode_fine(code("1111111111111110")) == 15
 
 
 def test_fine_bubble_is_flagged():
-    assert tdc.is_thermometer(code("11100000"))
-    assert not tdc.is_thermometer(code("10100000"))
+    assert tdc.is_thermometer(code("1110000000000000"))
+    assert not tdc.is_thermometer(code("1010000000000000"))
 
 
-@pytest.mark.parametrize("bad", ["1110000", "111000002"])
-def test_fine_garbled_fails(bad):
+@pytest.mark.parametrize("bad", ["11100000", "111000000000000002", "11100000000000000"])
+def test_garbled_fine_code_fails(bad):
     with pytest.raises(tdc.MeasurementError):
         tdc.decode_fine(list(bad))
 
 
-# normalisation
+# density K_res
 
-def uniform_residues(k, start, count=2000):
-    delta = start + k * (np.arange(count) + 0.5) / count
-    return list(np.floor(delta).astype(int))
-
-
-def test_code_density_gives_the_whole_kres():
-    assert tdc.code_density_kres(3, uniform_residues(3.5, 0.3)) == pytest.approx(3.5, abs=0.01)
-    assert tdc.code_density_kres([4, 3], uniform_residues(3.7, 0.3)) == pytest.approx(3.7, abs=0.02)
-
-
-def test_code_density_twice_the_step():
-    assert tdc.code_density_kres(7, uniform_residues(7.0, 0.5)) == pytest.approx(7.0, abs=0.02)
+def residues(kres, ends, per_tap=400):
+    """Residue codes of evenly spread offsets over several taps, each tap's range starting at its
+    own place, so the codes next to the lowest and highest hit are partly filled."""
+    out = []
+    for start in ends:
+        delta = start + kres * (np.arange(per_tap) + 0.5) / per_tap
+        out += list(np.floor(delta).astype(int))
+    return out
 
 
-@pytest.mark.parametrize("sud", [5, 1, [3, 5]])
-def test_code_density_rejects_a_wrong_sud(sud):
+def test_density_gives_the_whole_kres():
+    assert tdc.code_density_kres(residues(7.3, [1.2]), 7.3) == pytest.approx(7.3, abs=0.05)
+
+
+def test_density_with_partly_filled_end_codes():
+    hits = residues(6.6, [1.1, 1.5, 1.9, 1.3])
+    assert tdc.code_density_kres(hits, 6.6) == pytest.approx(6.6, abs=0.05)
+
+
+def test_density_without_the_inset_would_read_high():
+    # the same counts with the codes next to the ends taken as full read almost a step high
+    hits = np.array(residues(6.6, [1.1, 2.5, 1.4, 2.8]))
+    counts = np.bincount(hits)
+    used = np.nonzero(counts)[0]
+    naive = hits.size / counts[used[0] + 1:used[-1]].mean()
+    assert naive > 7.4
+    assert tdc.code_density_kres(hits, 6.6) == pytest.approx(6.6, abs=0.05)
+
+
+def test_density_of_a_tap_twice_as_long():
+    assert tdc.code_density_kres(residues(12.0, [0.5, 0.7]), 12.0) == pytest.approx(12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("bad, tap", [([1, 2, 3], 3.0), (residues(3.5, [0.3]) + [17], 3.5),
+                                      (residues(3.5, [0.3]) + [-1], 3.5), (residues(7.0, [0.5]), 0.0),
+                                      (residues(2.0, [0.5]), 2.0)])
+def test_density_garbled_fails(bad, tap):
     with pytest.raises(tdc.MeasurementError):
-        tdc.code_density_kres(sud, uniform_residues(3.5, 0.3))
+        tdc.code_density_kres(bad, tap)
 
 
-def test_code_density_rejects_a_code_beyond_the_array():
+@pytest.mark.parametrize("sud", [7, 8, [7, 8]])
+def test_sud_within_one_code_passes(sud):
+    tdc.check_sud(sud, 7.6)
+
+
+@pytest.mark.parametrize("sud", [6, 9, [8, 9], [9, 8]])
+def test_sud_off_by_more_than_one_fails(sud):
     with pytest.raises(tdc.MeasurementError):
-        tdc.code_density_kres(3, uniform_residues(3.5, 0.3) + [9])
+        tdc.check_sud(sud, 7.6 if sud != 6 else 7.2)
 
 
-def test_code_density_needs_samples():
+def test_whole_taps_drop_the_partly_covered_tap():
+    mask = tdc.whole_taps([1, 1, 1, 1, 2, 2, 2, 2, 3, 3, 4, 4, 4, 4])
+    assert list(mask) == [True] * 8 + [False] * 2 + [True] * 4
     with pytest.raises(tdc.MeasurementError):
-        tdc.code_density_kres(3, [1, 2, 3])
+        tdc.whole_taps([])
 
 
 def test_offsets():
     assert list(tdc.offsets(3.5, [2, 4], [1, 3])) == [6.0, 11.0]
+
+
+# span margin and spreads
+
+def test_span_margin_from_either_end():
+    assert tdc.span_margin([30e-12, 60e-12], 10e-12, 130e-12) == pytest.approx(20e-12)
+    assert tdc.span_margin([120e-12, 60e-12], 10e-12, 130e-12) == pytest.approx(10e-12)
+
+
+def test_span_margin_is_negative_outside_the_span():
+    assert tdc.span_margin([5e-12, 60e-12], 10e-12, 130e-12) == pytest.approx(-5e-12)
+    assert tdc.span_margin([60e-12, 140e-12], 10e-12, 130e-12) == pytest.approx(-10e-12)
+
+
+@pytest.mark.parametrize("values, first, last", [([], 0.0, 1.0), ([np.nan], 0.0, 1.0), ([0.5], 1.0, 0.0)])
+def test_span_margin_garbled_fails(values, first, last):
+    with pytest.raises(tdc.MeasurementError):
+        tdc.span_margin(values, first, last)
+
+
+def test_spread_in_both_orders():
+    assert tdc.spread([45.0, 50.0, 55.0]) == pytest.approx(0.1)
+    assert tdc.spread([55.0, 45.0, 50.0]) == pytest.approx(0.1)
+    with pytest.raises(tdc.MeasurementError):
+        tdc.spread([50.0])
+
+
+def test_pulse_widths():
+    t = np.arange(0, 1000e-12, 1e-12)
+    v = ((t % 250e-12) < 110e-12).astype(float) * 1.2
+    widths = tdc.pulse_widths(t, v, 0.6, 100e-12, 900e-12)
+    assert widths == pytest.approx([110e-12, 110e-12, 110e-12], abs=1.5e-12)
+
+
+@pytest.mark.parametrize("settle, tap, stages", [(371e-12, 45e-12, 10), (360e-12, 45e-12, 10),
+                                                 (320e-12, 70.6e-12, 6), (454e-12, 98.3e-12, 6)])
+def test_stages_needed(settle, tap, stages):
+    assert tdc.stages_needed(settle, tap) == stages
+    assert settle < (stages - 1) * tap and not settle < (stages - 2) * tap
+
+
+@pytest.mark.parametrize("settle, tap", [(np.nan, 45e-12), (300e-12, 0.0), (-1e-12, 45e-12)])
+def test_stages_needed_garbled_fails(settle, tap):
+    with pytest.raises(tdc.MeasurementError):
+        tdc.stages_needed(settle, tap)
 
 
 # period in fine steps
@@ -130,15 +216,52 @@ def test_true_offsets():
     assert fall == pytest.approx(10e-12 + tdc.PERIOD / 2, abs=1e-16)
 
 
+def ideal_codes(phase, tap, step, zero_steps, kind_swap=False):
+    """Codes an ideal tdc gives for the tank at phase: samplers at taps k * tap after REF, the
+    residue from the boundary's tap plus zero_steps."""
+    ref = tdc.REF_RISE + tdc.REF_EDGE / 2
+    taps = np.arange(tdc.TAPS) * tap
+    ckv = np.sin(2 * np.pi * (ref + taps - phase) / tdc.PERIOD) > 0
+    tc = ckv.astype(int)
+    rise, fall = tdc.decode_coarse(tc)
+    true_rise, true_fall = tdc.true_offsets(phase)
+    true_rise += tdc.PERIOD * np.floor((taps[rise] - true_rise) / tdc.PERIOD)
+    true_fall += tdc.PERIOD * np.floor((taps[fall] - true_fall) / tdc.PERIOD)
+    res_r = int(np.floor((taps[rise] - true_rise) / step + zero_steps))
+    res_f = int(np.floor((taps[fall] - true_fall) / step + zero_steps))
+    if kind_swap:
+        res_r, res_f = res_f, res_r
+    return dict(tc=list(tc), tr=[1] * res_r + [0] * (tdc.FINE - res_r),
+                tf=[1] * res_f + [0] * (tdc.FINE - res_f))
+
+
+def test_evaluate_reads_an_ideal_tdc_within_one_step():
+    tap, step = 56e-12, 8e-12
+    # enough offsets for the density to be known to a few hundredths
+    phases = [tdc.PERIOD * i / 1024 for i in range(1024)]
+    conversions = [ideal_codes(p, tap, step, 5.0) for p in phases]
+    result = tdc.evaluate(conversions, phases, tap / step)
+    assert result["kres"] == pytest.approx(7.0, abs=0.05)
+    assert tdc.worst(result["errors"]) < 1.0
+
+
+def test_evaluate_catches_residues_of_the_wrong_edge():
+    tap, step = 56e-12, 8e-12
+    phases = [tdc.PERIOD * i / 64 for i in range(64)]
+    conversions = [ideal_codes(p, tap, step, 5.0, kind_swap=True) for p in phases]
+    result = tdc.evaluate(conversions, phases, tap / step)
+    assert tdc.worst(result["errors"]) > 2.0
+
+
 # stimulus
 
 @pytest.mark.parametrize("phase", [0.0, 0.3 * tdc.PERIOD, 0.9 * tdc.PERIOD])
-def test_window_opens_and_closes_at_a_minimum(phase):
+def test_tank_window_opens_and_closes_at_a_zero_crossing(phase):
     first, last = tdc.window_edges(phase, 0.05e-9, 1.0e-9)
-    assert first >= 0.05e-9 and first < 0.05e-9 + tdc.PERIOD
-    assert last >= 1.0e-9 and last < 1.0e-9 + tdc.PERIOD
+    assert 0.05e-9 <= first < 0.05e-9 + tdc.PERIOD / 2
+    assert 1.0e-9 <= last < 1.0e-9 + tdc.PERIOD / 2
     for edge in (first, last):
-        assert np.sin(2 * np.pi * (edge - phase) / tdc.PERIOD) == pytest.approx(-1.0, abs=1e-9)
+        assert np.sin(2 * np.pi * (edge - phase) / tdc.PERIOD) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_window_must_end_after_it_starts():
@@ -151,6 +274,17 @@ def test_normalised_run_reaches_past_the_next_rising_edge():
     assert plain["next_rise"] is None and plain["stop"] > plain["read"] > plain["fall"]
     assert normalised["next_rise"] == pytest.approx(normalised["fall"] + tdc.REF_HIGH)
     assert normalised["stop"] > normalised["next_rise"]
+
+
+@pytest.mark.parametrize("bad", [-1, 8])
+def test_dither_code_out_of_range_fails(bad):
+    with pytest.raises(tdc.MeasurementError):
+        tdc.dither_lines(bad, 1.2)
+
+
+def test_dither_bits_in_order():
+    lines = tdc.dither_lines(5, 1.2)
+    assert lines[0].endswith(" 1.2") and lines[2].endswith(" 0.0") and lines[4].endswith(" 1.2")
 
 
 # logic levels
@@ -178,23 +312,31 @@ def test_instance_has_every_port():
     tdc_line, vernier_line = tdc.instance(prefix="a_", dither=("d0", "d1", "d2")).splitlines()
     words = tdc_line.split()
     assert words[0] == "xtdc" and words[-1] == "tdc"
-    assert len(words) == 1 + 3 + 3 + 13 + 4 + 8 + 8 + 2 + 1
-    assert words[4:7] == ["d0", "d1", "d2"] and words[7] == "a_tc0"
+    assert len(words) == 1 + 3 + 3 + 9 + 4 + 16 + 16 + 2 + 1
+    assert words[4:7] == ["d0", "d1", "d2"] and words[7] == "a_tc0" and words[15] == "a_tc8"
+    assert words[16:20] == ["xtdc_s1", "xtdc_f1", "xtdc_s2", "xtdc_f2"]
     words = vernier_line.split()
     assert words[0] == "xtdc_vernier" and words[-1] == "vernier"
-    assert len(words) == 1 + 4 + 8 + 8 + 2 + 1
+    assert len(words) == 1 + 4 + 16 + 16 + 2 + 1
     assert words[1:5] == ["xtdc_s1", "xtdc_f1", "xtdc_s2", "xtdc_f2"]
+
+
+def test_instance_matches_the_subcircuit():
+    text = (tdc.spice.ROOT / "circuits" / "tdc.spice").read_text()
+    header = text[text.index(".subckt tdc ref"):].split("\n\n")[0].replace("\n+", " ").split()
+    assert len(header) - 2 == len(tdc.instance().splitlines()[0].split()) - 2
 
 
 def test_initial_conditions_name_the_register_under_the_prefix():
     lines = tdc.initial_conditions("xanalog.", "xtdc", 1.2)
-    assert len(lines) == tdc.FINE
+    assert len(lines) == tdc.FINE + 1
     assert lines[0] == ".ic v(xanalog.xtdc.mb0)=1.2"
+    assert lines[-1] == ".ic v(xanalog.xtdc.la)=0"
 
 
 def conversion_codes():
-    # first falling edge before tap 1, first rising edge before tap 4
-    return dict(tc="1000111000111", tr="11000000", tf="11100000")
+    # first falling boundary at tap 1, first rising boundary at tap 4
+    return dict(tc="100011100", tr="1100000000000000", tf="1110000000000000")
 
 
 def test_ref_lead_from_both_edges():
@@ -212,6 +354,15 @@ def test_ref_lead_wraps_about_the_period():
 
 
 def test_ref_lead_garbled_code_fails():
-    codes = dict(conversion_codes(), tc="0000000000000")
+    codes = dict(conversion_codes(), tc="000000000")
     with pytest.raises(tdc.MeasurementError):
         tdc.ref_lead(6.0, 8e-12, 250e-12, codes, 100e-12, 50e-12)
+
+
+def test_written_codes_say_they_are_generated(tmp_path):
+    path = tmp_path / "codes.csv"
+    codes = dict(tc=code("001100110"), tr=code("1" * 5 + "0" * 11), tf=code("1" * 9 + "0" * 7))
+    tdc.write_codes(path, [codes], [10e-12], "tt")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# generated by benches/tdc.py")
+    assert lines[2].split(",")[3:6] == ["001100110", "1111100000000000", "1111111110000000"]
