@@ -40,9 +40,9 @@ STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell
 OUTPUT_LOAD = "2f"
 
 TAPS = 9
-CHAIN = 18
+CHAIN = 19
 FINE = 16
-M = 9
+M = 10
 LEVEL_LOW = 0.2
 LEVEL_HIGH = 0.8
 
@@ -153,6 +153,8 @@ def dither_lines(code, vdd):
 def probes():
     """Internal nets the measurements need."""
     return (TAP_NODES + REPLICA_NODES + ["xtdc.dp", "xtdc.dn", "xtdc.ru0", "xtdc.la"]
+            + [f"xtdc.ru{k}" for k in range(1, M)] + ["xtdc.cpr", "xtdc.cpf", "xtdc.stopr", "xtdc.stopf",
+                                                       "xtdc.armr", "xtdc.armf", "xtdc.zsr", "xtdc.zsf"]
             + [f"xtdc_vernier.{n}" for n in SLOW_TAPS + FAST_TAPS])
 
 
@@ -391,17 +393,20 @@ def delays(waveforms, codes):
 
     ckv_rise = crossing(waveforms, "ckv", "rise", ref, fall) - ref
     ckv_fall = crossing(waveforms, "ckv", "fall", ref, fall) - ref
-    window = (ref + 0.1e-9, taps[-1])
-    ckv_width = pulse_widths(t, waveforms["v(ckv)"], vdd / 2, *window)
-    gated = pulse_widths(t, waveforms["v(xtdc.dp)"], vdd / 2, *window)
-    first = pulse_widths(t, waveforms["v(xtdc.rr0)"], vdd / 2, *window)
+    # the pulse the window cuts as it opens is not one of CKV's
+    window = (ref + 0.2e-9, taps[-1])
+    widths = {name: pulse_widths(t, waveforms[f"v({name})"], vdd / 2, *window)
+              for name in ("ckv", "ckvb", "xtdc.dp", "xtdc.dn", "xtdc.rr0", "xtdc.ru0")}
+    least = {name: float(np.min(w)) if w.size else np.nan for name, w in widths.items()}
+    ckv_width = widths["ckv"]
     period = np.diff(measure.crossings(t, waveforms["v(ckv)"], vdd / 2, "rise"))
     period = period[period < 1.5 * PERIOD]
     return dict(taps=taps - ref, step=step, span=(float(ends[0]), float(ends[-1])),
                 residue=fast_at - slow_at, replica=replica, ckv_rise=ckv_rise, ckv_fall=ckv_fall,
-                ckv_width=float(np.min(ckv_width)) if ckv_width.size else np.nan,
-                gated_width=float(np.min(gated)) if gated.size else np.nan,
-                first_width=float(np.min(first)) if first.size else np.nan,
+                ckv_width=min(least["ckv"], least["ckvb"]),
+                gated_ratio=min(least["xtdc.dp"] / least["ckv"], least["xtdc.dn"] / least["ckvb"]),
+                first_ratio=min(least["xtdc.rr0"] / least["ckv"], least["xtdc.ru0"] / least["ckvb"]),
+                widths=least,
                 duty=float(np.mean(ckv_width) / np.mean(period)) if ckv_width.size and period.size else np.nan)
 
 
@@ -421,7 +426,7 @@ def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9):
              "xa hr refx ta ua vdd 0 tdc_stage",
              "xb ta ua t u vdd 0 tdc_stage",
              "xc t u tc uc vdd 0 tdc_stage",
-             "xtl t u vdd 0 tdc_clockload",
+             "xgt t vdd 0 tdc_gates n=4",
              "ctw t 0 6f",
              "cuw u 0 4f",
              f"vd ds 0 pwl(0 {low} {at:.6e} {low} {at + edge:.6e} {high})",
@@ -432,13 +437,13 @@ def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9):
              "xd4 dnb dn vdd 0 tdc_inv wn=4u wp=8u",
              "cdp dp 0 30f",
              "cdn dn 0 30f",
-             "xs dp dn t u q qb vdd 0 tdc_sampler",
-             "xgq q vdd 0 tdc_gates n=3",
-             "xgb qb vdd 0 tdc_gates n=3",
-             "xbq vdd q vdd bq vdd 0 tdc_nand3",
-             "xbb vdd qb vdd bb vdd 0 tdc_nand3",
-             "xoq q oq vdd 0 tdc_inv wn=0.5u wp=1u",
-             "xob qb ob vdd 0 tdc_inv wn=0.5u wp=1u",
+             "xs dp dn t u q qb raw vdd 0 tdc_sampler",
+             # the other select inputs on each output (two arm and one stop, 3.85 um each), and the coarse output's load
+             "xgq q vdd 0 tdc_gates n=6.3",
+             "xgb qb vdd 0 tdc_gates n=6.3",
+             "xbq vdd q vdd bq vdd 0 tdc_nand3 wt=1u wn=3u wp=0.85u",
+             "xbb vdd qb vdd bb vdd 0 tdc_nand3 wt=1u wn=3u wp=0.85u",
+             f"craw raw 0 {OUTPUT_LOAD}",
              ".options method=trap",
              f".tran 0.1p {stop:.4e} 0 0.5p",
              ".end", ""]
@@ -712,8 +717,8 @@ def main():
                  span_margin_ps=span_margin(residues, first, last) * 1e12,
                  ckv_duty_pct=100 * float(np.nanmean([x["duty"] for x in times])),
                  ckv_width_ps=float(np.nanmin([x["ckv_width"] for x in times])) * 1e12,
-                 gated_width_pct=100 * float(np.nanmin([x["gated_width"] / x["ckv_width"] for x in times])),
-                 replica_width_pct=100 * float(np.nanmin([x["first_width"] / x["ckv_width"] for x in times])),
+                 gated_width_pct=100 * float(np.nanmin([x["gated_ratio"] for x in times])),
+                 replica_width_pct=100 * float(np.nanmin([x["first_ratio"] for x in times])),
                  devices=devices,
                  unreadable_conversions=got["unreadable"])
     samplers = [sampler_tie(spice.run_folder(f"tdc/sampler_{kind}"), cells_text, rising=kind == "rise")
