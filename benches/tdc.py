@@ -40,9 +40,9 @@ STDCELLS = spice.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell
 OUTPUT_LOAD = "2f"
 
 TAPS = 9
-CHAIN = 19
+CHAIN = 18
 FINE = 16
-M = 10
+M = 9
 LEVEL_LOW = 0.2
 LEVEL_HIGH = 0.8
 
@@ -153,8 +153,6 @@ def dither_lines(code, vdd):
 def probes():
     """Internal nets the measurements need."""
     return (TAP_NODES + REPLICA_NODES + ["xtdc.dp", "xtdc.dn", "xtdc.ru0", "xtdc.la"]
-            + [f"xtdc.ru{k}" for k in range(1, M)] + ["xtdc.cpr", "xtdc.cpf", "xtdc.stopr", "xtdc.stopf",
-                                                       "xtdc.armr", "xtdc.armf", "xtdc.zsr", "xtdc.zsf"]
             + [f"xtdc_vernier.{n}" for n in SLOW_TAPS + FAST_TAPS])
 
 
@@ -406,7 +404,6 @@ def delays(waveforms, codes):
                 ckv_width=min(least["ckv"], least["ckvb"]),
                 gated_ratio=min(least["xtdc.dp"] / least["ckv"], least["xtdc.dn"] / least["ckvb"]),
                 first_ratio=min(least["xtdc.rr0"] / least["ckv"], least["xtdc.ru0"] / least["ckvb"]),
-                widths=least,
                 duty=float(np.mean(ckv_width) / np.mean(period)) if ckv_width.size and period.size else np.nan)
 
 
@@ -426,7 +423,7 @@ def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9):
              "xa hr refx ta ua vdd 0 tdc_stage",
              "xb ta ua t u vdd 0 tdc_stage",
              "xc t u tc uc vdd 0 tdc_stage",
-             "xgt t vdd 0 tdc_gates n=4",
+             "xtl t u vdd 0 tdc_clockload",
              "ctw t 0 6f",
              "cuw u 0 4f",
              f"vd ds 0 pwl(0 {low} {at:.6e} {low} {at + edge:.6e} {high})",
@@ -437,13 +434,13 @@ def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9):
              "xd4 dnb dn vdd 0 tdc_inv wn=4u wp=8u",
              "cdp dp 0 30f",
              "cdn dn 0 30f",
-             "xs dp dn t u q qb raw vdd 0 tdc_sampler",
-             # the other select inputs on each output (two arm and one stop, 3.85 um each), and the coarse output's load
-             "xgq q vdd 0 tdc_gates n=6.3",
-             "xgb qb vdd 0 tdc_gates n=6.3",
-             "xbq vdd q vdd bq vdd 0 tdc_nand3 wt=1u wn=3u wp=0.85u",
-             "xbb vdd qb vdd bb vdd 0 tdc_nand3 wt=1u wn=3u wp=0.85u",
-             f"craw raw 0 {OUTPUT_LOAD}",
+             "xs dp dn t u q qb vdd 0 tdc_sampler",
+             "xgq q vdd 0 tdc_gates n=3",
+             "xgb qb vdd 0 tdc_gates n=3",
+             "xbq vdd q vdd bq vdd 0 tdc_nand3",
+             "xbb vdd qb vdd bb vdd 0 tdc_nand3",
+             "xoq q oq vdd 0 tdc_inv wn=0.5u wp=1u",
+             "xob qb ob vdd 0 tdc_inv wn=0.5u wp=1u",
              ".options method=trap",
              f".tran 0.1p {stop:.4e} 0 0.5p",
              ".end", ""]

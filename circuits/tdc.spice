@@ -21,10 +21,10 @@ xpa y a m vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*
 xpb m b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends
 
-* boundary and tap select, the tap at the top of the stack because it arrives last; the tap's own
-* device can be narrower than the other two, to keep the tap's load down
-.subckt tdc_nand3 tap q qb y vdd vss wn=1.5u wp=1.5u wt={wn}
-xnt y tap m1 vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
+* boundary and tap select, the tap at the top of the stack because it arrives last; sizes are set
+* per edge where the gate is placed
+.subckt tdc_nand3 tap q qb y vdd vss wn=1.5u wp=1.5u
+xnt y tap m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 xnq m1 q m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 xnb m2 qb vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
 xpt y tap vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
@@ -32,22 +32,10 @@ xpq y q vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={
 xpb y qb vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends
 
-* four select terms into one, input a next to the output
-.subckt tdc_nand4 a b c d y vdd vss wn=2u wp=1.5u
-xna y a m1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
-xnb m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
-xnc m2 c m3 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
-xnd m3 d vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
-xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
-xpd y d vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
-.ends
-
-* gate load standing in for n select inputs where a tap drives fewer than the others, one device of
-* the same gate area
+* gate load standing in for n select inputs where a tap drives fewer than the others
 .subckt tdc_gates a vdd vss n=1
-xn vss a vss vss sg13_lv_nmos w={n*1.85u} l=0.13u as={n*1.85u*0.34e-6} ad={n*1.85u*0.34e-6} ps={2*(n*1.85u+0.34e-6)} pd={2*(n*1.85u+0.34e-6)}
+xn vss a vss vss sg13_lv_nmos w={n*1.5u} l=0.13u as={n*1.5u*0.34e-6} ad={n*1.5u*0.34e-6} ps={2*(n*1.5u+0.34e-6)} pd={2*(n*1.5u+0.34e-6)}
+xp vdd a vdd vdd sg13_lv_pmos w={n*1.5u} l=0.13u as={n*1.5u*0.34e-6} ad={n*1.5u*0.34e-6} ps={2*(n*1.5u+0.34e-6)} pd={2*(n*1.5u+0.34e-6)}
 .ends
 
 * one stage of a pseudo-differential chain, r rises while f falls
@@ -67,7 +55,7 @@ xxf f r vss vss sg13_lv_nmos w={wx} l=0.13u as={wx*0.34e-6} ad={wx*0.34e-6} ps={
 * q follows d at the tap's rising edge, q and qb both sit low while the tap is low
 * regeneration sets the delay from a tap to its settled boundary, which the tdc bench measures
 * against the chain's depth m
-.subckt tdc_sampler d db clk clkb q qb raw vdd vss wt=2u wi=1.5u wlt=10.4u wlp=1.5u wln=0.8u wr=0.8u wb=0.4u wo=1.5u
+.subckt tdc_sampler d db clk clkb q qb vdd vss wt=2u wi=1.5u wlt=3u wlp=1.5u wln=0.8u wr=0.8u
 * tail about as wide as the input pair, for a short tie after the tap; pair wide enough to empty
 * the input-stage node in about 20 ps
 xtail cs clk vss vss sg13_lv_nmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
@@ -76,60 +64,47 @@ xdn din db cs vss sg13_lv_nmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps
 * small precharge, it only has to refill two nodes between conversions
 xpp dip clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpn din clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* latch tail far wider than regeneration needs, because its gate is the other rail's load and must
-* match the sampler's clock input and four select inputs on the tap, so the two rails stay even
+* latch tail twice a latch pmos, so the tail does not limit regeneration
 xlt lt clkb vdd vdd sg13_lv_pmos w={wlt} l=0.13u as={wlt*0.34e-6} ad={wlt*0.34e-6} ps={2*(wlt+0.34e-6)} pd={2*(wlt+0.34e-6)}
-xlpq lq lqb lt vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
-xlnq lq lqb vss vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
-xlpb lqb lq lt vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
-xlnb lqb lq vss vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
+xlpq q qb lt vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
+xlnq q qb vss vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
+xlpb qb q lt vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
+xlnb qb q vss vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
 * reset devices as narrow as the latch's own pull-downs, so a falling input-stage node frees its
 * output at once
-xrq lq dip vss vss sg13_lv_nmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
-xrb lqb din vss vss sg13_lv_nmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
+xrq q dip vss vss sg13_lv_nmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
+xrb qb din vss vss sg13_lv_nmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
 * a rising output empties its own input-stage node, which cuts the data off as the latch
 * regenerates, so the later CKV edges of the window cannot reach it
 * minimum-ish, it only has to finish what the input pair began
-xcq dip lq vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcb din lqb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* the latch drives only its first buffer, so its regeneration is not slowed by the select gates;
-* raw is the buffer's inner node on the qb side, high until the sampler has read 0
-xbq lq lqi vdd vss tdc_inv wn={wb} wp={2*wb}
-xoq lqi q vdd vss tdc_inv wn={wo} wp={2*wo}
-xbb lqb raw vdd vss tdc_inv wn={wb} wp={2*wb}
-xob raw qb vdd vss tdc_inv wn={wo} wp={2*wo}
+xcq dip q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcb din qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
-* the clock load of a sampler on a tap that has none, the same gate area on each rail, plus n select
-* inputs' worth on the tap where it drives fewer than the others
-.subckt tdc_clockload clk clkb vdd vss n=0
-xtail vss clk vss vss sg13_lv_nmos w={3u+n*1.85u} l=0.13u as={(3u+n*1.85u)*0.34e-6} ad={(3u+n*1.85u)*0.34e-6} ps={2*(3u+n*1.85u+0.34e-6)} pd={2*(3u+n*1.85u+0.34e-6)}
-xlt vdd clkb vdd vdd sg13_lv_pmos w=10.4u l=0.13u as=3.536p ad=3.536p ps=21.48u pd=21.48u
+* the clock load of a sampler on a tap that has none, the same gate widths
+.subckt tdc_clockload clk clkb vdd vss
+
+xtail vss clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpre vdd clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlt vdd clkb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends
 
-* static master-slave flip-flop, z falls on the first falling clock edge after d and en are high and
-* stays low until en falls; transmission gates and restoring gates only, so no node floats on any clock edge
+* tspc flip-flop, z falls on the first clock edge with d high and stays low until en falls
+* the first two stages only ever see d high, minimum sizes with the pmos doubled
 .subckt tdc_flop d clk en z vdd vss
-* clock complement, as wide as the slave's pass gate it turns on
-xck clk ckb vdd vss tdc_inv wn=1u wp=2u
-* master, open while clk is high, cleared while en is low, because a start flip-flop's clock rests
-* low until its arm and the slave passes the master's state all that time
-xm1n d clk m1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1p d ckb m1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wide, it drives the slave through the pass gate within one clock phase
-xm2 m1 en m2 vdd vss tdc_nand2 wn=2u wp=2u
-* weak feedback, it only holds the master while clk is low
-xm3 m2 m3 vdd vss tdc_inv wn=0.3u wp=0.3u
-xm4n m3 ckb m1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm4p m3 clk m1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* slave, open while clk is low; its pass gate is wide because clock to z is on the residue path
-xs1n m2 ckb s1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xs1p m2 clk s1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xs2 s1 s2 vdd vss tdc_inv wn=1u wp=2u
-* z drives the line gate and closes the slave's loop, held high while en is low
-xs3 s2 en z vdd vss tdc_nand2 wn=2u wp=2u
-xs4n z clk s1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xs4p z ckb s1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+xp1 n1 d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 x clk n1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1 x d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 y x n2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn3 n2 clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp4 z y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clock-to-z sets the edge into the line driver, so this stack is the wide one
+xn4 z clk n3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn5 n3 y vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clear while REF is low, when the clock is low too; narrow, it has the whole low phase
+xpr z en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
 .subckt tdc ref ckv ckvb dither0 dither1 dither2 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 s1 f1 s2 f2
@@ -153,11 +128,11 @@ xhr refx hr vdd vss tdc_inv wn=1.5u wp=3u
 xp0 hr refx pr0 pf0 vdd vss tdc_stage wx=2u
 xp1 pr0 pf0 pr1 pf1 vdd vss tdc_stage wx=2u
 cwpr0 pr0 vss 6f
-cwpf0 pf0 vss 6f
+cwpf0 pf0 vss 4f
 cwpr1 pr1 vss 6f
-cwpf1 pf1 vss 6f
+cwpf1 pf1 vss 4f
 
-* coarse chain, tap k rises k stages after tap 0
+* coarse chain, tap k rises k stages after tap 0, the last stage only loads the last tap
 
 xc0 pr1 pf1 t0 u0 vdd vss tdc_stage
 xc1 t0 u0 t1 u1 vdd vss tdc_stage
@@ -182,47 +157,43 @@ xc18 t17 u17 t18 u18 vdd vss tdc_stage
 * estimated wire, about 40 um a tap
 
 cwt0 t0 vss 6f
-cwu0 u0 vss 6f
+cwu0 u0 vss 4f
 cwt1 t1 vss 6f
-cwu1 u1 vss 6f
+cwu1 u1 vss 4f
 cwt2 t2 vss 6f
-cwu2 u2 vss 6f
+cwu2 u2 vss 4f
 cwt3 t3 vss 6f
-cwu3 u3 vss 6f
+cwu3 u3 vss 4f
 cwt4 t4 vss 6f
-cwu4 u4 vss 6f
+cwu4 u4 vss 4f
 cwt5 t5 vss 6f
-cwu5 u5 vss 6f
+cwu5 u5 vss 4f
 cwt6 t6 vss 6f
-cwu6 u6 vss 6f
+cwu6 u6 vss 4f
 cwt7 t7 vss 6f
-cwu7 u7 vss 6f
+cwu7 u7 vss 4f
 cwt8 t8 vss 6f
-cwu8 u8 vss 6f
+cwu8 u8 vss 4f
 cwt9 t9 vss 6f
-cwu9 u9 vss 6f
+cwu9 u9 vss 4f
 cwt10 t10 vss 6f
-cwu10 u10 vss 6f
+cwu10 u10 vss 4f
 cwt11 t11 vss 6f
-cwu11 u11 vss 6f
+cwu11 u11 vss 4f
 cwt12 t12 vss 6f
-cwu12 u12 vss 6f
+cwu12 u12 vss 4f
 cwt13 t13 vss 6f
-cwu13 u13 vss 6f
+cwu13 u13 vss 4f
 cwt14 t14 vss 6f
-cwu14 u14 vss 6f
+cwu14 u14 vss 4f
 cwt15 t15 vss 6f
-cwu15 u15 vss 6f
+cwu15 u15 vss 4f
 cwt16 t16 vss 6f
-cwu16 u16 vss 6f
+cwu16 u16 vss 4f
 cwt17 t17 vss 6f
-cwu17 u17 vss 6f
-cwt18 t18 vss 6f
-cwu18 u18 vss 6f
+cwu17 u17 vss 4f
 
-* samplers' taps without select inputs carry four inputs' worth of gate; past the samplers a
-* sampler's clock load stands in, with the select inputs a tap lacks; the last tap also carries the
-* next stage's inputs on both rails
+* taps with fewer select inputs than the others carry gate dummies
 xgt0 t0 vdd vss tdc_gates n=4
 xgt1 t1 vdd vss tdc_gates n=4
 xgt2 t2 vdd vss tdc_gates n=4
@@ -230,29 +201,30 @@ xgt3 t3 vdd vss tdc_gates n=4
 xgt4 t4 vdd vss tdc_gates n=4
 xgt5 t5 vdd vss tdc_gates n=4
 xgt6 t6 vdd vss tdc_gates n=4
-xgt7 t7 vdd vss tdc_gates n=2
+xgt7 t7 vdd vss tdc_gates n=4
 xgt8 t8 vdd vss tdc_gates n=2
-xlt9 t9 u9 vdd vss tdc_clockload n=2
-xlt10 t10 u10 vdd vss tdc_clockload n=2
-xlt11 t11 u11 vdd vss tdc_clockload n=0
-xlt12 t12 u12 vdd vss tdc_clockload n=0
-xlt13 t13 u13 vdd vss tdc_clockload n=0
-xlt14 t14 u14 vdd vss tdc_clockload n=0
-xlt15 t15 u15 vdd vss tdc_clockload n=2
-xlt16 t16 u16 vdd vss tdc_clockload n=2
-xlt17 t17 u17 vdd vss tdc_clockload n=2
-xlt18 t18 u18 vdd vss tdc_clockload n=2
-xgn18 t18 vdd vss tdc_gates n=4.595
-xgu18 u18 vdd vss tdc_gates n=4.595
+xgt9 t9 vdd vss tdc_gates n=2
+xgt16 t16 vdd vss tdc_gates n=2
+xgt17 t17 vdd vss tdc_gates n=2
+
+* taps past the samplers carry a sampler's clock load
+xlt9 t9 u9 vdd vss tdc_clockload
+xlt10 t10 u10 vdd vss tdc_clockload
+xlt11 t11 u11 vdd vss tdc_clockload
+xlt12 t12 u12 vdd vss tdc_clockload
+xlt13 t13 u13 vdd vss tdc_clockload
+xlt14 t14 u14 vdd vss tdc_clockload
+xlt15 t15 u15 vdd vss tdc_clockload
+xlt16 t16 u16 vdd vss tdc_clockload
+xlt17 t17 u17 vdd vss tdc_clockload
 
 * window, open while REF is high
 xenb ref enb vdd vss tdc_inv wn=2u wp=4u
 xen enb en vdd vss tdc_inv wn=5u wp=10u
 
-* gated CKV, the same gate on both rails, so dp and dn keep CKV's pulse widths; both rest low while
-* the window is shut
+* gated CKV on two rails, one gate each, so dp and dn switch together
 xgp ckv en gpb vdd vss tdc_nand2 wn=3u wp=3u
-xgn ckvb en gnb vdd vss tdc_nand2 wn=3u wp=3u
+xgn ckvb enb gnb vdd vss tdc_nor2 wn=1.5u wp=6u
 * nine sampler inputs and a replica stage, about 16 um of gate a rail
 xdp gpb dp vdd vss tdc_inv wn=4u wp=8u
 xdn gnb dn vdd vss tdc_inv wn=4u wp=8u
@@ -261,70 +233,103 @@ cwdn dn vss 10f
 
 * samplers
 
-xs0 dp dn t0 u0 q0 qb0 tc0 vdd vss tdc_sampler
-xs1 dp dn t1 u1 q1 qb1 tc1 vdd vss tdc_sampler
-xs2 dp dn t2 u2 q2 qb2 tc2 vdd vss tdc_sampler
-xs3 dp dn t3 u3 q3 qb3 tc3 vdd vss tdc_sampler
-xs4 dp dn t4 u4 q4 qb4 tc4 vdd vss tdc_sampler
-xs5 dp dn t5 u5 q5 qb5 tc5 vdd vss tdc_sampler
-xs6 dp dn t6 u6 q6 qb6 tc6 vdd vss tdc_sampler
-xs7 dp dn t7 u7 q7 qb7 tc7 vdd vss tdc_sampler
-xs8 dp dn t8 u8 q8 qb8 tc8 vdd vss tdc_sampler
+xs0 dp dn t0 u0 q0 qb0 vdd vss tdc_sampler
+xs1 dp dn t1 u1 q1 qb1 vdd vss tdc_sampler
+xs2 dp dn t2 u2 q2 qb2 vdd vss tdc_sampler
+xs3 dp dn t3 u3 q3 qb3 vdd vss tdc_sampler
+xs4 dp dn t4 u4 q4 qb4 vdd vss tdc_sampler
+xs5 dp dn t5 u5 q5 qb5 vdd vss tdc_sampler
+xs6 dp dn t6 u6 q6 qb6 vdd vss tdc_sampler
+xs7 dp dn t7 u7 q7 qb7 vdd vss tdc_sampler
+xs8 dp dn t8 u8 q8 qb8 vdd vss tdc_sampler
 
-* armr: OR over k of the rising boundary at k and tap k+6, low when it fires
-xarmra1 t7 q1 qb0 armra1 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra2 t8 q2 qb1 armra2 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra3 t9 q3 qb2 armra3 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra4 t10 q4 qb3 armra4 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra5 t11 q5 qb4 armra5 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra6 t12 q6 qb5 armra6 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra7 t13 q7 qb6 armra7 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmra8 t14 q8 qb7 armra8 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmrb0 armra1 armra2 armra3 armra4 armrb0 vdd vss tdc_nand4 wn=5u wp=2.4u
-xarmrb1 armra5 armra6 armra7 armra8 armrb1 vdd vss tdc_nand4 wn=5u wp=2.4u
-xarmrc armrb0 armrb1 armr vdd vss tdc_nor2 wn=2u wp=8u
+* raw outputs, q while the sampler has decided; the extra load on qb is the same in every
+* sampler, so it moves every tie alike
+xo0 qb0 tc0 vdd vss tdc_inv wn=0.5u wp=1u
+xo1 qb1 tc1 vdd vss tdc_inv wn=0.5u wp=1u
+xo2 qb2 tc2 vdd vss tdc_inv wn=0.5u wp=1u
+xo3 qb3 tc3 vdd vss tdc_inv wn=0.5u wp=1u
+xo4 qb4 tc4 vdd vss tdc_inv wn=0.5u wp=1u
+xo5 qb5 tc5 vdd vss tdc_inv wn=0.5u wp=1u
+xo6 qb6 tc6 vdd vss tdc_inv wn=0.5u wp=1u
+xo7 qb7 tc7 vdd vss tdc_inv wn=0.5u wp=1u
+xo8 qb8 tc8 vdd vss tdc_inv wn=0.5u wp=1u
+* the end samplers drive half the select inputs of the others
+xge0 q0 vdd vss tdc_gates n=2
+xgf0 qb0 vdd vss tdc_gates n=2
+xge8 q8 vdd vss tdc_gates n=2
+xgf8 qb8 vdd vss tdc_gates n=2
 
-* stopr: OR over k of the rising boundary at k and tap k+10, low when it fires
-xstopra1 t11 q1 qb0 stopra1 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra2 t12 q2 qb1 stopra2 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra3 t13 q3 qb2 stopra3 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra4 t14 q4 qb3 stopra4 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra5 t15 q5 qb4 stopra5 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra6 t16 q6 qb5 stopra6 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra7 t17 q7 qb6 stopra7 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopra8 t18 q8 qb7 stopra8 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstoprb0 stopra1 stopra2 stopra3 stopra4 stoprb0 vdd vss tdc_nand4 wn=5u wp=2.4u
-xstoprb1 stopra5 stopra6 stopra7 stopra8 stoprb1 vdd vss tdc_nand4 wn=5u wp=2.4u
-xstoprc stoprb0 stoprb1 stopr vdd vss tdc_nor2 wn=2u wp=8u
+* armr: OR over k of the rising boundary at k and tap k+7
+xarmra1 t8 q1 qb0 armra1 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra2 t9 q2 qb1 armra2 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra3 t10 q3 qb2 armra3 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra4 t11 q4 qb3 armra4 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra5 t12 q5 qb4 armra5 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra6 t13 q6 qb5 armra6 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra7 t14 q7 qb6 armra7 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmra8 t15 q8 qb7 armra8 vdd vss tdc_nand3 wn=2u wp=1.2u
+xarmrb0 armra1 armra2 armrb0 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrb1 armra3 armra4 armrb1 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrb2 armra5 armra6 armrb2 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrb3 armra7 armra8 armrb3 vdd vss tdc_nand2 wn=2u wp=4u
+xarmrc0 armrb0 armrb1 armrc0 vdd vss tdc_nor2 wn=2u wp=5u
+xarmrc1 armrb2 armrb3 armrc1 vdd vss tdc_nor2 wn=2u wp=5u
+xarmrd armrc0 armrc1 armr vdd vss tdc_nand2 wn=2u wp=4u
 
-* armf: OR over k of the falling boundary at k and tap k+6, low when it fires
-xarmfa1 t7 qb1 q0 armfa1 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa2 t8 qb2 q1 armfa2 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa3 t9 qb3 q2 armfa3 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa4 t10 qb4 q3 armfa4 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa5 t11 qb5 q4 armfa5 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa6 t12 qb6 q5 armfa6 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa7 t13 qb7 q6 armfa7 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfa8 t14 qb8 q7 armfa8 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xarmfb0 armfa1 armfa2 armfa3 armfa4 armfb0 vdd vss tdc_nand4 wn=5u wp=2.4u
-xarmfb1 armfa5 armfa6 armfa7 armfa8 armfb1 vdd vss tdc_nand4 wn=5u wp=2.4u
-xarmfc armfb0 armfb1 armf vdd vss tdc_nor2 wn=2u wp=8u
+* stopr: OR over k of the rising boundary at k and tap k+9
+xstopra1 t10 q1 qb0 stopra1 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra2 t11 q2 qb1 stopra2 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra3 t12 q3 qb2 stopra3 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra4 t13 q4 qb3 stopra4 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra5 t14 q5 qb4 stopra5 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra6 t15 q6 qb5 stopra6 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra7 t16 q7 qb6 stopra7 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstopra8 t17 q8 qb7 stopra8 vdd vss tdc_nand3 wn=2u wp=1.2u
+xstoprb0 stopra1 stopra2 stoprb0 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprb1 stopra3 stopra4 stoprb1 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprb2 stopra5 stopra6 stoprb2 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprb3 stopra7 stopra8 stoprb3 vdd vss tdc_nand2 wn=2u wp=4u
+xstoprc0 stoprb0 stoprb1 stoprc0 vdd vss tdc_nor2 wn=2u wp=5u
+xstoprc1 stoprb2 stoprb3 stoprc1 vdd vss tdc_nor2 wn=2u wp=5u
+xstoprd stoprc0 stoprc1 stopr vdd vss tdc_nand2 wn=2u wp=4u
 
-* stopf: OR over k of the falling boundary at k and tap k+10, low when it fires
-xstopfa1 t11 qb1 q0 stopfa1 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa2 t12 qb2 q1 stopfa2 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa3 t13 qb3 q2 stopfa3 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa4 t14 qb4 q3 stopfa4 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa5 t15 qb5 q4 stopfa5 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa6 t16 qb6 q5 stopfa6 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa7 t17 qb7 q6 stopfa7 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfa8 t18 qb8 q7 stopfa8 vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xstopfb0 stopfa1 stopfa2 stopfa3 stopfa4 stopfb0 vdd vss tdc_nand4 wn=5u wp=2.4u
-xstopfb1 stopfa5 stopfa6 stopfa7 stopfa8 stopfb1 vdd vss tdc_nand4 wn=5u wp=2.4u
-xstopfc stopfb0 stopfb1 stopf vdd vss tdc_nor2 wn=2u wp=8u
+* armf: OR over k of the falling boundary at k and tap k+7
+xarmfa1 t8 qb1 q0 armfa1 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa2 t9 qb2 q1 armfa2 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa3 t10 qb3 q2 armfa3 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa4 t11 qb4 q3 armfa4 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa5 t12 qb5 q4 armfa5 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa6 t13 qb6 q5 armfa6 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa7 t14 qb7 q6 armfa7 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfa8 t15 qb8 q7 armfa8 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xarmfb0 armfa1 armfa2 armfb0 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfb1 armfa3 armfa4 armfb1 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfb2 armfa5 armfa6 armfb2 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfb3 armfa7 armfa8 armfb3 vdd vss tdc_nand2 wn=2u wp=3.5u
+xarmfc0 armfb0 armfb1 armfc0 vdd vss tdc_nor2 wn=1.75u wp=5u
+xarmfc1 armfb2 armfb3 armfc1 vdd vss tdc_nor2 wn=1.75u wp=5u
+xarmfd armfc0 armfc1 armf vdd vss tdc_nand2 wn=2u wp=3.5u
 
-* start replica, m chain stages with the chain's load, fed the samplers' own data; the last stage's
-* inputs stand in for the next stage
+* stopf: OR over k of the falling boundary at k and tap k+9
+xstopfa1 t10 qb1 q0 stopfa1 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa2 t11 qb2 q1 stopfa2 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa3 t12 qb3 q2 stopfa3 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa4 t13 qb4 q3 stopfa4 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa5 t14 qb5 q4 stopfa5 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa6 t15 qb6 q5 stopfa6 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa7 t16 qb7 q6 stopfa7 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfa8 t17 qb8 q7 stopfa8 vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xstopfb0 stopfa1 stopfa2 stopfb0 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfb1 stopfa3 stopfa4 stopfb1 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfb2 stopfa5 stopfa6 stopfb2 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfb3 stopfa7 stopfa8 stopfb3 vdd vss tdc_nand2 wn=2u wp=3.5u
+xstopfc0 stopfb0 stopfb1 stopfc0 vdd vss tdc_nor2 wn=1.75u wp=5u
+xstopfc1 stopfb2 stopfb3 stopfc1 vdd vss tdc_nor2 wn=1.75u wp=5u
+xstopfd stopfc0 stopfc1 stopf vdd vss tdc_nand2 wn=2u wp=3.5u
+
+* start replica, m chain stages with the chain's load, fed the samplers' own data; stage m only loads
+* the last
 
 xr0 dp dn rr0 ru0 vdd vss tdc_stage
 xr1 rr0 ru0 rr1 ru1 vdd vss tdc_stage
@@ -337,59 +342,70 @@ xr7 rr6 ru6 rr7 ru7 vdd vss tdc_stage
 xr8 rr7 ru7 rr8 ru8 vdd vss tdc_stage
 xr9 rr8 ru8 rr9 ru9 vdd vss tdc_stage
 cwrr0 rr0 vss 6f
-cwru0 ru0 vss 6f
+cwru0 ru0 vss 4f
 cwrr1 rr1 vss 6f
-cwru1 ru1 vss 6f
+cwru1 ru1 vss 4f
 cwrr2 rr2 vss 6f
-cwru2 ru2 vss 6f
+cwru2 ru2 vss 4f
 cwrr3 rr3 vss 6f
-cwru3 ru3 vss 6f
+cwru3 ru3 vss 4f
 cwrr4 rr4 vss 6f
-cwru4 ru4 vss 6f
+cwru4 ru4 vss 4f
 cwrr5 rr5 vss 6f
-cwru5 ru5 vss 6f
+cwru5 ru5 vss 4f
 cwrr6 rr6 vss 6f
-cwru6 ru6 vss 6f
+cwru6 ru6 vss 4f
 cwrr7 rr7 vss 6f
-cwru7 ru7 vss 6f
+cwru7 ru7 vss 4f
 cwrr8 rr8 vss 6f
-cwru8 ru8 vss 6f
+cwru8 ru8 vss 4f
 cwrr9 rr9 vss 6f
-cwru9 ru9 vss 6f
-xrl0 rr0 ru0 vdd vss tdc_clockload n=4
-xrl1 rr1 ru1 vdd vss tdc_clockload n=4
-xrl2 rr2 ru2 vdd vss tdc_clockload n=4
-xrl3 rr3 ru3 vdd vss tdc_clockload n=4
-xrl4 rr4 ru4 vdd vss tdc_clockload n=4
-xrl5 rr5 ru5 vdd vss tdc_clockload n=4
-xrl6 rr6 ru6 vdd vss tdc_clockload n=4
-xrl7 rr7 ru7 vdd vss tdc_clockload n=4
-xrl8 rr8 ru8 vdd vss tdc_clockload n=4
-xrl9 rr9 ru9 vdd vss tdc_clockload n=4
-xrn9 rr9 vdd vss tdc_gates n=0.432
-xrm9 ru9 vdd vss tdc_gates n=0.432
+cwru9 ru9 vss 4f
+xrl0 rr0 ru0 vdd vss tdc_clockload
+xrg0 rr0 vdd vss tdc_gates n=4
+xrl1 rr1 ru1 vdd vss tdc_clockload
+xrg1 rr1 vdd vss tdc_gates n=4
+xrl2 rr2 ru2 vdd vss tdc_clockload
+xrg2 rr2 vdd vss tdc_gates n=4
+xrl3 rr3 ru3 vdd vss tdc_clockload
+xrg3 rr3 vdd vss tdc_gates n=4
+xrl4 rr4 ru4 vdd vss tdc_clockload
+xrg4 rr4 vdd vss tdc_gates n=4
+xrl5 rr5 ru5 vdd vss tdc_clockload
+xrg5 rr5 vdd vss tdc_gates n=4
+xrl6 rr6 ru6 vdd vss tdc_clockload
+xrg6 rr6 vdd vss tdc_gates n=4
+xrl7 rr7 ru7 vdd vss tdc_clockload
+xrg7 rr7 vdd vss tdc_gates n=4
+xrl8 rr8 ru8 vdd vss tdc_clockload
+xrg8 rr8 vdd vss tdc_gates n=4
 
-* copy of the stop's select path, so start and stop see the same gates; its last gate takes the arm
-* where the stop's takes the other half of the tree, so the replica's edges pass only once armed; the
-* replica drives all three inputs of the first gate, because the tap's own pull-up alone is too weak
-* to pass CKV's pulses
+* copy of the select path with its other inputs tied, so start and stop see the same gates
 
-xcpra rr9 rr9 rr9 cpra vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xcprb cpra vdd vdd vdd cprb vdd vss tdc_nand4 wn=5u wp=2.4u
-xcpr cprb armr cpr vdd vss tdc_nor2 wn=2u wp=8u
-xcpfa ru9 ru9 ru9 cpfa vdd vss tdc_nand3 wt=1u wn=3u wp=0.85u
-xcpfb cpfa vdd vdd vdd cpfb vdd vss tdc_nand4 wn=5u wp=2.4u
-xcpf cpfb armf cpf vdd vss tdc_nor2 wn=2u wp=8u
+xcpra rr8 vdd vdd cpra vdd vss tdc_nand3 wn=2u wp=1.2u
+xcprb cpra vdd cprb vdd vss tdc_nand2 wn=2u wp=4u
+xcprc cprb vss cprc vdd vss tdc_nor2 wn=2u wp=5u
+xcprd cprc vdd cprd vdd vss tdc_nand2 wn=2u wp=4u
+xcpfa ru8 vdd vdd cpfa vdd vss tdc_nand3 wn=1.75u wp=1.35u
+xcpfb cpfa vdd cpfb vdd vss tdc_nand2 wn=2u wp=3.5u
+xcpfc cpfb vss cpfc vdd vss tdc_nor2 wn=1.75u wp=5u
+xcpfd cpfc vdd cpfd vdd vss tdc_nand2 wn=2u wp=3.5u
 
-* start is the first replica edge after the arm, stop the selected tap, each through a flip-flop
-xfsr vdd cpr en zsr vdd vss tdc_flop
+* start is the first replica edge after the arm, stop the selected tap
+xfsr armr cprd en zsr vdd vss tdc_flop
 xfpr vdd stopr en zpr vdd vss tdc_flop
-xfsf vdd cpf en zsf vdd vss tdc_flop
+xfsf armf cpfd en zsf vdd vss tdc_flop
 xfpf vdd stopf en zpf vdd vss tdc_flop
+
+* fixed delay on both stops, so a zero residue sits about half a tap inside the span
+xdr1 zpr zpr1 vdd vss tdc_inv wn=1.5u wp=3u
+xdr2 zpr1 zpr2 vdd vss tdc_inv wn=3u wp=6u
+xdf1 zpf zpf1 vdd vss tdc_inv wn=1.5u wp=3u
+xdf2 zpf1 zpf2 vdd vss tdc_inv wn=3u wp=6u
 
 * sud launch, from the falling wave at the end of the chain and a slow rc, so the pair
 * reaches array 1 well over 1 ns after REF falls at every corner
-xlr u18 lr vss rhigh w=0.5u l=6u
+xlr u17 lr vss rhigh w=0.5u l=6u
 xlc lr vss cap_cmim w=5u l=5u
 xlb lr lb vdd vss tdc_inv wn=0.5u wp=1u
 * la also opens the sud register, 16 pass gates
@@ -402,24 +418,26 @@ xlad lab lad vdd vss tdc_inv wn=3u wp=6u
 xsu0 lad lab sr0 su0 vdd vss tdc_stage
 xsu1 sr0 su0 sr1 su1 vdd vss tdc_stage
 xsu2 sr1 su1 sr2 su2 vdd vss tdc_stage
+xsu3 sr2 su2 sr3 su3 vdd vss tdc_stage
 cwsr0 sr0 vss 6f
-cwsu0 su0 vss 6f
-xsl0 sr0 su0 vdd vss tdc_clockload n=4
+cwsu0 su0 vss 4f
+xsl0 sr0 su0 vdd vss tdc_clockload
+xsg0 sr0 vdd vss tdc_gates n=4
 cwsr1 sr1 vss 6f
-cwsu1 su1 vss 6f
-xsl1 sr1 su1 vdd vss tdc_clockload n=4
+cwsu1 su1 vss 4f
+xsl1 sr1 su1 vdd vss tdc_clockload
+xsg1 sr1 vdd vss tdc_gates n=4
 cwsr2 sr2 vss 6f
-cwsu2 su2 vss 6f
-xsl2 sr2 su2 vdd vss tdc_clockload n=4
-xsn2 sr2 vdd vss tdc_gates n=4.595
-xsm2 su2 vdd vss tdc_gates n=4.595
+cwsu2 su2 vss 4f
+xsl2 sr2 su2 vdd vss tdc_clockload
+xsg2 sr2 vdd vss tdc_gates n=4
 
 * line drivers, one gate type on every line, the fast lines' drivers as much wider as their
 * first stage; the sud pair falls on array 1's drivers while the flip-flops are cleared
 xls1 zsr su1 s1 vdd vss tdc_nand2 wn=1u wp=2u
-xlf1 zpr su2 f1 vdd vss tdc_nand2 wn=2.6u wp=5.2u
+xlf1 zpr2 su2 f1 vdd vss tdc_nand2 wn=2.6u wp=5.2u
 xls2 zsf vdd s2 vdd vss tdc_nand2 wn=1u wp=2u
-xlf2 zpf vdd f2 vdd vss tdc_nand2 wn=2.6u wp=5.2u
+xlf2 zpf2 vdd f2 vdd vss tdc_nand2 wn=2.6u wp=5.2u
 
 * sud register, transparent from the launch until REF rises, so it closes on the finished reading
 * the pass device lifts tn only to about vdd - vt, so the inverter after it switches low and the long
