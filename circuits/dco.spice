@@ -27,7 +27,7 @@ xdriver control code vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 xpullup vddf control vss rhigh w=0.5u l=70u
 .ends dco_fine_unit
 
-.subckt dco oscp oscn ib c0 c1 c2 c3 c4 c5 c6
+.subckt dco oscp oscn ib dcostart c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47
@@ -37,24 +37,35 @@ xpullup vddf control vss rhigh w=0.5u l=70u
 * tail mirror
 * ib sees vdd less 0.65 V at 100 uA, which leaves the bias sink its headroom
 xref ib ib vdd vdd sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 30 fingers of the reference. The tail sits near the edge of saturation, so about
-* 2.6 mA flows at tt in place of 3 mA.
-xtail tail ib vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30 as=60p ad=57p ps=332u pd=311.4u
-* about 1 pF filters the mirror gate
-xdecouple ib vdd cap_cmim w=26u l=26u
+* 90 fingers of the reference. The tail sits in triode at ss, where its width and gate drive
+* set the pairs' headroom and with it the start-up gain; a wider reference costs that gain.
+xtail tail tailgate vdd vdd sg13_lv_pmos w=900u l=0.3u ng=90 as=180p ad=171p ps=996u pd=934.2u
+
+* tail gate filter
+* The mirror multiplies the bias block's noise power by its ratio squared, so the tail gate
+* is filtered near 16 kHz, well below the loop's offsets.
+* about 1 Mohm
+xfilter_r ib tailgate vss rhigh w=0.5u l=300u
+* about 10 pF to vdd, so the gate follows the supply as the tail's source does
+xfilter_c tailgate vdd cap_cmim w=82u l=82u
+* Shorts the resistor during the dco start wait, which leaves the reference's 1/gm of about
+* 1 kohm on the plate, some 10 ns. Its source sits near 0.55 V, so a 1.2 V gate keeps it on.
+xfilter_switch ib dcostart tailgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.06p ad=0.76p ps=6.12u pd=3.52u
 
 * cross-coupled pairs
-* The pairs are wide because both must carry the tail current with about 1.1 V across the
-* stack, which keeps the start-up gain at ss. Each pmos body is tied to the tail to drop its threshold.
-xpair_pp oscp oscn tail tail sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
-xpair_pn oscn oscp tail tail sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
-xpair_np oscp oscn vss vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u
-xpair_nn oscn oscp vss vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u
+* Wide pairs work near weak inversion, where they give the most gm for the little headroom
+* left at ss. The start-up gain there with the hot coil sets the nmos width, and the pmos
+* pair is kept narrower because its gate charge costs tuning range. Each pmos body is tied to
+* the tail to drop its threshold.
+xpair_pp oscp oscn tail tail sg13_lv_pmos w=240u l=0.13u ng=48 as=48.6p ad=45.6p ps=279.4u pd=258.2u
+xpair_pn oscn oscp tail tail sg13_lv_pmos w=240u l=0.13u ng=48 as=48.6p ad=45.6p ps=279.4u pd=258.2u
+xpair_np oscp oscn vss vss sg13_lv_nmos w=120u l=0.13u ng=40 as=25.05p ad=22.8p ps=151.7u pd=135.2u
+xpair_nn oscn oscp vss vss sg13_lv_nmos w=120u l=0.13u ng=40 as=25.05p ad=22.8p ps=151.7u pd=135.2u
 
 * fixed tank capacitance
-* two plates in opposite sense keep both sides equal, sized to put code 0 near 3.70 GHz
-xfixed_p oscp oscn cap_cmim w=14.1u l=14.1u
-xfixed_n oscn oscp cap_cmim w=14.1u l=14.1u
+* two plates in opposite sense keep both sides equal, cut to what the wide pairs left over
+xfixed_p oscp oscn cap_cmim w=11u l=11u
+xfixed_n oscn oscp cap_cmim w=11u l=11u
 
 * coarse bank
 xcoarse0 oscp oscn c0 vdd vss dco_coarse_bit n=1
@@ -67,15 +78,20 @@ xcoarse6 oscp oscn c6 vdd vss dco_coarse_bit n=64
 
 * fine bank
 * The units hang on their own bus behind a series plate on each side, which divides a unit's
-* step down to about 250 kHz at tt. The smallest varactor alone gives about twice that.
-* The buses are held at ground, so a varactor is fully on or fully off over the whole
-* cycle and its step hardly moves with the tank swing across corners.
-* about 180 fF against some 100 fF on the bus
-xfine_series_p oscp finep cap_cmim w=11u l=11u
-xfine_series_n oscn finen cap_cmim w=11u l=11u
-* about 110 kohm, far above the plate's 220 ohm at 4 GHz
-xfine_bias_p finep vss vss rhigh w=0.5u l=35u
-xfine_bias_n finen vss vss rhigh w=0.5u l=35u
+* step down to about 175 kHz at tt. The smallest varactor alone gives about three times that.
+* about 150 fF against some 115 fF on the bus, which also divides the bus swing
+xfine_series_p oscp finep cap_cmim w=10u l=10u
+xfine_series_n oscn finen cap_cmim w=10u l=10u
+* Both buses sit near 0.2 V, so with the swing on them an off varactor's junction sees at
+* most about 0.2 V forward, short of conduction. The divider is held by its own plate.
+* about 39 and 7.8 kohm, 25 uA, for 0.2 V
+xfine_top vdd finebias vss rhigh w=0.5u l=12u
+xfine_bottom finebias vss vss rhigh w=0.5u l=2.3u
+* about 1 pF
+xfine_hold finebias vss cap_cmim w=26u l=26u
+* about 10 kohm on some 250 fF, 2.5 ns for the bus itself
+xfine_bias_p finep finebias vss rhigh w=0.5u l=3u
+xfine_bias_n finen finebias vss rhigh w=0.5u l=3u
 xfine0 finep finen f0 vddf vss dco_fine_unit
 xfine1 finep finen f1 vddf vss dco_fine_unit
 xfine2 finep finen f2 vddf vss dco_fine_unit
@@ -145,6 +161,7 @@ xfine63 finep finen f63 vddf vss dco_fine_unit
 cwire_oscp oscp vss 25f
 cwire_oscn oscn vss 25f
 cwire_tail tail vss 20f
+cwire_tailgate tailgate vss 10f
 cwire_finep finep vss 15f
 cwire_finen finen vss 15f
 .ends dco

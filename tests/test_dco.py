@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 import dco  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 
 def tone(frequency, cycles=30, points=50, phase=0.3):
@@ -187,7 +189,8 @@ xc ibdco ibdco vss vss sg13_lv_nmos w=1u l=1u
 xd ib ib vss vss sg13_lv_nmos w=1u l=1u m=3
 .ends outbuf
 """
-    assert dco.bench_devices(cells) == 2 + 1 + 3 + 2 * 4
+    # two adc inputs of four devices and the eight clock stage devices
+    assert dco.bench_devices(cells) == 2 + 1 + 3 + 2 * 4 + 8
 
 
 def fake_dco(monkeypatch, f0=3.70e9, coarse_step=5e6, fine_step=250e3):
@@ -239,3 +242,128 @@ def test_bench_loads_the_tank_as_the_top_level_does():
         assert float(value.group(1)) * 1e-15 == pytest.approx(dco.TANK_WIRE_F)
         text, _ = dco.deck(64, [32], cells_text="")
         assert re.search(rf"(?m)^cwire_{side}\s+{side}\s+0\s+{dco.TANK_WIRE_F:g}$", text)
+
+
+# start-up case
+
+def test_hot_coil_scales_the_series_resistance(tmp_path):
+    text = dco.hot_coil()
+    assert re.search(r"(?m)^\.subckt coil_hot p n$", text)
+    assert re.search(r"(?m)^\.ends coil_hot$", text)
+    value = float(re.search(r"(?m)^rcoil\s+\S+\s+\S+\s+(\S+)$", text).group(1))
+    assert value == pytest.approx(3.016 * 1.3)
+    garbled = tmp_path / "coil.spice"
+    garbled.write_text(".subckt coil p n\nlcoil p n 1.2n\n.ends coil\n")
+    with pytest.raises(dco.BenchError):
+        dco.hot_coil(garbled)
+
+
+PAIR_CELL = """.subckt dco oscp oscn ib dcostart vdd vddf vss
+xtail tail ib vdd vdd sg13_lv_pmos w=9u l=0.3u
+xpair_pp oscp oscn tail tail sg13_lv_pmos w=4u l=0.13u
+xpair_pn oscn oscp tail tail sg13_lv_pmos w=4u l=0.13u
+xpair_np oscp oscn vss vss sg13_lv_nmos w=2u l=0.13u
++ ng=2
+xpair_nn oscn oscp vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+.ends dco
+"""
+
+
+def test_open_loop_moves_every_gate_and_keeps_a_replica():
+    text = dco.open_loop_cells(PAIR_CELL)
+    assert text.splitlines()[0] == ".subckt dco_open oscp oscn ib dcostart vdd vddf vss drive"
+    assert "xpair_pp oscp gate_oscn tail tail sg13_lv_pmos w=4u l=0.13u" in text
+    assert "xpair_np oscp gate_oscn vss vss sg13_lv_nmos w=2u l=0.13u ng=2" in text
+    assert "xreplica_pair_pn copy_oscn oscp copy_tail copy_tail sg13_lv_pmos w=4u l=0.13u" in text
+    assert "xreplica_pair_nn copy_oscn oscp vss vss sg13_lv_nmos w=2u l=0.13u ng=2" in text
+    # the drive splits evenly and in opposite sense
+    assert "bgate_oscp gate_oscp vss v=(v(oscp)+v(oscn))/2+0.5*v(drive)" in text
+    assert "bgate_oscn gate_oscn vss v=(v(oscp)+v(oscn))/2-0.5*v(drive)" in text
+    assert "bcopy_tail copy_tail vss v=v(tail)" in text
+    assert text.rstrip().endswith(".ends dco")
+    assert spice.count_mosfets(text, "dco_open") == 9
+
+
+def test_open_loop_fails_on_a_changed_core():
+    with pytest.raises(dco.BenchError):
+        dco.open_loop_cells(PAIR_CELL.replace("xpair_nn", "xother_nn"))
+    with pytest.raises(dco.BenchError):
+        dco.open_loop_cells(PAIR_CELL.replace("xpair_pp oscp oscn", "xpair_pp oscp ib"))
+    with pytest.raises(dco.BenchError):
+        dco.open_loop_cells(PAIR_CELL.replace(".subckt dco ", ".subckt tank "))
+
+
+def test_startup_deck_places_the_cut_core_and_the_hot_coil():
+    text = dco.startup_deck(cells_text=PAIR_CELL)
+    assert re.search(r"(?m)^\+ vdd dco_vddf 0 drive dco_open$", text)
+    assert re.search(r"(?m)^xdco_coil oscp oscn coil_hot$", text)
+    assert re.search(r"(?m)^vdrive drive 0 dc 0 ac 1$", text)
+    assert re.search(r"(?m)^\.ac ", text) and not re.search(r"(?m)^\.(tran|ic)\b", text)
+
+
+def resonance(gain, f0, q=8.0, sign=1.0):
+    f = np.linspace(2e9, 6e9, 801)
+    return f, gain / (1 + 1j * sign * q * (f / f0 - f0 / f))
+
+
+def test_loop_gain_known_resonance():
+    f, h = resonance(2.5, 3.71e9)
+    magnitude, f0 = dco.loop_gain(f, h)
+    assert magnitude == pytest.approx(2.5, rel=2e-3)
+    assert f0 == pytest.approx(3.71e9, rel=1e-4)
+    f, h = resonance(0.9, 4.2e9)
+    assert dco.loop_gain(f, h)[0] == pytest.approx(0.9, rel=2e-3)
+
+
+def test_loop_gain_rejects_a_rising_phase_or_garbled_sweep():
+    # a phase that rises through zero is no oscillation
+    f, h = resonance(2.5, 3.71e9, sign=-1.0)
+    with pytest.raises(measure.MeasurementError):
+        dco.loop_gain(f, h)
+    # an inverted loop never reaches zero phase
+    f, h = resonance(2.5, 3.71e9)
+    with pytest.raises(measure.MeasurementError):
+        dco.loop_gain(f, -h)
+    with pytest.raises(measure.MeasurementError):
+        dco.loop_gain(f[:-1], h)
+    with pytest.raises(measure.MeasurementError):
+        dco.loop_gain(f[::-1], h[::-1])
+
+
+# windows
+
+def test_instance_places_dcostart_open():
+    text = dco.dco_instance(1, 0)
+    assert re.search(r"(?m)^xdco oscp oscn ibdco dco_dcostart dco_c0 ", text)
+    assert "vdco_dcostart dco_dcostart_drive 0 0" in text
+    text = dco.dco_instance(1, 0, dcostart="start")
+    assert re.search(r"(?m)^xdco oscp oscn ibdco start dco_c0 ", text)
+    assert "vdco_dcostart" not in text
+
+
+def chirp(f1, f2, split, stop, points=100):
+    step = 1 / (points * max(f1, f2))
+    t = np.arange(0, stop, step)
+    phase = np.where(t < split, f1 * t, f1 * split + f2 * (t - split))
+    p = 0.6 + 0.4 * np.sin(2 * np.pi * phase + 0.3)
+    return t, p, 1.2 - p
+
+
+def test_window_drift_known_and_both_signs():
+    t, p, n = chirp(4.0e9, 4.002e9, 5e-9, 10e-9)
+    assert dco.window_drift(t, p, n, 0.2e-9, 9.8e-9) == pytest.approx(2e6, rel=0.05)
+    t, p, n = chirp(4.002e9, 4.0e9, 5e-9, 10e-9)
+    assert dco.window_drift(t, p, n, 0.2e-9, 9.8e-9) == pytest.approx(-2e6, rel=0.05)
+    t, p, n = tone(4e9, cycles=40)
+    assert abs(dco.window_drift(t, p, n, 0.2e-9, 9.8e-9)) < 1e3
+
+
+def test_duty_pair_needs_agreement_and_picks_the_worse():
+    assert dco.duty_pair(0.503, 0.499) == pytest.approx(0.503)
+    assert dco.duty_pair(0.499, 0.503) == pytest.approx(0.503)
+    with pytest.raises(measure.MeasurementError):
+        dco.duty_pair(0.495, 0.501)
+    with pytest.raises(measure.MeasurementError):
+        dco.duty_pair(0.501, 0.495)
+    with pytest.raises(measure.MeasurementError):
+        dco.duty_pair(1.2, 1.2)
