@@ -24,10 +24,12 @@ F_CEILING = 4.4e9
 F_FLOOR = 3.5e9
 STEP_S = 1.0 / (50 * F_CEILING)
 KICK_V = 0.02
-# The core, the bias plates and outbuf's coupling settle for about 20 ns after start-up. A step
-# of the whole fine bank moves the swing, which takes about 12 ns to settle within a fine code.
-START_S = 20e-9
-SETTLE_S = 12e-9
+# From the operating point the core swings fully within 1 ns and then creeps up by about one
+# fine code over 20 ns, and a step of the whole fine bank leaves some 0.5 MHz to creep after it
+# (tt, coarse 64). The windows start 3 ns after either, some 0.2 MHz short of the settled value,
+# because a longer wait would put the bench past its time.
+START_S = 3e-9
+SETTLE_S = 3e-9
 WINDOW_CYCLES = 10
 WINDOW_S = WINDOW_CYCLES / F_FLOOR
 # a window whose halves differ by more than this has not settled
@@ -100,8 +102,10 @@ def dco_instance(coarse, fine_ones, prefix="dco", oscp="oscp", oscn="oscn", ib="
 
     The caller supplies vdd and loads oscp, oscn (outbuf) and ibcml. Without vddf the fine
     drivers get a supply branch of their own. schedule lists (time, fine_ones) steps. Without
-    dcostart the tail filter's switch is held open, as after the sequencer's start wait; the
-    operating point starts the filter settled.
+    dcostart the tail filter's switch is held open, as after the sequencer's start wait, and the
+    operating point starts the filter settled. The tail's gate leakage drops about 2 mV across
+    the filter resistor (tt), so a switch released just before a window leaves the gate that far
+    off for some 10 us and reads about one fine code low.
     """
     coarse_levels = coarse_bits(coarse)
     steps = [(0.0, fine_ones)] + list(schedule or [])

@@ -63,9 +63,10 @@ xpair_np oscp oscn vss vss sg13_lv_nmos w=120u l=0.13u ng=40 as=25.05p ad=22.8p 
 xpair_nn oscn oscp vss vss sg13_lv_nmos w=120u l=0.13u ng=40 as=25.05p ad=22.8p ps=151.7u pd=135.2u
 
 * fixed tank capacitance
-* two plates in opposite sense keep both sides equal, cut to what the wide pairs left over
-xfixed_p oscp oscn cap_cmim w=11u l=11u
-xfixed_n oscn oscp cap_cmim w=11u l=11u
+* Two plates in opposite sense keep both sides equal. They set the top of the range, which is
+* lowest at ff, where the pairs' capacitance grows; about 130 fF each puts it near 4.22 GHz.
+xfixed_p oscp oscn cap_cmim w=9.3u l=9.3u
+xfixed_n oscn oscp cap_cmim w=9.3u l=9.3u
 
 * coarse bank
 xcoarse0 oscp oscn c0 vdd vss dco_coarse_bit n=1
