@@ -543,7 +543,6 @@ def main(cells_text=None):
         cpu += stats["cpu_s"]
         for fine, (frequency, duty_p, duty_n, drift) in zip((0, FINE_UNITS), results):
             bands.setdefault(coarse, {})[fine] = frequency
-            duties.append(duty_pair(duty_p, duty_n))
             drifts.append(drift)
             print(f"coarse {coarse:3d}  fine {fine:2d}  {frequency / 1e9:.6f} GHz  duty "
                   f"{100 * duty_p:.2f} / {100 * duty_n:.2f} %  drift {drift / 1e3:+.1f} kHz",
@@ -551,6 +550,9 @@ def main(cells_text=None):
             if abs(drift) > SETTLED_HZ:
                 raise measure.MeasurementError(
                     f"coarse {coarse} fine {fine} drifts {drift / 1e3:.0f} kHz within its window")
+
+        # CLKN's duty settles for about 5 ns after the start (ss), so only the later window is read
+        duties.append(duty_pair(*results[-1][1:3]))
     bands = {coarse: (ends[0], ends[FINE_UNITS]) for coarse, ends in bands.items()}
 
     check_monotonic(bands)
