@@ -511,6 +511,14 @@ def duty_pair(duty_p, duty_n, limit=DUTY_MATCH):
     return worst_duty([duty_p, duty_n])
 
 
+def run_duty(results):
+    """Duty of one run from its last window. CLKN's duty settles for about 5 ns after the start
+    (ss), so the first window is not read."""
+    if not results:
+        raise measure.MeasurementError("no windows in the run")
+    return duty_pair(*results[-1][1:3])
+
+
 def bench_devices(cells_text):
     """MOSFETs in one run: dco, bias, outbuf, the two adc clock inputs and the clock stages."""
     top = (".subckt dco_bench\n"
@@ -551,8 +559,7 @@ def main(cells_text=None):
                 raise measure.MeasurementError(
                     f"coarse {coarse} fine {fine} drifts {drift / 1e3:.0f} kHz within its window")
 
-        # CLKN's duty settles for about 5 ns after the start (ss), so only the later window is read
-        duties.append(duty_pair(*results[-1][1:3]))
+        duties.append(run_duty(results))
     bands = {coarse: (ends[0], ends[FINE_UNITS]) for coarse, ends in bands.items()}
 
     check_monotonic(bands)

@@ -367,3 +367,13 @@ def test_duty_pair_needs_agreement_and_picks_the_worse():
         dco.duty_pair(0.501, 0.495)
     with pytest.raises(measure.MeasurementError):
         dco.duty_pair(1.2, 1.2)
+
+
+def test_run_duty_reads_the_last_window():
+    unsettled = (4.0e9, 0.5051, 0.4993, 0.0)
+    assert dco.run_duty([unsettled, (4.0e9, 0.503, 0.502, 0.0)]) == pytest.approx(0.503)
+    assert dco.run_duty([unsettled, (4.0e9, 0.502, 0.503, 0.0)]) == pytest.approx(0.503)
+    with pytest.raises(measure.MeasurementError):
+        dco.run_duty([(4.0e9, 0.503, 0.502, 0.0), unsettled])
+    with pytest.raises(measure.MeasurementError):
+        dco.run_duty([])
