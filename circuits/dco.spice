@@ -88,8 +88,9 @@ xfine_series_n oscn finen cap_cmim w=10u l=10u
 * about 39 and 7.8 kohm, 25 uA, for 0.2 V
 xfine_top vdd finebias vss rhigh w=0.5u l=12u
 xfine_bottom finebias vss vss rhigh w=0.5u l=2.3u
-* about 1 pF
-xfine_hold finebias vss cap_cmim w=26u l=26u
+* About 0.25 pF, 1.6 ns with the divider. At 1 pF the bus still crept by some 0.4 MHz a
+* nanosecond, 2.5 ns after a whole-bank step (ff).
+xfine_hold finebias vss cap_cmim w=13u l=13u
 * about 10 kohm on some 250 fF, 2.5 ns for the bus itself
 xfine_bias_p finep finebias vss rhigh w=0.5u l=3u
 xfine_bias_n finen finebias vss rhigh w=0.5u l=3u
