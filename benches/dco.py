@@ -25,11 +25,12 @@ F_FLOOR = 3.6e9
 STEP_S = 1.0 / (50 * F_CEILING)
 KICK_V = 0.02
 # From the operating point the core swings fully within 1 ns and then creeps up by about one
-# fine code over 20 ns, and a step of the whole fine bank leaves some 0.5 MHz to creep after it
-# (tt, coarse 64). The windows start 2.5 ns after either, some 0.2 to 0.3 MHz short of the
-# settled value, because a longer wait would put the bench past its time.
+# fine code over 20 ns (tt, coarse 64). A step of the whole fine bank leaves more to creep, and
+# at ff 2.5 ns after it the window's halves still differed by 285 kHz. The windows start 2.5 ns
+# after the start and 4.5 ns after the step, some 0.2 to 0.3 MHz short of the settled value,
+# because a longer wait would put the bench past its time.
 START_S = 2.5e-9
-SETTLE_S = 2.5e-9
+SETTLE_S = 4.5e-9
 WINDOW_CYCLES = 10
 WINDOW_S = WINDOW_CYCLES / F_FLOOR
 # a window whose halves differ by more than this has not settled
