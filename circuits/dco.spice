@@ -79,7 +79,8 @@ xcoarse6 oscp oscn c6 vdd vss dco_coarse_bit n=64
 
 * fine bank
 * The units hang on their own bus behind a series plate on each side, which divides a unit's
-* step down to about 175 kHz at tt. The smallest varactor alone gives about three times that.
+* step down to about 234 kHz at tt (coarse 64), where the smallest varactor alone would step
+* several times as far.
 * about 150 fF against some 115 fF on the bus, which also divides the bus swing
 xfine_series_p oscp finep cap_cmim w=10u l=10u
 xfine_series_n oscn finen cap_cmim w=10u l=10u
