@@ -48,13 +48,13 @@ synth-check:
 tdc-t200:
 	KV_CORNER=$(CORNER) $(PYTHON) benches/tdc.py --step 200
 
-# the loop deck at 200 points a DCO cycle, against the bench's 100
+# the loop deck at 200 points a DCO cycle, against the bench's 50
 loop-t200:
 	KV_CORNER=$(CORNER) $(PYTHON) benches/loop.py --points 200
 
 # fine gain of the closed-loop presets against the dco bench's own, at the loop deck's step
 presets-check:
-	KV_CORNER=$(CORNER) $(PYTHON) benches/closedloop.py --points 100
+	KV_CORNER=$(CORNER) $(PYTHON) benches/closedloop.py --points 50
 
 # the Vernier pair alone
 vernier:

@@ -43,6 +43,8 @@ DATA_LOAD = "2f"
 
 KDCO_AGREEMENT_PCT = 2.0
 
+PHI_FRACTION_BITS = 12
+
 
 # retiming decision search
 RETIME_CKV_EDGE = 25e-12
@@ -62,6 +64,7 @@ class Presets:
     fine_step_ps: float
     t_fine: float
     ref_lead: float = 0.0
+    tdc_lead: float = 0.0
 
     @property
     def f_target(self):
@@ -142,12 +145,13 @@ def measure_presets(folder, cells_text=None, step=dco.STEP_S):
     t_fine = period_steps(1.0 / f_target)
     return Presets(coarse=band.coarse, fine=fine, f_band=band.f_bottom, k_fine=band.step, k_res=k_res,
                    fine_step_ps=step_ps, t_fine=t_fine,
-                   ref_lead=(lead - decision / (step_ps * 1e-12)) % t_fine)
+                   ref_lead=(lead - decision / (step_ps * 1e-12)) % t_fine, tdc_lead=lead)
 
 
 def describe(p):
     return (f"presets: coarse {p.coarse} fine {p.fine:.2f} kdco {p.k_fine / 1e3:.1f} kHz "
-            f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps ref lead {p.ref_lead:.2f} steps")
+            f"kres {p.k_res:.3f} fine step {p.fine_step_ps:.2f} ps ref lead {p.ref_lead:.2f} steps "
+            f"tdc zero {p.tdc_lead:.2f} steps after REF")
 
 
 def logic_presets(p, start_offset_ui, tracking=True):
@@ -190,7 +194,8 @@ def reset_lines(release):
 
 def logic_lines(vvp, vdd):
     """The logic through d_cosim; its code outputs reach the DCO and TDC pins through a source impedance."""
-    outputs = cosim.dout_nodes(phi="phi", coarse="c_drive", fine="f_drive", dither="dither_drive")
+    outputs = cosim.dout_nodes(phi="phi", phi_valid="phi_valid", coarse="c_drive", fine="f_drive",
+                               dither="dither_drive")
     lines = [cosim.netlist(vvp, cosim.din_nodes(rst_n="rst_n", ref="ref", count="q"), outputs, vdd,
                            delay=LOGIC_DELAY, rise=CODE_EDGE, fall=CODE_EDGE)]
     for prefix, width in (("c", 7), ("f", 64), ("dither", 3)):
@@ -230,6 +235,54 @@ def code_initial_conditions(p, vdd):
     levels = {f"c{k}": (p.coarse >> k) & 1 for k in range(dco.COARSE_BITS)}
     levels.update({f"f{k}": int(k < round(p.fine)) for k in range(dco.FINE_UNITS)})
     return ".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in levels.items()) + "\n"
+
+
+def dco_operating_point(folder, p, cells_text, instance="xdco"):
+    """Node levels inside the DCO at the preset codes, from an operating point of the DCO with its
+    coil, bias and output buffer, as {node below the instance: volts}."""
+    vdd = spice.corner()["vdd"]
+    header = spice.header()
+    coil = "" if "coil" in header.lower() else (ROOT / "circuits" / "coil.spice").read_text()
+    text = "\n".join([
+        "dco operating point at the preset codes",
+        header,
+        coil,
+        cells_text,
+        f"vsupply vdd 0 {vdd:g}",
+        dco.dco_instance(p.coarse, int(round(p.fine)), prefix=instance[1:]),
+        "xoutbuf oscp oscn ibcml clkp clkn ckv ckvb vdd 0 outbuf",
+        ".op",
+        ".end",
+        ""])
+    waves, _ = spice.run(folder, "dco_op", text, timeout=600)
+    inside = f"v({instance}."
+    levels = {name[len(inside):-1]: float(value[0]) for name, value in waves.items()
+              if name.startswith(inside) and name.endswith(")") and "#" not in name}
+    if not levels:
+        raise measure.MeasurementError("the DCO's operating point holds no inner node")
+    return levels
+
+
+def dco_initial_conditions(levels, path="xanalog.xdco."):
+    """.ic lines that start every inner DCO node (the tail filter and the fine bus among them) at its
+    operating point, because the filter's time constant is far longer than the run."""
+    words = [f"v({path}{node})={value:.6g}" for node, value in sorted(levels.items())]
+    return "".join(".ic " + " ".join(words[k:k + 8]) + "\n" for k in range(0, len(words), 8))
+
+
+def code_phase_ui(p):
+    """Phase error that moves the fine code by one through the logic's proportional and integral
+    gains at the nominal shifts."""
+    codes_per_ui = (Params.alpha + Params.rho) * F_REF / p.k_fine
+    return 1.0 / codes_per_ui
+
+
+def logic_phase(t, waves, times, vdd):
+    """The logic's phase error in UI and its valid flag, read from dout at the given times."""
+    code = measure.sample_code(t, [waves[f"v(phi{k})"] for k in range(16)], times, vdd / 2)
+    phi = np.where(code >= 1 << 15, code - (1 << 16), code) / 2.0 ** PHI_FRACTION_BITS
+    valid = measure.sample_code(t, [waves["v(phi_valid)"]], times, vdd / 2).astype(bool)
+    return phi, valid
 
 
 def fine_ones(t, waves, times, vdd):

@@ -4,27 +4,46 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import tdc
 from spice import ROOT, SimulationError
 
 RTL = ROOT / "rtl"
 TOP = "adpll_cosim"
 PRESETS = ("FCW", "COARSE", "FINE", "KRES", "TFINE", "KDCO_NORM", "START_OFFSET", "REF_LEAD", "MODE")
-INPUT_BITS = 47
-OUTPUT_BITS = 90
+OUTPUT_BITS = 16 + 1 + 7 + 64 + 3
+WORD_BITS = 32
+WORDS = 3
+
+
+def input_bits():
+    return 10 + 3 * tdc.FINE + tdc.TAPS
+
+
+def word_widths(bits):
+    """Widths of the wrapper's words, highest first; a word beyond the vector is a one-bit pad."""
+    if not 0 < bits <= WORD_BITS * WORDS:
+        raise SimulationError(f"{bits} bits do not fit {WORDS} words")
+    return [min(WORD_BITS, bits - WORD_BITS * k) if bits > WORD_BITS * k else 1
+            for k in reversed(range(WORDS))]
+
+
+def pads(bits):
+    """One-bit pads ahead of the vector, which the shim sees as its highest words."""
+    return sum(1 for k in range(WORDS) if bits <= WORD_BITS * k)
 
 
 def din_nodes(rst_n="rst_n", ref="ref", count="q", tn="tn", tf="tf", tr="tr", tc="tc"):
-    """Analog nodes for din[46:0], highest bit first, from the block port names."""
+    """Analog nodes for din, highest bit first, from the block port names."""
     nodes = [rst_n, ref]
-    for prefix, width in ((count, 8), (tn, 8), (tf, 8), (tr, 8), (tc, 13)):
+    for prefix, width in ((count, 8), (tn, tdc.FINE), (tf, tdc.FINE), (tr, tdc.FINE), (tc, tdc.TAPS)):
         nodes += [f"{prefix}{bit}" for bit in reversed(range(width))]
     return nodes
 
 
-def dout_nodes(phi="phi", coarse="c", fine="f", dither="dither"):
-    """Analog nodes for dout[89:0], highest bit first."""
-    nodes = []
-    for prefix, width in ((phi, 16), (coarse, 7), (fine, 64), (dither, 3)):
+def dout_nodes(phi="phi", phi_valid="phi_valid", coarse="c", fine="f", dither="dither"):
+    """Analog nodes for dout, highest bit first."""
+    nodes = [f"{phi}{bit}" for bit in reversed(range(16))] + [phi_valid]
+    for prefix, width in ((coarse, 7), (fine, 64), (dither, 3)):
         nodes += [f"{prefix}{bit}" for bit in reversed(range(width))]
     return nodes
 
@@ -60,14 +79,18 @@ def netlist(vvp, inputs, outputs, vdd, name="logic", delay=100e-12, input_delay=
     The outputs are ideal sources, so the caller adds any source resistance.
     """
     inputs, outputs = list(inputs), list(outputs)
-    if len(inputs) != INPUT_BITS:
-        raise SimulationError(f"{len(inputs)} input nodes given, {INPUT_BITS} needed")
+    if len(inputs) != input_bits():
+        raise SimulationError(f"{len(inputs)} input nodes given, {input_bits()} needed")
     if len(outputs) != OUTPUT_BITS:
         raise SimulationError(f"{len(outputs)} output nodes given, {OUTPUT_BITS} needed")
     if not Path(vvp).exists():
         raise SimulationError(f"no compiled logic at {vvp}")
-    din = [f"{name}_din{bit}" for bit in reversed(range(INPUT_BITS))]
-    dout = [f"{name}_dout{bit}" for bit in reversed(range(OUTPUT_BITS))]
+
+    # pads: inputs held low, outputs left on nodes of their own
+    inputs = ["0"] * pads(len(inputs)) + inputs
+    outputs = [f"{name}_pad{k}" for k in range(pads(len(outputs)))] + outputs
+    din = [f"{name}_din{bit}" for bit in reversed(range(len(inputs)))]
+    dout = [f"{name}_dout{bit}" for bit in reversed(range(len(outputs)))]
 
     def nodes(names):
         rows = [" ".join(names[i:i + 12]) for i in range(0, len(names), 12)]

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""loop bench: the whole transistor deck with the logic through d_cosim, started in lock at FCW 30.75
-with a phase error, one lead-in and ten measured reference cycles at 100 points a DCO cycle."""
+"""loop bench: the whole transistor deck with the logic through d_cosim, started in acquisition at
+FCW 30.75 with a phase error of 0.05 UI, a lead-in of three and ten measured reference cycles at 50
+points a DCO cycle."""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -20,19 +22,26 @@ import tdc  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("dco", "tdc", "vernier", "counter", "retime", "bias", "outbuf")
 
-STEP_UI = 0.25
-LEAD_CYCLES = 1
+START_UI = 0.05
+LEAD_CYCLES = 3
 CYCLES = 10
 FIRST_REF = 0.5e-9
-POINTS_PER_CYCLE = 100
+POINTS_PER_CYCLE = 50
 KICK_V = 0.05
 ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
 TRIM = (0, 0, 0, 1)
 
-# deck time-out at 100 points a cycle, about twice the measured run (3,185 s at tt alone, about
-# 5,130 s with every core busy in the sign-off), scaled with the points
-TIMEOUT_S = 6600
+# The logic answers a REF edge two edges later, so the run ends 1.6 cycles after the last measured
+# cycle to read its phase error and code.
+LATENCY = 2
+READ_AFTER = 0.5
+
+# Trap's error control, not the maximum step, sets the step here: at tt the deck took about 415
+# points a ns at 50 points a cycle, as many as at 100, and reached 72 of its 112.8 ns with 29,714
+# points in 3,600 s. The whole deck comes to about 46,800 points and 5,700 s, so the time-out
+# leaves the bench's presets (about 700 s) inside its 110 minutes. Scaled with the points.
+TIMEOUT_S = 5900
 
 
 def bus(prefix, width):
@@ -40,24 +49,52 @@ def bus(prefix, width):
 
 
 PORTS = (["ref", "clkp", "clkn", "ckr"] + bus("t", 4) + bus("c", 7) + bus("f", 64) + bus("dither", 3)
-         + bus("tc", 13) + bus("tr", 8) + bus("tf", 8) + bus("tn", 8) + bus("q", 8) + ["vdd", "vddf", "0"])
+         + bus("tc", tdc.TAPS) + bus("tr", tdc.FINE) + bus("tf", tdc.FINE) + bus("tn", tdc.FINE) + bus("q", 8)
+         + ["dcostart", "vdd", "vddf", "vss"])
+
+
+def analog_ports(text):
+    """Port names of the adpll_analog subcircuit in a netlist text."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"(?im)^\.subckt\s+adpll_analog\s+(.*)$", joined)
+    if not found:
+        raise spice.SimulationError("no subcircuit adpll_analog")
+    return [word for word in found.group(1).split() if "=" not in word]
+
+
+def analog_instance(ports):
+    """The analog top's instance with each of its ports on the deck node of the same name. A port of
+    the deck's list that the cell lacks is reported and left on its own drive."""
+    unknown = [port for port in ports if port not in PORTS]
+    if unknown:
+        raise spice.SimulationError(f"adpll_analog has ports the deck does not drive: {unknown}")
+    for port in PORTS:
+        if port not in ports:
+            print(f"adpll_analog has no port {port}; its drive is left unconnected")
+    nodes = ["0" if port == "vss" else port for port in ports]
+    lines = ["+ " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)]
+    return "xanalog\n" + "\n".join(lines) + "\n+ adpll_analog"
 
 
 def release_time():
     return FIRST_REF + (LEAD_CYCLES - 0.25) * loop.T_REF
 
 
-def deck(p, logic_vvp, cells_text, points):
+def stop_time():
+    return FIRST_REF + (LEAD_CYCLES + CYCLES + LATENCY - 1 + 0.6) * loop.T_REF
+
+
+def deck(p, logic_vvp, cells_text, points, dco_levels):
     corner = spice.corner()
     vdd = corner["vdd"]
-    stop = FIRST_REF + (LEAD_CYCLES + CYCLES + 0.6) * loop.T_REF
+    stop = stop_time()
     step = p.t_dco / points
     coil = "" if "coil" in spice.header().lower() else (ROOT / "circuits" / "coil.spice").read_text()
+    analog = ROOT / "circuits" / "adpll_analog.spice"
     saves = ["ref", "ckr", "rst_n", "clkp", "clkn", "xanalog.ckv", "xanalog.oscp", "xanalog.oscn",
-             "vdd", "vddf"]
+             "vdd", "vddf", "phi_valid"]
     saves += [f"q{k}" for k in range(8)] + [f"f{k}" for k in range(64)] + [f"c{k}" for k in range(7)]
     saves += [f"phi{k}" for k in range(16)]
-    lines = ["+ " + " ".join(PORTS[i:i + 16]) for i in range(0, len(PORTS), 16)]
     trims = "".join(f"vt{k} t{k}_drive 0 {{{level}*vdd}}\nrt{k} t{k}_drive t{k} {loop.CODE_OHMS:g}\n"
                     for k, level in enumerate(TRIM))
     return "\n".join([
@@ -65,7 +102,7 @@ def deck(p, logic_vvp, cells_text, points):
         spice.header(),
         coil,
         cells_text,
-        f".include {ROOT / 'circuits' / 'adpll_analog.spice'}",
+        f".include {analog}",
         dco.kit_cell("sg13g2_buf_16"),
 
         # supplies: the analog blocks, the fine bank's own branch, the adc's clock input
@@ -73,7 +110,10 @@ def deck(p, logic_vvp, cells_text, points):
         f"vfine vddf_source 0 {{vdd}}\nrfine vddf_source vddf {SUPPLY_OHMS:g}",
         "vadc vdd_adc 0 {vdd}",
         trims,
-        "xanalog\n" + "\n".join(lines) + "\n+ adpll_analog",
+        # the DCO's tail-filter switch held open
+        f"vdcostart dcostart_drive 0 0\nrdcostart dcostart_drive dcostart {loop.CODE_OHMS:g}",
+        f"cload_dcostart dcostart 0 {loop.DATA_LOAD}",
+        analog_instance(analog_ports(analog.read_text())),
 
         # adc clock input, per side
         "xadc_p adc_p clkp vdd_adc 0 sg13g2_buf_16",
@@ -88,6 +128,7 @@ def deck(p, logic_vvp, cells_text, points):
 
         # tank and latches start in a known state, so the operating point needs no gmin or source stepping
         f".ic v(xanalog.oscp)={vdd / 2 + KICK_V:g} v(xanalog.oscn)={vdd / 2 - KICK_V:g}",
+        loop.dco_initial_conditions(dco_levels),
         *tdc.initial_conditions("xanalog.", "xtdc", vdd),
         loop.retime_initial_conditions(vdd, "xanalog."),
         loop.counter_initial_conditions(vdd, "xanalog."),
@@ -110,44 +151,62 @@ def analyse(waves, p):
     ckr = measure.crossings(t, waves["v(ckr)"], level, "rise")
     release = measure.crossings(t, waves["v(rst_n)"], level, "rise")[0]
     start = int(np.searchsorted(refs, release))
-    if refs.size < start + CYCLES + 1 or ckv[-1] < refs[start + CYCLES - 1]:
+    last_read = start + CYCLES - 1 + LATENCY
+    if start < 1 or refs.size <= last_read or refs[last_read] + READ_AFTER * loop.T_REF > t[-1]:
         raise measure.MeasurementError(f"the run ends before {CYCLES} reference cycles after the reset")
 
-    # the deck's own DCO frequency at the preset code, over the lead-in's second half
-    lead_in = ckv[(ckv > release - loop.T_REF / 2) & (ckv < release)]
-    f_start = measure.frequency(lead_in)
+    # The DCO must sit within one fine code of its presets after the lead-in, or the measured
+    # cycles would show its start-up drift.
+    held = int(loop.fine_ones(t, waves, [release], vdd)[0])
+    f_held = p.f_band + held * p.k_fine
+    for k in range(start):
+        f_start = measure.frequency(ckv[(ckv >= refs[k]) & (ckv <= refs[k + 1])])
+        off_codes = (f_start - f_held) / p.k_fine
+        print(f"lead-in cycle {k}: {f_start / 1e9:.6f} GHz, {off_codes:+.2f} fine codes from the presets at "
+              f"code {held}")
+    if abs(off_codes) > 1:
+        raise measure.MeasurementError(f"the DCO is {off_codes:+.2f} fine codes off its presets after "
+                                       f"the lead-in")
 
     # count referral, read where the logic reads it
     cycles = refs[start:start + CYCLES + 1]
     count_errors = loop.count_referral_errors(t, waves, cycles, ref_falls, ckr, ckv, level)
 
-    # phase error from the waveforms, and the fine code answering it two cycles later
-    errors_ui = measure.phase_error(cycles[:-1], ckv, loop.FCW, 0, STEP_UI)
-    in_force = cycles[:-1] + 0.9 * loop.T_REF
-    codes = loop.fine_ones(t, waves, in_force, vdd)
-    latency = 2
-    corrections = codes[latency:] - p.fine
-    answered = errors_ui[:corrections.size]
-    threshold = 2 * p.fine_step_ps / (p.t_dco * 1e12)
-    sign_errors = measure.sign_errors(answered, corrections, threshold)
+    # phase error on the waveform, read at the TDC's zero, and the logic's answer two edges later
+    zero = p.tdc_lead * p.fine_step_ps * 1e-12
+    errors_ui = measure.phase_error(cycles[:-1] + zero, ckv, loop.FCW, 0, START_UI)
+    reads = refs[start + LATENCY:start + LATENCY + CYCLES] + READ_AFTER * loop.T_REF
+    phi_ui, valid = loop.logic_phase(t, waves, reads, vdd)
+    tolerance = 2 * p.fine_step_ps / (p.t_dco * 1e12)
+    detection_errors = measure.detection_errors(phi_ui, valid, errors_ui, START_UI, tolerance)
 
-    # measured cycles: period at the adc clock input, power
+    # corrections against the code the logic held before
+    codes = loop.fine_ones(t, waves, reads, vdd)
+    sign_errors = measure.sign_errors(errors_ui, codes - held, loop.code_phase_ui(p))
+
+    # measured cycles: periods at the adc clock input and at CKV, the reference line, power
     window = (cycles[0], cycles[-1])
     clk = measure.crossings(t, waves["v(clkp)"], level, "rise")
     clk = clk[(clk >= window[0]) & (clk <= window[1])]
     period_pp_ps = measure.period_deviation_pp(clk) * 1e12
+    ckv_pp_ps = measure.period_deviation_pp(ckv[(ckv >= window[0]) & (ckv <= window[1])]) * 1e12
+    line = measure.line_dbc(clk, loop.F_REF)
     inside = (t >= window[0]) & (t <= window[1])
     power = -(waves["v(vdd)"] * waves["i(vsupply)"] + waves["v(vddf)"] * waves["i(vfine)"])
     power_mw = float(np.trapezoid(power[inside], t[inside]) / (t[inside][-1] - t[inside][0])) * 1e3
 
-    predicted = loop.model_response(p, STEP_UI, CYCLES, f_start=f_start)
-    step_error = measure.step_error_pct(errors_ui, predicted, STEP_UI)
-    print(f"deck frequency at the preset code {f_start / 1e9:.6f} GHz, "
-          f"{(f_start - p.f_target) / p.k_fine:+.2f} fine codes from the target")
-    for k, (m, q) in enumerate(zip(errors_ui, predicted)):
-        print(f"cycle {k:2d}: phase error {m * p.t_dco * 1e12:8.2f} ps, model {q * p.t_dco * 1e12:8.2f} ps")
-    return dict(count_errors=count_errors, sign_errors=sign_errors, period_pp_ps=period_pp_ps,
-                power_mw=power_mw, step_error_pct=step_error)
+    predicted = loop.model_response(p, START_UI, CYCLES, f_start=f_start, tracking=False)
+    step_error = measure.step_error_pct(errors_ui, predicted, START_UI)
+    print(f"period deviation over the measured cycles: CLKP {period_pp_ps:.3f} ps, CKV {ckv_pp_ps:.3f} ps")
+    print(f"CLKP line at f_REF {line:.1f} dBc")
+    print(f"held code {held}, sign judged beyond {loop.code_phase_ui(p):.4f} UI, "
+          f"detection tolerance {tolerance:.4f} UI")
+    for k in range(CYCLES):
+        print(f"cycle {k:2d}: phase error {errors_ui[k] * p.t_dco * 1e12:8.2f} ps, "
+              f"logic {phi_ui[k] * p.t_dco * 1e12:8.2f} ps {'valid' if valid[k] else 'held '}, "
+              f"code {codes[k]:2d}, model {predicted[k] * p.t_dco * 1e12:8.2f} ps")
+    return dict(count_errors=count_errors, sign_errors=sign_errors, detection_errors=detection_errors,
+                period_pp_ps=period_pp_ps, power_mw=power_mw, step_error_pct=step_error)
 
 
 def main():
@@ -162,8 +221,9 @@ def main():
     cells_text = spice.cells(*BLOCKS)
     p = loop.measure_presets(folder, cells_text, step=1.0 / (args.points * loop.FCW * loop.F_REF))
     print(loop.describe(p), flush=True)
-    logic_vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, STEP_UI))
-    text = deck(p, logic_vvp, cells_text, args.points)
+    levels = loop.dco_operating_point(folder, p, cells_text)
+    logic_vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, START_UI, tracking=False))
+    text = deck(p, logic_vvp, cells_text, args.points, levels)
     waves, stats = spice.run(folder, "loop", text, timeout=TIMEOUT_S * args.points // POINTS_PER_CYCLE)
     figures = analyse(waves, p)
     devices = sum(spice.count_mosfets(cells_text, block) for block in BLOCKS)

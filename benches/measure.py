@@ -184,3 +184,58 @@ def step_error_pct(measured, predicted, step):
     if measured.shape != predicted.shape or measured.size == 0 or not np.isfinite(step) or step == 0:
         raise MeasurementError("responses must pair up and the step must not be zero")
     return float(100.0 * np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def detection_errors(phi, valid, waveform, start, tolerance, before_first=True):
+    """Cycles whose phase error in the logic is missing or wrong. phi and valid are the logic's
+    readings a cycle, waveform the phase error measured on the waveform with any anchor. The logic
+    aligns to start at its first valid sample, so the waveform is moved to start there as well. A
+    cycle is wrong when it has no valid sample or phi differs from the waveform by more than
+    tolerance. With before_first false, cycles ahead of the first valid sample are not judged.
+    Without any valid sample every cycle is wrong."""
+    phi = np.asarray(phi, float)
+    valid = np.asarray(valid)
+    waveform = np.asarray(waveform, float)
+    if phi.ndim != 1 or phi.size == 0 or phi.shape != valid.shape or phi.shape != waveform.shape:
+        raise MeasurementError("phase errors, flags and waveform must pair up")
+    if valid.dtype != bool:
+        raise MeasurementError("valid flags must be booleans")
+    if not (np.all(np.isfinite(phi)) and np.all(np.isfinite(waveform))):
+        raise MeasurementError("phase errors hold nan or inf")
+    start, tolerance = _finite("start", start), _finite("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasurementError("tolerance must be positive")
+    if not valid.any():
+        return int(phi.size)
+    first = int(np.argmax(valid))
+    expected = waveform - waveform[first] + start
+    wrong = ~valid | (np.abs(phi - expected) > tolerance)
+    if not before_first:
+        wrong[:first] = False
+    return int(np.count_nonzero(wrong))
+
+
+def line_dbc(edges, f_line):
+    """Level of the phase-modulation line at f_line from the carrier, in dBc, from rising edge times.
+    The edges' deviation from a straight line is fitted with one sine and cosine at f_line, and a
+    phase amplitude beta gives lines of beta / 2 either side."""
+    edges = _edges(edges, 8)
+    f_line = _finite("f_line", f_line)
+    if f_line <= 0:
+        raise MeasurementError("the line's frequency must be positive")
+    span = edges[-1] - edges[0]
+    if span * f_line < 1:
+        raise MeasurementError("the edges span less than one period of the line")
+    n = np.arange(edges.size, dtype=float)
+    period = span / (edges.size - 1)
+    if f_line >= 0.5 / period:
+        raise MeasurementError("the line lies above half the carrier")
+    # ideal edge instants carry the line's phase
+    x = edges[0] + n * period
+    basis = np.column_stack([np.ones_like(n), n, np.sin(2 * np.pi * f_line * x), np.cos(2 * np.pi * f_line * x)])
+    fit, *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    amplitude_s = float(np.hypot(fit[2], fit[3]))
+    beta = 2 * np.pi * amplitude_s / fit[1]
+    if beta == 0:
+        return float("-inf")
+    return float(20 * np.log10(beta / 2))

@@ -29,6 +29,10 @@ CKV_WIRE = "60f"
 COUNT_DELAY_PS = 400.0
 TIMEOUT_S = 4200
 
+# the logic answers a REF edge two edges later, and its outputs are read half a cycle after that
+LATENCY = 2
+READ_AFTER = 0.5
+
 # stand-in CKV reaches the transistor blocks only around the REF edges
 OPEN_BEFORE = 0.5e-9
 OPEN_AFTER_RISE = 2.5e-9
@@ -124,15 +128,15 @@ def stand_in_lines(p, vdd, spans):
 
 
 def stop_time():
-    return FIRST_REF + (LEAD_CYCLES + CYCLES + 0.6) * loop.T_REF
+    return FIRST_REF + (LEAD_CYCLES + CYCLES + LATENCY - 1 + 0.6) * loop.T_REF
 
 
 def deck(p, vvp, cells_text):
     vdd = spice.corner()["vdd"]
     stop = stop_time()
     step = p.t_dco / POINTS_PER_CYCLE
-    spans = windows(FIRST_REF, LEAD_CYCLES + CYCLES + 1, stop)
-    saves = ["ref", "ckv", "ckr", "rst_n", "fine_units"] + [f"q{k}" for k in range(8)] \
+    spans = windows(FIRST_REF, LEAD_CYCLES + CYCLES + LATENCY, stop)
+    saves = ["ref", "ckv", "ckr", "rst_n", "fine_units", "phi_valid"] + [f"q{k}" for k in range(8)] \
         + [f"phi{k}" for k in range(16)] + [f"dither{k}" for k in range(3)]
     return "\n".join([
         f"settle bench at {spice.corner()['name']}",
@@ -171,16 +175,26 @@ def analyse(waves, events, p):
         raise measure.MeasurementError("no stand-in DCO edges")
     ckv = loop.rising(events["d_ckv"])
     start = int(np.searchsorted(refs, release))
-    if refs.size < start + CYCLES + 1:
+    last_read = start + CYCLES - 1 + LATENCY
+    if refs.size <= last_read or refs[last_read] + READ_AFTER * loop.T_REF > t[-1]:
         raise measure.MeasurementError(f"only {refs.size - start} reference edges after the reset")
 
     # phase error at each REF edge from the stand-in's own edges
     errors_ui = measure.phase_error(refs, ckv, loop.FCW, start, STEP_UI)[:CYCLES]
 
+    # the logic's phase error against the stand-in's, read at the TDC's zero
+    zero = p.tdc_lead * p.fine_step_ps * 1e-12
+    at_zero = measure.phase_error(refs[start:start + CYCLES] + zero, ckv, loop.FCW, 0, STEP_UI)
+    reads = refs[start + LATENCY:start + LATENCY + CYCLES] + READ_AFTER * loop.T_REF
+    phi_ui, valid = loop.logic_phase(t, waves, reads, vdd)
+    tolerance = 2 * p.fine_step_ps / (p.t_dco * 1e12)
+    detection_errors = measure.detection_errors(phi_ui, valid, at_zero, STEP_UI, tolerance,
+                                                before_first=False)
+
     # count referral over the same cycles, read where the logic reads it
     cycles = refs[start:start + CYCLES + 1]
     count_errors = loop.count_referral_errors(t, waves, cycles, ref_falls, ckr, ckv, level)
-    return errors_ui, count_errors
+    return errors_ui, count_errors, detection_errors, phi_ui, valid
 
 
 def cpu_seconds():
@@ -197,15 +211,16 @@ def main():
     vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, STEP_UI, tracking=False))
     waves, events, stats = loop.run_with_events(folder, "settle", deck(p, vvp, cells_text), STAND_IN_NODES,
                                                 TIMEOUT_S)
-    errors_ui, count_errors = analyse(waves, events, p)
+    errors_ui, count_errors, detection_errors, phi_ui, valid = analyse(waves, events, p)
     errors_ps = errors_ui * p.t_dco * 1e12
     predicted_ps = loop.model_response(p, STEP_UI, CYCLES, tracking=False) * p.t_dco * 1e12
     for k, (measured, model) in enumerate(zip(errors_ps, predicted_ps)):
-        print(f"cycle {k:2d}: phase error {measured:8.2f} ps, model {model:8.2f} ps")
+        print(f"cycle {k:2d}: phase error {measured:8.2f} ps, logic {phi_ui[k] * p.t_dco * 1e12:8.2f} ps "
+              f"{'valid' if valid[k] else 'held '}, model {model:8.2f} ps")
 
     spice.report(phase_error_rms_ps=float(np.sqrt(np.mean(errors_ps[-LAST:] ** 2))),
                  model_rms_ps=float(np.sqrt(np.mean(predicted_ps[-LAST:] ** 2))),
-                 count_errors=count_errors,
+                 count_errors=count_errors, detection_errors=detection_errors,
                  devices=sum(spice.count_mosfets(cells_text, block) for block in TRANSISTOR_BLOCKS),
                  points=stats["points"], deck_cpu_s=stats["cpu_s"], cpu_s=cpu_seconds())
 

@@ -12,25 +12,60 @@ module adpll_cosim
     parameter logic signed [24:0] START_OFFSET = START_OFFSET_PRESET,
     parameter logic [15:0]        REF_LEAD = KRES,
     // acquisition or tracking from the presets, with no APB master
-    parameter int                 MODE = START_ACQUIRE
+    parameter int                 MODE = START_ACQUIRE,
+
+    // din: rst_n, ref, count, tn, tf, tr, tc; dout: phi, phi_valid, coarse, fine, dither
+    localparam int INPUT_BITS = 10 + 3 * TDC_ARBITERS + TDC_TAPS,
+    localparam int OUTPUT_BITS = 16 + 1 + 7 + 64 + 3,
+
+    // The Icarus shim of d_cosim holds a port in one 32-bit word, so din and dout leave as
+    // three words each, highest first. A word beyond the vector is a one-bit pad.
+    localparam int IN2 = INPUT_BITS > 64 ? INPUT_BITS - 64 : 1,
+    localparam int IN1 = INPUT_BITS > 64 ? 32 : INPUT_BITS > 32 ? INPUT_BITS - 32 : 1,
+    localparam int IN0 = INPUT_BITS > 32 ? 32 : INPUT_BITS,
+    localparam int OUT2 = OUTPUT_BITS > 64 ? OUTPUT_BITS - 64 : 1,
+    localparam int OUT1 = OUTPUT_BITS > 64 ? 32 : OUTPUT_BITS > 32 ? OUTPUT_BITS - 32 : 1,
+    localparam int OUT0 = OUTPUT_BITS > 32 ? 32 : OUTPUT_BITS
 ) (
-    input  logic [14:0] din_upper,
-    input  logic [31:0] din_lower,
-    output logic [25:0] dout_upper,
-    output logic [31:0] dout_middle,
-    output logic [31:0] dout_lower
+    input  logic [IN2-1:0]  din_word2,
+    input  logic [IN1-1:0]  din_word1,
+    input  logic [IN0-1:0]  din_word0,
+    output logic [OUT2-1:0] dout_word2,
+    output logic [OUT1-1:0] dout_word1,
+    output logic [OUT0-1:0] dout_word0
 );
 
-    // the Icarus shim of d_cosim holds a port in one 32-bit word, so din and dout are
-    // split into words in bit order, which leaves the XSPICE node lists unchanged
-    logic [46:0] din;
-    logic [89:0] dout;
-    assign din = {din_upper, din_lower};
-    assign {dout_upper, dout_middle, dout_lower} = dout;
+    logic [95:0] din_padded, dout_padded;
+    logic [INPUT_BITS-1:0]  din;
+    logic [OUTPUT_BITS-1:0] dout;
+
+    // words to vectors
+    always_comb begin
+        din_padded = '0;
+        din_padded[IN0-1:0] = din_word0;
+        if (INPUT_BITS > 32)
+            din_padded[32 +: IN1] = din_word1;
+        if (INPUT_BITS > 64)
+            din_padded[64 +: IN2] = din_word2;
+    end
+    assign din = din_padded[INPUT_BITS-1:0];
+
+    assign dout_padded = 96'(dout);
+    assign dout_word0 = dout_padded[OUT0-1:0];
+    assign dout_word1 = OUTPUT_BITS > 32 ? dout_padded[32 +: OUT1] : '0;
+    assign dout_word2 = OUTPUT_BITS > 64 ? dout_padded[64 +: OUT2] : '0;
+
+    // din fields, highest first
+    localparam int TC = 0;
+    localparam int TR = TC + TDC_TAPS;
+    localparam int TF = TR + TDC_ARBITERS;
+    localparam int TN = TF + TDC_ARBITERS;
+    localparam int COUNT = TN + TDC_ARBITERS;
 
     logic [6:0]         coarse;
     logic [63:0]        fine;
     logic signed [16:0] phi_used;
+    logic               phi_valid;
     logic [2:0]         dither;
 
     adpll_core #(
@@ -38,10 +73,11 @@ module adpll_cosim
         .KDCO_NORM(KDCO_NORM), .START_OFFSET(START_OFFSET),
         .REF_LEAD(REF_LEAD), .MODE(MODE)
     ) core (
-        .rst_n(din[46]), .ref_clk(din[45]), .count(din[44:37]), .tn(din[36:29]),
-        .tf(din[28:21]), .tr(din[20:13]), .tc(din[12:0]),
+        .rst_n(din[COUNT + 9]), .ref_clk(din[COUNT + 8]), .count(din[COUNT +: 8]),
+        .tn(din[TN +: TDC_ARBITERS]), .tf(din[TF +: TDC_ARBITERS]), .tr(din[TR +: TDC_ARBITERS]),
+        .tc(din[TC +: TDC_TAPS]),
         .track(1'b0), .hold(1'b0), .calibrate(1'b0),
-        .coarse(coarse), .fine(fine), .fine_code(), .phi(phi_used), .phi_valid(),
+        .coarse(coarse), .fine(fine), .fine_code(), .phi(phi_used), .phi_valid(phi_valid),
         .kres(), .tfine(), .kres_busy(), .kres_done(),
         .kres_range(), .kres_drift(), .tdc_miss(), .aperture(), .dither(dither),
         .dco_trim(), .locked(), .prdata(), .pready(), .pslverr()
@@ -51,6 +87,6 @@ module adpll_cosim
     logic signed [15:0] phi_out;
     assign phi_out = (phi_used > 17'sd32767) ? 16'sh7fff : (phi_used < -17'sd32768) ? 16'sh8000 : phi_used[15:0];
 
-    assign dout = {phi_out, coarse, fine, dither};
+    assign dout = {phi_out, phi_valid, coarse, fine, dither};
 
 endmodule

@@ -1,7 +1,16 @@
+import re
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import closedloop
+import cosim
+import spice
+import tdc
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def presets(**changes):
@@ -169,3 +178,107 @@ def test_retime_decision_outside_the_search_fails(monkeypatch, decision):
     monkeypatch.setattr(closedloop, "retime_catch", flop(decision))
     with pytest.raises(closedloop.measure.MeasurementError):
         closedloop.retime_decision(None, 1.2)
+
+
+# the cosimulation wrapper follows the TDC's code widths
+
+def copy_rtl(folder, taps, arbiters):
+    """The RTL with other TDC code widths in its package, as a copy."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (ROOT / "rtl").glob("*.sv"):
+        text = path.read_text()
+        if path.name == "adpll.sv":
+            text = re.sub(r"TDC_TAPS = \d+", f"TDC_TAPS = {taps}", text)
+            text = re.sub(r"TDC_ARBITERS = \d+", f"TDC_ARBITERS = {arbiters}", text)
+            assert f"TDC_TAPS = {taps};" in text and f"TDC_ARBITERS = {arbiters};" in text
+        (folder / path.name).write_text(text)
+    return folder
+
+
+CODES = dict(tc=0x3C, tr=0x03, tf=0x01, tn=0x1F, q=0x25)
+
+
+def widths_deck(vvp, din, dout):
+    """Static TDC codes with one rising and one falling boundary inside nine taps."""
+    sources = []
+    for node in din:
+        prefix, bit = re.fullmatch(r"([a-z_]+?)(\d*)", node).groups()
+        if prefix in CODES:
+            sources.append(f"v{node} {node} 0 {1.2 * (CODES[prefix] >> int(bit) & 1):g}")
+    return "\n".join([
+        "cosim widths",
+        *sources,
+        "vrst rst_n 0 pwl 0 0 5n 0 5.05n 1.2",
+        "vref ref 0 pulse 0 1.2 1n 50p 50p 3.8n 7.7n",
+        cosim.netlist(vvp, din, dout, 1.2),
+        ".tran 20p 40n",
+        ".end", ""])
+
+
+@pytest.mark.parametrize("taps, arbiters, words", [(13, 8, [1, 15, 32]), (9, 16, [3, 32, 32])])
+def test_cosim_words_follow_the_tdc_widths(tmp_path, monkeypatch, taps, arbiters, words):
+    if shutil.which("ngspice") is None or shutil.which("iverilog") is None:
+        pytest.fail("ngspice and iverilog are needed")
+    monkeypatch.setattr(tdc, "TAPS", taps)
+    monkeypatch.setattr(tdc, "FINE", arbiters)
+    monkeypatch.setattr(cosim, "RTL", copy_rtl(tmp_path / "rtl", taps, arbiters))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    din, dout = cosim.din_nodes(), cosim.dout_nodes()
+    assert len(din) == 10 + 3 * arbiters + taps and din[-1] == "tc0" and din[-taps - 1] == "tr0"
+    assert cosim.word_widths(len(din)) == words
+    assert cosim.word_widths(len(dout)) == [27, 32, 32]
+    folder = spice.run_folder("widths")
+    vvp = cosim.compile_rtl(folder)
+    waves, _ = spice.run(folder, "widths", widths_deck(vvp, din, dout))
+    # no valid sample in reset, one within three REF edges after it, with the preset coarse code
+    time = waves["time"]
+    assert waves["v(phi_valid)"][np.searchsorted(time, 5e-9)] < 0.6
+    assert waves["v(phi_valid)"][-1] > 0.6
+    coarse = sum(int(waves[f"v(c{k})"][-1] > 0.6) << k for k in range(7))
+    assert coarse == 64
+
+
+def test_code_phase_is_one_code_through_the_loop_gain():
+    # (576 + 5) / 8192 of f_REF / K_DCO fine codes a UI
+    assert closedloop.code_phase_ui(presets(k_fine=250e3)) == pytest.approx(8192 / 581 / 520, rel=1e-9)
+    assert closedloop.code_phase_ui(presets(k_fine=125e3)) == pytest.approx(8192 / 581 / 1040, rel=1e-9)
+
+
+def test_logic_phase_reads_signed_twelve_fraction_bits():
+    t = np.array([0.0, 1e-9])
+    code = (-1024) % 65536
+    waves = {f"v(phi{k})": np.full(2, 1.2 * (code >> k & 1)) for k in range(16)}
+    waves["v(phi_valid)"] = np.array([0.0, 1.2])
+    phi, valid = closedloop.logic_phase(t, waves, [0.0, 1e-9], 1.2)
+    assert list(phi) == [-0.25, -0.25] and list(valid) == [False, True]
+    del waves["v(phi_valid)"]
+    with pytest.raises(KeyError):
+        closedloop.logic_phase(t, waves, [0.0], 1.2)
+
+
+def test_dco_initial_conditions_below_the_instance():
+    text = closedloop.dco_initial_conditions({f"n{k}": 0.1 * k for k in range(10)})
+    lines = text.splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    assert "v(xanalog.xdco.n3)=0.3" in text and text.count("v(") == 10
+
+
+ANALOG = ".subckt adpll_analog ref clkp clkn ckr t0 t1\n+ t2 t3 {extra}vdd vddf vss\nxbias a b bias\n.ends\n"
+
+
+def test_analog_instance_follows_the_cell_ports(capsys):
+    import loop
+    ports = loop.analog_ports(ANALOG.format(extra="dcostart "))
+    assert ports[-4:] == ["dcostart", "vdd", "vddf", "vss"]
+    text = loop.analog_instance(ports)
+    assert "dcostart vdd vddf 0" in text and text.endswith("+ adpll_analog")
+    loop.analog_instance(loop.analog_ports(ANALOG.format(extra="")))
+    assert "no port dcostart" in capsys.readouterr().out
+
+
+def test_analog_instance_unknown_port_fails():
+    import loop
+    with pytest.raises(spice.SimulationError):
+        loop.analog_instance(loop.analog_ports(ANALOG.format(extra="spare ")))
+    with pytest.raises(spice.SimulationError):
+        loop.analog_ports(".subckt other a b\n.ends\n")

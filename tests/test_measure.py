@@ -188,3 +188,76 @@ def test_edges_between_is_open_below_closed_above():
 def test_edges_between_nan_edge_fails():
     with pytest.raises(measure.MeasurementError):
         measure.edges_between([1.0, np.nan, 3.0], 0.0, 4.0)
+
+
+# detection errors
+
+def test_detection_errors_known_answer():
+    waveform = np.array([0.30, 0.25, 0.18, 0.12])
+    valid = np.ones(4, bool)
+    # the logic aligns to 0.05 UI wherever the waveform's anchor lies
+    phi = waveform - 0.30 + 0.05
+    assert measure.detection_errors(phi, valid, waveform, 0.05, 0.01) == 0
+    assert measure.detection_errors(phi + np.array([0, 0, 0.02, 0]), valid, waveform, 0.05, 0.01) == 1
+
+
+def test_detection_errors_swapped_sign_and_double_scale():
+    waveform = np.array([0.05, 0.03, 0.0, -0.02])
+    valid = np.ones(4, bool)
+    assert measure.detection_errors(0.1 - waveform, valid, waveform, 0.05, 0.01) == 3
+    assert measure.detection_errors(2 * waveform - 0.05, valid, waveform, 0.05, 0.01) == 3
+
+
+def test_detection_errors_held_loop_reads_every_cycle():
+    waveform = np.array([0.05, 0.05, 0.05])
+    assert measure.detection_errors(np.zeros(3), np.zeros(3, bool), waveform, 0.05, 0.01) == 3
+    assert measure.detection_errors(np.zeros(3), np.zeros(3, bool), waveform, 0.05, 0.01,
+                                    before_first=False) == 3
+
+
+def test_detection_errors_late_first_sample():
+    waveform = np.array([0.25, 0.20, 0.14, 0.09])
+    valid = np.array([False, True, False, True])
+    phi = waveform - 0.20 + 0.25
+    assert measure.detection_errors(phi, valid, waveform, 0.25, 0.01) == 2
+    assert measure.detection_errors(phi, valid, waveform, 0.25, 0.01, before_first=False) == 1
+
+
+@pytest.mark.parametrize("phi, valid, waveform", [
+    ([0.0, np.nan], [True, True], [0.0, 0.0]),
+    ([0.0, 0.0], [True], [0.0, 0.0]),
+    ([0.0, 0.0], [1, 1], [0.0, 0.0]),
+    ([], [], []),
+])
+def test_detection_errors_garbled_fails(phi, valid, waveform):
+    with pytest.raises(measure.MeasurementError):
+        measure.detection_errors(np.array(phi, float), np.array(valid), np.array(waveform, float), 0.0, 0.01)
+
+
+# line at the reference frequency
+
+def modulated_edges(amplitude, f_line=130e6, period=250e-12, count=400):
+    n = np.arange(count)
+    return 1e-9 + n * period + amplitude * np.sin(2 * np.pi * f_line * n * period + 0.3)
+
+
+def test_line_dbc_known_answer():
+    # 1 ps at 4 GHz is 0.02513 rad, lines at beta / 2
+    assert measure.line_dbc(modulated_edges(1e-12), 130e6) == pytest.approx(-38.02, abs=0.05)
+    assert measure.line_dbc(modulated_edges(2e-12), 130e6) == pytest.approx(-32.00, abs=0.05)
+
+
+def test_line_dbc_ignores_other_lines():
+    edges = modulated_edges(1e-12, f_line=260e6)
+    assert measure.line_dbc(edges, 130e6) < -80
+
+
+@pytest.mark.parametrize("edges, f_line", [
+    (modulated_edges(1e-12, count=5), 130e6),
+    (modulated_edges(1e-12), 3e9),
+    (modulated_edges(1e-12), -130e6),
+    (modulated_edges(1e-12)[::-1], 130e6),
+])
+def test_line_dbc_garbled_fails(edges, f_line):
+    with pytest.raises(measure.MeasurementError):
+        measure.line_dbc(edges, f_line)

@@ -132,3 +132,118 @@ def test_crossings_interpolates_and_orders():
     fall = measure.crossings(t, v, 0.6, "fall")
     assert np.allclose(np.diff(rise), 1e-9, atol=2e-12)
     assert fall[0] - rise[0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+# loop bench analysis on made-up waveforms of a whole run
+
+VDD = 1.2
+
+
+def loop_presets(**changes):
+    import closedloop
+    f_target = closedloop.FCW * closedloop.F_REF
+    values = dict(coarse=64, fine=32.0, f_band=f_target - 32 * 250e3, k_fine=250e3, k_res=5.0,
+                  fine_step_ps=8.0, t_fine=31.3, ref_lead=3.0, tdc_lead=5.0)
+    values.update(changes)
+    return closedloop.Presets(**values)
+
+
+def digital(t, changes, initial=0):
+    """A level that takes changes[i][1] at time changes[i][0]."""
+    level = np.full(t.size, float(initial))
+    for time, value in changes:
+        level[t >= time] = value
+    return level
+
+
+def loop_run(p, offset_codes=0.0, valid=False, phi_offset_ui=0.0, code_step=0, drop_ckr=None):
+    """Waveforms of a loop run with the DCO at a fixed frequency offset_codes fine codes above the
+    held code's, the logic reading valid or not and moving its code by code_step from the held
+    code after the reset."""
+    import closedloop
+    import loop
+    f_dco = p.f_band + round(p.fine) * p.k_fine + offset_codes * p.k_fine
+    t_ref = closedloop.T_REF
+    stop = loop.stop_time()
+    t = np.arange(0.0, stop, 1.0 / (f_dco * 24))
+    ckv = 0.5 + 0.5 * np.sin(2 * np.pi * f_dco * t)
+    ref_rises = loop.FIRST_REF + t_ref * np.arange(40)
+    ref_rises = ref_rises[ref_rises < stop]
+    ref = np.zeros(t.size)
+    for r in ref_rises:
+        ref[(t >= r) & (t < r + t_ref / 2)] = VDD
+    waves = {"time": t, "v(ref)": ref, "v(xanalog.ckv)": ckv * VDD, "v(clkp)": ckv * VDD}
+    release = loop.release_time()
+    waves["v(rst_n)"] = digital(t, [(release, VDD)])
+
+    # ckr just after every REF edge, count sampled there
+    ckr_times = [r + 0.3e-9 for k, r in enumerate(ref_rises) if k != drop_ckr]
+    waves["v(ckr)"] = digital(t, [x for c in ckr_times for x in ((c, VDD), (c + 1e-9, 0))])
+    counts = [int(np.floor(c * f_dco)) % 256 for c in ckr_times]
+    for bit in range(8):
+        waves[f"v(q{bit})"] = digital(t, [(c, VDD * (n >> bit & 1)) for c, n in zip(ckr_times, counts)])
+
+    # logic outputs after the first REF edge after the reset
+    first = ref_rises[np.searchsorted(ref_rises, release)]
+    held = round(p.fine)
+    code = held + code_step
+    waves["v(phi_valid)"] = digital(t, [(first + 2 * t_ref + 0.2e-9, VDD * valid)])
+    phase = round((loop.START_UI + phi_offset_ui) * 4096) % 65536 if valid else 0
+    for bit in range(16):
+        waves[f"v(phi{bit})"] = digital(t, [(first + 2 * t_ref + 0.2e-9, VDD * (phase >> bit & 1))])
+    for bit in range(64):
+        waves[f"v(f{bit})"] = digital(t, [(first + 2 * t_ref + 0.2e-9, VDD * (bit < code))],
+                                      initial=VDD * (bit < held))
+    waves["v(vdd)"] = np.full(t.size, VDD)
+    waves["v(vddf)"] = np.full(t.size, VDD)
+    waves["i(vsupply)"] = np.full(t.size, -10e-3)
+    waves["i(vfine)"] = np.full(t.size, -1e-3)
+    return waves
+
+
+def test_loop_live_reading():
+    import loop
+    p = loop_presets()
+    figures = loop.analyse(loop_run(p, valid=True, code_step=2), p)
+    assert figures["count_errors"] == 0
+    assert figures["detection_errors"] == 0
+    assert figures["sign_errors"] == 0
+    assert figures["power_mw"] == pytest.approx(13.2, rel=1e-3)
+    assert figures["period_pp_ps"] < 1.0
+
+
+def test_loop_held_loop_reads_detection_and_sign_errors():
+    import loop
+    p = loop_presets()
+    figures = loop.analyse(loop_run(p, valid=False, code_step=0), p)
+    assert figures["detection_errors"] == loop.CYCLES
+    # 0.05 UI lies above one fine code's phase, so every held cycle is wrong
+    assert figures["sign_errors"] == loop.CYCLES
+    assert figures["count_errors"] == 0
+
+
+def test_loop_wrong_sign_and_phase():
+    import loop
+    p = loop_presets()
+    figures = loop.analyse(loop_run(p, valid=True, code_step=-1), p)
+    assert figures["sign_errors"] == loop.CYCLES
+    assert figures["detection_errors"] == 0
+    # the logic aligns to the start offset, so a reading 0.1 UI off it is wrong in every cycle
+    waves = loop_run(p, valid=True, code_step=1, phi_offset_ui=0.1)
+    assert loop.analyse(waves, p)["detection_errors"] == loop.CYCLES
+
+
+def test_loop_dropped_ckr_edge_reads_a_count_error():
+    import loop
+    p = loop_presets()
+    first = int(np.searchsorted(loop.FIRST_REF + np.arange(40) * 1 / 130e6, loop.release_time()))
+    figures = loop.analyse(loop_run(p, valid=True, code_step=2, drop_ckr=first + 4), p)
+    assert figures["count_errors"] == 2
+
+
+@pytest.mark.parametrize("offset", [1.5, -1.5])
+def test_loop_lead_in_off_the_presets_fails(offset):
+    import loop
+    p = loop_presets()
+    with pytest.raises(measure.MeasurementError):
+        loop.analyse(loop_run(p, offset_codes=offset, valid=True, code_step=2), p)
