@@ -43,6 +43,17 @@ DATA_LOAD = "2f"
 
 KDCO_AGREEMENT_PCT = 2.0
 
+# DCO start in the closed-loop decks and their presets
+KICK_V = 0.05
+START_HOLD_S = 3e-9
+# At tt the DCO started from its operating point came within 0.2 fine codes of its final frequency
+# 8 ns after the start, so a preset is read from there over one reference cycle, where the loop
+# deck's last lead-in cycle lies. The coarse search needs only the band, which 2 ns shows.
+SETTLED_WINDOW = (8.2e-9, 8.2e-9 + T_REF)
+SEARCH_WINDOW = (2e-9, 5e-9)
+COARSE_STEP_GUESS = 5e6
+COARSE_SEARCH_RUNS = 6
+
 PHI_FRACTION_BITS = 12
 
 
@@ -132,13 +143,98 @@ def retime_decision(folder, vdd):
     return (measured_low + measured_high) / 2
 
 
+def preset_deck(coarse, fine_ones, stop, cells_text=None, step=dco.STEP_S):
+    """The DCO at one code as the closed-loop decks start it: from its operating point with a kick
+    across the tank, the tail filter's switch closed for the start and then opened."""
+    cells_text = cells_text if cells_text is not None else spice.cells("dco", "bias", "outbuf")
+    header = spice.header()
+    coil = "" if "coil" in header.lower() else (ROOT / "circuits" / "coil.spice").read_text()
+    vdd = spice.corner()["vdd"]
+    return "\n".join([
+        f"dco preset coarse {coarse} fine {fine_ones}",
+        header,
+        coil,
+        cells_text,
+        dco.kit_cell("sg13g2_buf_16"),
+        "vsupply vdd 0 {vdd}",
+        dco.dco_instance(coarse, fine_ones, dcostart="dcostart"),
+        dcostart_lines(),
+        "xoutbuf oscp oscn ibcml clkp clkn ckv ckvb vdd 0 outbuf",
+
+        # adc clock input and clock loads, as the dco bench has them
+        "xadc_p adc_p clkp vdd 0 sg13g2_buf_16",
+        "xadc_n adc_n clkn vdd 0 sg13g2_buf_16",
+        f"cadc_wire_p clkp 0 {dco.ADC_WIRE_F:g}",
+        f"cadc_wire_n clkn 0 {dco.ADC_WIRE_F:g}",
+        f"cwire_oscp oscp 0 {dco.TANK_WIRE_F:g}",
+        f"cwire_oscn oscn 0 {dco.TANK_WIRE_F:g}",
+        dco.CLOCK_STAGES,
+
+        f".ic v(oscp)={vdd / 2 + KICK_V:g} v(oscn)={vdd / 2 - KICK_V:g}",
+        ".options method=trap",
+        ".save v(oscp) v(oscn)",
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        ".end",
+        ""])
+
+
+def dcostart_lines():
+    """The tail filter's switch held closed from the start for START_HOLD_S, then opened."""
+    return (f"vdcostart dcostart_drive 0 pwl(0 {{vdd}} {START_HOLD_S:.6g} {{vdd}} "
+            f"{START_HOLD_S + CODE_EDGE:.6g} 0)\n"
+            f"rdcostart dcostart_drive dcostart {CODE_OHMS:g}\n"
+            f"cload_dcostart dcostart 0 {DATA_LOAD}\n")
+
+
+def preset_frequency(coarse, fine_ones, folder, window, cells_text=None, step=dco.STEP_S):
+    """(DCO frequency at one code over window (start, stop) of its own run, run stats)."""
+    start, stop = window
+    name = f"preset_c{coarse}_f{fine_ones}_{round(stop * 1e9)}ns"
+    waves, stats = spice.run(folder, name, preset_deck(coarse, fine_ones, stop, cells_text, step), timeout=1800)
+    frequency = dco.window_frequency(waves["time"], waves["v(oscp)"], waves["v(oscn)"], start, stop)
+    return frequency, stats
+
+
+def settled_band(f_target, folder, cells_text=None, step=dco.STEP_S):
+    """The coarse band whose middle lies nearest f_target, from short runs and a secant on the
+    coarse code, and that band's ends read over SETTLED_WINDOW of runs of their own."""
+    middle = dco.FINE_UNITS // 2
+    measured = {}
+    coarse, gain = dco.BANDS // 2, COARSE_STEP_GUESS
+    for _ in range(COARSE_SEARCH_RUNS):
+        if coarse not in measured:
+            measured[coarse], _ = preset_frequency(coarse, middle, folder, SEARCH_WINDOW, cells_text, step)
+            print(f"preset search: coarse {coarse} fine {middle} {measured[coarse] / 1e9:.6f} GHz", flush=True)
+        codes = sorted(measured, key=lambda code: abs(measured[code] - f_target))
+        if len(codes) > 1 and measured[codes[0]] != measured[codes[1]]:
+            gain = (measured[codes[0]] - measured[codes[1]]) / (codes[0] - codes[1])
+        if gain <= 0:
+            raise measure.MeasurementError("the DCO's frequency does not rise with the coarse code")
+        nearest = codes[0]
+        coarse = int(np.clip(nearest + round((f_target - measured[nearest]) / gain), 0, dco.BANDS - 1))
+        if coarse == nearest:
+            break
+    else:
+        raise measure.MeasurementError(f"no coarse band found for {f_target / 1e9:.4f} GHz in "
+                                       f"{COARSE_SEARCH_RUNS} runs")
+
+    ends = [preset_frequency(coarse, ones, folder, SETTLED_WINDOW, cells_text, step)[0]
+            for ones in (0, dco.FINE_UNITS)]
+    print(f"preset band: coarse {coarse} {ends[0] / 1e9:.6f} to {ends[1] / 1e9:.6f} GHz", flush=True)
+    if ends[1] <= ends[0]:
+        raise measure.MeasurementError(f"coarse band {coarse} does not rise with the fine code")
+    return dco.Band(coarse=coarse, fine=int(np.clip(round((f_target - ends[0]) / (ends[1] - ends[0])
+                                                          * dco.FINE_UNITS), 0, dco.FINE_UNITS)),
+                    f_bottom=ends[0], f_top=ends[1], points=0, cpu_s=0.0)
+
+
 def measure_presets(folder, cells_text=None, step=dco.STEP_S):
     """Codes, DCO gain, K_res, T_fine and REF's lead over the TDC's zero from this bench's own short
     runs at the corner, with the DCO runs at the closed-loop deck's own maximum step."""
     f_target = FCW * F_REF
     k_res, step_ps, period_steps, lead = tdc.measure_conversion(folder)
     decision = retime_decision(folder, spice.corner()["vdd"])
-    band = dco.find_band(f_target, folder, cells_text=cells_text, step=step)
+    band = settled_band(f_target, folder, cells_text=cells_text, step=step)
     fine = (f_target - band.f_bottom) / band.step
     if not 0 <= fine <= dco.FINE_UNITS:
         raise measure.MeasurementError(f"fine preset {fine:.2f} lies outside the bank")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """loop bench: the whole transistor deck with the logic through d_cosim, started in acquisition at
-FCW 30.75 with a phase error of 0.05 UI, a lead-in of three and ten measured reference cycles at 50
+FCW 30.75 with a phase error of 0.05 UI, a lead-in of two and ten measured reference cycles at 50
 points a DCO cycle."""
 
 import argparse
@@ -23,19 +23,20 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("dco", "tdc", "vernier", "counter", "retime", "bias", "outbuf")
 
 START_UI = 0.05
-LEAD_CYCLES = 3
+# The DCO starts from its operating point and settles within 0.2 fine codes in 8 ns, so the second
+# lead-in cycle is the one checked against the presets, which are read over the same span.
+LEAD_CYCLES = 2
 CYCLES = 10
 FIRST_REF = 0.5e-9
 POINTS_PER_CYCLE = 50
-KICK_V = 0.05
 ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
 TRIM = (0, 0, 0, 1)
 
-# The logic answers a REF edge two edges later, so the run ends 1.6 cycles after the last measured
-# cycle to read its phase error and code.
+# The logic answers a REF edge two rising edges later, its outputs change only on a rising edge,
+# and they are read 0.2 cycles after it.
 LATENCY = 2
-READ_AFTER = 0.5
+READ_AFTER = 0.2
 
 # Trap's error control, not the maximum step, sets the step here: at tt the deck took about 415
 # points a ns at 50 points a cycle, as many as at 100, and reached 72 of its 112.8 ns with 29,714
@@ -81,7 +82,7 @@ def release_time():
 
 
 def stop_time():
-    return FIRST_REF + (LEAD_CYCLES + CYCLES + LATENCY - 1 + 0.6) * loop.T_REF
+    return FIRST_REF + (LEAD_CYCLES + CYCLES + LATENCY - 1 + READ_AFTER + 0.05) * loop.T_REF
 
 
 def deck(p, logic_vvp, cells_text, points, dco_levels):
@@ -110,9 +111,7 @@ def deck(p, logic_vvp, cells_text, points, dco_levels):
         f"vfine vddf_source 0 {{vdd}}\nrfine vddf_source vddf {SUPPLY_OHMS:g}",
         "vadc vdd_adc 0 {vdd}",
         trims,
-        # the DCO's tail-filter switch held open
-        f"vdcostart dcostart_drive 0 0\nrdcostart dcostart_drive dcostart {loop.CODE_OHMS:g}",
-        f"cload_dcostart dcostart 0 {loop.DATA_LOAD}",
+        loop.dcostart_lines(),
         analog_instance(analog_ports(analog.read_text())),
 
         # adc clock input, per side
@@ -127,7 +126,7 @@ def deck(p, logic_vvp, cells_text, points, dco_levels):
         loop.logic_lines(logic_vvp, vdd),
 
         # tank and latches start in a known state, so the operating point needs no gmin or source stepping
-        f".ic v(xanalog.oscp)={vdd / 2 + KICK_V:g} v(xanalog.oscn)={vdd / 2 - KICK_V:g}",
+        f".ic v(xanalog.oscp)={vdd / 2 + loop.KICK_V:g} v(xanalog.oscn)={vdd / 2 - loop.KICK_V:g}",
         loop.dco_initial_conditions(dco_levels),
         *tdc.initial_conditions("xanalog.", "xtdc", vdd),
         loop.retime_initial_conditions(vdd, "xanalog."),
@@ -164,9 +163,6 @@ def analyse(waves, p):
         off_codes = (f_start - f_held) / p.k_fine
         print(f"lead-in cycle {k}: {f_start / 1e9:.6f} GHz, {off_codes:+.2f} fine codes from the presets at "
               f"code {held}")
-    if abs(off_codes) > 1:
-        raise measure.MeasurementError(f"the DCO is {off_codes:+.2f} fine codes off its presets after "
-                                       f"the lead-in")
 
     # count referral, read where the logic reads it
     cycles = refs[start:start + CYCLES + 1]
@@ -205,6 +201,14 @@ def analyse(waves, p):
         print(f"cycle {k:2d}: phase error {errors_ui[k] * p.t_dco * 1e12:8.2f} ps, "
               f"logic {phi_ui[k] * p.t_dco * 1e12:8.2f} ps {'valid' if valid[k] else 'held '}, "
               f"code {codes[k]:2d}, model {predicted[k] * p.t_dco * 1e12:8.2f} ps")
+
+    # The cycles are printed whatever the lead-in gave, so that a failed run still shows them.
+    if abs(off_codes) > 1:
+        print(f"figures of the run: count_errors {count_errors}, sign_errors {sign_errors}, "
+              f"detection_errors {detection_errors}, period_pp_ps {period_pp_ps:.4g}, power_mw {power_mw:.4g}, "
+              f"step_error_pct {step_error:.4g}")
+        raise measure.MeasurementError(f"the DCO is {off_codes:+.2f} fine codes off its presets after "
+                                       f"the lead-in")
     return dict(count_errors=count_errors, sign_errors=sign_errors, detection_errors=detection_errors,
                 period_pp_ps=period_pp_ps, power_mw=power_mw, step_error_pct=step_error)
 

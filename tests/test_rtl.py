@@ -269,14 +269,19 @@ def test_cosim_rejects_bad_input(tmp_path):
 
 
 def test_cosim_node_order():
+    fine, taps = cosim.tdc.FINE, cosim.tdc.TAPS
     din = cosim.din_nodes()
-    assert len(din) == 47
-    assert din[0] == "rst_n" and din[1] == "ref" and din[2] == "q7" and din[9] == "q0"
-    assert din[10] == "tn7" and din[18] == "tf7" and din[26] == "tr7" and din[34] == "tc12" and din[46] == "tc0"
+    assert len(din) == cosim.input_bits() == 10 + 3 * fine + taps
+    assert din[:3] == ["rst_n", "ref", "q7"] and din[9] == "q0"
+    tn, tf, tr, tc = 10, 10 + fine, 10 + 2 * fine, 10 + 3 * fine
+    assert din[tn] == f"tn{fine - 1}" and din[tf - 1] == "tn0" and din[tf] == f"tf{fine - 1}"
+    assert din[tr] == f"tr{fine - 1}" and din[tc] == f"tc{taps - 1}" and din[-1] == "tc0"
     dout = cosim.dout_nodes()
-    assert len(dout) == 90
-    assert dout[0] == "phi15" and dout[16] == "c6" and dout[22] == "c0" and dout[23] == "f63" and dout[86] == "f0"
-    assert dout[87] == "dither2" and dout[89] == "dither0"
+    assert len(dout) == cosim.OUTPUT_BITS == 16 + 1 + 7 + 64 + 3
+    assert dout[0] == "phi15" and dout[15] == "phi0" and dout[16] == "phi_valid"
+    assert dout[17] == "c6" and dout[23] == "c0" and dout[24] == "f63" and dout[87] == "f0"
+    assert dout[88] == "dither2" and dout[90] == "dither0"
     named = cosim.din_nodes(rst_n="r", ref="k", count="n", tn="a", tf="b", tr="c", tc="d")
     assert named[:3] == ["r", "k", "n7"] and named[-1] == "d0"
+    assert cosim.dout_nodes(phi="p", phi_valid="v", coarse="x", fine="y", dither="z")[16:18] == ["v", "x6"]
     assert cosim.dout_nodes(phi="p", coarse="x", fine="y", dither="z")[-1] == "z0"
