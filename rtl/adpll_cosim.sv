@@ -27,12 +27,12 @@ module adpll_cosim
     localparam int OUT1 = OUTPUT_BITS > 64 ? 32 : OUTPUT_BITS > 32 ? OUTPUT_BITS - 32 : 1,
     localparam int OUT0 = OUTPUT_BITS > 32 ? 32 : OUTPUT_BITS
 ) (
-    input  logic [IN2-1:0]  din_word2,
-    input  logic [IN1-1:0]  din_word1,
-    input  logic [IN0-1:0]  din_word0,
-    output logic [OUT2-1:0] dout_word2,
-    output logic [OUT1-1:0] dout_word1,
-    output logic [OUT0-1:0] dout_word0
+    input  logic [IN2-1:0]  din_top,
+    input  logic [IN1-1:0]  din_upper,
+    input  logic [IN0-1:0]  din_lower,
+    output logic [OUT2-1:0] dout_upper,
+    output logic [OUT1-1:0] dout_middle,
+    output logic [OUT0-1:0] dout_lower
 );
 
     logic [95:0] din_padded, dout_padded;
@@ -42,18 +42,18 @@ module adpll_cosim
     // words to vectors
     always_comb begin
         din_padded = '0;
-        din_padded[IN0-1:0] = din_word0;
+        din_padded[IN0-1:0] = din_lower;
         if (INPUT_BITS > 32)
-            din_padded[32 +: IN1] = din_word1;
+            din_padded[32 +: IN1] = din_upper;
         if (INPUT_BITS > 64)
-            din_padded[64 +: IN2] = din_word2;
+            din_padded[64 +: IN2] = din_top;
     end
     assign din = din_padded[INPUT_BITS-1:0];
 
     assign dout_padded = 96'(dout);
-    assign dout_word0 = dout_padded[OUT0-1:0];
-    assign dout_word1 = OUTPUT_BITS > 32 ? dout_padded[32 +: OUT1] : '0;
-    assign dout_word2 = OUTPUT_BITS > 64 ? dout_padded[64 +: OUT2] : '0;
+    assign dout_lower = dout_padded[OUT0-1:0];
+    assign dout_middle = OUTPUT_BITS > 32 ? dout_padded[32 +: OUT1] : '0;
+    assign dout_upper = OUTPUT_BITS > 64 ? dout_padded[64 +: OUT2] : '0;
 
     // din fields, highest first
     localparam int TC = 0;
