@@ -52,9 +52,9 @@ tdc-t200:
 loop-t200:
 	KV_CORNER=$(CORNER) $(PYTHON) benches/loop.py --points 200
 
-# fine gain of the closed-loop presets against the dco bench's own, at the loop deck's step
+# fine gain of the closed-loop presets against the dco bench's own, at the step of the loop presets' band ends
 presets-check:
-	KV_CORNER=$(CORNER) $(PYTHON) benches/closedloop.py --points 50
+	KV_CORNER=$(CORNER) $(PYTHON) benches/closedloop.py --points 120
 
 # the Vernier pair alone
 vernier:

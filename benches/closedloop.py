@@ -195,15 +195,17 @@ def preset_frequency(coarse, fine_ones, folder, window, cells_text=None, step=dc
     return frequency, stats
 
 
-def settled_band(f_target, folder, cells_text=None, step=dco.STEP_S):
-    """The coarse band whose middle lies nearest f_target, from short runs and a secant on the
-    coarse code, and that band's ends read over SETTLED_WINDOW of runs of their own."""
+def settled_band(f_target, folder, cells_text=None, step=dco.STEP_S, search_step=dco.STEP_S):
+    """The coarse band whose middle lies nearest f_target, from short runs at search_step and a
+    secant on the coarse code, and that band's ends read over SETTLED_WINDOW of runs of their own
+    at step."""
     middle = dco.FINE_UNITS // 2
     measured = {}
     coarse, gain = dco.BANDS // 2, COARSE_STEP_GUESS
     for _ in range(COARSE_SEARCH_RUNS):
         if coarse not in measured:
-            measured[coarse], _ = preset_frequency(coarse, middle, folder, SEARCH_WINDOW, cells_text, step)
+            measured[coarse], _ = preset_frequency(coarse, middle, folder, SEARCH_WINDOW, cells_text,
+                                                   search_step)
             print(f"preset search: coarse {coarse} fine {middle} {measured[coarse] / 1e9:.6f} GHz", flush=True)
         codes = sorted(measured, key=lambda code: abs(measured[code] - f_target))
         if len(codes) > 1 and measured[codes[0]] != measured[codes[1]]:
@@ -228,13 +230,13 @@ def settled_band(f_target, folder, cells_text=None, step=dco.STEP_S):
                     f_bottom=ends[0], f_top=ends[1], points=0, cpu_s=0.0)
 
 
-def measure_presets(folder, cells_text=None, step=dco.STEP_S):
+def measure_presets(folder, cells_text=None, step=dco.STEP_S, search_step=dco.STEP_S):
     """Codes, DCO gain, K_res, T_fine and REF's lead over the TDC's zero from this bench's own short
-    runs at the corner, with the DCO runs at the closed-loop deck's own maximum step."""
+    runs at the corner, with the band's ends at the step the closed-loop deck takes."""
     f_target = FCW * F_REF
     k_res, step_ps, period_steps, lead = tdc.measure_conversion(folder)
     decision = retime_decision(folder, spice.corner()["vdd"])
-    band = settled_band(f_target, folder, cells_text=cells_text, step=step)
+    band = settled_band(f_target, folder, cells_text=cells_text, step=step, search_step=search_step)
     fine = (f_target - band.f_bottom) / band.step
     if not 0 <= fine <= dco.FINE_UNITS:
         raise measure.MeasurementError(f"fine preset {fine:.2f} lies outside the bank")

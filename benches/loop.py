@@ -29,6 +29,11 @@ LEAD_CYCLES = 2
 CYCLES = 10
 FIRST_REF = 0.5e-9
 POINTS_PER_CYCLE = 50
+# Trap's error control, not the maximum step, sets this deck's step: over its first 8.5 ns at tt it
+# took 131 points a DCO cycle at a 50-point maximum, 120 for trap's phase error, which reads the DCO
+# about 2.5 MHz (ten fine codes) faster than a deck held at 50. The band's ends for the presets are
+# therefore read at 120 points a cycle.
+TRAP_POINTS_PER_CYCLE = 120
 ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
 TRIM = (0, 0, 0, 1)
@@ -194,6 +199,8 @@ def analyse(waves, p):
     predicted = loop.model_response(p, START_UI, CYCLES, f_start=f_start, tracking=False)
     step_error = measure.step_error_pct(errors_ui, predicted, START_UI)
     print(f"period deviation over the measured cycles: CLKP {period_pp_ps:.3f} ps, CKV {ckv_pp_ps:.3f} ps")
+    print(f"trap's points a DCO cycle: {measure.trap_points(t, p.t_dco, refs[start - 1], refs[start]):.0f} "
+          f"in the last lead-in cycle, {measure.trap_points(t, p.t_dco, *window):.0f} in the measured cycles")
     print(f"CLKP line at f_REF {line:.1f} dBc")
     print(f"held code {held}, sign judged beyond {loop.code_phase_ui(p):.4f} UI, "
           f"detection tolerance {tolerance:.4f} UI")
@@ -223,7 +230,9 @@ def main():
     name = "loop" if args.points == POINTS_PER_CYCLE else f"loop_t{args.points}"
     folder = spice.run_folder(name)
     cells_text = spice.cells(*BLOCKS)
-    p = loop.measure_presets(folder, cells_text, step=1.0 / (args.points * loop.FCW * loop.F_REF))
+    points = max(args.points, TRAP_POINTS_PER_CYCLE)
+    p = loop.measure_presets(folder, cells_text, step=1.0 / (points * loop.FCW * loop.F_REF),
+                             search_step=1.0 / (args.points * loop.FCW * loop.F_REF))
     print(loop.describe(p), flush=True)
     levels = loop.dco_operating_point(folder, p, cells_text)
     logic_vvp = cosim.compile_rtl(folder, **loop.logic_presets(p, START_UI, tracking=False))

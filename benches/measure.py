@@ -215,6 +215,20 @@ def detection_errors(phi, valid, waveform, start, tolerance, before_first=True):
     return int(np.count_nonzero(wrong))
 
 
+def trap_points(t, period, start, stop):
+    """Time points a period that a uniform step would need for the same trapezoidal phase error,
+    over the steps that start inside (start, stop). Trap's phase error a step grows with the cube of
+    the step, so the steps are weighted that way."""
+    t = _edges(t, 2)
+    period, start, stop = _finite("period", period), _finite("start", start), _finite("stop", stop)
+    if period <= 0:
+        raise MeasurementError("the period must be positive")
+    steps = np.diff(t)[(t[:-1] >= start) & (t[:-1] < stop)]
+    if steps.size < 2:
+        raise MeasurementError("fewer than two time steps in the span")
+    return float(period / np.sqrt(np.sum(steps ** 3) / np.sum(steps)))
+
+
 def line_dbc(edges, f_line):
     """Level of the phase-modulation line at f_line from the carrier, in dBc, from rising edge times.
     The edges' deviation from a straight line is fitted with one sine and cosine at f_line, and a

@@ -261,3 +261,35 @@ def test_line_dbc_ignores_other_lines():
 def test_line_dbc_garbled_fails(edges, f_line):
     with pytest.raises(measure.MeasurementError):
         measure.line_dbc(edges, f_line)
+
+
+def test_trap_points_uniform_step():
+    t = np.arange(0, 2001) * 2.5e-12
+    assert measure.trap_points(t, 250e-12, 0, 5e-9) == pytest.approx(100, rel=1e-9)
+    assert measure.trap_points(t, 250e-12, 0, 5e-9) != pytest.approx(50, rel=0.1)
+
+
+def test_trap_points_weights_the_long_steps():
+    # half the time at 1 ps, half at 4 ps: the 4 ps steps set trap's error
+    t = np.concatenate([np.arange(0, 1000) * 1e-12, 1e-9 + np.arange(0, 251) * 4e-12])
+    points = measure.trap_points(t, 200e-12, 0, 2e-9)
+    assert points == pytest.approx(200 / np.sqrt((1 + 16) / 2), rel=1e-6)
+    assert points < 200e-12 / np.mean(np.diff(t))
+
+
+def test_trap_points_span_selects_steps():
+    t = np.concatenate([np.arange(0, 100) * 1e-12, 100e-12 + np.arange(0, 100) * 5e-12])
+    assert measure.trap_points(t, 100e-12, 0, 99e-12) == pytest.approx(100, rel=1e-9)
+    assert measure.trap_points(t, 100e-12, 100e-12, 1e-9) == pytest.approx(20, rel=1e-9)
+
+
+@pytest.mark.parametrize("t, period, start, stop", [
+    (np.array([0.0, 1e-12]), 1e-10, 0, 1e-9),
+    (np.array([0.0, 2e-12, 1e-12, 3e-12]), 1e-10, 0, 1e-9),
+    (np.arange(10) * 1e-12, 0.0, 0, 1e-9),
+    (np.arange(10) * 1e-12, 1e-10, 5e-9, 6e-9),
+    (np.arange(10) * 1e-12, float("nan"), 0, 1e-9),
+])
+def test_trap_points_garbled_fails(t, period, start, stop):
+    with pytest.raises(measure.MeasurementError):
+        measure.trap_points(t, period, start, stop)
