@@ -43,11 +43,12 @@ TRIM = (0, 0, 0, 1)
 LATENCY = 2
 READ_AFTER = 0.2
 
-# Trap's error control, not the maximum step, sets the step here: at tt the deck took about 415
-# points a ns at 50 points a cycle, as many as at 100, and reached 72 of its 112.8 ns with 29,714
-# points in 3,600 s. The whole deck comes to about 46,800 points and 5,700 s, so the time-out
-# leaves the bench's presets (about 700 s) inside its 110 minutes. Scaled with the points.
-TIMEOUT_S = 5900
+# At tt on the filtered-tail DCO the deck took 527 points a ns, about 54,000 for its 102.4 ns, at
+# 0.11 s a point on a busy machine, after an operating point of about 740 s that fell back to source
+# stepping. That is some 6,700 s, more than the bench's minutes leave once its presets (about 13
+# minutes) are run, so the time-out is what those minutes leave and the deck does not fit yet.
+# Scaled with the points.
+TIMEOUT_S = 6200
 
 
 def bus(prefix, width):
