@@ -63,9 +63,10 @@ xpair_np oscp oscn vss vss sg13_lv_nmos w=120u l=0.13u ng=40 as=25.05p ad=22.8p 
 xpair_nn oscn oscp vss vss sg13_lv_nmos w=120u l=0.13u ng=40 as=25.05p ad=22.8p ps=151.7u pd=135.2u
 
 * fixed tank capacitance
-* two plates in opposite sense keep both sides equal, cut to what the wide pairs left over
-xfixed_p oscp oscn cap_cmim w=11u l=11u
-xfixed_n oscn oscp cap_cmim w=11u l=11u
+* Two plates in opposite sense keep both sides equal. They set the top of the range, which is
+* lowest at ff, where the pairs' capacitance grows; about 130 fF each puts it near 4.22 GHz.
+xfixed_p oscp oscn cap_cmim w=9.3u l=9.3u
+xfixed_n oscn oscp cap_cmim w=9.3u l=9.3u
 
 * coarse bank
 xcoarse0 oscp oscn c0 vdd vss dco_coarse_bit n=1
@@ -87,8 +88,9 @@ xfine_series_n oscn finen cap_cmim w=10u l=10u
 * about 39 and 7.8 kohm, 25 uA, for 0.2 V
 xfine_top vdd finebias vss rhigh w=0.5u l=12u
 xfine_bottom finebias vss vss rhigh w=0.5u l=2.3u
-* about 1 pF
-xfine_hold finebias vss cap_cmim w=26u l=26u
+* About 0.25 pF, 1.6 ns with the divider. At 1 pF the bus still crept by some 0.4 MHz a
+* nanosecond, 2.5 ns after a whole-bank step (ff).
+xfine_hold finebias vss cap_cmim w=13u l=13u
 * about 10 kohm on some 250 fF, 2.5 ns for the bus itself
 xfine_bias_p finep finebias vss rhigh w=0.5u l=3u
 xfine_bias_n finen finebias vss rhigh w=0.5u l=3u
