@@ -31,8 +31,9 @@ FIRST_REF = 0.5e-9
 POINTS_PER_CYCLE = 50
 # Trap's error control, not the maximum step, sets this deck's step: over its first 8.5 ns at tt it
 # took 131 points a DCO cycle at a 50-point maximum, 120 for trap's phase error, which reads the DCO
-# about 2.5 MHz (ten fine codes) faster than a deck held at 50. The band's ends for the presets are
-# therefore read at 120 points a cycle.
+# 2.4 MHz (9.4 fine codes at code 103/34) faster than a deck held at 50. The band's ends for the
+# presets are therefore read at 120 points a cycle. The whole deck still ran 0.8 MHz above the DCO
+# alone at that step, so its lead-in check fails at tt.
 TRAP_POINTS_PER_CYCLE = 120
 ADC_WIRE = "150f"
 SUPPLY_OHMS = 0.05
