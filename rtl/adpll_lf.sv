@@ -47,8 +47,7 @@ module adpll_lf #(
         return WIDTH'(value >>> shift);
     endfunction
 
-    logic signed [WIDTH-1:0] proportional, integral;
-    assign proportional = scaled(psi, 4 - alpha_shift) + scaled(psi, 7 - alpha_shift);
+    logic signed [WIDTH-1:0] integral;
     assign integral     = scaled(psi, 11 - rho_shift) + scaled(psi, 13 - rho_shift);
 
     // the proportional gain in fine codes per UI with 8 fractional bits, for the coarse thresholds
@@ -107,9 +106,11 @@ module adpll_lf #(
                 : step_down_now ? integrator + correction_down
                 : integrator;
 
-    // the code takes the proportional and integral parts of this cycle in one sum
+    // The code takes the proportional and integral parts of this cycle in one sum, written out
+    // so that it maps to one carry-save tree and one adder.
     logic signed [WIDTH-1:0] total, integrator_sum, integrator_stepped;
-    assign total              = base + HALF + proportional + integral;
+    assign total              = base + HALF + scaled(psi, 4 - alpha_shift) + scaled(psi, 7 - alpha_shift)
+                              + scaled(psi, 11 - rho_shift) + scaled(psi, 13 - rho_shift);
     assign integrator_sum     = integrator + integral;
     assign integrator_stepped = base + integral;
 

@@ -192,28 +192,26 @@ module adpll_pd #(
     assign phi_valid = sample_valid && (aligned || align_now) && !realign;
 
     // psi is the scaled sum of the same fraction terms less kdco_norm times the whole UIs that
-    // separate phi from that sum, a small multiple taken by shift-and-add
-    logic signed [SCALED-1:0] fraction_scaled, offset_scaled, whole_scaled;
+    // separate phi from that sum. The small multiple is written into the same sum, so that the
+    // whole expression maps to one carry-save tree and one adder.
+    logic signed [SCALED-1:0] offset_scaled, whole_term [0:5];
     logic signed [17:0]       whole_difference;
     logic signed [5:0]        wholes;
-    assign fraction_scaled  = $signed(accumulator_scaled) + tap_scaled[tap_rise] - residue_scaled[residue_rise]
-                            + dither_scaled[dither_applied];
     assign whole_difference = $signed({fraction_sum[28], fraction_sum[28:12]}) - $signed({phi[16], phi});
     assign wholes           = whole_difference[17:12];
-    always_comb begin
-        whole_scaled = '0;
+    always_comb
         for (int b = 0; b < 6; b++)
-            if (wholes[b])
-                whole_scaled = (b == 5) ? whole_scaled - (SCALED'(norm) << (16 + b))
-                                        : whole_scaled + (SCALED'(norm) << (16 + b));
-    end
+            whole_term[b] = wholes[b] ? SCALED'(norm) << (16 + b) : '0;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             offset_scaled <= '0;
         else
             offset_scaled <= $signed(SCALED'(OFFSET)) * $signed({1'b0, norm}) <<< 4;
     end
-    assign psi       = align_now ? offset_scaled : fraction_scaled - whole_scaled;
+    assign psi = align_now ? offset_scaled
+               : $signed(accumulator_scaled) + tap_scaled[tap_rise] - residue_scaled[residue_rise]
+                 + dither_scaled[dither_applied] - whole_term[0] - whole_term[1] - whole_term[2]
+                 - whole_term[3] - whole_term[4] + whole_term[5];
 
     assign accumulator_next = align_now ? accumulator - {measured, 7'h00} + START_OFFSET[23:0] + fcw
                             : first_whole ? accumulator + {whole_step, 19'h00000} + fcw
