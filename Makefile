@@ -98,15 +98,23 @@ proc flops_of {pattern} {
     return $$flops
 }
 proc slack_line {name paths} {
-    if {[llength $$paths] != 1} {
+    if {[llength $$paths] == 0} {
         error "no path for $$name"
     }
     set path [lindex $$paths 0]
+    foreach other $$paths {
+        if {[get_property $$other slack] < [get_property $$path slack]} {
+            set path $$other
+        }
+    }
     puts [format "%-8s slack %8.3f ns from %s to %s" $$name [get_property $$path slack] \
         [get_full_name [get_property $$path startpoint]] [get_full_name [get_property $$path endpoint]]]
 }
 
-set codes [flops_of {filter.fine[*] filter.coarse[*] filter.fine_code[*] filter.integrator[*]}]
+set codes {}
+foreach flop [flops_of {filter.fine[*] filter.coarse[*] filter.fine_code[*] filter.integrator[*]}] {
+    lappend codes [get_pins [get_full_name $$flop]/D]
+}
 set sampled [flops_of {tc_held[*] tr_held[*] tf_held[*] count_held[*]}]
 report_checks -path_delay max -from $$sampled -format full -digits 3
 report_checks -path_delay max -to $$codes -format full -digits 3

@@ -87,10 +87,10 @@ module adpll_tdc #(
         end
     end
 
-    // K_res times each tap, taken on the falling edge because K_res moves slowly and is launched
-    // on the rising edge. A table on the rising edge would hold zero for the first sample.
+    // K_res times each tap, registered because K_res moves slowly, so that the decoding in the
+    // loop's cycle is a selection and two additions
     logic signed [TIME_WIDTH-1:0] tap_weight [TAPS];
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int k = 0; k < TAPS; k++)
                 tap_weight[k] <= '0;
@@ -104,22 +104,15 @@ module adpll_tdc #(
     // stands for n to n + 1 steps and is read at the middle of that step, because read at its start it
     // would put every offset up to a step late. The Vernier's constant offset stays in, since the loop
     // aligns to its first reading. The dither delays REF ahead of the chain, so a reading comes out
-    // short by the applied code's delay, which is added back. Both are registered with the codes, so
-    // that the loop's cycle starts from times.
+    // short by the applied code's delay, which is added back. Every operand is an argument, because
+    // Icarus does not wake a continuous assignment on a module variable read inside a function.
     function automatic logic signed [TIME_WIDTH-1:0] offset(input logic signed [TIME_WIDTH-1:0] weight,
                                                             input logic [RESIDUE_WIDTH-1:0] residue,
                                                             input logic [9:0] delay);
         offset = weight - TIME_WIDTH'({residue, 1'b1, 7'h00}) + TIME_WIDTH'({delay, 2'b00});
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            t_rise <= offset('0, '0, '0);
-            t_fall <= offset('0, '0, '0);
-        end else begin
-            t_rise <= offset(tap_weight[coarse_rise], ones(tr), shift);
-            t_fall <= offset(tap_weight[coarse_fall], ones(tf), shift);
-        end
-    end
+    assign t_rise = offset(tap_weight[tap_rise], residue_rise, dither_shift);
+    assign t_fall = offset(tap_weight[tap_fall], residue_fall, dither_shift);
 
 endmodule
