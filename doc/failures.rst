@@ -444,6 +444,13 @@ Folding the DCO gain normalisation into the registered tap, residue and dither w
 filter as shift and add, but the whole part of the phase error now feeds a six-term sum, and the
 per-cycle path is 171 generic gate levels against 138 before. This is open.
 
+Timed with the kit's slow library before layout (`make logic-sta`), the path into the filter's flops
+misses by 14.85 ns with two cycles of latency. Registering the decoded TDC times with their codes made
+the half cycle after REF falling miss by 2.86 ns instead, because finding the tap, selecting its weight
+and the three-term sum take about 6.5 ns against 3.85 ns, so it was taken back. Letting ABC buffer and
+size the whole logic ran for 13 to 20 minutes without finishing, and mapping without buffering read
+-36.5 ns with one flop driving 86 loads, so the estimate maps plainly and buffers in OpenROAD.
+
 Model bench
 -----------
 

@@ -161,6 +161,13 @@ fraction. The TDC codes are decoded from raw sampler boundaries with no bubble f
 normalisation is folded into registered tap, residue and dither weights, so the filter is shift and add.
 The coarse steps are measured eight bands either side of the chosen band.
 
+The per-cycle path, from the TDC codes sampled on REF falling through the phase error and the filter
+to the fine code launched on REF rising, does not yet fit the slow corner. `make logic-sta` maps the
+logic to the kit's standard cells with the slow library (1.08 V, 125 °C), buffers and sizes it in
+OpenROAD with negligible wires and times it in OpenSTA with a 5 % derate. This pre-layout estimate,
+run while designing, gives +1.30 ns of setup slack on the half cycle after REF falls and -14.85 ns on
+the path into the filter's flops. It is not a gate and is not run in CI.
+
 | STATUS state | Meaning |
 |---|---|
 | 0 | idle (disabled, or one cycle between modes) |
