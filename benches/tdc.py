@@ -45,6 +45,8 @@ FINE = 16
 M = 9
 LEVEL_LOW = 0.2
 LEVEL_HIGH = 0.8
+# the sampler deck's second conversion, after one that held a code
+SAMPLER_REPEAT = 2e-9
 
 COARSE = [f"tc{k}" for k in range(TAPS)]
 RISE = [f"tr{k}" for k in range(FINE)]
@@ -407,82 +409,136 @@ def delays(waveforms, codes):
                 duty=float(np.mean(ckv_width) / np.mean(period)) if ckv_width.size and period.size else np.nan)
 
 
-def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9):
-    """One sampler as the chain drives it: its tap and other rail from a chain stage, its data pair
-    from the samplers' data drivers, its outputs loaded as in the tdc. data_delay is the data edge's
-    time after REF's."""
+def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9, sampler="tdc_sampler", held=None):
+    """One sampler on tap t of a short chain that starts as the tdc's does, its data pair from the
+    samplers' data drivers, its outputs loaded as in the tdc. Taps tb before it and td after it
+    carry a copy of the sampler holding 0, and every sampled tap carries the tdc's select inputs,
+    so the stages about t are loaded as in the chain. data_delay is the data edge's time after
+    REF's rising edge. With held (0 or 1) a first conversion samples that level, REF falls and the
+    chain clears the sampler, and the measured conversion starts SAMPLER_REPEAT later."""
     vdd = spice.corner()["vdd"]
     low, high = (0, vdd) if rising else (vdd, 0)
     edge = 30e-12
-    at = 0.3e-9 + data_delay
+    ref = [(0, 0), (0.3e-9, 0), (0.3e-9 + REF_EDGE, vdd)]
+    data = [(0, low)]
+    start = 0.0
+    if held is not None:
+        if held not in (0, 1):
+            raise MeasurementError("held must be 0 or 1")
+        start = SAMPLER_REPEAT
+        fall = 0.3e-9 + SAMPLER_REPEAT / 2
+        ref += [(fall, vdd), (fall + REF_EDGE, 0), (0.3e-9 + start, 0),
+                (0.3e-9 + start + REF_EDGE, vdd)]
+        # the held level leaves the data pair after REF falls but while the tap is still high, so
+        # the sampler must hold its code against it until the chain clears it
+        level = high if held == (1 if rising else 0) else low
+        data = [(0, level), (fall + 0.1e-9, level), (fall + 0.1e-9 + edge, low)]
+    at = 0.3e-9 + start + data_delay
+    data += [(at, low), (at + edge, high)]
+
+    def pwl(points, invert=False):
+        return "pwl(" + " ".join(f"{t:.6e} {vdd - v if invert else v:g}" for t, v in points) + ")"
+
     lines = ["sampler tie", spice.header(), cells_text, f"vsup vdd 0 {vdd}",
-             f"vref refs 0 pwl(0 0 0.3n 0 {0.3e-9 + REF_EDGE:.6e} {vdd})",
+             f"vref refs 0 {pwl(ref)}",
              f"rref refs ref {REF_IMPEDANCE}",
              "xi1 ref refx vdd 0 tdc_inv wn=2u wp=4u",
              "xi2 refx hr vdd 0 tdc_inv wn=2u wp=4u",
-             "xa hr refx ta ua vdd 0 tdc_stage",
-             "xb ta ua t u vdd 0 tdc_stage",
-             "xc t u tc uc vdd 0 tdc_stage",
-             "xtl t u vdd 0 tdc_clockload",
-             "ctw t 0 6f",
-             "cuw u 0 4f",
-             f"vd ds 0 pwl(0 {low} {at:.6e} {low} {at + edge:.6e} {high})",
-             f"vdb dbs 0 pwl(0 {high} {at:.6e} {high} {at + edge:.6e} {low})",
-             "xd1 ds dpb vdd 0 tdc_inv wn=1u wp=2u",
-             "xd2 dbs dnb vdd 0 tdc_inv wn=1u wp=2u",
-             "xd3 dpb dp vdd 0 tdc_inv wn=4u wp=8u",
-             "xd4 dnb dn vdd 0 tdc_inv wn=4u wp=8u",
-             "cdp dp 0 30f",
-             "cdn dn 0 30f",
-             "xs dp dn t u q qb vdd 0 tdc_sampler",
-             "xgq q vdd 0 tdc_gates n=3",
-             "xgb qb vdd 0 tdc_gates n=3",
-             "xbq vdd q vdd bq vdd 0 tdc_nand3",
-             "xbb vdd qb vdd bb vdd 0 tdc_nand3",
-             "xoq q oq vdd 0 tdc_inv wn=0.5u wp=1u",
-             "xob qb ob vdd 0 tdc_inv wn=0.5u wp=1u",
-             ".options method=trap",
-             f".tran 0.1p {stop:.4e} 0 0.5p",
-             ".end", ""]
+             "xp0 hr refx pr0 pf0 vdd 0 tdc_stage wx=2u",
+             "xp1 pr0 pf0 pr1 pf1 vdd 0 tdc_stage wx=2u",
+             "xa pr1 pf1 ta ua vdd 0 tdc_stage",
+             "xb ta ua tb ub vdd 0 tdc_stage",
+             "xc tb ub t u vdd 0 tdc_stage",
+             "xd t u td ud vdd 0 tdc_stage",
+             "xe td ud te ue vdd 0 tdc_stage"]
+    for tap, rail in (("pr0", "pf0"), ("pr1", "pf1"), ("ta", "ua"), ("tb", "ub"), ("t", "u"),
+                      ("td", "ud"), ("te", "ue")):
+        lines += [f"cw{tap} {tap} 0 6f", f"cw{rail} {rail} 0 4f"]
+
+    # select inputs of every sampled tap
+    for tap in ("tb", "t", "td"):
+        lines.append(f"xgt{tap} {tap} vdd 0 tdc_gates n=4")
+    lines += [f"xsb vss vdd tb ub sbq sbb vdd 0 {sampler}",
+              f"xsd vss vdd td ud sdq sdb vdd 0 {sampler}",
+              "vss vss 0 0"]
+    for copy in ("sbq", "sbb", "sdq", "sdb"):
+        lines.append(f"xg{copy} {copy} vdd 0 tdc_gates n=4")
+
+    # data pair through the data drivers
+    lines += [f"vd ds 0 {pwl(data)}",
+              f"vdb dbs 0 {pwl(data, invert=True)}",
+              "xd1 ds dpb vdd 0 tdc_inv wn=1u wp=2u",
+              "xd2 dbs dnb vdd 0 tdc_inv wn=1u wp=2u",
+              "xd3 dpb dp vdd 0 tdc_inv wn=4u wp=8u",
+              "xd4 dnb dn vdd 0 tdc_inv wn=4u wp=8u",
+              "cdp dp 0 30f",
+              "cdn dn 0 30f",
+              f"xs dp dn t u q qb vdd 0 {sampler}",
+              "xgq q vdd 0 tdc_gates n=3",
+              "xgb qb vdd 0 tdc_gates n=3",
+              "xbq vdd q vdd bq vdd 0 tdc_nand3",
+              "xbb vdd qb vdd bb vdd 0 tdc_nand3",
+              "xoq q oq vdd 0 tdc_inv wn=0.5u wp=1u",
+              "xob qb ob vdd 0 tdc_inv wn=0.5u wp=1u",
+              ".options method=trap",
+              f".tran 0.1p {start + stop:.4e} 0 0.5p",
+              ".end", ""]
     return "\n".join(lines)
 
 
-def sample(folder, data_delay, rising, cells_text):
-    """(q, data edge after the tap, tap to settled boundary gate) of one sampler run; q is None if
-    it never settles."""
-    waveforms, stats = spice.run(folder, "sampler", sampler_deck(data_delay, rising, cells_text))
+def decision(t, one, zero, level, after):
+    """(q, time) of the first boundary gate to fall after `after`: one falls for q = 1, zero for
+    q = 0; q is None if neither falls. Both falling is a sampler that gave both answers."""
+    settled = []
+    for v in (one, zero):
+        falls = measure.crossings(t, v, level, "fall")
+        falls = falls[falls > after]
+        settled.append(float(falls[0]) if falls.size else np.inf)
+    if min(settled) == np.inf:
+        return None, np.inf
+    if max(settled) < np.inf:
+        raise MeasurementError("both outputs of the sampler were asserted")
+    return int(settled[0] < settled[1]), min(settled)
+
+
+def sample(folder, data_delay, rising, cells_text, sampler="tdc_sampler", held=None):
+    """One sampler run: q (None if it never settles), the data edge after the tap, the tap to the
+    settled boundary gate, the stage delay into the sampler's tap and the mean stage delay over
+    the two loaded stages about it."""
+    waveforms, stats = spice.run(folder, "sampler", sampler_deck(data_delay, rising, cells_text,
+                                                                 sampler=sampler, held=held))
     vdd = spice.corner()["vdd"]
     t = waveforms["time"]
-    tap = crossing(waveforms, "t", "rise", 0.0, t[-1])
-    settled = []
-    for gate in ("bq", "bb"):
-        falls = measure.crossings(t, waveforms[f"v({gate})"], vdd / 2, "fall")
-        settled.append(falls[0] if falls.size else np.inf)
-    q = int(settled[0] < settled[1]) if min(settled) < np.inf else None
-    data = crossing(waveforms, "dp", "rise" if rising else "fall", 0.0, t[-1])
-    return q, data - tap, min(settled) - tap, stats["cpu_s"]
+    start = 0.0 if held is None else SAMPLER_REPEAT
+    taps = [crossing(waveforms, name, "rise", start, t[-1]) for name in ("tb", "t", "td")]
+    q, settled = decision(t, waveforms["v(bq)"], waveforms["v(bb)"], vdd / 2, taps[1])
+    data = crossing(waveforms, "dp", "rise" if rising else "fall", start, t[-1])
+    return dict(q=q, data=data - taps[1], settle=settled - taps[1], stage=taps[1] - taps[0],
+                tau=(taps[2] - taps[0]) / 2, cpu=stats["cpu_s"])
 
 
-def sampler_tie(folder, cells_text, rising=True, resolution=0.05e-12):
-    """The data edge's time after its tap at which the sampler's decision flips, found by bisection,
-    and L at 0.1 ps and 1 ps from it (tap to settled boundary gate)."""
-    low, high = -0.1e-9, 0.3e-9
-    cpu = 0.0
+def sampler_tie(folder, cells_text, rising=True, resolution=0.05e-12, sampler="tdc_sampler",
+                search=(-0.1e-9, 0.3e-9)):
+    """The data edge's time after its tap at which the sampler's decision flips, found by bisection;
+    L at 0.1 ps and 1 ps from it (tap to settled boundary gate, the slower side); the loaded stage
+    delay tau; and the shift of the stage delay into the tap between the sampler taking 1 and 0."""
+    low, high = search
     want = 1 if rising else 0
-    q_low, _, _, c = sample(folder, low, rising, cells_text)
-    cpu += c
-    q_high, _, _, c = sample(folder, high, rising, cells_text)
-    cpu += c
-    if q_low != want or q_high != 1 - want:
+    runs = [sample(folder, low, rising, cells_text, sampler),
+            sample(folder, high, rising, cells_text, sampler)]
+    if runs[0]["q"] != want or runs[1]["q"] != 1 - want:
         raise MeasurementError("the sampler does not flip across its search range")
+    by_code = {runs[0]["q"]: runs[0]["stage"], runs[1]["q"]: runs[1]["stage"]}
+    tau = [runs[0]["tau"], runs[1]["tau"]]
     tie = np.nan
     while high - low > resolution:
         middle = (low + high) / 2
-        q, tie, _, c = sample(folder, middle, rising, cells_text)
-        cpu += c
-        if q is None:
+        run = sample(folder, middle, rising, cells_text, sampler)
+        runs.append(run)
+        if run["q"] is None:
             raise MeasurementError("the sampler did not settle")
-        if q == want:
+        tie = run["data"]
+        if run["q"] == want:
             low = middle
         else:
             high = middle
@@ -491,13 +547,30 @@ def sampler_tie(folder, cells_text, rising=True, resolution=0.05e-12):
     for distance in (0.1e-12, 1e-12):
         times = []
         for delay in (middle - distance, middle + distance):
-            q, _, settle, c = sample(folder, delay, rising, cells_text)
-            cpu += c
-            if q is None:
+            run = sample(folder, delay, rising, cells_text, sampler)
+            runs.append(run)
+            if run["q"] is None:
                 raise MeasurementError(f"the sampler did not settle {distance * 1e12:g} ps from its tie")
-            times.append(settle)
+            if run["q"] != (want if delay < middle else 1 - want):
+                raise MeasurementError(f"the sampler's decision {distance * 1e12:g} ps from its tie "
+                                       "disagrees with the bisection")
+            times.append(run["settle"])
         slowest[distance] = max(times)
-    return dict(tie=tie, l_near=slowest[0.1e-12], l_far=slowest[1e-12], cpu=cpu)
+    return dict(tie=tie, delay=middle, l_near=slowest[0.1e-12], l_far=slowest[1e-12], tau=float(np.mean(tau)),
+                load_shift=by_code[1] - by_code[0], cpu=sum(r["cpu"] for r in runs))
+
+
+def held_tie(folder, cells_text, delay, rising=True, sampler="tdc_sampler", distance=0.1e-12):
+    """Whether the decisions distance either side of the tie found at data delay `delay` stay the
+    same after a conversion that held 0 and after one that held 1, that is whether the tie moves
+    less than distance with the held code."""
+    want = 1 if rising else 0
+    runs = [sample(folder, delay + side, rising, cells_text, sampler, held=held)
+            for held in (0, 1) for side in (-distance, distance)]
+    if any(run["q"] is None for run in runs):
+        raise MeasurementError("the sampler did not settle after a held code")
+    return dict(kept=[run["q"] for run in runs] == [want, 1 - want] * 2,
+                cpu=sum(run["cpu"] for run in runs))
 
 
 def stages_needed(settle, tap):
@@ -505,6 +578,30 @@ def stages_needed(settle, tap):
     if not (np.isfinite(settle) and np.isfinite(tap)) or tap <= 0 or settle < 0:
         raise MeasurementError("settling and tap must be finite and positive")
     return int(np.floor(settle / tap)) + 2
+
+
+def sampler_report(cells_text, sampler):
+    """The sampler deck's figures for one sampler at this corner, both data edges."""
+    results = {}
+    for kind in ("rise", "fall"):
+        folder = spice.run_folder(f"tdc/{sampler}_{kind}")
+        results[kind] = sampler_tie(folder, cells_text, rising=kind == "rise", sampler=sampler)
+        results[kind]["held"] = held_tie(folder, cells_text, results[kind]["delay"],
+                                         rising=kind == "rise", sampler=sampler)
+    settle = max(x["l_near"] for x in results.values())
+    tau = float(np.mean([x["tau"] for x in results.values()]))
+    spice.report(sampler_tie_rise_ps=results["rise"]["tie"] * 1e12,
+                 sampler_tie_fall_ps=results["fall"]["tie"] * 1e12,
+                 sampler_l_rise_ps=results["rise"]["l_near"] * 1e12,
+                 sampler_l_fall_ps=results["fall"]["l_near"] * 1e12,
+                 sampler_l_1ps_rise_ps=results["rise"]["l_far"] * 1e12,
+                 sampler_l_1ps_fall_ps=results["fall"]["l_far"] * 1e12,
+                 sampler_tau_ps=tau * 1e12,
+                 sampler_load_shift_ps=max((x["load_shift"] for x in results.values()), key=abs) * 1e12,
+                 sampler_held_ties_kept=int(all(x["held"]["kept"] for x in results.values())),
+                 stages_needed=stages_needed(settle, tau),
+                 devices=spice.count_mosfets(cells_text, sampler),
+                 cpu_s=sum(x["cpu"] + x["held"]["cpu"] for x in results.values()))
 
 
 def true_offsets(phase_s):
@@ -683,8 +780,12 @@ def main():
     parser.add_argument("--conversions", type=int, default=CONVERSIONS)
     parser.add_argument("--write-codes", action="store_true",
                         help="write the raw codes to tests/cases/tdc_conversions_CORNER.csv")
+    parser.add_argument("--sampler", help="run only the sampler deck, on this sampler subcircuit")
     args = parser.parse_args()
     cells_text = spice.cells(*BLOCKS)
+    if args.sampler:
+        sampler_report(cells_text, args.sampler)
+        return
     phases = [PERIOD * i / args.conversions for i in range(args.conversions)]
     results = run_conversions(f"tdc/step{args.step}", phases, lambda i: i % NORMALISED_EVERY == 0,
                               args.step, cells_text, args.jobs)

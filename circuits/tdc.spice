@@ -81,6 +81,44 @@ xcq dip q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xcb din qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
+* inverted double-tail sampler: a p-input stage on the other rail releases a latch that the tap
+* clocks and whose nodes start high, so q is one inverter from the latch
+* q follows d at the tap's rising edge, q and qb both sit low while the tap is low
+.subckt tdc_sampler_fast d db clk clkb q qb vdd vss wt=4u wi=3u wpre=0.4u wlt=12u wln=6u wlp=3.5u
++ wr=2u wc=0.8u won=0.3u wop=3u
+* tail wider than one input device, so its nodes rise within about 30 ps of the tap
+xtail cs clkb vdd vdd sg13_lv_pmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
+* pmos pair twice the width an nmos pair would need; din rises when d is high
+xdp dip d cs vdd sg13_lv_pmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps={2*(wi+0.34e-6)} pd={2*(wi+0.34e-6)}
+xdn din db cs vdd sg13_lv_pmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps={2*(wi+0.34e-6)} pd={2*(wi+0.34e-6)}
+* small, it only has to empty two nodes while the tap is low
+xpp dip clkb vss vss sg13_lv_nmos w={wpre} l=0.13u as={wpre*0.34e-6} ad={wpre*0.34e-6} ps={2*(wpre+0.34e-6)} pd={2*(wpre+0.34e-6)}
+xpn din clkb vss vss sg13_lv_nmos w={wpre} l=0.13u as={wpre*0.34e-6} ad={wpre*0.34e-6} ps={2*(wpre+0.34e-6)} pd={2*(wpre+0.34e-6)}
+* latch tail twice a latch nmos, so it does not limit regeneration
+xlt lt clk vss vss sg13_lv_nmos w={wlt} l=0.13u as={wlt*0.34e-6} ad={wlt*0.34e-6} ps={2*(wlt+0.34e-6)} pd={2*(wlt+0.34e-6)}
+* latch wide against the fixed load on its nodes, because regeneration about mid-rail sets
+* the settling near the tie: 3u/2u settled 41 ps later at tt
+xlna la lb lt vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
+xlnb lb la lt vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
+xlpa la lb vdd vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
+xlpb lb la vdd vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
+* reset devices hold the latch nodes high against the latch nmos until their own
+* input-stage node rises, so the side whose node rises first falls first
+xra la dip vdd vdd sg13_lv_pmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
+xrb lb din vdd vdd sg13_lv_pmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
+* about 50 ps after the tap both input-stage nodes are pulled to vdd, which turns both reset
+* devices off and cuts the data path, so a losing node left part way up cannot hold its
+* reset device on through regeneration and later CKV edges of the window cannot reach the latch
+xk1 clkb ck1 vdd vss tdc_inv wn=0.3u wp=0.8u
+xk2 ck1 ckd vdd vss tdc_inv wn=0.5u wp=0.5u
+xca dip ckd vdd vdd sg13_lv_pmos w={wc} l=0.13u as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+0.34e-6)} pd={2*(wc+0.34e-6)}
+xcb din ckd vdd vdd sg13_lv_pmos w={wc} l=0.13u as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+0.34e-6)} pd={2*(wc+0.34e-6)}
+* the pmos drives the select gates; the nmos only returns q low while the tap is low and is
+* kept narrow to leave the latch node light
+xoq lb q vdd vss tdc_inv wn={won} wp={wop}
+xob la qb vdd vss tdc_inv wn={won} wp={wop}
+.ends
+
 * the clock load of a sampler on a tap that has none, the same gate widths
 .subckt tdc_clockload clk clkb vdd vss
 

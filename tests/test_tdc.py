@@ -158,6 +158,140 @@ def test_pulse_widths():
     assert widths == pytest.approx([110e-12, 110e-12, 110e-12], abs=1.5e-12)
 
 
+# sampler deck
+
+def falling_at(t, when, vdd=1.2):
+    return np.where(t < when, vdd, 0.0) if np.isfinite(when) else np.full_like(t, vdd)
+
+
+@pytest.mark.parametrize("one_at, zero_at, q, settled", [(300e-12, np.inf, 1, 300e-12),
+                                                         (np.inf, 420e-12, 0, 420e-12)])
+def test_decision_reads_the_gate_that_fell(one_at, zero_at, q, settled):
+    t = np.arange(0, 1e-9, 1e-12)
+    got = tdc.decision(t, falling_at(t, one_at), falling_at(t, zero_at), 0.6, 100e-12)
+    assert got[0] == q
+    assert got[1] == pytest.approx(settled, abs=1e-12)
+
+
+def test_decision_ignores_a_fall_before_the_tap():
+    t = np.arange(0, 1e-9, 1e-12)
+    one = np.where((t > 50e-12) & (t < 80e-12), 0.0, 1.2)
+    assert tdc.decision(t, one, falling_at(t, 500e-12), 0.6, 100e-12)[0] == 0
+
+
+def test_decision_without_a_fall_is_none():
+    t = np.arange(0, 1e-9, 1e-12)
+    assert tdc.decision(t, falling_at(t, np.inf), falling_at(t, np.inf), 0.6, 0.0) == (None, np.inf)
+
+
+def test_decision_with_both_gates_fallen_fails():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(tdc.MeasurementError):
+        tdc.decision(t, falling_at(t, 300e-12), falling_at(t, 700e-12), 0.6, 0.0)
+
+
+def test_decision_of_a_garbled_waveform_fails():
+    t = np.arange(0, 1e-9, 1e-12)
+    one = falling_at(t, 300e-12)
+    one[400] = np.nan
+    with pytest.raises(ValueError):
+        tdc.decision(t, one, falling_at(t, np.inf), 0.6, 0.0)
+
+
+def pwl(deck, source):
+    line = next(x for x in deck.splitlines() if x.startswith(source + " "))
+    values = [float(v) for v in line[line.index("(") + 1:line.index(")")].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sampler_deck_data_edge(rising):
+    deck = tdc.sampler_deck(25e-12, rising, "", sampler="nokit_sampler")
+    data, data_b = pwl(deck, "vd"), pwl(deck, "vdb")
+    low, high = (0.0, 1.2) if rising else (1.2, 0.0)
+    assert data[-2:] == [pytest.approx((325e-12, low)), pytest.approx((355e-12, high))]
+    assert [v for _, v in data_b] == [1.2 - v for _, v in data]
+    assert "xs dp dn t u q qb vdd 0 nokit_sampler" in deck
+
+
+@pytest.mark.parametrize("held, rising, first", [(1, True, 1.2), (0, True, 0.0),
+                                                 (1, False, 1.2), (0, False, 0.0)])
+def test_sampler_deck_held_code(held, rising, first):
+    deck = tdc.sampler_deck(25e-12, rising, "", held=held)
+    ref = pwl(deck, "vref")
+    rises = [t for (t, v), (_, after) in zip(ref, ref[1:]) if v < 0.6 < after]
+    falls = [t for (t, v), (_, after) in zip(ref, ref[1:]) if v > 0.6 > after]
+    assert np.diff(rises) == pytest.approx([tdc.SAMPLER_REPEAT])
+    assert rises[0] < falls[0] < rises[1]
+    data = pwl(deck, "vd")
+    assert data[0][1] == first
+    assert data[-2][0] == pytest.approx(tdc.SAMPLER_REPEAT + 325e-12)
+    with pytest.raises(tdc.MeasurementError):
+        tdc.sampler_deck(0.0, rising, "", held=2)
+
+
+def model_sampler(tie, far=200e-12, tau=30e-12, stage=(40e-12, 41e-12)):
+    """A sampler that takes 1 with data before its tie, settling later by tau for each factor of
+    e closer, with its tap delay depending on the code it takes."""
+    def run(folder, delay, rising, cells_text, sampler="tdc_sampler", held=None):
+        q = int(delay < tie) if rising else int(delay >= tie)
+        distance = abs(delay - tie)
+        settle = far + tau * np.log(1e-9 / max(distance, 1e-16))
+        return dict(q=q, data=delay, settle=settle, stage=stage[q], tau=45e-12, cpu=1.0)
+    return run
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sampler_tie_known_answer(monkeypatch, rising):
+    monkeypatch.setattr(tdc, "sample", model_sampler(37.3e-12))
+    got = tdc.sampler_tie(None, "", rising=rising)
+    assert got["delay"] == pytest.approx(37.3e-12, abs=0.05e-12)
+    # the bisection leaves the tie within 0.025 ps of its middle, so the nearer side is 0.075 to
+    # 0.125 ps from it
+    assert 200e-12 + 30e-12 * np.log(1e-9 / 0.125e-12) < got["l_near"]
+    assert got["l_near"] < 200e-12 + 30e-12 * np.log(1e-9 / 0.075e-12)
+    assert got["l_far"] == pytest.approx(200e-12 + 30e-12 * np.log(1e3), abs=1e-12)
+    assert got["tau"] == 45e-12
+
+
+@pytest.mark.parametrize("stage, shift", [((40e-12, 41e-12), 1e-12), ((41e-12, 40e-12), -1e-12)])
+def test_sampler_tie_clock_load_shift_keeps_its_sign(monkeypatch, stage, shift):
+    monkeypatch.setattr(tdc, "sample", model_sampler(0.0, stage=stage))
+    assert tdc.sampler_tie(None, "")["load_shift"] == pytest.approx(shift)
+
+
+def test_sampler_that_never_flips_fails(monkeypatch):
+    monkeypatch.setattr(tdc, "sample", model_sampler(1e-9))
+    with pytest.raises(tdc.MeasurementError):
+        tdc.sampler_tie(None, "")
+
+
+def test_sampler_that_never_settles_fails(monkeypatch):
+    model = model_sampler(10e-12)
+
+    def run(*args, **kwargs):
+        got = model(*args, **kwargs)
+        if abs(args[1] - 10e-12) < 2e-12:
+            got["q"] = None
+        return got
+
+    monkeypatch.setattr(tdc, "sample", run)
+    with pytest.raises(tdc.MeasurementError):
+        tdc.sampler_tie(None, "")
+
+
+@pytest.mark.parametrize("moved, kept", [(0.0, True), (0.3e-12, False), (-0.3e-12, False)])
+def test_held_tie(monkeypatch, moved, kept):
+    plain = model_sampler(20e-12)
+    shifted = model_sampler(20e-12 + moved)
+
+    def run(folder, delay, rising, cells_text, sampler="tdc_sampler", held=None):
+        return (shifted if held == 1 else plain)(folder, delay, rising, cells_text, sampler, held)
+
+    monkeypatch.setattr(tdc, "sample", run)
+    assert tdc.held_tie(None, "", 20e-12)["kept"] is kept
+
+
 @pytest.mark.parametrize("settle, tap, stages", [(371e-12, 45e-12, 10), (360e-12, 45e-12, 10),
                                                  (320e-12, 70.6e-12, 6), (454e-12, 98.3e-12, 6)])
 def test_stages_needed(settle, tap, stages):
@@ -366,3 +500,28 @@ def test_written_codes_say_they_are_generated(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# generated by benches/tdc.py")
     assert lines[2].split(",")[3:6] == ["001100110", "1111100000000000", "1111111110000000"]
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_sampler_report_takes_the_slower_edge(monkeypatch, slower):
+    ties = {"rise": dict(tie=10e-12, delay=180e-12, l_near=250e-12, l_far=200e-12, tau=50e-12,
+                         load_shift=0.002e-12, cpu=1.0),
+            "fall": dict(tie=-5e-12, delay=170e-12, l_near=250e-12, l_far=190e-12, tau=52e-12,
+                         load_shift=-0.004e-12, cpu=1.0)}
+    ties[slower]["l_near"] = 320e-12
+    printed = {}
+    monkeypatch.setattr(tdc.spice, "run_folder", lambda name: name)
+    monkeypatch.setattr(tdc.spice, "report", lambda **figures: printed.update(figures))
+    monkeypatch.setattr(tdc, "sampler_tie", lambda folder, cells, rising, sampler:
+                        dict(ties["rise" if rising else "fall"]))
+    monkeypatch.setattr(tdc, "held_tie", lambda folder, cells, delay, rising, sampler:
+                        dict(kept=rising, cpu=1.0))
+    cells = ".subckt nokit_sampler a b\nxn a b a a sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    tdc.sampler_report(cells, "nokit_sampler")
+    assert printed[f"sampler_l_{slower}_ps"] == pytest.approx(320)
+    assert printed["sampler_tau_ps"] == pytest.approx(51)
+    # 320 ps against 51 ps taps: 6.27 taps, so m = 8
+    assert printed["stages_needed"] == 8
+    assert printed["sampler_load_shift_ps"] == pytest.approx(-0.004)
+    assert printed["sampler_held_ties_kept"] == 0
+    assert printed["devices"] == 1
