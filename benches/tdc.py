@@ -555,22 +555,33 @@ def sampler_tie(folder, cells_text, rising=True, resolution=0.05e-12, sampler="t
                 raise MeasurementError(f"the sampler's decision {distance * 1e12:g} ps from its tie "
                                        "disagrees with the bisection")
             times.append(run["settle"])
+            offset = run["data"] - delay
         slowest[distance] = max(times)
-    return dict(tie=tie, delay=middle, l_near=slowest[0.1e-12], l_far=slowest[1e-12], tau=float(np.mean(tau)),
-                load_shift=by_code[1] - by_code[0], cpu=sum(r["cpu"] for r in runs))
+    return dict(tie=tie, delay=middle, offset=offset,
+                l_near=slowest[0.1e-12], l_far=slowest[1e-12],
+                tau=float(np.mean(tau)), load_shift=by_code[1] - by_code[0],
+                cpu=sum(r["cpu"] for r in runs))
 
 
-def held_tie(folder, cells_text, delay, rising=True, sampler="tdc_sampler", distance=0.1e-12):
-    """Whether the decisions distance either side of the tie found at data delay `delay` stay the
-    same after a conversion that held 0 and after one that held 1, that is whether the tie moves
-    less than distance with the held code."""
+def held_tie(folder, cells_text, delay, offset, rising=True, sampler="tdc_sampler",
+             distance=0.1e-12):
+    """Whether the decisions distance either side of the tie stay the same after a conversion that
+    held 0 and after one that held 1, that is whether the tie moves less than distance with the
+    held code. delay is the tie's data delay in the first conversion and offset its data edge
+    after the tap less that delay. The second conversion's tap comes a little earlier or later,
+    so its data delays are set from its own tap."""
     want = 1 if rising else 0
-    runs = [sample(folder, delay + side, rising, cells_text, sampler, held=held)
-            for held in (0, 1) for side in (-distance, distance)]
-    if any(run["q"] is None for run in runs):
-        raise MeasurementError("the sampler did not settle after a held code")
-    return dict(kept=[run["q"] for run in runs] == [want, 1 - want] * 2,
-                cpu=sum(run["cpu"] for run in runs))
+    decisions, cpu = [], 0.0
+    for held in (0, 1):
+        first = sample(folder, delay, rising, cells_text, sampler, held=held)
+        shifted = delay + offset - (first["data"] - delay)
+        runs = [sample(folder, shifted + side, rising, cells_text, sampler, held=held)
+                for side in (-distance, distance)]
+        if any(run["q"] is None for run in runs):
+            raise MeasurementError("the sampler did not settle after a held code")
+        decisions += [run["q"] for run in runs]
+        cpu += first["cpu"] + sum(run["cpu"] for run in runs)
+    return dict(kept=decisions == [want, 1 - want] * 2, cpu=cpu)
 
 
 def stages_needed(settle, tap):
@@ -587,7 +598,8 @@ def sampler_report(cells_text, sampler):
         folder = spice.run_folder(f"tdc/{sampler}_{kind}")
         results[kind] = sampler_tie(folder, cells_text, rising=kind == "rise", sampler=sampler)
         results[kind]["held"] = held_tie(folder, cells_text, results[kind]["delay"],
-                                         rising=kind == "rise", sampler=sampler)
+                                         results[kind]["offset"], rising=kind == "rise",
+                                         sampler=sampler)
     settle = max(x["l_near"] for x in results.values())
     tau = float(np.mean([x["tau"] for x in results.values()]))
     spice.report(sampler_tie_rise_ps=results["rise"]["tie"] * 1e12,

@@ -97,7 +97,7 @@ xpn din clkb vss vss sg13_lv_nmos w={wpre} l=0.13u as={wpre*0.34e-6} ad={wpre*0.
 * latch tail twice a latch nmos, so it does not limit regeneration
 xlt lt clk vss vss sg13_lv_nmos w={wlt} l=0.13u as={wlt*0.34e-6} ad={wlt*0.34e-6} ps={2*(wlt+0.34e-6)} pd={2*(wlt+0.34e-6)}
 * latch wide against the fixed load on its nodes, because regeneration about mid-rail sets
-* the settling near the tie: 3u/2u settled 41 ps later at tt
+* the settling near the tie: 4u/2.5u settled 12 ps later at tt 0.1 ps from the tie
 xlna la lb lt vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
 xlnb lb la lt vss sg13_lv_nmos w={wln} l=0.13u as={wln*0.34e-6} ad={wln*0.34e-6} ps={2*(wln+0.34e-6)} pd={2*(wln+0.34e-6)}
 xlpa la lb vdd vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6} ps={2*(wlp+0.34e-6)} pd={2*(wlp+0.34e-6)}
@@ -106,7 +106,7 @@ xlpb lb la vdd vdd sg13_lv_pmos w={wlp} l=0.13u as={wlp*0.34e-6} ad={wlp*0.34e-6
 * input-stage node rises, so the side whose node rises first falls first
 xra la dip vdd vdd sg13_lv_pmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
 xrb lb din vdd vdd sg13_lv_pmos w={wr} l=0.13u as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*(wr+0.34e-6)} pd={2*(wr+0.34e-6)}
-* about 50 ps after the tap both input-stage nodes are pulled to vdd, which turns both reset
+* about 75 ps after the tap both input-stage nodes are pulled to vdd, which turns both reset
 * devices off and cuts the data path, so a losing node left part way up cannot hold its
 * reset device on through regeneration and later CKV edges of the window cannot reach the latch
 xk1 clkb ck1 vdd vss tdc_inv wn=0.3u wp=0.8u

@@ -230,22 +230,26 @@ def test_sampler_deck_held_code(held, rising, first):
         tdc.sampler_deck(0.0, rising, "", held=2)
 
 
-def model_sampler(tie, far=200e-12, tau=30e-12, stage=(40e-12, 41e-12)):
-    """A sampler that takes 1 with data before its tie, settling later by tau for each factor of
-    e closer, with its tap delay depending on the code it takes."""
+def model_sampler(tie, far=200e-12, tau=30e-12, stage=(40e-12, 41e-12), tap=0.0):
+    """A sampler whose tap comes `tap` after the data delay's zero and that takes 1 with data
+    before its tie against the tap, settling later by tau for each factor of e closer, with its
+    tap delay depending on the code it takes."""
     def run(folder, delay, rising, cells_text, sampler="tdc_sampler", held=None):
-        q = int(delay < tie) if rising else int(delay >= tie)
-        distance = abs(delay - tie)
+        data = delay - tap
+        q = int(data < tie) if rising else int(data >= tie)
+        distance = abs(data - tie)
         settle = far + tau * np.log(1e-9 / max(distance, 1e-16))
-        return dict(q=q, data=delay, settle=settle, stage=stage[q], tau=45e-12, cpu=1.0)
+        return dict(q=q, data=data, settle=settle, stage=stage[q], tau=45e-12, cpu=1.0)
     return run
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_sampler_tie_known_answer(monkeypatch, rising):
-    monkeypatch.setattr(tdc, "sample", model_sampler(37.3e-12))
+    monkeypatch.setattr(tdc, "sample", model_sampler(37.3e-12, tap=150e-12))
     got = tdc.sampler_tie(None, "", rising=rising)
-    assert got["delay"] == pytest.approx(37.3e-12, abs=0.05e-12)
+    assert got["delay"] == pytest.approx(187.3e-12, abs=0.05e-12)
+    assert got["tie"] == pytest.approx(37.3e-12, abs=0.05e-12)
+    assert got["offset"] == pytest.approx(-150e-12)
     # the bisection leaves the tie within 0.025 ps of its middle, so the nearer side is 0.075 to
     # 0.125 ps from it
     assert 200e-12 + 30e-12 * np.log(1e-9 / 0.125e-12) < got["l_near"]
@@ -280,16 +284,25 @@ def test_sampler_that_never_settles_fails(monkeypatch):
         tdc.sampler_tie(None, "")
 
 
-@pytest.mark.parametrize("moved, kept", [(0.0, True), (0.3e-12, False), (-0.3e-12, False)])
+# the second conversion's tap comes 0.29 ps early, as in the deck at tt
+@pytest.mark.parametrize("moved, kept", [(0.0, True), (0.05e-12, True), (0.3e-12, False),
+                                         (-0.3e-12, False)])
 def test_held_tie(monkeypatch, moved, kept):
-    plain = model_sampler(20e-12)
-    shifted = model_sampler(20e-12 + moved)
+    plain = model_sampler(20e-12, tap=-0.29e-12)
+    shifted = model_sampler(20e-12 + moved, tap=-0.29e-12)
 
     def run(folder, delay, rising, cells_text, sampler="tdc_sampler", held=None):
         return (shifted if held == 1 else plain)(folder, delay, rising, cells_text, sampler, held)
 
     monkeypatch.setattr(tdc, "sample", run)
-    assert tdc.held_tie(None, "", 20e-12)["kept"] is kept
+    assert tdc.held_tie(None, "", 20e-12, 0.0)["kept"] is kept
+
+
+def test_held_tie_against_the_first_conversion_tap(monkeypatch):
+    # a tie found 12 ps after a tap that comes 150 ps after the data delay's zero
+    monkeypatch.setattr(tdc, "sample", model_sampler(12e-12, tap=150e-12))
+    assert tdc.held_tie(None, "", 162e-12, -150e-12)["kept"] is True
+    assert tdc.held_tie(None, "", 162.5e-12, -150e-12)["kept"] is False
 
 
 @pytest.mark.parametrize("settle, tap, stages", [(371e-12, 45e-12, 10), (360e-12, 45e-12, 10),
@@ -504,9 +517,9 @@ def test_written_codes_say_they_are_generated(tmp_path):
 
 @pytest.mark.parametrize("slower", ["rise", "fall"])
 def test_sampler_report_takes_the_slower_edge(monkeypatch, slower):
-    ties = {"rise": dict(tie=10e-12, delay=180e-12, l_near=250e-12, l_far=200e-12, tau=50e-12,
+    ties = {"rise": dict(tie=10e-12, delay=180e-12, offset=-170e-12, l_near=250e-12, l_far=200e-12, tau=50e-12,
                          load_shift=0.002e-12, cpu=1.0),
-            "fall": dict(tie=-5e-12, delay=170e-12, l_near=250e-12, l_far=190e-12, tau=52e-12,
+            "fall": dict(tie=-5e-12, delay=170e-12, offset=-175e-12, l_near=250e-12, l_far=190e-12, tau=52e-12,
                          load_shift=-0.004e-12, cpu=1.0)}
     ties[slower]["l_near"] = 320e-12
     printed = {}
@@ -514,7 +527,7 @@ def test_sampler_report_takes_the_slower_edge(monkeypatch, slower):
     monkeypatch.setattr(tdc.spice, "report", lambda **figures: printed.update(figures))
     monkeypatch.setattr(tdc, "sampler_tie", lambda folder, cells, rising, sampler:
                         dict(ties["rise" if rising else "fall"]))
-    monkeypatch.setattr(tdc, "held_tie", lambda folder, cells, delay, rising, sampler:
+    monkeypatch.setattr(tdc, "held_tie", lambda folder, cells, delay, offset, rising, sampler:
                         dict(kept=rising, cpu=1.0))
     cells = ".subckt nokit_sampler a b\nxn a b a a sg13_lv_nmos w=1u l=0.13u\n.ends\n"
     tdc.sampler_report(cells, "nokit_sampler")
