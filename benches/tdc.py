@@ -409,7 +409,7 @@ def delays(waveforms, codes):
                 duty=float(np.mean(ckv_width) / np.mean(period)) if ckv_width.size and period.size else np.nan)
 
 
-def sampler_deck(data_delay, rising, cells_text, stop=1.2e-9, sampler="tdc_sampler", held=None):
+def sampler_deck(data_delay, rising, cells_text, stop=1.4e-9, sampler="tdc_sampler", held=None):
     """One sampler on tap t of a short chain that starts as the tdc's does, its data pair from the
     samplers' data drivers, its outputs loaded as in the tdc. Taps tb before it and td after it
     carry a copy of the sampler holding 0, and every sampled tap carries the tdc's select inputs,

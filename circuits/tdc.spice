@@ -86,9 +86,10 @@ xcb din qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * q follows d at the tap's rising edge, q and qb both sit low while the tap is low
 .subckt tdc_sampler_fast d db clk clkb q qb vdd vss wt=4u wi=3u wpre=0.4u wlt=12u wln=6u wlp=3.5u
 + wr=2u wc=0.8u won=0.3u wop=3u
-* tail wider than one input device, so its nodes rise within about 30 ps of the tap
+* input stage on the other rail; a 6u tail and 4u pair gained only 4 ps of settling at tt for
+* more clock and data load
 xtail cs clkb vdd vdd sg13_lv_pmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
-* pmos pair twice the width an nmos pair would need; din rises when d is high
+* din rises when d is high
 xdp dip d cs vdd sg13_lv_pmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps={2*(wi+0.34e-6)} pd={2*(wi+0.34e-6)}
 xdn din db cs vdd sg13_lv_pmos w={wi} l=0.13u as={wi*0.34e-6} ad={wi*0.34e-6} ps={2*(wi+0.34e-6)} pd={2*(wi+0.34e-6)}
 * small, it only has to empty two nodes while the tap is low
@@ -114,7 +115,7 @@ xk2 ck1 ckd vdd vss tdc_inv wn=0.5u wp=0.5u
 xca dip ckd vdd vdd sg13_lv_pmos w={wc} l=0.13u as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+0.34e-6)} pd={2*(wc+0.34e-6)}
 xcb din ckd vdd vdd sg13_lv_pmos w={wc} l=0.13u as={wc*0.34e-6} ad={wc*0.34e-6} ps={2*(wc+0.34e-6)} pd={2*(wc+0.34e-6)}
 * the pmos drives the select gates; the nmos only returns q low while the tap is low and is
-* kept narrow to leave the latch node light
+* kept narrow to leave the latch node light, so q clears about 430 ps after the tap falls at tt
 xoq lb q vdd vss tdc_inv wn={won} wp={wop}
 xob la qb vdd vss tdc_inv wn={won} wp={wop}
 .ends
