@@ -565,11 +565,12 @@ def sampler_tie(folder, cells_text, rising=True, resolution=0.05e-12, sampler="t
 
 def held_tie(folder, cells_text, delay, offset, rising=True, sampler="tdc_sampler",
              distance=0.1e-12):
-    """Whether the decisions distance either side of the tie stay the same after a conversion that
-    held 0 and after one that held 1, that is whether the tie moves less than distance with the
-    held code. delay is the tie's data delay in the first conversion and offset its data edge
-    after the tap less that delay. The second conversion's tap comes a little earlier or later,
-    so its data delays are set from its own tap."""
+    """Whether the decisions distance either side of the first conversion's tie, taken against the
+    tap, stay the same in a second conversion after one that held 0 and after one that held 1. A
+    tie that moves with the held code fails it, and so does one that moves with the time since
+    the last conversion. delay is the tie's data delay in the first conversion and offset its data
+    edge after the tap less that delay; the second conversion's tap comes a little earlier or
+    later, so its data delays are set from its own tap."""
     want = 1 if rising else 0
     decisions, cpu = [], 0.0
     for held in (0, 1):
