@@ -434,7 +434,7 @@ to DR-54. The plan's TDC section was rewritten from these findings.
      - serious
      - The DCO gain normalisation folded into the registered weights, so the filter is shift and add,
        or a third cycle of latency with alpha = 2^-4 + 2^-8 and rho = 2^-13.
-     - Not met. The gain is folded into the registered weights, but the path is 171 gate levels (pending row ``logic_timing``); the flow's setup slack waits for the flow.
+     - Not met. The gain is folded into the registered weights, but the path is 171 gate levels, and ``make logic-sta`` (a pre-layout estimate with the kit's slow library, not a gate) gives -14.85 ns of setup slack into the filter's flops (pending row ``logic_timing``); the flow's setup slack waits for the flow.
    * - DR-44
      - Dither bit 1 is learnt as 0.3125 step against 0.24, because the delays are held to 1/16 step
        and two taps repeat eleven cycles apart.

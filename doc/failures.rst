@@ -354,6 +354,16 @@ in every variant tried. At ss the bench's tank stand-in keeps tt's common mode a
 the output buffer is only 88 ps high and the gating leaves 55 ps. A single trial conversion cost 95 to
 150 CPU seconds.
 
+A study of the sampler alone, in the tdc bench's sampler deck (side branch ``sampler``), found a
+double-tail latch of 22 devices with a PMOS input stage on the other rail, its latch clocked by the
+tap and its input nodes pulled to the rail about 75 ps after the tap, that settles 292, 434 and 204 ps
+after its tap at tt, ss and ff with data 0.1 ps from its tie, on taps of 58.4, 81.4 and 42.4 ps, so
+m = 7. Its clock load moves the tap by under 0.02 ps with its data, but its tie moves several ps
+between one conversion and the next, likely because the input stage's tail node floats while the
+tap is low, so it is not yet usable. Every latch tried hangs near mid-rail with little overdrive at
+1.2 V (a regeneration time constant of 30 to 43 ps), and StrongARM variants did not settle near their
+tie within 630 ps.
+
 Vernier, sixteen arbiters an array
 ----------------------------------
 

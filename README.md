@@ -84,8 +84,8 @@ command. Every row that is not met stands on the pending list, `signoff/pending`
 
 The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
 outbuf 40, 1,335 in all against a cap of 1,410. In this session's clean-clone run, with every core
-busy, the loop bench's deck at tt took 5,127 s of CPU for 38,393 time points and the whole bench
-5,819 s, the settle bench 3,874 s with 85,708 points in its deck, and the model bench 2,554 s.
+busy, the loop bench's deck at tt took 4,859 s of CPU for 38,393 time points and the whole bench
+5,466 s, the settle bench 3,658 s with 85,708 points in its deck, and the model bench 2,619 s.
 
 ## Running it
 
@@ -101,13 +101,13 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI took about 136 minutes on 8 cores in this session's clean-clone run (pytest 26 minutes beside
-the sign-off), with the ss benches stopping early at the TDC, against the specification's aim of 30
-minutes. The whole transistor deck alone takes about 85 minutes a corner at 100 points a DCO cycle
-with every core busy and its presets another 11, and the settle bench about 64 minutes, because its
-deck runs at one maximum step of T/50 throughout. After that run the TDC's mismatch samples were cut
-to 16 conversions each and the logic bench runs four cases at a time (5 minutes for its 29 cases on
-an idle machine), to bring CI under 120 minutes; CI has not been run whole since. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
+CI took about 116 minutes on 8 cores in this session's clean-clone run of commit ffe17d4 (pytest 24
+minutes beside the sign-off, one more single-core design job running beside it), with the ss benches
+stopping early at the TDC, against the specification's aim of 30 minutes. Its critical path is the
+loop bench at tt: presets of about 10 minutes, then the whole transistor deck, 4,859 s of CPU for
+38,393 points at 100 points a DCO cycle with every core busy. The logic's fault runs after the
+benches, 603 s with its cases four at a time. The settle bench takes about 61 minutes a corner,
+because its deck runs at one maximum step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
 `make vernier`, `make presets-check`, `make outbuf-check`) are make targets
 outside CI.
 
