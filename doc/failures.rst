@@ -345,8 +345,8 @@ sampler outputs, used one static master-slave flip-flop for start and stop, took
 four taps before the stop, gave both rails the same gate area and NAND gating, and gated the copy
 path by the arm. Its tdc bench at tt with 16 conversions read worse than the first attempt: four
 conversions could not be read, most starts came a period late or never, and every falling residue
-read 0. The samplers still settle 408, 600 and 274 ps after their tap at tt, ss and ff with data
-0.1 ps from the tie, because the losing input node stays at 0.8 V and holds the winner's reset device
+read 0. In a scratch sampler deck that was not committed, the samplers still settle 408, 600 and
+274 ps after their tap at tt, ss and ff with data 0.1 ps from the tie, because the losing input node stays at 0.8 V and holds the winner's reset device
 on, and neither resizing nor a bleed device helped. Samplers that slow force long, heavily loaded
 taps (53.4 and 48.9 ps, 7 % apart, ten-tap sums 17 % above the replica's delay), and those stages do
 not carry 4 GHz pulses through a ten-stage replica and the copy path; at ss the replica's pulses die
@@ -354,7 +354,9 @@ in every variant tried. At ss the bench's tank stand-in keeps tt's common mode a
 the output buffer is only 88 ps high and the gating leaves 55 ps. A single trial conversion cost 95 to
 150 CPU seconds.
 
-A study of the sampler alone, in the tdc bench's sampler deck (side branch ``sampler``), found a
+A study of the sampler alone, in the tdc bench's sampler deck (side branch ``sampler``, whose
+``benches/tdc.py --sampler tdc_sampler_fast`` repeats the tt figures; ss and ff came from a scratch
+deck that was not committed), found a
 double-tail latch of 22 devices with a PMOS input stage on the other rail, its latch clocked by the
 tap and its input nodes pulled to the rail about 75 ps after the tap, that settles 292, 434 and 204 ps
 after its tap at tt, ss and ff with data 0.1 ps from its tie, on taps of 58.4, 81.4 and 42.4 ps, so
@@ -429,7 +431,7 @@ through the output buffer's own multi-finger stages.
 
 A second redesign (side branch ``counter2``, commit 8f05bde) samples a and b on CKR itself, fires the
 six upper captures once from a flag set at the first count 3 while CKR is high, and retimes with two
-static master-slave stages. In a shorter deck it counted right at tt but read 6 or 7 wrong of 7 at
+static master-slave stages. In a shorter scratch deck, not committed, it counted right at tt but read 6 or 7 wrong of 7 at
 ss, with 11 to 17 CKR edges for 8 REF edges, because the slave that drives CKR reaches only about
 0.71 V within CKV's low half cycle and sags back through mid-rail. On the way, a TSPC first stage gave
 runt CKR edges (its output came 112 to 137 ps after the CKV fall), a static output of three stages came
@@ -484,7 +486,8 @@ without an error and leaves the outputs in reset, so a test requires a valid sam
 
 A second attempt on the retuned DCO (side branch ``lockrows2``) reads the presets from runs that
 start the DCO as the deck does, at 120 points a cycle, and has two lead-in cycles. At tt its deck was
-stopped at 81.5 of 102.4 ns. The operating point failed gmin stepping and took about 740 s of source
+stopped at 81.5 of 102.4 ns, and its partial figures were read by a scratch script that was not
+committed. The operating point failed gmin stepping and took about 740 s of source
 stepping, and the deck ran at 525 points a ns and 0.10 CPU s a point, so the whole run would take
 6,700 to 8,000 s plus about 13 minutes of presets, past CI's time. The DCO ran 13.3 and 12.6 fine codes
 fast of its presets in the lead-in: 9.4 codes come from trap's step, because the preset runs at T/50
