@@ -26,6 +26,13 @@ HIGH_BANK_HZ = 4.06e9
 PARKED_BASE_HZ = 31 * F_REF + 10e3 - 64 * 4.9e6 - 32 * FINE_HZ
 # a K_res count of 4096 landings where the case checks something else, to save CPU time
 SHORT = dict(KRES_CAL_LOG2=12, CHECK_KRES=0)
+# The TDC and DCO of the design at each corner (schematic): coarse tap and K_res from the tdc and
+# vernier benches, the DCO's lowest frequency, coarse and fine steps from the dco bench
+TDC_AND_DCO = {
+    "tt": dict(COARSE_DELAY=50.75, K=5.73, BASE_HZ=3.688e9, COARSE_HZ=5.10e6, FINE_HZ=0.256e6),
+    "ss": dict(COARSE_DELAY=71.38, K=5.36, BASE_HZ=3.560e9, COARSE_HZ=5.41e6, FINE_HZ=0.248e6),
+    "ff": dict(COARSE_DELAY=36.39, K=6.07, BASE_HZ=3.811e9, COARSE_HZ=4.79e6, FINE_HZ=0.249e6),
+}
 # the DCO's period during the K_res count, at coarse 64 and the fine codes' mean of 31.5
 COUNT_PERIOD_PS = 1e12 / (3.700e9 + 123.457e3 + 64 * 4.9e6 + 31.5 * FINE_HZ)
 
@@ -108,6 +115,9 @@ CASES = [
     Case("taps_56ps", "tb_logic",
          dict(CASE="lock", FCW_TARGET=30.001, COARSE_DELAY=56.0, K=4.55, RESIDUE_OFFSET=0.4)),
     Case("manual_hold_restart", "tb_logic", dict(CASE="manual")),
+    *[Case(f"power_up_presets_{corner}", "tb_logic",
+           dict(CASE="lock", FCW_TARGET=30.75, PACKAGE_PRESETS=1, **corner_model))
+      for corner, corner_model in TDC_AND_DCO.items()],
     Case("band_search_known_answers", "tb_logic_band"),
     Case("reset", "tb_reset"),
 ]

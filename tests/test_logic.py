@@ -60,6 +60,7 @@ def test_case_list():
     taps = {case.parameters.get("COARSE_DELAY") for case in logic.CASES}
     assert {30.0, 40.0, 56.0} <= taps
     assert "reset" in names and "band_search_known_answers" in names
+    assert {f"power_up_presets_{corner}" for corner in ("tt", "ss", "ff")} <= set(names)
     assert logic.value("lock") == '"lock"' and logic.value(30.75) == "30.75" and logic.value(3) == "3"
 
 
