@@ -118,6 +118,10 @@ CASES = [
     *[Case(f"power_up_presets_{corner}", "tb_logic",
            dict(CASE="lock", FCW_TARGET=30.75, PACKAGE_PRESETS=1, **corner_model))
       for corner, corner_model in TDC_AND_DCO.items()],
+    # K_res and T_fine presets of a 22 ps chain, 32 % and 122 % off the slow corner's
+    Case("power_up_far_presets_ss", "tb_logic",
+         dict(CASE="lock", FCW_TARGET=30.75, PACKAGE_PRESETS=1, START_KRES=3.67, START_TFINE=41.7,
+              **TDC_AND_DCO["ss"])),
     Case("band_search_known_answers", "tb_logic_band"),
     Case("reset", "tb_reset"),
 ]

@@ -421,7 +421,7 @@ to DR-54. The plan's TDC section was rewritten from these findings.
      - serious
      - The model takes the tdc bench's readings against offsets, dither step and duty, and the logic
        adapts 1/T_fine in lock by correlating the phase error with the fraction.
-     - The model bench takes the transfer table of its own 16 TDC conversions at the corner, the measured dither step and CKV's duty. The logic adapts 1/T_fine in lock while the dither runs (logic bench case ``tfine_5pct_in_tracking``); two pytest loop cases without the dither end 1.3 % off and are listed misses.
+     - The model bench takes the transfer table of its own 16 TDC conversions at the corner, the measured dither step and CKV's duty. The logic adapts 1/T_fine in lock while the dither runs (logic bench case ``tfine_5pct_in_tracking``); the pytest loop cases without the dither end within 1 %, as the K_res count sets T_fine from the period in taps.
    * - DR-42
      - The coupling bench toggles one fine unit from ideal sources on an ideal supply, with no other
        block switching.
@@ -503,3 +503,8 @@ to DR-54. The plan's TDC section was rewritten from these findings.
      - serious
      - Fifteen to seventeen arbiters an array, or one pair of lines carrying pulses for both arrays.
      - The sixteen-arbiter Vernier on the side branch ``tdc`` spans 142.9, 199.9 and 100.8 ps at tt, ss and ff on its own bench; it is not in the design yet (pending row ``tdc_rebuild``).
+   * - DR-55
+     - Package presets put the K_res window and T_fine's phase bins outside the design's TDC.
+     - serious
+     - The count measures the period in taps from CKV edges and sets T_fine from it.
+     - Logic bench cases ``power_up_presets_tt``, ``_ss``, ``_ff``, ``power_up_far_presets_ss``.

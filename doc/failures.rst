@@ -445,7 +445,8 @@ Logic, third revision
 Correlating the phase error with the raw reading biased the T_fine adaptation by the DCO's own phase
 error, and FCW 30.75 without the dither drifted T_fine 1.4 % in 1,500 cycles, because its four
 landings keep fixed quantisation errors. T_fine adapts in lock only while the dither runs, so two
-loop cases that start without the dither end with T_fine 1.3 % off and stay as listed misses.
+loop cases that start without the dither ended with T_fine 1.3 % off and were listed misses until the
+K_res count set T_fine from the period in taps (see Power-up from the package presets).
 
 The K_res window-edge case first caught nothing, because T_fine over K_res equals the DCO period over
 the tap whatever the presets. The case drifts the DCO during the count. The residue tables ran two
@@ -462,6 +463,28 @@ the half cycle after REF falling miss by 2.86 ns instead, because finding the ta
 and the three-term sum take about 6.5 ns against 3.85 ns, so it was taken back. Letting ABC buffer and
 size the whole logic ran for 13 to 20 minutes without finishing, and mapping without buffering read
 -36.5 ns with one flop driving 86 loads, so the estimate maps plainly and buffers in OpenROAD.
+
+Power-up from the package presets
+---------------------------------
+
+The package's K_res and T_fine presets were the figures of a 22 ps chain (3.67 and 41.7). From them the
+power-up sequence failed in the logic bench with the design's TDC (50.75, 71.38 and 36.39 ps taps, K_res
+5.73, 5.36 and 6.07 at tt, ss and ff) and DCO. At each corner it ran four K_res counts and set
+kres_fail, and the loop did not lock in 80,000 reference cycles. The count's window took the taps with
+(tap + 1) K_res <= T_fine from the presets, taps 1 to 10, of which only about four lie inside a
+period, so the even-hit check failed on every try. T_fine's phase bins, scaled by the preset period,
+never filled, so T_fine stayed at its preset. With the tt figures as presets the window fits, but at
+ss T_fine stays at 28.2 against 18.8 and the loop does not lock.
+
+The count now starts by finding the period in taps from the CKV edges of 1,024 conversions, takes its
+window from that, and sets T_fine to that period times the new K_res. Every corner and a start from the
+22 ps presets at ss lock after one count. The presets are now the design's tt figures.
+
+K_res from 16,384 landings scatters by about 0.8 % rms at ff. Over eight DCO offsets 37 kHz apart at
+each corner (scratch runs of the logic bench's model, script not committed), K_res read 5.70 to 5.79
+for 5.73 at tt, 5.31 to 5.41 for 5.36 at ss and 5.95 to 6.13 for 6.07 at ff, one of them more than
+1/16 step from the model. The period in taps read within 0.6 % in twelve such runs. The scatter is
+open.
 
 Model bench
 -----------

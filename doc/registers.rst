@@ -131,7 +131,9 @@ Register map
      - 4
      - RO
      - 0
-     - The K_res count failed its even-hit check on every try.
+     - The K_res count failed on each of its four tries: uneven landings over the window's taps, a
+       count that did not fill, a missing or saturated residue code, or a SUD reading that does not
+       agree with the code density.
    * -
      -
      - seq_state
@@ -144,8 +146,9 @@ Register map
      - kres
      - 11:0
      - RO
-     - KRES parameter
-     - K_res in use, fine steps per coarse tap with 8 fractional bits.
+     - KRES parameter (1467, K_res 5.73)
+     - K_res in use, fine steps per coarse tap with 8 fractional bits. The power-up sequence
+       replaces it with the count described under K_res and T_fine below.
    * - 0x18
      - MON_MEAN
      - mean
@@ -182,6 +185,18 @@ MON_RMS includes the mean, so a static offset reads the same in both registers. 
 is sqrt(MON_RMS² - MON_MEAN²). The phase error has 12 fractional bits of a UI (61 fs at 4 GHz), and
 the monitor adds at most 1 fs to the mean and 5 fs to the rms. In the unit testbench a static offset of
 30 ps at FCW 30.75 (491 phase-error LSB) reads 29.987 ps in both registers.
+
+K_res and T_fine
+----------------
+
+The sequencer's K_res count needs neither preset. It first finds the DCO period in coarse taps, P,
+from 1,024 conversions while the fine code jumps through the bank: a sampled code spanning 12 tap
+delays holds 24 / P CKV edges on average, whatever K_res, T_fine or the duty cycle. The count then
+takes 16,384 landings on the taps that lie wholly inside one period, tap 1 to the last tap with
+tap + 1 <= P, and K_res is the number of full residue codes over their share of those landings. T_fine
+is then set to P · K_res and refined by the phase-bin measurement of the period once the loop runs.
+In the logic bench, from the package presets, K_res reads 5.789, 5.406 and 6.078 for a model of
+5.73, 5.36 and 6.07 at tt, ss and ff, and the loop locks at FCW 30.75.
 
 Dither
 ------

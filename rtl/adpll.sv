@@ -2,12 +2,16 @@
 
 package adpll;
 
-    // presets at FCW 30.75, tt
+    // Presets: FCW 30.75, the bank's centre codes, and the TDC at tt (50.75 ps taps over an
+    // 8.86 ps Vernier step from the tdc and vernier benches, schematic), K_res 5.73 and T_fine
+    // 28.24 at FCW 30.75. The power-up sequence measures K_res and T_fine from the DCO's own
+    // landings whatever these presets are; they serve a bench started in acquisition or tracking.
+    // KDCO_NORM is f_REF over the plan's fine-bank gain of 190 kHz until the gain calibration.
     localparam logic [23:0]        FCW_PRESET = 24'd16121856;
     localparam logic [6:0]         COARSE_PRESET = 7'd64;
     localparam logic [18:0]        FINE_PRESET = 19'd131072;
-    localparam logic [11:0]        KRES_PRESET = 12'd940;
-    localparam logic [15:0]        TFINE_PRESET = 16'd10675;
+    localparam logic [11:0]        KRES_PRESET = 12'd1467;
+    localparam logic [15:0]        TFINE_PRESET = 16'd7231;
     localparam logic [15:0]        KDCO_NORM_PRESET = 16'd10947;
     localparam logic signed [24:0] START_OFFSET_PRESET = 25'sd0;
 

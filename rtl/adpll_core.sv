@@ -194,7 +194,7 @@ module adpll_core
     assign realign   = hold || kres_busy || (loop_open && seq_state != STATE_HOLD);
 
     logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
-    logic [TAP_WIDTH-1:0]         tap_rise, tap_fall;
+    logic [TAP_WIDTH-1:0]         tap_rise, tap_fall, boundaries;
     logic [RESIDUE_WIDTH-1:0]     residue_rise, residue_fall;
     logic                         sample_valid;
     logic [20:0]                  fine_weight;
@@ -219,16 +219,18 @@ module adpll_core
         .tc(tc_held), .tr(tr_held), .tf(tf_held), .kres(kres),
         .dither_code(dither_code), .dither_delay0(dither_delay0), .dither_delay1(dither_delay1),
         .dither_delay2(dither_delay2),
-        .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
-        .t_rise(t_rise), .t_fall(t_fall), .dither_shift(dither_shift), .dither_applied(dither_applied),
+        .tap_rise(tap_rise), .tap_fall(tap_fall), .boundaries(boundaries),
+        .residue_rise(residue_rise), .residue_fall(residue_fall), .t_rise(t_rise), .t_fall(t_fall),
+        .dither_shift(dither_shift), .dither_applied(dither_applied),
         .valid(sample_valid), .miss(tdc_miss)
     );
 
     adpll_kres #(.KRES(KRES), .TFINE(TFINE), .CAL_LOG2(KRES_CAL_LOG2), .TIME_WIDTH(TIME_WIDTH),
-                 .TAP_WIDTH(TAP_WIDTH), .ARBITERS(TDC_ARBITERS)) normaliser (
+                 .TAPS(TAPS), .TAP_WIDTH(TAP_WIDTH), .ARBITERS(TDC_ARBITERS)) normaliser (
         .clk(ref_clk), .rst_n(rst_n), .sample_valid_in(sample_valid),
         .t_rise_in(t_rise), .t_fall_in(t_fall), .residue_rise_in(residue_rise),
-        .tap_rise_in(tap_rise), .sud(sud), .calibrate(calibrate || seq_calibrate), .tracking(tracking),
+        .tap_rise_in(tap_rise), .boundaries_in(boundaries), .sud(sud),
+        .calibrate(calibrate || seq_calibrate), .tracking(tracking),
         .phi_in(phi_detected), .phi_valid_in(phi_detected_valid), .dither_on(dither_enable),
         .kres(kres), .tfine(tfine), .fine_weight(fine_weight), .coarse_weight(coarse_weight),
         .busy(kres_busy), .done(kres_done), .range_error(kres_range), .uneven(kres_uneven),

@@ -1,11 +1,12 @@
 `timescale 1ps/1fs
 
 module adpll_kres #(
-    parameter logic [11:0] KRES = 12'd940,
-    parameter logic [15:0] TFINE = 16'd10675,
+    parameter logic [11:0] KRES = adpll::KRES_PRESET,
+    parameter logic [15:0] TFINE = adpll::TFINE_PRESET,
     parameter int CAL_LOG2 = 14,
     parameter int CAL_TAP_FIRST = 1,
     parameter int TIME_WIDTH = 17,
+    parameter int TAPS = 13,
     parameter int TAP_WIDTH = 4,
     parameter int ARBITERS = 8,
     localparam int RESIDUE_WIDTH = $clog2(ARBITERS + 1)
@@ -17,6 +18,7 @@ module adpll_kres #(
     input  logic signed [TIME_WIDTH-1:0]  t_fall_in,
     input  logic [RESIDUE_WIDTH-1:0]      residue_rise_in,
     input  logic [TAP_WIDTH-1:0]          tap_rise_in,
+    input  logic [TAP_WIDTH-1:0]          boundaries_in,
     input  logic [RESIDUE_WIDTH-1:0]      sud,
     input  logic                          calibrate,
     input  logic                          tracking,
@@ -45,7 +47,7 @@ module adpll_kres #(
     logic                         sample_valid;
     logic signed [TIME_WIDTH-1:0] t_rise, t_fall;
     logic [RESIDUE_WIDTH-1:0]     residue_rise;
-    logic [TAP_WIDTH-1:0]         tap_rise;
+    logic [TAP_WIDTH-1:0]         tap_rise, boundaries;
     logic signed [16:0]           phi;
     logic                         phi_valid;
     always_ff @(posedge clk or negedge rst_n) begin
@@ -57,12 +59,14 @@ module adpll_kres #(
             t_fall       <= '0;
             residue_rise <= '0;
             tap_rise     <= '0;
+            boundaries   <= '0;
         end else begin
             sample_valid <= sample_valid_in;
             t_rise       <= t_rise_in;
             t_fall       <= t_fall_in;
             residue_rise <= residue_rise_in;
             tap_rise     <= tap_rise_in;
+            boundaries   <= boundaries_in;
             phi          <= phi_in;
             phi_valid    <= phi_valid_in;
         end
@@ -77,24 +81,40 @@ module adpll_kres #(
     logic                 calibrate_seen;
     logic [RESIDUE_WIDTH-1:0] sud_at_end;
 
+    // The count starts by finding the DCO period in taps, P, from the CKV edges in the sampled
+    // code: with the DCO's phase uniform over a period, a code spanning TAPS - 1 tap delays holds
+    // 2 (TAPS - 1) / P edges on average, whatever K_res, T_fine, the duty cycle or the sampler's
+    // window. 2^SPAN_LOG2 conversions give P within about 0.5 %. The presets play no part, so one
+    // preset set serves the chain at every corner (P about 3.6, 4.9 and 6.9 at ss, tt and ff).
+    localparam int SPAN_LOG2 = 10;
+    localparam int SPAN_WIDTH = SPAN_LOG2 + TAP_WIDTH;
+    localparam int SPAN_EDGES = (2 * (TAPS - 1)) << SPAN_LOG2;
+    logic                  spanning;
+    logic [SPAN_LOG2-1:0]  span_samples;
+    logic [SPAN_WIDTH-1:0] edges, edges_total;
+    assign edges_total = edges + SPAN_WIDTH'(boundaries);
+
     // Landings are uniform over a DCO period, so only whole coarse delays inside one period count.
     // The window starts at tap 1, the first boundary the decoding reports, and ends a tap short of
-    // T_fine / K_res, so that preset errors of less than a tap cannot bring in a partly covered
-    // delay. A 70 ps chain at the slow corner leaves only taps 1 and 2 inside a period. It is held
-    // from the start of the count to the end of the even-hit check, because T_fine moves on
-    // meanwhile and a tap that joined the window after the count holds no landings.
-    localparam int TAPS = 1 << TAP_WIDTH;
-    logic [TAPS-1:0] in_period;
-    logic            in_window;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            in_period <= '0;
-        else if (!busy && !checking)
-            for (int tap = 0; tap < TAPS; tap++)
-                in_period[tap] <= (tap >= CAL_TAP_FIRST)
-                               && (TAP_WIDTH+13)'(tap + 1) * (TAP_WIDTH+13)'(kres) <= (TAP_WIDTH+13)'(tfine);
-    end
+    // P, (tap + 1) <= P, so that a tap partly outside the period never joins it. A 71 ps chain at
+    // the slow corner leaves only taps 1 and 2 inside a period. It is set at the end of the span and
+    // held to the end of the even-hit check.
+    localparam int WINDOW_TAPS = 1 << TAP_WIDTH;
+    localparam int WINDOW_WIDTH = SPAN_WIDTH + TAP_WIDTH + 1;
+    logic [WINDOW_TAPS-1:0] in_period;
+    logic                   in_window;
     assign in_window = in_period[tap_rise];
+
+    // T_fine follows from the same span once K_res is known, P K_res, which puts it within the
+    // capture of the phase-bin measurement below whatever the preset
+    localparam int SEED_WIDTH = SPAN_WIDTH + 14;
+    logic                  seed_start, seed_done;
+    logic [SEED_WIDTH-1:0] seed_period;
+    adpll_div #(.NUM_WIDTH(SEED_WIDTH), .DEN_WIDTH(SPAN_WIDTH)) seed_divider (
+        .clk(clk), .rst_n(rst_n), .start(seed_start),
+        .numerator(SEED_WIDTH'(SPAN_EDGES) * SEED_WIDTH'(kres)), .denominator(edges),
+        .quotient(seed_period), .busy(), .done(seed_done)
+    );
 
     // Full codes lie at least a quarter tap plus one code inside the lowest and the highest code
     // hit, because each tap's residue range ends in a slightly different place and the decision's
@@ -164,7 +184,7 @@ module adpll_kres #(
     // the window must hold the mean number of landings within 25 %, or the offset did not sweep
     // the period evenly and the density is biased.
     localparam int SPREAD_WIDTH = HIT_WIDTH + TAP_WIDTH + 3;
-    logic [HIT_WIDTH-1:0]    tap_hits [0:TAPS-1];
+    logic [HIT_WIDTH-1:0]    tap_hits [0:WINDOW_TAPS-1];
     logic [TAP_WIDTH-1:0]    check_tap;
     logic [TAP_WIDTH:0]      window_taps;
     logic [SPREAD_WIDTH-1:0] spread;
@@ -188,7 +208,12 @@ module adpll_kres #(
             density_start  <= 1'b0;
             sud_at_end     <= '0;
             kres           <= KRES;
-            for (int tap = 0; tap < TAPS; tap++)
+            spanning       <= 1'b0;
+            span_samples   <= '0;
+            edges          <= '0;
+            in_period      <= '0;
+            seed_start     <= 1'b0;
+            for (int tap = 0; tap < WINDOW_TAPS; tap++)
                 tap_hits[tap] <= '0;
             checking       <= 1'b0;
             check_tap      <= '0;
@@ -196,6 +221,7 @@ module adpll_kres #(
         end else begin
             calibrate_seen <= calibrate;
             density_start  <= 1'b0;
+            seed_start     <= 1'b0;
 
             if (checking) begin
                 uneven    <= uneven || tap_uneven;
@@ -207,15 +233,30 @@ module adpll_kres #(
             if (calibrate && !calibrate_seen && !busy) begin
                 for (int code = 0; code <= ARBITERS; code++)
                     hits[code] <= '0;
-                for (int tap = 0; tap < TAPS; tap++)
+                for (int tap = 0; tap < WINDOW_TAPS; tap++)
                     tap_hits[tap] <= '0;
-                samples     <= '0;
-                attempts    <= '0;
-                counting    <= 1'b1;
-                busy        <= 1'b1;
+                samples      <= '0;
+                attempts     <= '0;
+                span_samples <= '0;
+                edges        <= '0;
+                spanning     <= 1'b1;
+                counting     <= 1'b0;
+                busy         <= 1'b1;
                 done        <= 1'b0;
                 range_error <= 1'b0;
                 uneven      <= 1'b0;
+            end else if (spanning && sample_valid) begin
+                attempts     <= attempts + 1'b1;
+                edges        <= edges_total;
+                span_samples <= span_samples + 1'b1;
+                if (&span_samples) begin
+                    spanning <= 1'b0;
+                    counting <= 1'b1;
+                    for (int tap = 0; tap < WINDOW_TAPS; tap++)
+                        in_period[tap] <= (tap >= CAL_TAP_FIRST)
+                                       && WINDOW_WIDTH'(tap + 1) * WINDOW_WIDTH'(edges_total)
+                                          <= WINDOW_WIDTH'(SPAN_EDGES);
+                end
             end else if (counting && sample_valid) begin
                 attempts <= attempts + 1'b1;
                 if (&attempts) begin
@@ -246,8 +287,9 @@ module adpll_kres #(
                 if (uneven) begin
                     done <= 1'b0;
                 end else if (sud_agrees && density_usable && density_quotient < DENSITY_WIDTH'(4096)) begin
-                    kres <= density_quotient[11:0];
-                    done <= 1'b1;
+                    kres       <= density_quotient[11:0];
+                    done       <= 1'b1;
+                    seed_start <= !tracking;
                 end else begin
                     range_error <= 1'b1;
                 end
@@ -332,8 +374,9 @@ module adpll_kres #(
         end
     end
 
-    logic restart;
-    assign restart = kres != kres_seen || tracking != tracking_seen;
+    // the window also restarts when the seeded T_fine lands, since its landings were binned by the old one
+    logic restart, seeding, seed_pending, seed_landed;
+    assign restart = kres != kres_seen || tracking != tracking_seen || seed_landed;
 
     logic [SUM_WIDTH-1:0] divide_high, divide_low;
     logic [10:0]          divide_count_high, divide_count_low;
@@ -410,12 +453,12 @@ module adpll_kres #(
     // fractional bits, so that epsilon needs neither a divider nor a wide multiplier
     logic [15:0] period_pending;
     logic [31:0] reciprocal;
-    logic        reciprocal_start, reciprocal_done;
+    logic        reciprocal_start, reciprocal_busy, reciprocal_done;
 
     adpll_div #(.NUM_WIDTH(32), .DEN_WIDTH(16)) reciprocal_divider (
         .clk(clk), .rst_n(rst_n), .start(reciprocal_start),
         .numerator(32'hffff_ffff), .denominator(period_pending),
-        .quotient(reciprocal), .busy(), .done(reciprocal_done)
+        .quotient(reciprocal), .busy(reciprocal_busy), .done(reciprocal_done)
     );
 
     // In lock 1/T_fine follows the correlation of phi with the landing phase about its mean. A
@@ -461,7 +504,9 @@ module adpll_kres #(
         .quotient(period_adapted), .busy(adapted_busy), .done(adapted_done)
     );
 
-    // period and reciprocal change together, and a measured period wins over the adaptation
+    // period and reciprocal change together, a seeded period waits for the reciprocal's divider and
+    // wins over a measured one, and a measured period wins over the adaptation
+    logic [SEED_WIDTH-1:0] seed_value;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tfine            <= TFINE;
@@ -470,12 +515,30 @@ module adpll_kres #(
             period_pending   <= TFINE;
             reciprocal_start <= 1'b0;
             adapted_start    <= 1'b0;
+            seed_value       <= '0;
+            seed_pending     <= 1'b0;
+            seeding          <= 1'b0;
+            seed_landed      <= 1'b0;
         end else begin
             reciprocal_start <= 1'b0;
+            seed_landed      <= 1'b0;
             adapted_start    <= tracking && dither_on && !adapted_busy && !adapted_start && !reciprocal_start;
-            if (mean_done && period != tfine) begin
+            if (seed_done) begin
+                seed_value   <= seed_period;
+                seed_pending <= 1'b1;
+            end
+            if (seed_pending && !reciprocal_busy && !reciprocal_start) begin
+                period_pending   <= (seed_value > SEED_WIDTH'(16'hffff)) ? 16'hffff : seed_value[15:0];
+                reciprocal_start <= 1'b1;
+                seed_pending     <= 1'b0;
+                seeding          <= 1'b1;
+            end else if (mean_done && period != tfine && !seed_pending && !seeding) begin
                 period_pending   <= period;
                 reciprocal_start <= 1'b1;
+            end
+            if (reciprocal_done && seeding) begin
+                seeding     <= 1'b0;
+                seed_landed <= 1'b1;
             end
             if (reciprocal_done) begin
                 tfine           <= period_pending;

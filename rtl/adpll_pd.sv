@@ -3,7 +3,7 @@
 module adpll_pd #(
     parameter logic [23:0]        FCW = 24'd16121856,
     parameter logic signed [24:0] START_OFFSET = 25'sd0,
-    parameter logic [15:0]        REF_LEAD = 16'd940,
+    parameter logic [15:0]        REF_LEAD = 16'(adpll::KRES_PRESET),
     parameter int TIME_WIDTH = 17,
     parameter int TAP_WIDTH = 4,
     parameter int RESIDUE_WIDTH = 4

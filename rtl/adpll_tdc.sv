@@ -21,6 +21,8 @@ module adpll_tdc #(
     input  logic [7:0]                    dither_delay2 = '0,
     output logic [TAP_WIDTH-1:0]          tap_rise,
     output logic [TAP_WIDTH-1:0]          tap_fall,
+    // CKV edges anywhere in the sampled code, which the K_res count uses to find the period in taps
+    output logic [TAP_WIDTH-1:0]          boundaries,
     output logic [RESIDUE_WIDTH-1:0]      residue_rise,
     output logic [RESIDUE_WIDTH-1:0]      residue_fall,
     output logic signed [TIME_WIDTH-1:0]  t_rise,
@@ -58,6 +60,14 @@ module adpll_tdc #(
         end
     end
 
+    // every boundary of either kind, bubbles included
+    logic [TAP_WIDTH-1:0] boundary_count;
+    always_comb begin
+        boundary_count = '0;
+        for (int k = 1; k < TAPS; k++)
+            boundary_count = boundary_count + TAP_WIDTH'(tc[k-1] ^ tc[k]);
+    end
+
     // delay of the applied dither code, fine steps with 6 fractional bits
     logic [9:0] shift;
     assign shift = (dither_code[0] ? 10'(dither_delay0) : 10'd0)
@@ -69,6 +79,7 @@ module adpll_tdc #(
         if (!rst_n) begin
             tap_rise     <= '0;
             tap_fall     <= '0;
+            boundaries   <= '0;
             residue_rise <= '0;
             residue_fall <= '0;
             dither_shift <= '0;
@@ -78,6 +89,7 @@ module adpll_tdc #(
         end else begin
             tap_rise     <= coarse_rise;
             tap_fall     <= coarse_fall;
+            boundaries   <= boundary_count;
             residue_rise <= ones(tr);
             residue_fall <= ones(tf);
             dither_shift <= shift;

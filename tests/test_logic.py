@@ -60,7 +60,7 @@ def test_case_list():
     taps = {case.parameters.get("COARSE_DELAY") for case in logic.CASES}
     assert {30.0, 40.0, 56.0} <= taps
     assert "reset" in names and "band_search_known_answers" in names
-    assert {f"power_up_presets_{corner}" for corner in ("tt", "ss", "ff")} <= set(names)
+    assert {f"power_up_presets_{corner}" for corner in ("tt", "ss", "ff")} | {"power_up_far_presets_ss"} <= set(names)
     assert logic.value("lock") == '"lock"' and logic.value(30.75) == "30.75" and logic.value(3) == "3"
 
 
@@ -159,8 +159,21 @@ def test_planted_band_bug_is_caught(tmp_path):
 
 # each a copy of the logic with one finding's fault put back, which its bench case must catch
 PUT_BACK = {
-    "kres_window_edge": ("adpll_kres.sv", "        else if (!busy && !checking)", "        else if (!counting)",
+    # the window refreshed from T_fine / K_res as the count ends, for the even-hit check
+    "kres_window_edge": ("adpll_kres.sv", "                        checking  <= 1'b1;\n",
+                         "                        checking  <= 1'b1;\n"
+                         "                        for (int tap = 0; tap < WINDOW_TAPS; tap++)\n"
+                         "                            in_period[tap] <= (tap >= CAL_TAP_FIRST)\n"
+                         "                                && 20'(tap + 1) * 20'(kres) <= 20'(tfine);\n",
                          "FAIL K_res needed more than one count"),
+    # the window taken from the K_res and T_fine presets instead of the measured period
+    "power_up_far_presets_ss": ("adpll_kres.sv",
+                                " " * 39 + "&& WINDOW_WIDTH'(tap + 1) * WINDOW_WIDTH'(edges_total)\n"
+                                + " " * 42 + "<= WINDOW_WIDTH'(SPAN_EDGES);\n",
+                                " " * 39 + "&& 20'(tap + 1) * 20'(kres) <= 20'(tfine);\n", "FAIL no lock"),
+    # T_fine left at its preset after the count
+    "power_up_presets_ss": ("adpll_kres.sv", "                    seed_start <= !tracking;",
+                            "                    seed_start <= 1'b0;", "FAIL no lock"),
     "kres_partial_end_codes": ("adpll_kres.sv",
                                "    assign margin      = (margin_rule > margin_room) ? margin_room : margin_rule;",
                                "    assign margin      = RESIDUE_WIDTH'(1);", "FAIL K_res beyond 1/16"),

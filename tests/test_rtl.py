@@ -78,20 +78,14 @@ LOOP_CASES = {
                             KRES=round(4.4 * 256), TFINE=round(27.5 * 256), PARKED_HZ=2e3),
 }
 
-# Listed misses, each with the failures it shows.
+# Listed misses, each with the failures it shows. The starts without the dither at 55 % duty and on
+# 40 ps taps, whose T_fine from the phase bins alone ended 1.3 % off, pass since the count sets T_fine
+# from the period in taps and K_res.
 LOOP_MISSES = {}
 # The parked DCO at 10 kHz was a listed miss until the count window started at tap 1 and was held
 # through the even-hit check; the check now refuses it.
 LOOP_CASES["parked_dco_10khz"] = dict(FCW=FCW_30_75, COARSE=60, FINE=8 * 4096, COARSE_DELAY=40.3, K=4.65,
                                       KRES=round(4.4 * 256), TFINE=round(27.5 * 256), PARKED_HZ=10e3)
-
-# Listed misses since the model lost its sampler bubbles and the decoding became raw: T_fine from the
-# phase bins in acquisition ends 1.3 % off (42.22 against 42.77 and 28.47 against 28.86), and these
-# starts from presets run without the dither, so T_fine is not adapted in lock. Not yet traced.
-BIN_MISSES = {
-    "fcw_30p00_duty55": "T_fine moved beyond 1% in lock",
-    "taps_40ps_fcw_30p75": "T_fine moved beyond 1% in lock",
-}
 
 # taps of the plan's ff, tt and ss chains, presets about 5% off, residue codes from 1 and from 0,
 # with the aperture and the count window following K_res and T_fine
@@ -104,8 +98,6 @@ for taps, chain in TAP_CASES.items():
     LOOP_CASES[f"taps_{taps}_fcw_30p75"] = dict(chain, FCW=FCW_30_75, COARSE=60, FINE=8 * 4096)
     LOOP_CASES[f"taps_{taps}_fcw_30p001"] = dict(chain, FCW=FCW_30_001, COARSE=40, FINE=12 * 4096,
                                                  ACQUIRE_CYCLES=4000, MIN_APERTURE=50)
-for name, text in BIN_MISSES.items():
-    LOOP_MISSES[name] = (LOOP_CASES.pop(name), [text])
 
 
 @pytest.mark.parametrize("case", sorted(LOOP_CASES))
@@ -118,18 +110,20 @@ def test_closed_loop(case):
         assert [line for line in lines if line.startswith("calibrated K_res")][0].endswith("done 0, uneven 1")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss, see LOOP_MISSES")
-@pytest.mark.parametrize("case", sorted(LOOP_MISSES))
-def test_closed_loop_miss(case):
-    parameters, expected = LOOP_MISSES[case]
-    lines = simulate(case, "tb_loop", [BENCHES / "adpll_env.sv", BENCHES / "tb_loop.sv"], check=False,
-                     **parameters)
-    failures = [line for line in lines if line.startswith("FAIL")]
-    # anything but the listed miss, or a run that ended early, fails the test outright
-    others = [line for line in failures if not any(text in line for text in expected)]
-    if others or not any(line.startswith("failures = ") for line in lines):
-        raise RuntimeError("\n".join(others or lines[-20:]))
-    assert not failures, failures
+# defined only while a miss is listed, so that an empty list is not reported as a skipped test
+if LOOP_MISSES:
+    @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss, see LOOP_MISSES")
+    @pytest.mark.parametrize("case", sorted(LOOP_MISSES))
+    def test_closed_loop_miss(case):
+        parameters, expected = LOOP_MISSES[case]
+        lines = simulate(case, "tb_loop", [BENCHES / "adpll_env.sv", BENCHES / "tb_loop.sv"], check=False,
+                         **parameters)
+        failures = [line for line in lines if line.startswith("FAIL")]
+        # anything but the listed miss, or a run that ended early, fails the test outright
+        others = [line for line in failures if not any(text in line for text in expected)]
+        if others or not any(line.startswith("failures = ") for line in lines):
+            raise RuntimeError("\n".join(others or lines[-20:]))
+        assert not failures, failures
 
 
 def test_failed_check_fails_the_test():

@@ -30,6 +30,9 @@ module tb_logic;
     // own presets, which are all that a chip starts from after reset
     parameter real PRESET_ERROR = 1.05;
     parameter bit  PACKAGE_PRESETS = 1'b0;
+    // K_res and T_fine presets in fine steps in place of those, where above zero
+    parameter real START_KRES = 0.0;
+    parameter real START_TFINE = 0.0;
     // the product's K_res count, or a shorter one where K_res is not what the case checks
     parameter int  KRES_CAL_LOG2 = adpll::KRES_CAL_LOG2;
     parameter bit  CHECK_KRES = 1'b1;
@@ -48,14 +51,16 @@ module tb_logic;
     localparam real F_REF = 130.0e6;
     localparam real FINE_STEP = COARSE_DELAY / K;
     localparam real UI_LSB = 1.0 / 4096.0;
-    localparam logic [11:0] KRES_START = PACKAGE_PRESETS ? adpll::KRES_PRESET
-                                       : 12'($rtoi(K * PRESET_ERROR * 256.0 + 0.5));
-    localparam logic [15:0] TFINE_START = PACKAGE_PRESETS ? adpll::TFINE_PRESET
+    localparam logic [11:0] KRES_START = START_KRES > 0.0 ? 12'($rtoi(START_KRES * 256.0 + 0.5))
+        : PACKAGE_PRESETS ? adpll::KRES_PRESET : 12'($rtoi(K * PRESET_ERROR * 256.0 + 0.5));
+    localparam logic [15:0] TFINE_START = START_TFINE > 0.0 ? 16'($rtoi(START_TFINE * 256.0 + 0.5))
+        : PACKAGE_PRESETS ? adpll::TFINE_PRESET
         : 16'($rtoi(1.0e12 / (FCW_TARGET * F_REF) / FINE_STEP * PRESET_ERROR * 256.0 + 0.5));
     localparam logic [15:0] KDCO_START = PACKAGE_PRESETS ? adpll::KDCO_NORM_PRESET
                                        : 16'($rtoi(F_REF / FINE_HZ * 16.0 * PRESET_ERROR + 0.5));
-    // tap 0 fires one coarse delay after REF
-    localparam logic [15:0] REF_LEAD = 16'($rtoi((K + RESIDUE_OFFSET) * 256.0 + 0.5));
+    // tap 0 fires one coarse delay after REF; the package's default is one tap at its K_res preset
+    localparam logic [15:0] REF_LEAD = PACKAGE_PRESETS ? 16'(adpll::KRES_PRESET)
+                                     : 16'($rtoi((K + RESIDUE_OFFSET) * 256.0 + 0.5));
 
     // STATUS fields
     localparam int LOCKED = 0;

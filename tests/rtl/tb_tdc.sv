@@ -10,7 +10,7 @@ module tb_tdc;
     logic [11:0] kres = 12'd940;
     logic signed [16:0] t_rise, t_fall;
     logic [3:0]  residue_rise, residue_fall;
-    logic [3:0]  tap_rise, tap_fall;
+    logic [3:0]  tap_rise, tap_fall, boundaries;
     logic        valid, miss;
     logic [2:0]  dither_code = '0;
     logic [7:0]  delay0 = 8'd3, delay1 = 8'd5, delay2 = 8'd9;
@@ -19,9 +19,17 @@ module tb_tdc;
     adpll_tdc dut (
         .clk(clk), .rst_n(rst_n), .codes_valid(codes_valid), .tc(tc), .tr(tr), .tf(tf), .kres(kres),
         .dither_code(dither_code), .dither_delay0(delay0), .dither_delay1(delay1), .dither_delay2(delay2),
-        .tap_rise(tap_rise), .tap_fall(tap_fall), .residue_rise(residue_rise), .residue_fall(residue_fall),
-        .t_rise(t_rise), .t_fall(t_fall), .dither_shift(dither_shift), .valid(valid), .miss(miss)
+        .tap_rise(tap_rise), .tap_fall(tap_fall), .boundaries(boundaries), .residue_rise(residue_rise),
+        .residue_fall(residue_fall), .t_rise(t_rise), .t_fall(t_fall), .dither_shift(dither_shift), .valid(valid),
+        .miss(miss)
     );
+
+    // CKV edges in a sampled code, for the K_res count's period in taps
+    function automatic int edges(input logic [12:0] code);
+        edges = 0;
+        for (int k = 1; k < 13; k++)
+            edges += code[k] != code[k-1];
+    endfunction
 
     always #500 clk = !clk;
 
@@ -80,6 +88,9 @@ module tb_tdc;
         end else if (expect_valid && (t_rise != expect_rise || t_fall != expect_fall)) begin
             failures++;
             $display("FAIL %s: t_rise %0d t_fall %0d, expected %0d and %0d", name, t_rise, t_fall, expect_rise, expect_fall);
+        end else if (boundaries !== 4'(edges(coarse))) begin
+            failures++;
+            $display("FAIL %s: %0d boundaries, expected %0d", name, boundaries, edges(coarse));
         end else begin
             $display("ok %s", name);
         end
@@ -110,6 +121,11 @@ module tb_tdc;
         // no bubble filter: a lone 0 inside a run is read as a one-tap low run
         check("bubble read raw", 13'b1_1000_0001_1011, 8'b0000_0111, 8'b0000_0000,
               1'b1, 940 * 3 - 3 * 256 - 128, 940 * 2 - 128);
+        // the bubble's two boundaries count with the two edges
+        if (boundaries !== 4'd4) begin
+            failures++;
+            $display("FAIL bubble read raw: %0d boundaries, expected 4", boundaries);
+        end
 
         // a CKV high phase caught by one tap, rise at tap 6 and fall at tap 7
         check("one-tap high run", 13'b0_0000_0100_0000, 8'b0000_0011, 8'b0000_0001,

@@ -42,7 +42,7 @@ settles to 7.0 ps rms at tt, but neither bench yet counts cycles without a valid
 a held code as wrong, so the detection rows have no figure. At ff the settle bench reads 44.3 ps rms,
 and at ss every closed-loop bench stops at the TDC conversion of its presets. The TDC reads up to 10
 fine steps wrong at tt against the limit of one, does not convert at ss, and leaves three of 32
-conversions unreadable at ff. The logic passes all 29 cases of its bench with the loop closed around a
+conversions unreadable at ff. The logic passes all 33 cases of its bench with the loop closed around a
 behavioural model, flags a target outside the bank, and holds lock over the DCO's drift from -40 to
 105 degC. The model now takes the TDC's measured readings, so the TDC's error sets its jitter at tt.
 Every figure comes from this session's clean-clone run of the sign-off unless the row names another
@@ -77,7 +77,7 @@ command. Every row that is not met stands on the pending list, `signoff/pending`
 | reference spur at FCW 30.75 | at most -42 dBc | -67.7 dBc | no figure | no figure | model fed by the coupling bench with every block that switches at the reference rate, model bench; the largest fractional spur is -10.8 dBc at FCW 31.0005 |
 | monitor mean, static 30 ps at FCW 30.75 | 25 to 35 ps | 29.7 ps | no figure | no figure | model with the logic's monitor in Icarus, model bench |
 | largest phase error, -40 to 105 degC in lock | under 0.25 UI (own row) | 0.096 UI | no figure | no figure | model with the DCO's measured drift (-33.8 MHz at tt), the logic's step table and the TDC's delays moving with temperature, model bench |
-| logic bench cases, failures, unknown outputs after reset | 0 failures, at least 8 cases, 0 unknown | 29, 0, 0 | | | logic bench in Icarus |
+| logic bench cases, failures, unknown outputs after reset | 0 failures, at least 8 cases, 0 unknown | 33, 0, 0 | | | logic bench in Icarus |
 | loop bandwidth, plan gains | 1.4 to 2.6 MHz | 2.02 MHz | | | model, `pytest tests/test_model.py` |
 | peaking, plan gains | at most 1.5 dB | 0.78 dB | | | model, `pytest tests/test_model.py` |
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
@@ -148,7 +148,8 @@ own short runs at the corner and never read from another bench's output.
 
 The logic is one clock domain on REF, with `adpll_core` as its top. After reset the sequencer
 (`adpll_seq`) waits for the bias and the DCO, counts K_res from the residue code density while it steps
-the fine code in a pseudo-random order, runs the binary band search (`adpll_band`), measures the fine
+the fine code in a pseudo-random order (from the DCO's own landings, with no use of the K_res and
+T_fine presets), runs the binary band search (`adpll_band`), measures the fine
 bank's gain and the coarse steps next to the chosen band (`adpll_kdco`), and closes the loop in
 acquisition. `adpll_lock` declares lock after 64 cycles within 0.05 UI and hands the loop over to
 tracking. In tracking the coarse code moves by one band when the integrator leaves the centre by more
@@ -172,7 +173,7 @@ the path into the filter's flops. It is not a gate and is not run in CI.
 |---|---|
 | 0 | idle (disabled, or one cycle between modes) |
 | 1, 2 | bias and DCO start waits, 256 cycles each |
-| 3 | K_res count (16,384 landings), retried on the next coarse code after an uneven or out-of-range count, `kres_fail` after four tries |
+| 3 | K_res count: the period in taps from the CKV edges of 1,024 conversions, then 16,384 landings on the taps wholly inside it; T_fine set from both; retried on the next coarse code after an uneven or out-of-range count, `kres_fail` after four tries |
 | 4 | band search |
 | 5 | DCO gain calibration |
 | 6, 7 | acquisition, tracking |
