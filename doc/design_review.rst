@@ -508,3 +508,9 @@ to DR-54. The plan's TDC section was rewritten from these findings.
      - serious
      - The count measures the period in taps from CKV edges and sets T_fine from it.
      - Logic bench cases ``power_up_presets_tt``, ``_ss``, ``_ff``, ``power_up_far_presets_ss``.
+   * - DR-56
+     - At ss, -40 degC, 1.14 V the DCO does not start at coarse 0 to 96; the dco bench reads 2 to
+       6.6 ns after its kick, while a decaying tank rings.
+     - serious
+     - None yet.
+     - Pending row ``crossings``.
