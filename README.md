@@ -89,9 +89,9 @@ command. Every row that is not met stands on the pending list, `signoff/pending`
 | settled static error of the quantised model after 0.25 UI | | within 0.1 fine step | | | model, `pytest tests/test_model.py` |
 
 The flattened MOSFET counts are dco 219, tdc 511, vernier 320, counter 200, retime 24, bias 21 and
-outbuf 40, 1,335 in all against a cap of 1,410. In this session's clean-clone run, with every core
-busy, the loop bench's deck at tt took 4,859 s of CPU for 38,393 time points and the whole bench
-5,466 s, the settle bench 3,658 s with 85,708 points in its deck, and the model bench 2,619 s.
+outbuf 40, 1,335 in all against a cap of 1,410. In the clean-clone run of commit acce259, with every
+core busy, the loop bench's deck at tt took 2,511 s of CPU for 38,393 time points and the whole bench
+2,829 s, the settle bench 1,972 s with 85,708 points in its deck, and the model bench 1,288 s.
 
 ## Running it
 
@@ -107,13 +107,13 @@ with d_cosim and Icarus Verilog, Yosys, and the ihp-sg13g2 kit under `$PDK_ROOT`
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, `signoff/pending`, which CI prints.
 
-CI took about 116 minutes on 8 cores in this session's clean-clone run of commit ffe17d4 (pytest 24
-minutes beside the sign-off, one more single-core design job running beside it), with the ss benches
-stopping early at the TDC, against the specification's aim of 30 minutes. Its critical path is the
-loop bench at tt: presets of about 10 minutes, then the whole transistor deck, 4,859 s of CPU for
-38,393 points at 100 points a DCO cycle with every core busy. The logic's fault runs after the
-benches, 603 s with its cases four at a time. The settle bench takes about 61 minutes a corner,
-because its deck runs at one maximum step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
+CI took about 55 minutes on 8 cores in a clean-clone run of commit acce259 with an empty HOME (pytest
+13.5 minutes beside the sign-off), with the ss benches stopping early at the TDC, against the
+specification's aim of 30 minutes. Its critical path is the loop bench at tt, the last bench to end:
+2,829 s of CPU, of which the whole transistor deck took 2,511 s for 38,393 points at 100 points a
+DCO cycle with every core busy. The logic's fault runs after the benches, 280 s with its cases four
+at a time. The settle bench takes 1,972 and 1,877 s of CPU at tt and ff, because its deck runs at one
+maximum step of T/50 throughout. Longer sweeps and the recorded checks (`make loop-t200`, `make tdc-t200`,
 `make vernier`, `make presets-check`, `make outbuf-check`) are make targets
 outside CI.
 
