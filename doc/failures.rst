@@ -521,20 +521,21 @@ error and 3 detection errors, the last from the present TDC's misreadings.
 DCO at the slow, cold crossing
 ------------------------------
 
-The dco bench's deck (bias, DCO, coil, outbuf, the ADC load and the 20 mV kick) was run for 51 ns at
-ss with the temperature at -40 degC, a design run outside CI. The DCO does not start at the lower
-coarse codes. At coarse 0 the tank decays from about 0.1 V to under 1 uV, and at coarse 64 to 6 mV.
-CLKP never switches, codes up to 96 stay silent, and only 112 and 127 oscillate. IB_DCO there is
-61 uA, and the largest trim does not start it. So the DCO does not cover 3.90 to 4.10 GHz there and
-the PLL cannot lock there. The dco bench reads its frequency 2 to 6.6 ns after its kick, where a
-decaying tank still rings, so its range rows passed at ss (105 degC) while this case failed. This is
-open (pending row ``crossings``).
+The dco bench's deck (bias, DCO, coil, outbuf, the ADC load and the 20 mV kick) was lengthened to 51
+ns and run at ss with the temperature at -40 degC, a design run outside CI whose deck is not
+committed. The DCO does not start at the lower coarse codes. At coarse 0 the tank decays from about
+0.1 V to under 1 uV, and at coarse 64 to 6 mV. CLKP never switches, codes up to 96 stay silent, and
+only 112 and 127 oscillate. IB_DCO there is 61 uA, and the largest trim does not start it. So the
+DCO does not cover 3.90 to 4.10 GHz there and the PLL cannot lock there. The dco bench reads its
+frequency 2 to 6.6 ns after its kick, where a decaying tank still rings, so its range rows passed at
+ss (105 degC) while this case failed. This is open (pending row ``crossings``).
 
 Detection in the whole deck at tt
 ---------------------------------
 
-The whole transistor deck at tt was run for ten cycles from presets near lock with the shipped logic,
-a design run outside CI. The logic's phase error, aligned at its first reading, was compared with CKV
-against REF on the waveform. It differs by more than two fine steps in 3 of the 10 cycles, by up to
-0.15 UI, because of the TDC's reading error (pending row ``tdc_error``). The typical detection row
-fails for this reason; the loop bench does not yet print the count.
+The whole transistor deck at tt was run for ten cycles from presets near lock with the shipped
+logic, a design run outside CI whose comparison script is not committed. The logic's phase error,
+aligned at its first reading, was compared with CKV against REF on the waveform. It differs by more
+than two fine steps in 3 of the 10 cycles, by up to 0.15 UI, because of the TDC's reading error
+(pending row ``tdc_error``). The typical detection row fails for this reason; the loop bench does
+not yet print the count.

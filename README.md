@@ -34,29 +34,29 @@ IEEE JSSC, 2010, Section III-B). A proportional-integral digital filter sets a 2
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) or from the
-model. None comes from an extracted layout, because no block is drawn yet. Lock on transistors is not
-yet shown. The whole transistor deck at tt and ff counts every reference cycle right and moves its
-code with the sign of the phase error, and the settle bench's loop on the transistor TDC and retiming
-settles to 7.0 ps rms at tt, but neither bench yet counts cycles without a valid TDC sample or reads
-a held code as wrong. Detection fails at tt: in the whole deck, run for ten cycles from presets near
-lock, the logic's phase error is more than two fine steps from the waveform's in 3 of 10 cycles,
-because the TDC misreads. At ff the settle bench reads 44.3 ps rms,
-and at ss every closed-loop bench stops at the TDC conversion of its presets. At ss, -40 degC and
-1.14 V the DCO does not start at the lower coarse codes, so it does not cover 3.90 to 4.10 GHz there
-and the PLL cannot lock there. The TDC reads up to 10
-fine steps wrong at tt against the limit of one, does not convert at ss, and leaves three of 32
-conversions unreadable at ff. The logic passes all 33 cases of its bench with the loop closed around a
-behavioural model, flags a target outside the bank, and holds lock over the DCO's drift from -40 to
-105 degC. The model now takes the TDC's measured readings, so the TDC's error sets its jitter at tt.
-Every figure comes from this session's clean-clone run of the sign-off unless the row names another
-command. Every row that is not met stands on the pending list, `signoff/pending`.
+Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) or from
+the model. None comes from an extracted layout, because no block is drawn yet. Lock on transistors
+is not yet shown. The whole transistor deck at tt and ff counts every reference cycle right and
+moves its code with the sign of the phase error, and the settle bench's loop on the transistor TDC
+and retiming settles to 7.0 ps rms at tt, but neither bench yet counts cycles without a valid TDC
+sample or reads a held code as wrong. Detection fails at tt: in the whole deck, run for ten cycles
+from presets near lock, the logic's phase error is more than two fine steps from the waveform's in 3
+of 10 cycles, because the TDC misreads. At ff the settle bench reads 44.3 ps rms, and at ss every
+closed-loop bench stops at the TDC conversion of its presets. At ss, -40 degC and 1.14 V the DCO
+does not start at the lower coarse codes, so it does not cover 3.90 to 4.10 GHz there and the PLL
+cannot lock there. The TDC reads up to 10 fine steps wrong at tt against the limit of one, does not
+convert at ss, and leaves three of 32 conversions unreadable at ff. The logic passes all 33 cases of
+its bench with the loop closed around a behavioural model, flags a target outside the bank, and
+holds lock over the DCO's drift from -40 to 105 degC. The model now takes the TDC's measured
+readings, so the TDC's error sets its jitter at tt. Every figure comes from this session's
+clean-clone run of the sign-off unless the row names another command. Every row that is not met
+stands on the pending list, `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | DCO lowest frequency | at most 3.90 GHz | 3.688 GHz | 3.560 GHz | 3.811 GHz | schematic, dco bench (`signoff sim signoff/adpll.toml dco --corner C` while designing) |
 | DCO highest frequency | at least 4.10 GHz | 4.357 GHz | 4.268 GHz | 4.440 GHz | schematic, dco bench |
-| DCO start at ss, -40 degC, 1.14 V | covers 3.90 to 4.10 GHz at every corner | | fails: coarse 0 to 96 do not start, only 112 and 127 oscillate | | schematic, the dco bench's deck (bias, DCO, coil, outbuf, ADC load, 20 mV kick) run for 51 ns at ss with the temperature at -40 degC, a design run outside CI: the tank decays from about 0.1 V to under 1 uV at coarse 0 and to 6 mV at coarse 64, CLKP never switches, IB_DCO is 61 uA and the largest trim does not start it, so the DCO does not cover the range there and the PLL cannot lock there; the dco bench reads its frequency 2 to 6.6 ns after its kick, where a decaying tank still rings, so the range rows above cannot show this case (pending row `crossings`) |
+| DCO start at ss, -40 degC, 1.14 V | covers 3.90 to 4.10 GHz at every corner | | fails: coarse 0 to 96 do not start, only 112 and 127 oscillate | | schematic, the dco bench's deck lengthened to 51 ns at ss with the temperature at -40 degC, a design run outside CI whose deck is not committed; the dco bench reads 2 to 6.6 ns after its 20 mV kick, where a decaying tank still rings, so the range rows above cannot show this case (pending row `crossings`, failure notes) |
 | least band overlap | at least 0.25 band | 0.623 | 0.594 | 0.628 | schematic, dco bench |
 | duty at the ADC clock input | 45 to 55 % | 50.6 % | 46.6 % | 50.3 % | schematic, dco bench |
 | fine step of the DCO | plan 250 kHz | 256 kHz | 248 kHz | 249 kHz | schematic, dco bench |
@@ -68,7 +68,7 @@ command. Every row that is not met stands on the pending list, `signoff/pending`
 | TDC reading error | at most 1 step | 10.16 steps | no conversion | 3 of 32 conversions unreadable | schematic, tdc bench; residue codes pile up at 0 and the SUD reading saturates at 8 |
 | count errors, whole transistor deck, ten cycles | 0 | 0 | no figure | 0 | schematic, loop bench, loop closed; at ss the bench stops at the TDC conversion of its presets |
 | corrections of the wrong sign | 0 | 0 of 10 | no figure | 0 of 10 | schematic, loop bench |
-| cycles whose phase error in the logic is more than two fine steps from the waveform's, ten cycles | 0 | fails: 3 of 10, up to 0.15 UI | | | schematic, the whole transistor deck at tt run for ten cycles from presets near lock with the shipped logic, the logic's phase error aligned at its first reading and compared with CKV against REF on the waveform, a design run outside CI; the cause is the TDC's reading error (pending row `tdc_error`); the loop bench does not yet print this count |
+| cycles whose phase error in the logic is more than two fine steps from the waveform's, ten cycles | 0 | fails: 3 of 10, up to 0.15 UI | | | schematic, the whole transistor deck at tt, ten cycles from presets near lock with the shipped logic, a design run outside CI whose comparison script is not committed; the cause is the TDC's reading error (pending rows `lock_typical_detection`, `tdc_error`); the loop bench does not yet print this count |
 | period deviation at the ADC clock input, ten cycles | at most 4 ps | 0.28 ps | no figure | 0.32 ps | schematic, loop bench, loop closed |
 | power of the analog blocks | at most 90 mW | 16.0 mW | no figure | 18.4 mW | schematic, loop bench |
 | model agreement on the phase step | at most 20 % | 94.6 % | no figure | 135 % | schematic against model, loop bench; the deck's DCO still settles in the lead-in, where the model takes its frequency |
